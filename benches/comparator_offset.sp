@@ -1,0 +1,67 @@
+* Comparator 4 input offset
+
+.include $ROOT/ip/comparator_bank.spice
+
+* Supply
+Vvin vin 0 {vdd}
+
+* Reference, 0.9 V behind 50 ohm
+Vref_src vref_src 0 0.9
+Rref vref_src vref 50
+
+* Output domain ramp
+* Sweep 1 mV a clock cycle across -10 to +26 mV about vref, a window of more than five
+* sigma either side of the +6 mV threshold and its systematic shift.
+Vout_src vout_src 0 pwl(0 0.890 20n 0.890 380n 0.926)
+Rout vout_src vout 50
+Cdecap vout 0 1n
+
+* Clock, 100 MHz, 80 ps edges
+Vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
+Rclk clk_src clk 50
+
+* Bank
+* Every comparator stays in place so that comparator 4 sees the kickback of its neighbours.
+Xbank vout vref clk vin 0
++ outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7
++ outn0 outn1 outn2 outn3 outn4 outn5 outn6 outn7 comparator_bank
+
+* Latches as in use
+XL0 outn0 outp0 q0 qb0 vin 0 sr_latch
+XL1 outn1 outp1 q1 qb1 vin 0 sr_latch
+XL2 outn2 outp2 q2 qb2 vin 0 sr_latch
+XL3 outn3 outp3 q3 qb3 vin 0 sr_latch
+XL4 outn4 outp4 q4 qb4 vin 0 sr_latch
+XL5 outn5 outp5 q5 qb5 vin 0 sr_latch
+XL6 outn6 outp6 q6 qb6 vin 0 sr_latch
+XL7 outn7 outp7 q7 qb7 vin 0 sr_latch
+
+* Latch output wiring and logic input
+Cq0 q0 0 10f
+Cq1 q1 0 10f
+Cq2 q2 0 10f
+Cq3 q3 0 10f
+Cq4 q4 0 10f
+Cq5 q5 0 10f
+Cq6 q6 0 10f
+Cq7 q7 0 10f
+
+* Start every latch reset
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
+.ic v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd} v(qb6)={vdd} v(qb7)={vdd}
+
+.control
+save vin vout vref q4
+tran 100p 380n
+let half = v(vin)[0] / 2
+let vd = (v(vout) - v(vref)) * 1000
+
+* Read the trip of comparator 4
+* Half a 1 mV step is taken off, as the trip lies between two samples.
+meas tran t_trip when v(q4)=half rise=1
+meas tran vd_trip find vd at=t_trip
+let offset = vd_trip - 0.5 - 6
+echo "offset_mv = $&offset"
+.endc
+
+.end

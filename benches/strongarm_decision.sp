@@ -1,0 +1,88 @@
+* StrongARM decision time and bank supply current
+
+.include $ROOT/ip/comparator_bank.spice
+
+* Supplies
+* Each bank and the timed comparator have their own vin source, so that the currents can be
+* read apart.
+Vfast vin_fast 0 {vdd}
+Veco vin_eco 0 {vdd}
+Vdut vin_dut 0 {vdd}
+
+* Reference and output domain for the banks
+Vref_src vref_src 0 0.9
+Rref vref_src vref 50
+Vout_src vout_src 0 0.9
+Rout vout_src vout 50
+Cdecap vout 0 1n
+
+* Timed comparator, 1 mV input
+* Each input copies a ladder port: a 4.5 kOhm tap with its 150 fF MIM capacitor. It sits
+* beside the banks on its own inputs, so that the kickback of a bank does not move its 1 mV.
+Vinp inp_src 0 0.781
+Vinn inn_src 0 0.780
+Rinp inp_src inp 4.5k
+Rinn inn_src inn 4.5k
+XCinp inp 0 cap_cmim w=10u l=10u
+XCinn inn 0 cap_cmim w=10u l=10u
+Xdut clk_fast inp inn dutp dutn vin_dut 0 strongarm
+XLdut dutn dutp dq dqb vin_dut 0 sr_latch
+Cdq dq 0 10f
+Cdqb dqb 0 10f
+
+* Clocks, 100 MHz and 25 MHz, 80 ps edges
+Vclk_fast clk_fast_src 0 pulse(0 {vdd} 2n 80p 80p 4.92n 10n)
+Rclk_fast clk_fast_src clk_fast 50
+Vclk_eco clk_eco_src 0 pulse(0 {vdd} 2n 80p 80p 19.92n 40n)
+Rclk_eco clk_eco_src clk_eco 50
+
+* Banks
+Xfast vout vref clk_fast vin_fast 0
++ fp0 fp1 fp2 fp3 fp4 fp5 fp6 fp7 fn0 fn1 fn2 fn3 fn4 fn5 fn6 fn7 comparator_bank
+Xeco vout vref clk_eco vin_eco 0
++ ep0 ep1 ep2 ep3 ep4 ep5 ep6 ep7 en0 en1 en2 en3 en4 en5 en6 en7 comparator_bank
+
+* Latches as in use
+XLf0 fn0 fp0 fq0 fqb0 vin_fast 0 sr_latch
+XLf1 fn1 fp1 fq1 fqb1 vin_fast 0 sr_latch
+XLf2 fn2 fp2 fq2 fqb2 vin_fast 0 sr_latch
+XLf3 fn3 fp3 fq3 fqb3 vin_fast 0 sr_latch
+XLf4 fn4 fp4 fq4 fqb4 vin_fast 0 sr_latch
+XLf5 fn5 fp5 fq5 fqb5 vin_fast 0 sr_latch
+XLf6 fn6 fp6 fq6 fqb6 vin_fast 0 sr_latch
+XLf7 fn7 fp7 fq7 fqb7 vin_fast 0 sr_latch
+XLe0 en0 ep0 eq0 eqb0 vin_eco 0 sr_latch
+XLe1 en1 ep1 eq1 eqb1 vin_eco 0 sr_latch
+XLe2 en2 ep2 eq2 eqb2 vin_eco 0 sr_latch
+XLe3 en3 ep3 eq3 eqb3 vin_eco 0 sr_latch
+XLe4 en4 ep4 eq4 eqb4 vin_eco 0 sr_latch
+XLe5 en5 ep5 eq5 eqb5 vin_eco 0 sr_latch
+XLe6 en6 ep6 eq6 eqb6 vin_eco 0 sr_latch
+XLe7 en7 ep7 eq7 eqb7 vin_eco 0 sr_latch
+
+* Start the timed latch reset so that its first set can be timed
+.ic v(dq)=0 v(dqb)={vdd}
+
+.control
+save clk_fast dutn dq vin_fast i(vfast) i(veco)
+tran 50p 162n
+let half = v(vin_fast)[0] / 2
+meas tran t_clk when v(clk_fast)=half rise=1
+meas tran t_out when v(dutn)=half fall=1
+meas tran t_q when v(dq)=half rise=1
+meas tran t_clk3 when v(clk_fast)=half rise=3
+meas tran t_out3 when v(dutn)=half fall=3
+* Average the bank currents over three economy cycles
+meas tran i_fast avg i(vfast) from=42n to=162n
+meas tran i_eco avg i(veco) from=42n to=162n
+let decision = (t_out3 - t_clk3) * 1e9
+let latch = (t_q - t_clk) * 1e9
+let iq_fast = -i_fast * 1e6
+let iq_eco = -i_eco * 1e6
+echo "decision_ns = $&decision"
+echo "latch_ns = $&latch"
+echo "bank_iq_fast_ua = $&iq_fast"
+echo "bank_iq_eco_ua = $&iq_eco"
+.endc
+
+.end

@@ -1,0 +1,235 @@
+"""Waveform figures of the regulator benches."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND_V = 0.010
+PERIOD_S = {"fast": 10e-9, "eco": 40e-9}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Raw files
+
+def load(path, names=None, prefix=None):
+    """Read traces of an ngspice raw file, checked for length and sense."""
+    from spicelib import RawRead
+    from spicelib.raw.raw_classes import SpiceReadException
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        header = raw.get_raw_property()
+        points = int(header["No. Points"])
+        available = raw.get_trace_names()
+        wanted = list(names or [])
+        if prefix:
+            wanted += [name for name in available if name.lower().startswith(prefix)]
+        traces = {"time": np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))}
+        for name in wanted:
+            if name not in available:
+                raise MeasureError(f"{path}: trace {name} is missing (has {', '.join(available[:8])} ...)")
+            traces[name] = np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+    except MeasureError:
+        raise
+    except (SpiceReadException, KeyError, ValueError, IndexError, OSError, RuntimeError) as error:
+        raise MeasureError(f"{path}: unreadable raw file ({error})") from error
+    except Exception as error:
+        raise MeasureError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from error
+
+    for name, wave in traces.items():
+        if len(wave) != points:
+            raise MeasureError(f"{path}: {name} has {len(wave)} of {points} points; the file is truncated")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError(f"{path}: {name} holds values that are not finite; the file is garbled")
+    if points < 2 or np.any(np.diff(traces["time"]) < 0):
+        raise MeasureError(f"{path}: time does not increase; the file is garbled")
+    return traces
+
+
+# Edges and windows
+
+def crossings(time, wave, level, rising=True):
+    """Times at which a wave crosses a level, linearly interpolated."""
+    above = wave >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    w0, w1 = wave[index], wave[index + 1]
+    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
+
+
+def window(time, wave, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns holds no samples")
+    return time[keep], wave[keep]
+
+
+def mean_over(time, wave, start, stop):
+    """Time average of a wave over a window."""
+    t, w = window(time, wave, start, stop)
+    return float(np.trapezoid(w, t) / (t[-1] - t[0]))
+
+
+def load_steps(time, load):
+    """Rising and falling edges of the load control, at half its swing."""
+    level = 0.5 * (float(np.min(load)) + float(np.max(load)))
+    if np.max(load) - np.min(load) <= 0:
+        raise MeasureError("the load never steps")
+    return crossings(time, load, level, True), crossings(time, load, level, False)
+
+
+# Step figures
+
+def droop(time, vout, step, period, stop):
+    """Drop below the pre-step level, the mean over three cycles before the step."""
+    before = mean_over(time, vout, step - 3 * period, step)
+    _, after = window(time, vout, step, stop)
+    return before - float(np.min(after))
+
+
+def settle_cycles(time, vout, step, period, stop, band=BAND_V):
+    """Whole cycles from the step until vout stays within the band of its final value.
+
+    The final value is the mean of the last three cycles before stop. A wave still
+    outside the band inside that window never settled and gets the cycles to stop plus one.
+    """
+    final = mean_over(time, vout, stop - 3 * period, stop)
+    t, w = window(time, vout, step, stop)
+    outside = np.nonzero(np.abs(w - final) > band)[0]
+    never = math.ceil((stop - step) / period - 1e-9) + 1
+    if len(outside) == 0:
+        return 0
+    last = t[min(outside[-1] + 1, len(t) - 1)]
+    if last > stop - 3 * period:
+        return never
+    return math.ceil((last - step) / period - 1e-9)
+
+
+def update_delay(time, clock, gates, step, period, vhalf, count=8):
+    """Sampling edge to the first header gate that turns on in that cycle, for the first such cycle."""
+    edges = crossings(time, clock, vhalf, True)
+    edges = edges[edges > step][:count]
+    falls = [crossings(time, gate, vhalf, False) for gate in gates]
+    for edge in edges:
+        hits = [f[(f > edge) & (f <= edge + period)] for f in falls]
+        hits = [h[0] for h in hits if len(h)]
+        if hits:
+            return min(hits) - edge
+    raise MeasureError(f"no header turned on within {count} cycles of the step at {step * 1e9:.2f} ns")
+
+
+def step_figures(traces, period, vhalf, gates=()):
+    """Worst droop, settling and update delay over every rising load step."""
+    time, vout, load = traces["time"], traces["v(vout)"], traces["v(load)"]
+    rises, falls = load_steps(time, load)
+    if len(rises) == 0:
+        raise MeasureError("no rising load step found")
+    figures = {"steps": len(rises)}
+    droops, settles, updates = [], [], []
+    for number, step in enumerate(rises, start=1):
+        later = falls[falls > step]
+        stop = float(later[0]) if len(later) else float(time[-1])
+        droops.append(droop(time, vout, step, period, stop))
+        settles.append(settle_cycles(time, vout, step, period, stop))
+        figures[f"droop{number}_mv"] = droops[-1] * 1e3
+        figures[f"settle{number}_cycles"] = settles[-1]
+        if gates:
+            updates.append(update_delay(time, traces["v(clk)"], gates, step, period, vhalf))
+            figures[f"update{number}_ns"] = updates[-1] * 1e9
+    figures["droop_mv"] = max(droops) * 1e3
+    figures["settle_cycles"] = max(settles)
+    if updates:
+        figures["update_ns"] = max(updates) * 1e9
+    return figures
+
+
+def error_figure(traces, window_s):
+    """Mean |vout - vref| over the last window of the run."""
+    time = traces["time"]
+    stop = float(time[-1])
+    error = np.abs(traces["v(vout)"] - traces["v(vref)"])
+    return {"error_mv": mean_over(time, error, stop - window_s, stop) * 1e3}
+
+
+# Plots
+
+def plot_vout(traces, png, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time_ns = traces["time"] * 1e9
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4), height_ratios=[3, 1])
+    top.plot(time_ns, traces["v(vout)"], lw=0.8)
+    top.set_ylabel("vout (V)")
+    top.set_title(title)
+    top.grid(alpha=0.3)
+    bottom.plot(time_ns, traces["v(load)"], lw=0.8, color="tab:red")
+    bottom.set_ylabel("load (mA)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
+# Command line
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) if folder else Path.cwd()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a regulator bench's raw file.")
+    parser.add_argument("bench", choices=["step", "startup", "regulation"])
+    parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--mode", choices=sorted(PERIOD_S), default="fast")
+    parser.add_argument("--vdd", type=float, help="supply for the half-swing level (default $SIGNOFF_VDD or 1.2)")
+    parser.add_argument("--gates", default="v(xdut.xheaders.", help="prefix of the header gate traces")
+    parser.add_argument("--window-ns", type=float, default=200.0)
+    parser.add_argument("--steps", type=int, help="number of rising load steps the bench applies")
+    parser.add_argument("--png", help="write a plot of vout here")
+    args = parser.parse_args(argv)
+
+    raw = Path(args.raw) if args.raw else run_dir() / f"{args.bench}.raw"
+    vdd = args.vdd or float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    period = PERIOD_S[args.mode]
+    print(f"measure: reading {raw}", file=sys.stderr)
+    try:
+        if args.bench == "step":
+            traces = load(raw, ["v(vout)", "v(load)", "v(clk)"], prefix=args.gates if args.mode == "fast" else None)
+            gates = [wave for name, wave in traces.items() if name.lower().startswith(args.gates)]
+            if args.mode == "fast" and len(gates) == 0:
+                raise MeasureError(f"no header gate traces starting with {args.gates}")
+            figures = step_figures(traces, period, vdd / 2, gates)
+            if args.steps is not None and figures["steps"] != args.steps:
+                raise MeasureError(f"found {figures['steps']} rising load steps, the bench applies {args.steps}")
+        else:
+            traces = load(raw, ["v(vout)", "v(vref)", "v(load)"])
+            figures = error_figure(traces, args.window_ns * 1e-9)
+        if args.png:
+            plot_vout(traces, args.png, f"{args.bench}, {args.mode} mode")
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,329 @@
+// Header-count solver
+
+module solver (
+    input  logic        clk_cmp,
+    input  logic        clk_upd,
+    input  logic        rst_n,
+    input  logic        fast,
+    input  logic        ld_en,
+    input  logic [7:0]  comp,
+    input  logic [9:0]  gs_fast,
+    input  logic [9:0]  gs_eco,
+    output logic [63:0] en
+);
+
+    // Gain scale per mode, a/(1-alpha_s) * 2 mV * 16 with 14 fractional bits
+    localparam logic [9:0] SCALE_FAST    = 10'd839;   // 1.2/0.75
+    localparam logic [9:0] SCALE_ECONOMY = 10'd662;   // 1.2/0.95
+    localparam logic [9:0] SCALE_PLAIN   = 10'd629;   // 1.2, loop-delay term off
+
+    // Full scale of k, 64 units with four fractional bits
+    localparam logic signed [13:0] K_MAX = 14'sd1024;
+
+    logic [7:0]  comp_q;
+    logic [8:1]  at_least_last_q;
+    logic        mode_q;
+    logic        ld_q;
+    logic        mode_last_q;
+    logic        ld_last_q;
+    logic [11:0] level_q [4];
+    logic [10:0] k_q;
+    logic [18:0] history_q;
+    logic        clamped_q;
+
+    // Table for the pins' mode, a word times 50, 23, 11 and 2 steps of 2 mV
+    logic [9:0]  gain_word;
+    logic [9:0]  gain_scale;
+    logic [19:0] gain;
+    logic [22:0] gain_11;
+    logic [23:0] gain_23;
+    logic [24:0] gain_50;
+    logic [11:0] level_d [4];
+
+    always_comb begin
+        gain_word  = fast ? gs_fast : gs_eco;
+        gain_scale = !ld_en ? SCALE_PLAIN : (fast ? SCALE_FAST : SCALE_ECONOMY);
+        gain       = gain_word * gain_scale;
+        gain_11    = (23'(gain) << 3) + (23'(gain) << 1) + 23'(gain);
+        gain_23    = (24'(gain_11) << 1) + 24'(gain);
+        gain_50    = (25'(gain_23) << 1) + (25'(gain) << 2);
+        level_d[0] = 12'((26'(gain_50) + 26'd8192) >> 14);
+        level_d[1] = 12'((26'(gain_23) + 26'd8192) >> 14);
+        level_d[2] = 12'((26'(gain_11) + 26'd8192) >> 14);
+        level_d[3] = 12'((26'(gain) * 26'd2 + 26'd8192) >> 14);
+    end
+
+    // Sign of the b term from the last cycle's count, and its magnitude from the table
+    logic [3:0]  level_pick;
+    logic [11:0] level_last;
+    logic [13:0] b_magnitude;
+    logic        history_clear;
+    logic        b_positive;
+    logic        b_negative;
+
+    always_comb begin
+        level_pick[0] = !at_least_last_q[1] | at_least_last_q[8];
+        for (int j = 1; j < 4; j++)
+            level_pick[j] = (at_least_last_q[j] & !at_least_last_q[j + 1])
+                          | (at_least_last_q[8 - j] & !at_least_last_q[9 - j]);
+        level_last = '0;
+        for (int j = 0; j < 4; j++)
+            level_last = level_last | ({12{level_pick[j]}} & level_q[j]);
+        b_magnitude = 14'((14'(level_last) * 14'd3 + 14'd2) >> 2);
+
+        history_clear = mode_q != mode_last_q || ld_q != ld_last_q;
+        b_positive    = !clamped_q && !history_clear && !at_least_last_q[4];
+        b_negative    = !clamped_q && !history_clear && at_least_last_q[5];
+    end
+
+    // Loop-delay product (k[n-1] - k[n-2]) w + 512 in carry-save form. The weight w is
+    // alpha_s/(1-alpha_s) with 10 fractional bits, 341 (1/3) in fast mode and 54 (1/19)
+    // in economy mode, written as shifted copies of k. The k[n-2] w part comes from a
+    // register, so no subtraction sits ahead of the tree.
+    logic        alpha_on;
+    logic [23:0] k_wide;
+    logic [23:0] weighted [5];
+    logic [23:0] history_product;
+    logic [23:0] sum_a, carry_a, sum_b, carry_b, sum_c, carry_c, sum_d, carry_d, sum_e, carry_e;
+    logic        round_carry;
+
+    always_comb begin
+        alpha_on = ld_q && !history_clear;
+        k_wide   = alpha_on ? 24'(k_q) : '0;
+        if (mode_q) begin
+            weighted[0] = k_wide << 8;
+            weighted[1] = k_wide << 6;
+            weighted[2] = k_wide << 4;
+            weighted[3] = k_wide << 2;
+            weighted[4] = k_wide;
+        end else begin
+            weighted[0] = k_wide << 5;
+            weighted[1] = k_wide << 4;
+            weighted[2] = k_wide << 2;
+            weighted[3] = k_wide << 1;
+            weighted[4] = '0;
+        end
+        history_product = ~(alpha_on ? 24'(history_q) : 24'd0);
+
+        // Add -k[n-2] w as its complement plus one, the one in a free carry bit
+        sum_a   = weighted[0] ^ weighted[1] ^ weighted[2];
+        carry_a = {((weighted[0] & weighted[1]) | (weighted[0] & weighted[2]) | (weighted[1] & weighted[2])) << 1} | 24'd1;
+        sum_b   = weighted[3] ^ weighted[4] ^ history_product;
+        carry_b = ((weighted[3] & weighted[4]) | (weighted[3] & history_product) | (weighted[4] & history_product)) << 1;
+        sum_c   = sum_a ^ carry_a ^ sum_b;
+        carry_c = ((sum_a & carry_a) | (sum_a & sum_b) | (carry_a & sum_b)) << 1;
+        sum_d   = sum_c ^ carry_c ^ carry_b;
+        carry_d = ((sum_c & carry_c) | (sum_c & carry_b) | (carry_c & carry_b)) << 1;
+        sum_e   = sum_d ^ carry_d ^ 24'd512;
+        carry_e = ((sum_d & carry_d) | (sum_d & 24'd512) | (carry_d & 24'd512)) << 1;
+
+        // Round by the carry out of the ten fraction bits
+        round_carry = 11'(sum_e[9:0]) + 11'(carry_e[9:0]) > 11'd1023;
+    end
+
+    // Base k[n-1] - b - alpha term in carry-save form. The alpha term is
+    // sum_e[23:10] + carry_e[23:10] + round_carry, so its negation is the two
+    // complements plus 1 + !round_carry, and both bits go into free carry positions.
+    logic [13:0] b_operand;
+    logic [13:0] base_sum_a, base_carry_a, base_sum, base_carry;
+
+    always_comb begin
+        if (b_positive)
+            b_operand = ~b_magnitude;
+        else if (b_negative)
+            b_operand = b_magnitude;
+        else
+            b_operand = '0;
+        base_sum_a   = 14'(k_q) ^ b_operand ^ ~sum_e[23:10];
+        base_carry_a = {14'((14'(k_q) & b_operand) | (14'(k_q) & ~sum_e[23:10]) | (b_operand & ~sum_e[23:10])) << 1}
+                     | 14'(b_positive);
+        base_sum     = base_sum_a ^ base_carry_a ^ ~carry_e[23:10];
+        base_carry   = {14'((base_sum_a & base_carry_a) | (base_sum_a & ~carry_e[23:10])
+                            | (base_carry_a & ~carry_e[23:10])) << 1} | 14'(!round_carry);
+    end
+
+    // Candidates for every comparator count, saturated and as thermometer codes
+    logic [13:0]        level_operand;
+    logic [13:0]        request_sum;
+    logic [13:0]        request_carry;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [14:0]        request_wide;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic signed [13:0] request [9];
+    logic [8:0][10:0]   candidate;
+    logic [8:0]         candidate_clamped;
+    logic [8:0][63:0]   candidate_code;
+    logic               request_full;
+    logic [63:0]        code;
+    logic [7:0]         coarse_above;
+    logic [7:0]         coarse_equal;
+    logic [7:0]         fine_above;
+
+    always_comb begin
+        for (int q = 0; q < 9; q++) begin
+            // Subtract a level as its complement plus one, the one as the adder's carry in
+            if (q < 4)
+                level_operand = 14'(level_q[q]);
+            else if (q > 4)
+                level_operand = ~14'(level_q[8 - q]);
+            else
+                level_operand = '0;
+            request_sum   = base_sum ^ base_carry ^ level_operand;
+            request_carry = {14'((base_sum & base_carry) | (base_sum & level_operand)
+                                 | (base_carry & level_operand)) << 1} | 14'd1;
+            request_wide  = {request_sum, 1'b1} + {request_carry, q > 4};
+            request[q]    = $signed(request_wide[14:1]);
+
+            candidate_clamped[q] = request[q] < 0 || request[q] > K_MAX;
+            if (request[q] < 0)
+                candidate[q] = '0;
+            else if (request[q] > K_MAX)
+                candidate[q] = 11'(K_MAX);
+            else
+                candidate[q] = 11'(request[q]);
+
+            // Decode from the request itself, so saturation stays off this path
+            request_full = |request[q][12:10];
+            for (int j = 0; j < 8; j++) begin
+                coarse_above[j] = !request[q][13] & (request_full | request[q][9:7] > 3'(j));
+                coarse_equal[j] = !request[q][13] & !request_full & request[q][9:7] == 3'(j);
+                fine_above[j]   = request[q][6:4] > 3'(j);
+            end
+            for (int i = 0; i < 64; i++)
+                code[i] = coarse_above[i / 8] | (coarse_equal[i / 8] & fine_above[i % 8]);
+            candidate_code[q] = code;
+        end
+    end
+
+    // k[n-1] w for the coming cycle, with the weight of the pins' mode
+    logic [18:0] history_d;
+
+    always_comb begin
+        if (fast)
+            history_d = (19'(k_q) << 8) + (19'(k_q) << 6) + (19'(k_q) << 4) + (19'(k_q) << 2) + 19'(k_q);
+        else
+            history_d = (19'(k_q) << 5) + (19'(k_q) << 4) + (19'(k_q) << 2) + (19'(k_q) << 1);
+    end
+
+    // Timed path from clk_cmp, kept apart so that synthesis can map it for speed
+    logic [8:1]  at_least;
+    logic [10:0] k_next;
+    logic        clamp_next;
+    logic [63:0] en_next;
+
+    solver_select select (
+        .comp       (comp_q),
+        .candidate  (candidate),
+        .clamped    (candidate_clamped),
+        .code       (candidate_code),
+        .at_least   (at_least),
+        .k          (k_next),
+        .clamp      (clamp_next),
+        .en         (en_next)
+    );
+
+    // Comparator word
+    always_ff @(posedge clk_cmp or negedge rst_n) begin
+        if (!rst_n)
+            comp_q <= 8'h0f;
+        else
+            comp_q <= comp;
+    end
+
+    // Update registers, with the mode and its table taken for the next cycle
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            k_q             <= '0;
+            history_q       <= '0;
+            clamped_q       <= 1'b0;
+            en              <= '0;
+            at_least_last_q <= 8'h0f;
+            mode_q          <= 1'b0;
+            ld_q            <= 1'b0;
+            mode_last_q     <= 1'b0;
+            ld_last_q       <= 1'b0;
+            for (int j = 0; j < 4; j++)
+                level_q[j] <= '0;
+        end else begin
+            k_q             <= k_next;
+            history_q       <= history_d;
+            clamped_q       <= clamp_next;
+            en              <= en_next;
+            at_least_last_q <= at_least;
+            mode_q          <= fast;
+            ld_q            <= ld_en;
+            mode_last_q     <= mode_q;
+            ld_last_q       <= ld_q;
+            for (int j = 0; j < 4; j++)
+                level_q[j] <= level_d[j];
+        end
+    end
+
+endmodule
+
+// Solver count and select
+
+/* verilator lint_off DECLFILENAME */
+module solver_select (
+    input  logic [7:0]       comp,
+    input  logic [8:0][10:0] candidate,
+    input  logic [8:0]       clamped,
+    input  logic [8:0][63:0] code,
+    output logic [8:1]       at_least,
+    output logic [10:0]      k,
+    output logic             clamp,
+    output logic [63:0]      en
+);
+
+    logic [4:0] low_at_least;
+    logic [4:0] high_at_least;
+    logic [8:0] count_is;
+
+    // Sort each half of the word, then merge the halves
+    assign low_at_least[0]  = 1'b1;
+    assign low_at_least[1]  = |comp[3:0];
+    assign low_at_least[2]  = (comp[0] & comp[1]) | (comp[0] & comp[2]) | (comp[0] & comp[3])
+                            | (comp[1] & comp[2]) | (comp[1] & comp[3]) | (comp[2] & comp[3]);
+    assign low_at_least[3]  = (comp[0] & comp[1] & comp[2]) | (comp[0] & comp[1] & comp[3])
+                            | (comp[0] & comp[2] & comp[3]) | (comp[1] & comp[2] & comp[3]);
+    assign low_at_least[4]  = &comp[3:0];
+    assign high_at_least[0] = 1'b1;
+    assign high_at_least[1] = |comp[7:4];
+    assign high_at_least[2] = (comp[4] & comp[5]) | (comp[4] & comp[6]) | (comp[4] & comp[7])
+                            | (comp[5] & comp[6]) | (comp[5] & comp[7]) | (comp[6] & comp[7]);
+    assign high_at_least[3] = (comp[4] & comp[5] & comp[6]) | (comp[4] & comp[5] & comp[7])
+                            | (comp[4] & comp[6] & comp[7]) | (comp[5] & comp[6] & comp[7]);
+    assign high_at_least[4] = &comp[7:4];
+
+    always_comb begin
+        for (int j = 1; j < 9; j++) begin
+            at_least[j] = 1'b0;
+            for (int a = 0; a < 5; a++)
+                if (j - a >= 0 && j - a < 5)
+                    at_least[j] = at_least[j] | (low_at_least[a] & high_at_least[j - a]);
+        end
+    end
+
+    // Pick k and its clamp flag by the one-hot count
+    always_comb begin
+        count_is[0] = !at_least[1];
+        for (int q = 1; q < 8; q++)
+            count_is[q] = at_least[q] & !at_least[q + 1];
+        count_is[8] = at_least[8];
+        k     = '0;
+        clamp = 1'b0;
+        for (int q = 0; q < 9; q++) begin
+            k     = k | ({11{count_is[q]}} & candidate[q]);
+            clamp = clamp | (count_is[q] & clamped[q]);
+        end
+    end
+
+    // The codes never rise with the count, because the table falls with it,
+    // so the sorted word selects a code without a one-hot stage.
+    always_comb begin
+        en = code[8];
+        for (int q = 0; q < 8; q++)
+            en = en | ({64{!at_least[q + 1]}} & code[q]);
+    end
+
+endmodule

@@ -1,0 +1,193 @@
+// Solver testbench
+
+`timescale 1ns/1ps
+
+module solver_tb;
+
+    logic        clk_cmp = 0;
+    logic        clk_upd = 0;
+    logic        rst_n = 0;
+    logic        fast = 1;
+    logic        ld_en = 1;
+    logic [7:0]  comp = '0;
+    logic [9:0]  gs_fast = 10'd667;
+    logic [9:0]  gs_eco = 10'd167;
+    logic [63:0] en;
+
+    int passed = 0;
+    int failed = 0;
+    int turn = 0;
+
+    solver dut (.*);
+
+    function automatic logic [63:0] thermometer(int k);
+        logic [63:0] code = '0;
+        for (int i = 0; i < 64; i++)
+            code[i] = (k >> 4) > i;
+        return code;
+    endfunction
+
+    task automatic check(string name, bit condition, string detail);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    // Run one cycle, comparators first, then clk_cmp and clk_upd 2 ns apart.
+    // Rotate the word every cycle, so that the count is taken from scattered bits.
+    task automatic cycle(int q, int mode, int loop_delay);
+        logic [15:0] word;
+        word  = 16'((1 << q) - 1) << turn;
+        comp  = word[7:0] | word[15:8];
+        turn  = (turn + 3) % 8;
+        fast  = mode[0];
+        ld_en = loop_delay[0];
+        #3 clk_cmp = 1;
+        #2 clk_upd = 1;
+        #3 clk_cmp = 0;
+        #2 clk_upd = 0;
+    endtask
+
+    task automatic reset_solver();
+        #1 rst_n = 0;
+        #2 rst_n = 1;
+    endtask
+
+    task automatic start_case(string name);
+        $display("case %s", name);
+        reset_solver();
+    endtask
+
+    // Check k in sixteenths of a unit and its thermometer code
+    task automatic step(string name, int q, int mode, int loop_delay, int k);
+        cycle(q, mode, loop_delay);
+        check(name, !$isunknown(en), "en has unknown bits");
+`ifndef GATE_LEVEL
+        check(name, dut.k_q == k, $sformatf("q %0d: k %0d, expected %0d", q, dut.k_q, k));
+`endif
+        check(name, en == thermometer(k), $sformatf("q %0d: en %h, expected %h", q, en, thermometer(k)));
+    endtask
+
+    initial begin
+        // Hold reset with the clocks running
+        $display("case reset");
+        cycle(0, 1, 1);
+        cycle(0, 1, 1);
+        check("reset", en === '0, $sformatf("en %h during reset", en));
+
+        // Release, load the table in the first cycle, then go full scale
+        rst_n = 1;
+        cycle(0, 1, 1);
+        check("reset", en === '0, $sformatf("en %h in the first cycle after reset", en));
+        cycle(0, 1, 1);
+        check("reset", en === '1, $sformatf("en %h after a full-scale cycle", en));
+
+        // Assert reset between clocks, which must clear en at once
+        #1 rst_n = 0;
+`ifdef GATE_LEVEL
+        #1 check("reset", en === '0, $sformatf("en %h after an asynchronous reset", en));
+`else
+        #1 check("reset", en === '0 && dut.k_q === '0 && dut.history_q === '0,
+                 $sformatf("en %h, k %0d after an asynchronous reset", en, dut.k_q));
+`endif
+        rst_n = 1;
+
+        // Directed cases, expected k from tests/solver/reference.py
+        start_case("step_fast");
+        step("step_fast", 4, 1, 1, 0);
+        step("step_fast", 4, 1, 1, 0);
+        step("step_fast", 2, 1, 1, 376);
+        step("step_fast", 3, 1, 1, 37);
+        step("step_fast", 4, 1, 1, 99);
+        step("step_fast", 5, 1, 1, 10);
+        step("step_fast", 4, 1, 1, 91);
+
+        start_case("saturate_high");
+        step("saturate_high", 4, 1, 1, 0);
+        step("saturate_high", 0, 1, 1, 1024);
+        step("saturate_high", 0, 1, 1, 1024);
+        step("saturate_high", 0, 1, 1, 1024);
+        step("saturate_high", 0, 1, 1, 1024);
+        step("saturate_high", 0, 1, 1, 1024);
+        step("saturate_high", 0, 1, 1, 1024);
+        step("saturate_high", 1, 1, 1, 1024);
+        step("saturate_high", 3, 1, 1, 1024);
+
+        start_case("saturate_low");
+        step("saturate_low", 4, 1, 1, 0);
+        step("saturate_low", 1, 1, 1, 786);
+        step("saturate_low", 8, 1, 1, 0);
+        step("saturate_low", 8, 1, 1, 0);
+        step("saturate_low", 8, 1, 1, 0);
+        step("saturate_low", 7, 1, 1, 0);
+
+        start_case("windup_r4");
+        step("windup_r4", 4, 1, 1, 0);
+        step("windup_r4", 3, 1, 1, 68);
+        step("windup_r4", 7, 1, 1, 0);
+        step("windup_r4", 6, 1, 1, 0);
+        step("windup_r4", 6, 1, 1, 0);
+        step("windup_r4", 5, 1, 1, 0);
+        step("windup_r4", 5, 1, 1, 0);
+        step("windup_r4", 4, 1, 1, 0);
+
+        start_case("mode_change");
+        step("mode_change", 4, 1, 1, 0);
+        step("mode_change", 3, 1, 1, 68);
+        step("mode_change", 2, 1, 1, 370);
+        step("mode_change", 3, 0, 1, 55);
+        step("mode_change", 2, 0, 1, 129);
+        step("mode_change", 3, 1, 1, 82);
+        step("mode_change", 3, 1, 1, 150);
+
+        start_case("loop_delay_off");
+        step("loop_delay_off", 4, 1, 0, 0);
+        step("loop_delay_off", 3, 1, 0, 51);
+        step("loop_delay_off", 2, 1, 0, 295);
+        step("loop_delay_off", 3, 1, 0, 134);
+        step("loop_delay_off", 4, 0, 0, 96);
+        step("loop_delay_off", 3, 0, 0, 109);
+        step("loop_delay_off", 4, 0, 0, 99);
+
+        start_case("economy");
+        step("economy", 4, 0, 1, 0);
+        step("economy", 2, 0, 1, 74);
+        step("economy", 3, 0, 1, 27);
+        step("economy", 3, 0, 1, 32);
+        step("economy", 4, 0, 1, 22);
+        step("economy", 6, 0, 1, 0);
+        step("economy", 4, 0, 1, 1);
+
+        start_case("mixed");
+        step("mixed", 4, 1, 1, 0);
+        step("mixed", 5, 1, 1, 0);
+        step("mixed", 8, 1, 1, 0);
+        step("mixed", 5, 1, 1, 0);
+        step("mixed", 3, 1, 1, 68);
+        step("mixed", 5, 1, 1, 0);
+        step("mixed", 5, 1, 1, 0);
+        step("mixed", 1, 1, 1, 786);
+        step("mixed", 2, 0, 1, 310);
+        step("mixed", 4, 0, 1, 310);
+        step("mixed", 5, 0, 1, 297);
+        step("mixed", 5, 0, 0, 295);
+        step("mixed", 0, 0, 0, 616);
+        step("mixed", 3, 0, 0, 388);
+        step("mixed", 8, 0, 0, 57);
+        step("mixed", 4, 0, 0, 298);
+        step("mixed", 3, 0, 0, 311);
+        step("mixed", 6, 0, 0, 230);
+        step("mixed", 0, 0, 0, 604);
+        step("mixed", 4, 0, 0, 363);
+        step("mixed", 4, 0, 0, 363);
+
+        $display("solver_tb: %0d passed, %0d failed", passed, failed);
+        if (failed > 0)
+            $fatal(1, "solver_tb failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,169 @@
+"""Measurement checks on synthetic waveforms of known answer."""
+
+import itertools
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ldo import measure
+from tests.cases import waveforms as cases
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "ldo.measure", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def figures_of(output):
+    pairs = (line.split(" = ") for line in output.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
+def gates_of(traces):
+    return [wave for name, wave in traces.items() if name.startswith("v(xdut.xheaders.")]
+
+
+# Known droop, settling and update delay
+
+def test_known_droop_and_settling(tmp_path):
+    traces, _, _ = cases.step_case([0.060])
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    result = run_cli("step", "--raw", str(raw), "--vdd", "1.2", "--steps", "1")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["droop_mv"] == pytest.approx(60.0, abs=0.3)
+    assert figures["settle_cycles"] == cases.settle_of(0.060)
+    assert figures["update_ns"] == pytest.approx(3.76, abs=0.03)
+
+
+def test_droop_with_ripple_stays_within_the_ripple():
+    traces, _, _ = cases.step_case([0.050], ripple=0.002)
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6, gates_of(traces))
+    assert abs(figures["droop_mv"] - 50.0) <= 2.1
+
+
+def test_halved_droop_is_caught():
+    traces, _, _ = cases.step_case([0.080])
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6)
+    assert figures["droop_mv"] == pytest.approx(80.0, rel=0.02)
+    assert not figures["droop_mv"] == pytest.approx(40.0, rel=0.2)
+
+
+def test_step_is_taken_on_its_rising_edge():
+    # The falling step overshoots by 30 mV; measuring there would read no droop
+    traces, rises, falls = cases.step_case([0.045], overshoot=0.030)
+    found_rises, found_falls = measure.load_steps(traces["time"], traces["v(load)"])
+    assert found_rises[0] == pytest.approx(rises[0] + 0.5e-9, abs=30e-12)
+    assert found_falls[0] == pytest.approx(falls[0] + 0.5e-9, abs=30e-12)
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6)
+    assert figures["droop_mv"] == pytest.approx(45.0, abs=0.3)
+    assert figures["settle_cycles"] == cases.settle_of(0.045)
+
+
+def test_settling_counts_from_the_step_not_the_edge_before():
+    traces, rises, _ = cases.step_case([0.060], phases=[9.0e-9])
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6)
+    assert figures["settle_cycles"] == cases.settle_of(0.060)
+
+
+# Worst of several phases
+
+@pytest.mark.parametrize("order", list(itertools.permutations([0.045, 0.064, 0.031])))
+def test_worst_phase_is_picked_in_any_order(order):
+    traces, _, _ = cases.step_case(list(order))
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6, gates_of(traces))
+    assert figures["steps"] == 3
+    assert figures["droop_mv"] == pytest.approx(64.0, abs=0.3)
+    assert figures["settle_cycles"] == cases.settle_of(0.064)
+
+
+def test_worst_update_delay_is_picked():
+    traces, _, _ = cases.step_case([0.05, 0.05], update=5.1e-9)
+    slow_gate = traces[cases.GATE.format(0)]
+    traces2, _, _ = cases.step_case([0.05, 0.05], update=3.0e-9)
+    traces2[cases.GATE.format(0)] = slow_gate
+    for candidate in (traces, traces2):
+        figures = measure.step_figures(candidate, cases.PERIOD, 0.6, gates_of(candidate))
+        assert figures["update_ns"] == pytest.approx(5.06, abs=0.03)
+
+
+# Settling failures
+
+def test_never_settling_wave_prints_a_failing_count(tmp_path):
+    traces, rises, falls = cases.step_case([0.050], oscillation=0.020)
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    result = run_cli("step", "--raw", str(raw), "--vdd", "1.2")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    hold_cycles = int(np.ceil((falls[0] - 0.5e-9 - rises[0]) / cases.PERIOD))
+    assert figures["settle_cycles"] >= hold_cycles
+    assert figures["settle_cycles"] > 6
+
+
+# Regulation error
+
+@pytest.mark.parametrize("offset", [-0.012, 0.0, 0.007])
+def test_regulation_error(tmp_path, offset):
+    raw = cases.write_raw(tmp_path / "regulation.raw", cases.regulation_case(offset, ripple=0.001))
+    result = run_cli("regulation", "--raw", str(raw), "--window-ns", "300")
+    assert result.returncode == 0, result.stderr
+    # The mean of a rectified 1 mV sine is 2/pi mV
+    expected = abs(offset) * 1e3 if offset else 2 / np.pi
+    assert figures_of(result.stdout)["error_mv"] == pytest.approx(expected, abs=0.05)
+
+
+# Broken inputs
+
+def test_truncated_raw_file_fails(tmp_path):
+    traces, _, _ = cases.step_case([0.05])
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) * 2 // 3])
+    result = run_cli("step", "--raw", str(raw))
+    assert result.returncode != 0
+    assert "measure: error:" in result.stderr and ("truncated" in result.stderr or "unreadable" in result.stderr)
+    assert "droop_mv" not in result.stdout
+
+
+def test_garbled_header_fails(tmp_path):
+    traces, _, _ = cases.step_case([0.05])
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    data = raw.read_bytes().replace(b"No. Points:", b"No. P#ints:")
+    raw.write_bytes(data)
+    result = run_cli("step", "--raw", str(raw))
+    assert result.returncode != 0
+    assert "measure: error:" in result.stderr
+    assert "droop_mv" not in result.stdout
+
+
+def test_garbled_data_fails(tmp_path):
+    traces, _, _ = cases.step_case([0.05])
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    data = bytearray(raw.read_bytes())
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    rng = np.random.default_rng(20261221)
+    middle = start + (len(data) - start) // 2
+    data[middle:middle + 4096] = rng.integers(0, 256, 4096, dtype=np.uint8).tobytes()
+    raw.write_bytes(bytes(data))
+    result = run_cli("step", "--raw", str(raw))
+    assert result.returncode != 0
+    assert "measure: error:" in result.stderr
+
+
+def test_missing_raw_file_fails(tmp_path):
+    result = run_cli("step", "--raw", str(tmp_path / "absent.raw"))
+    assert result.returncode != 0
+    assert "no such raw file" in result.stderr
+
+
+def test_missing_trace_fails(tmp_path):
+    traces, _, _ = cases.step_case([0.05])
+    del traces["v(load)"]
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    result = run_cli("step", "--raw", str(raw))
+    assert result.returncode != 0
+    assert "v(load) is missing" in result.stderr
