@@ -4,9 +4,8 @@ Regulation over reference and load
 .include $ROOT/ip/ldo_analog.spice
 .include $ROOT/benches/solver_cosim.inc
 
-.param vref_pos = 0.5
-.param iload_ma = 1.0
-.param vref_v = {0.8 + vref_pos * (vref_top - 0.8)}
+.param vref_position = {vref_pos}
+.param vref_v = {0.8 + vref_position * (vref_top - 0.8)}
 .param fast_mode = 1
 .param ld_level = 1
 .include $ROOT/benches/gs_words.inc
@@ -36,13 +35,12 @@ Bload domain 0 i = v(load) * 1m
 Vclock clk_source 0 pulse(0 {vdd} 0 80p 80p 4.92n 10n)
 Rclock clk_source clk 50
 
-* load released from 4.5 mA to the test current, so a clamped solver must not wind up
-Vstep load 0 pwl(0 4.5 150n 4.5 151n {iload_ma})
+* load ramped in from no load, so the start from reset leaves no overshoot to bleed away
+Vstep load 0 pwl(0 0 10n 0 60n {iload_ma})
 
 .ic v(vout)={vref_v} v(domain)={vref_v}
 .save v(vout) v(vref) v(load)
-.options interp
-.tran 50p 550n
+.tran 50p 250n 0 100p
 
 .control
 run

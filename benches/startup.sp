@@ -38,8 +38,7 @@ Rclock clk_source clk 50
 
 .ic v(vout)=0 v(domain)=0
 .save v(vout) v(vref) v(load)
-.options interp
-.tran 50p 1000n
+.tran 50p 600n 0 100p
 
 .control
 run

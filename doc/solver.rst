@@ -182,6 +182,27 @@ Supply   STA en delay (ns)   Measured (ns)       en22, en23, en63
 Pole radius
 -----------
 
+The loop's characteristic equation is
+
+.. code-block:: text
+
+   (z - 1)^2 ((1 - α_s) z + α_s) + r ((1 - α_t) z + α_t)(a z - b) = 0
+
+where r is the unit current at the corner over the typical unit current behind the word,
+and α_t is the header update time over the period. The solver's own pole at -α_s/(1 - α_s)
+cancels only when α_s equals α_t, and a root crosses z = -1 when r (a + b)(1 - 2 α_t)
+reaches 4 (1 - 2 α_s), so α_s must stay at or below the smallest α_t of its mode.
+``python3 -m ldo.poles`` gives the worst radius for measured corners.
+
+r comes from the unit_current runs at each corner (vout 0.9 V, the corner's vin) over the
+typical-corner current at the same vin and vout in ``benches/gs_words.inc``. The update
+time at typical is the step_fast figure update_ns (3.76 ns, ``signoff sim`` at typ). The
+slow and fast update times below are the typical one shifted by the delay-line and STA
+differences between the corners, and are replaced by the step_fast figures of the sign-off
+run in the run-time note.
+
+RADIUS_TABLE
+
 Tests
 -----
 

@@ -1,0 +1,93 @@
+# scribe-rail: computationally regulated digital LDO on IHP SG13G2
+
+scribe-rail is a digital low-dropout regulator, delivered as hard IP for a power-management
+chip on IHP SG13G2. It feeds a 0.8 to 1.0 V load domain from the 1.08 to 1.32 V input rail
+over -40 to 125 C. At every sampling edge eight clocked comparators quantize the error
+between the output and the reference, and a solver sets the number of conducting header
+units from the regulator's state equation in the same cycle. The solver carries a
+loop-delay term, because the headers switch part of the way through the cycle. Two pins
+select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MHz, up to
+1 mA), and each mode has its own gain word G_S = C_L/(I_D T).
+
+```
+ vref ─┐        ┌──────────── comparator bank ─────────────────────────┐
+ vout ─┼──────► │ twin rppd strings ─► 8 tap pairs ─► 8 StrongARM      │─► 8 NAND SR latches ─► comp[7:0]
+       │        └─────────────────────────────▲────────────────────────┘                          │
+ clk ──┴─► clock buffer (kit cells) ──────────┴──► delay line ─► clk_cmp, clk_upd ───────────────┤
+ fast, gs_fast[9:0], gs_eco[9:0], ld_en, rst_n ──────────────────────────────────────────► solver (SystemVerilog)
+                                                                                                  │ en[63:0]
+ vin ──► header array: 64 sg13_lv PMOS units, each with its own driver ◄─────────────────────────┘
+            └──► vout ──► load domain: 1 nF decap behind 0.5 Ω of grid, load current
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire loads, the solver
+co-simulated from its RTL), unless it is marked otherwise. None is from an extracted layout
+yet, and no model exists yet. Each names the run that made it.
+
+RESULTS_TABLE
+
+The comparator thresholds of the bank, with the clock running at 100 MHz (bench
+`thresholds`, schematic):
+
+THRESHOLD_TABLE
+
+What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
+prints after every sign-off run.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine. The first builds everything and runs the
+main job, the fast-mode load step at the typical corner. It prints the droop, the settling
+and the update delay, and writes a plot of vout to `build/step_fast_typ.png`:
+
+```
+make main
+```
+
+The second builds everything from source, runs the unit tests and then the whole sign-off:
+
+```
+make check
+```
+
+`.ci/run` calls `make check` after it has installed what the build needs.
+
+## Sign-off
+
+The project needs the `signoff` command of the machine. `make check` runs
+`signoff run signoff/ldo.toml`, which simulates every bench of `signoff/ldo.toml` at the
+typical, slow and fast corners of the locked limits (`signoff/ldo.limits.toml`, a copy that
+is never edited) and holds each figure to the specification. The last line of its output is
+the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, `signoff/pending`, with its reason and best figure.
+
+While you design, run one bench at one corner:
+
+```
+signoff sim signoff/ldo.toml step_fast --corner typ
+```
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one hand-written SPICE subcircuit a block |
+| `rtl/` | the solver and its one-vector wrapper for d_cosim |
+| `benches/` | ngspice decks, the co-simulation include and the generated G_S words |
+| `ldo/` | Python: `measure` (waveform figures), `spice` (corner runs outside sign-off), `words` (G_S table), `quiescent` (quiescent-current bench) |
+| `flow/` | synthesis, pre-layout STA and the shim build for the co-simulation library |
+| `tests/` | pytest and the Icarus solver testbench; `tests/cases` holds inputs written here |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, solver note, run times and design-failure notes |
+
+## Tools and packages
+
+The build uses ngspice 45 with XSPICE d_cosim, Verilator through ngspice's vlnggen, Yosys
+with read_slang, OpenSTA and Icarus Verilog, all on the machine, and the IHP SG13G2 kit
+under `$PDK_ROOT`. Python packages come from PyPI into `.venv` (`requirements.txt`). Raw
+files are read with spicelib, which reads ngspice's binary raw format directly. vlnggen's
+own shim sets and reads port bits with a 32-bit shift, which breaks ports wider than 32
+bits, so the build compiles a copy with 64-bit shifts (see
+`doc/failures/solver_cosim_shim.rst`).
