@@ -36,11 +36,11 @@ Vclock clk_source 0 pulse(0 {vdd} 0 80p 80p 4.92n 10n)
 Rclock clk_source clk 50
 
 * load ramped in from no load, so the start from reset leaves no overshoot to bleed away
-Vstep load 0 pwl(0 0 10n 0 60n {iload_ma})
+Vstep load 0 pwl(0 0 10n 0 50n {iload_ma})
 
 .ic v(vout)={vref_v} v(domain)={vref_v}
 .save v(vout) v(vref) v(load)
-.tran 50p 250n 0 100p
+.tran 50p 200n 0 100p
 
 .control
 run

@@ -36,15 +36,15 @@ Vclock clk_source 0 pulse(0 {vdd} 0 80p 80p 19.92n 40n)
 Rclock clk_source clk 50
 
 * load steps 0.1 to 1 mA, 0.3, 13.5 and 26.8 ns after a sampling edge
-* The load falls back over four cycles, so that the loop follows it without an overshoot that
+* The load falls back over six cycles, so that the loop follows it without an overshoot that
 * only the 0.1 mA load could bleed away, and vout is settled again before the next step.
-Vstep load 0 pwl(0 0.1 240.34n 0.1 241.34n 1 640.34n 1 800.34n 0.1
-+ 1053.54n 0.1 1054.54n 1 1453.54n 1 1613.54n 0.1
-+ 1866.84n 0.1 1867.84n 1)
+Vstep load 0 pwl(0 0.1 240.34n 0.1 241.34n 1 640.34n 1 880.34n 0.1
++ 1133.54n 0.1 1134.54n 1 1533.54n 1 1773.54n 0.1
++ 2026.84n 0.1 2027.84n 1)
 
 .ic v(vout)=0.9 v(domain)=0.9
 .save v(vout) v(vref) v(clk) v(load)
-.tran 50p 2267n 0 200p
+.tran 50p 2427n 0 200p
 
 .control
 run

@@ -91,6 +91,17 @@ def load_steps(time, load):
     return crossings(time, load, level, True), crossings(time, load, level, False)
 
 
+def hold_ends(time, load, falls):
+    """Times at which the load starts to leave its high level ahead of each falling edge."""
+    high = float(np.max(load))
+    near = load >= high - 0.02 * (high - float(np.min(load)))
+    ends = []
+    for fall in falls:
+        before = np.nonzero(near & (time <= fall))[0]
+        ends.append(float(time[before[-1]]) if len(before) else float(fall))
+    return np.array(ends)
+
+
 # Step figures
 
 def droop(time, vout, step, period, stop):
@@ -137,6 +148,7 @@ def step_figures(traces, period, vhalf, gates=()):
     rises, falls = load_steps(time, load)
     if len(rises) == 0:
         raise MeasureError("no rising load step found")
+    falls = hold_ends(time, load, falls)
     figures = {"steps": len(rises)}
     droops, settles, updates = [], [], []
     for number, step in enumerate(rises, start=1):

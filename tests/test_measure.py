@@ -64,6 +64,16 @@ def test_step_is_taken_on_its_rising_edge():
     assert figures["settle_cycles"] == cases.settle_of(0.045)
 
 
+def test_slow_release_ends_the_window_where_the_load_leaves_its_level():
+    # A 100 ns release with a 25 mV rise in it must not count as unsettled
+    traces, rises, falls = cases.step_case([0.060], release=100e-9)
+    time = traces["time"]
+    traces["v(vout)"] = traces["v(vout)"] + np.where(time > falls[0], 0.025 * np.clip((time - falls[0]) / 100e-9, 0, 1), 0)
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6)
+    assert figures["droop_mv"] == pytest.approx(60.0, abs=0.3)
+    assert figures["settle_cycles"] == cases.settle_of(0.060)
+
+
 def test_settling_counts_from_the_step_not_the_edge_before():
     traces, rises, _ = cases.step_case([0.060], phases=[9.0e-9])
     figures = measure.step_figures(traces, cases.PERIOD, 0.6)

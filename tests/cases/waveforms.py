@@ -57,7 +57,7 @@ def settle_of(depth, delay=14e-9, tau=8e-9, band=0.010, period=PERIOD):
 
 
 def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phases=None, overshoot=0.03,
-              oscillation=0.0, dt=20e-12):
+              oscillation=0.0, dt=20e-12, release=1e-9):
     """Rising load steps of the given depths, each followed by a falling step.
 
     Each rising step is placed a phase after a clock edge. The falling step gives an
@@ -74,7 +74,7 @@ def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phase
     for rise, fall, depth in zip(rises, falls, depths):
         vout -= response(time, rise, depth)
         vout += response(time, fall, overshoot)
-        load += 4.0 * np.clip((time - rise) / 1e-9, 0, 1) - 4.0 * np.clip((time - fall) / 1e-9, 0, 1)
+        load += 4.0 * np.clip((time - rise) / 1e-9, 0, 1) - 4.0 * np.clip((time - fall) / release, 0, 1)
         if oscillation:
             since = time - rise
             vout += np.where((since > 0) & (time < fall), oscillation * np.sign(np.sin(math.pi * since / PERIOD)), 0)
