@@ -10,15 +10,20 @@ Vref_src vref_src 0 0.9
 Rref vref_src vref 50
 
 * Output domain ramp
-* Sweep 1 mV a clock cycle across -10 to +26 mV about vref, a window of more than five
-* sigma either side of the +6 mV threshold and its systematic shift.
-Vout_src vout_src 0 pwl(0 0.890 20n 0.890 380n 0.926)
+* Sweep 1 mV a clock cycle across -20 to +34 mV about vref, a window of about four sigma
+* either side of the +6 mV threshold at the present offset.
+Vout_src vout_src 0 pwl(0 0.880 20n 0.880 560n 0.934)
 Rout vout_src vout 50
 Cdecap vout 0 1n
 
 * Clock, 100 MHz, 80 ps edges
 Vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
 Rclk clk_src clk 50
+
+* Clock wiring
+* The kickback dummies put many sources and drains on clk, which needs a little capacitance
+* there to avoid a timestep too small.
+Cclk clk 0 20f
 
 * Bank
 * Every comparator stays in place so that comparator 4 sees the kickback of its neighbours.
@@ -52,7 +57,7 @@ Cq7 q7 0 10f
 
 .control
 save vin vout vref q4
-tran 100p 380n
+tran 100p 560n
 let half = v(vin)[0] / 2
 let vd = (v(vout) - v(vref)) * 1000
 

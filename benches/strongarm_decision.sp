@@ -17,15 +17,16 @@ Rout vout_src vout 50
 Cdecap vout 0 1n
 
 * Timed comparator, 1 mV input
-* Each input copies a ladder port: a 4.5 kOhm tap with its 150 fF MIM capacitor. It sits
-* beside the banks on its own inputs, so that the kickback of a bank does not move its 1 mV.
-Vinp inp_src 0 0.781
-Vinn inn_src 0 0.780
-Rinp inp_src inp 4.5k
-Rinn inn_src inn 4.5k
+* Each input copies a ladder port: 5.0 kOhm with its 150 fF MIM capacitor. It sits beside
+* the banks on its own inputs and clock, so that the kickback of a bank does not move its
+* 1 mV and the clock currents can be read apart.
+Vinp inp_src 0 0.801
+Vinn inn_src 0 0.800
+Rinp inp_src inp 5k
+Rinn inn_src inn 5k
 XCinp inp 0 cap_cmim w=10u l=10u
 XCinn inn 0 cap_cmim w=10u l=10u
-Xdut clk_fast inp inn dutp dutn vin_dut 0 strongarm
+Xdut clk_dut inp inn dutp dutn vin_dut 0 strongarm
 XLdut dutn dutp dq dqb vin_dut 0 sr_latch
 Cdq dq 0 10f
 Cdqb dqb 0 10f
@@ -35,6 +36,14 @@ Vclk_fast clk_fast_src 0 pulse(0 {vdd} 2n 80p 80p 4.92n 10n)
 Rclk_fast clk_fast_src clk_fast 50
 Vclk_eco clk_eco_src 0 pulse(0 {vdd} 2n 80p 80p 19.92n 40n)
 Rclk_eco clk_eco_src clk_eco 50
+Vclk_dut clk_dut_src 0 pulse(0 {vdd} 2n 80p 80p 4.92n 10n)
+Rclk_dut clk_dut_src clk_dut 50
+
+* Clock wiring
+* The kickback dummies put many sources and drains on clk, which needs a little capacitance
+* there to avoid a timestep too small.
+Cclk_fast clk_fast 0 20f
+Cclk_eco clk_eco 0 20f
 
 * Banks
 Xfast vout vref clk_fast vin_fast 0
@@ -64,17 +73,22 @@ XLe7 en7 ep7 eq7 eqb7 vin_eco 0 sr_latch
 .ic v(dq)=0 v(dqb)={vdd}
 
 .control
-save clk_fast dutn dq vin_fast i(vfast) i(veco)
+save clk_dut dutn dq vin_fast i(vfast) i(veco) i(vclk_fast) i(vclk_eco)
 tran 50p 162n
 let half = v(vin_fast)[0] / 2
-meas tran t_clk when v(clk_fast)=half rise=1
+meas tran t_clk when v(clk_dut)=half rise=1
 meas tran t_out when v(dutn)=half fall=1
 meas tran t_q when v(dq)=half rise=1
-meas tran t_clk3 when v(clk_fast)=half rise=3
+meas tran t_clk3 when v(clk_dut)=half rise=3
 meas tran t_out3 when v(dutn)=half fall=3
 * Average the bank currents over three economy cycles
 meas tran i_fast avg i(vfast) from=42n to=162n
 meas tran i_eco avg i(veco) from=42n to=162n
+* The clock sources charge the pin on rising edges only, as a buffer would from its supply
+let qin_fast = -i(vclk_fast) * (-i(vclk_fast) gt 0)
+let qin_eco = -i(vclk_eco) * (-i(vclk_eco) gt 0)
+meas tran i_clk_fast avg qin_fast from=42n to=162n
+meas tran i_clk_eco avg qin_eco from=42n to=162n
 let decision = (t_out3 - t_clk3) * 1e9
 let latch = (t_q - t_clk) * 1e9
 let iq_fast = -i_fast * 1e6
@@ -83,6 +97,12 @@ echo "decision_ns = $&decision"
 echo "latch_ns = $&latch"
 echo "bank_iq_fast_ua = $&iq_fast"
 echo "bank_iq_eco_ua = $&iq_eco"
+
+* Charge the clock pin takes, as current from the clock buffer's supply
+let clk_fast = i_clk_fast * 1e6
+let clk_eco = i_clk_eco * 1e6
+echo "bank_clk_fast_ua = $&clk_fast"
+echo "bank_clk_eco_ua = $&clk_eco"
 .endc
 
 .end

@@ -139,15 +139,15 @@ The run writes ``build/solver/timing_CORNER.rpt`` with the setup and hold slack
 of each path group, and ``build/solver/delays_CORNER.inc`` with the clk_upd to
 en delay.
 
-The pre-layout results are listed below. The windows are provisional, because
-they were not yet taken from delay-line runs.
+The pre-layout results below come from ``make build`` in a fresh clone, with the windows
+of the delay_line runs at each corner.
 
 =======  =======================  ===========  =============  ==========  ==========
 Corner   clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 =======  =======================  ===========  =============  ==========  ==========
-typ      1.2, 3.2                 0.60 ns      3.73 ns        0.043 ns    0.226 ns
-slow     1.5, 4.6                 0.90 ns      0.28 ns        0.058 ns    0.335 ns
-fast     0.9, 2.6                 0.76 ns      5.85 ns        0.028 ns    0.157 ns
+typ      1.142, 3.163             0.616 ns     3.727 ns       0.043 ns    0.226 ns
+slow     1.522, 3.922             0.201 ns     0.275 ns       0.058 ns    0.335 ns
+fast     0.868, 2.669             0.863 ns     5.846 ns       0.028 ns    0.157 ns
 =======  =======================  ===========  =============  ==========  ==========
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at
@@ -195,13 +195,25 @@ reaches 4 (1 - 2 α_s), so α_s must stay at or below the smallest α_t of its m
 ``python3 -m ldo.poles`` gives the worst radius for measured corners.
 
 r comes from the unit_current runs at each corner (vout 0.9 V, the corner's vin) over the
-typical-corner current at the same vin and vout in ``benches/gs_words.inc``. The update
-time at typical is the step_fast figure update_ns (3.76 ns, ``signoff sim`` at typ). The
-slow and fast update times below are the typical one shifted by the delay-line and STA
-differences between the corners, and are replaced by the step_fast figures of the sign-off
-run in the run-time note.
+typical-corner current at the same vin and vout in ``benches/gs_words.inc``: 269.7 over
+269.65 uA at typical, 119.7 over 153.3 uA at slow and 534.2 over 395.8 uA at fast. The update
+times are the step_fast figure update_ns at each corner (``signoff sim signoff/ldo.toml
+step_fast --corner CORNER``, schematic).
 
-RADIUS_TABLE
+==========  =====  ===========  =====  ===========  =====  ===========
+Corner      r      update (ns)  α_t    radius,      α_t    radius,
+                                fast   fast mode    eco    economy mode
+==========  =====  ===========  =====  ===========  =====  ===========
+typ         1.00   3.76         0.376  0.658        0.094  0.650
+slow        0.78   4.91         0.491  0.599        0.123  0.503
+fast        1.35   3.11         0.311  0.693        0.078  0.692
+==========  =====  ===========  =====  ===========  =====  ===========
+
+Both α_s values sit below the smallest α_t of their mode (0.311 and 0.078). Over the wider
+box of r from 0.7 to 1.4 and α_t from 0.30 to 0.50 (fast) or 0.075 to 0.125 (economy) the
+worst radius is 0.85 and 0.70. These radii are for the linear loop. The quantizer's levels are
+not proportional to the error (4 mV for an error of 6 to 16 mV), so the transistor runs settle
+more slowly than the radius alone suggests.
 
 Tests
 -----

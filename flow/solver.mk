@@ -54,6 +54,7 @@ $(SOLVER_BUILD)/solver_synth.spice: $(SOLVER_BUILD)/solver_synth.v flow/netlist_
 	python3 flow/netlist_spice.py $< $(SOLVER_CELLS) $@
 
 # Each corner is timed against its own delay-line window
+.PRECIOUS: build/delay_line/%/figures.json
 build/delay_line/%/figures.json: benches/delay_line.sp ip/delay_line.spice
 	python3 -m ldo.spice benches/delay_line.sp --corner $* --out build/delay_line/$*
 

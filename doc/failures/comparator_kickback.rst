@@ -4,38 +4,74 @@ Kickback on the ladder taps
 What failed
 -----------
 
-The first bank tripped tens of millivolts away from its nominal thresholds in the threshold
-testbench, and some comparators never tripped inside the -82 to +82 mV sweep.
+The first bank tripped tens of millivolts away from its nominal thresholds, and some
+comparators never tripped inside the -82 to +82 mV sweep. Every comparator then got its own
+taps, mirrored between the strings, and a 150 fF MIM capacitor on each tap. All eight then
+tripped in order, but the thresholds stayed compressed towards +2 mV with the clock running at
+100 MHz: -46.2, -24.3, -8.3, -2.4, 7.6, 13.6, 31.6 and 53.6 mV at the typical corner (error up
+to 17.8 mV).
 
 Cause
 -----
 
-The input pair draws its channel charge (about 9 fC a device) from the tap at every rising
-clock edge and returns it during precharge. With only the gate on a 5 kOhm tap, the tap dipped
-by about 300 mV and the two inputs of a comparator dipped by different amounts. Three effects
-made the dips unequal:
+A short run held vout at vref and compared every tap pair with its value at the operating
+point, once 20 ps before a sampling edge and once averaged over the 300 ps after it.
 
-- taps shared by several comparators, so one node took several kicks;
-- adjacent taps one unit apart, so a neighbour's kick arrived almost undamped;
-- a series chain of units on one input and a bare tap on the other, which respond differently
-  within the 0.2 ns of integration even when their Thevenin resistances match.
+================  ===================  =====================
+Clock             before the edge      after the edge
+================  ===================  =====================
+100 MHz           -13.7 to +13.0 mV    -13.3 to +12.6 mV
+25 MHz            -0.5 to +0.4 mV      -2.8 to +2.5 mV
+================  ===================  =====================
 
-Equal Thevenin resistance at the two taps of a pair, as first planned, is not enough. The
-whole string responds to the kicks of all eight comparators.
+The disturbance was already there before the edge and almost vanished at 25 MHz, so it is a
+residue that depends on the clock period, not the charge drawn during the decision itself.
+The input devices form their channel (about 20 fC each) at the rising edge and return it
+after the falling edge, partly while the tail floats up through the input pair in weak
+inversion. Eight 150 fF capacitors on one string recover through its common upper part with
+a time constant near 6 ns, so that charge is not gone by the next edge at 100 MHz. How much
+is left at a tap depends on the network behind it. The disturbance was largest on the pairs
+with the longest series chain (-13.3 and +12.6 mV for the +-64 mV pair, -1.3 and +0.6 mV for
+the +-6 mV pair), and it had opposite signs on mirrored pairs.
 
-Fix so far
-----------
+The 50 ohm reference source was ruled out, because a drop at vref would move every vref tap
+the same way and shift all pairs alike.
 
-Every comparator now has its own taps, the taps are mirrored between the strings (the
-comparator for -t uses the heights of the one for +t, swapped), and each input carries a
-150 fF MIM capacitor to vss. All eight comparators then trip in order, but the thresholds are
-still compressed towards zero (about -46 to +54 mV instead of -64 to +64 mV at the typical
-corner). Eight 150 fF capacitors on one string recover through the common upper part of the
-string with a time constant near 6 ns, so the taps do not fully settle between edges.
+Fix
+---
 
-Open
+Two changes were needed together.
+
+- Every strongarm input drives a copy of its input device (6 um by 0.6 um) with source and
+  drain on clk. The dummy holds a channel while clk is low and releases it as clk rises,
+  so each tap exchanges almost no net charge at either edge.
+- Every comparator input has the same arm: one series rppd that makes the port resistance
+  5.0 kOhm at typical, and its own 150 fF capacitor. The string nodes carry no capacitor.
+
+Arms alone, without dummies, were worse at 100 MHz (-18.8 mV for the -32 mV threshold), since
+the arms slow the common recovery further. Dummies of 4 um removed about two thirds of the
+error, and dummies of 7 um expanded the thresholds by up to 2.9 mV at typical. Capacitors of
+50 fF instead of 150 fF left the -64 mV threshold outside its window.
+
+Results
+-------
+
+Largest error of the eight thresholds in the threshold testbench, read in 0.5 mV steps.
+
+=======  ===========  ==========  =====================================================
+Corner   100 MHz      25 MHz      Note
+=======  ===========  ==========  =====================================================
+typ      1.31 mV      1.33 mV     inner pair -6.19 and +6.81 mV at 100 MHz
+slow     2.67 mV      open        -64 mV reads -61.3 mV; +64 mV falsely set at 25 MHz
+fast     1.45 mV      1.65 mV
+=======  ===========  ==========  =====================================================
+
+At the slow corner the 25 MHz section set the +64 mV comparator while vout was near +32 mV
+(read as 35.4 mV). This is the false set of the precharge note, which the stronger d
+precharge devices removed at the fast corner but not at slow.
+
+Cost
 ----
 
-The threshold error is not met. Options that were not tried: the same isolating resistor and
-capacitor on every input, so that both inputs of a pair see the same network, and a sampling
-switch that disconnects the taps while clk is high.
+The dummies load clk. The bank's clock pin takes 64 uA at 100 MHz and 16 uA at 25 MHz at the
+typical corner (71 and 18 uA at fast), which the clock buffer must supply.
