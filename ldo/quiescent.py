@@ -1,12 +1,12 @@
-"""Quiescent current: analog blocks with the co-simulated solver, then the synthesized solver replayed."""
+"""Quiescent current of the regulator at no load"""
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from ldo import measure, spice
 
@@ -15,7 +15,13 @@ PERIOD_S = {1: 10e-9, 0: 40e-9}
 SETTLE_CYCLES = 20
 MEASURE_CYCLES = 20
 REPLAY_CYCLES = 10
-EN_LOAD = "17f"
+EN_LOAD_F = 17e-15
+VREF_V = 0.9
+LIBERTY = {
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
 SOLVER_INPUTS = ["clk_cmp", "clk_upd"] + [f"comp{i}" for i in range(8)]
 
 
@@ -43,7 +49,7 @@ def corner_header(corner, out):
 
 def run(deck_text, out, name):
     deck = out / f"{name}.sp"
-    deck.write_text(deck_text.replace("$ROOT", str(ROOT)))
+    deck.write_text(spice.inline(deck_text))
     (out / ".spiceinit").write_text(spice.spiceinit())
     print(f"quiescent: running {deck.name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True, text=True)
@@ -74,7 +80,7 @@ def analog_deck(header, leaves, fast_mode, period):
         ".include $ROOT/ip/header_array.spice",
         ".include $ROOT/ip/ldo_analog.spice",
         ".include $ROOT/benches/solver_cosim.inc",
-        ".param vref_v = 0.9",
+        f".param vref_v = {VREF_V}",
         ".include $ROOT/benches/gs_words.inc",
         f"Xdut vin 0 vout vref clk {comp} clk_cmp clk_upd {en} ldo_analog",
         f"Xsolver clk_cmp clk_upd rst_n fast ld_en {comp} {en} vin 0 solver_cosim",
@@ -110,59 +116,207 @@ def analog_deck(header, leaves, fast_mode, period):
     ]) + "\n"
 
 
-def pwl_points(time, wave, tolerance=2e-3):
-    """Corner points of a wave: samples where it moves, plus the ends of flat runs."""
-    moving = np.abs(np.diff(wave)) > tolerance
-    keep = np.zeros(len(wave), dtype=bool)
-    keep[0] = keep[-1] = True
-    keep[:-1] |= moving
-    keep[1:] |= moving
-    return " ".join(f"{t:.5g} {v:.4g}" for t, v in zip(time[keep], wave[keep]))
+# Solver share from the kit's Liberty, with the switching activity of the replayed inputs
+#
+# A transistor-level replay of the synthesized solver (about 45,000 PSP devices) spends
+# minutes in matrix setup alone and never reaches its operating point in a CI run,
+# so the solver's current is a Liberty estimate and carries that name.
+
+def gain_words(vdd, vref):
+    """G_S words as the sign-off decks compute them from benches/gs_words.inc."""
+    names = {"vdd": vdd, "vref_v": vref, "min": min, "max": max, "floor": math.floor}
+    words = {}
+    for line in (ROOT / "benches" / "gs_words.inc").read_text().splitlines():
+        match = re.match(r"\.param\s+(gs_\w+_word)\s*=\s*\{(.*)\}\s*$", line)
+        if match:
+            words[match.group(1)] = int(eval(match.group(2), {"__builtins__": {}}, names))
+    if set(words) != {"gs_fast_word", "gs_eco_word"}:
+        raise QuiescentError(f"gs_words.inc defines {sorted(words)}, not the two G_S words")
+    return words
 
 
-def replay_deck(header, traces, fast_mode, period):
-    stop = float(traces["time"][-1])
-    start = stop - REPLAY_CYCLES * period
+def logic_edges(time, wave, vdd):
+    """Initial level and edge times of a recorded wave, with hysteresis at 30 and 70 % of vdd."""
+    low, high = 0.3 * vdd, 0.7 * vdd
+    initial = level = int(wave[0] > vdd / 2)
+    edges = []
+    for index in range(1, len(wave)):
+        if level and wave[index] < low:
+            level = 0
+        elif not level and wave[index] > high:
+            level = 1
+        else:
+            continue
+        t0, t1 = time[index - 1], time[index]
+        v0, v1 = wave[index - 1], wave[index]
+        edges.append((t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1, level))
+    return initial, edges
+
+
+def replay_bench(traces, words, fast_mode, period, vdd):
+    """Icarus bench that holds reset over one cycle, then dumps ten replayed cycles."""
     time = traces["time"]
-    keep = time >= start - period
-    shifted = time[keep] - (start - period)
-    comp = " ".join(f"comp{i}" for i in range(8))
-    en = " ".join(f"en{i}" for i in range(64))
-    gs_fast = " ".join(f"gsf{i}" for i in range(10))
-    gs_eco = " ".join(f"gse{i}" for i in range(10))
-    lines = [
-        "Quiescent current of the synthesized solver",
-        *header,
-        f".include {kit_cells()}",
-        ".include $ROOT/build/solver/solver_synth.spice",
-        ".param vref_v = 0.9",
-        ".include $ROOT/benches/gs_words.inc",
-        f"Xsolver clk_cmp clk_upd rst_n fast ld_en {comp} {gs_fast} {gs_eco} {en} vsolver 0 solver",
-        "Vsolver vsolver 0 {vdd}",
-        "Vreset rst_n 0 pwl(0 0 1n 0 1.1n {vdd})",
-        f"Vmode fast 0 {{vdd * {fast_mode}}}",
-        "Vloop_delay ld_en 0 {vdd}",
-    ]
-    for bit in range(10):
-        lines.append(f"Vgsf{bit} gsf{bit} 0 {{vdd * (floor(gs_fast_word / {2 ** bit}) - 2 * floor(gs_fast_word / {2 ** (bit + 1)}))}}")
-        lines.append(f"Vgse{bit} gse{bit} 0 {{vdd * (floor(gs_eco_word / {2 ** bit}) - 2 * floor(gs_eco_word / {2 ** (bit + 1)}))}}")
+    stop = float(time[-1])
+    start = stop - REPLAY_CYCLES * period
+    first = start - period
+    keep = time >= first
+    shifted = time[keep] - first
+
+    initial = {}
+    events = []
     for node in SOLVER_INPUTS:
-        lines.append(f"Vreplay_{node} {node} 0 pwl({pwl_points(shifted, traces[f'v({node})'][keep])})")
-    for bit in range(64):
-        lines.append(f"Cload_en{bit} en{bit} 0 {EN_LOAD}")
-    replay_stop = (REPLAY_CYCLES + 1) * period
+        level, edges = logic_edges(shifted, traces[f"v({node})"][keep], vdd)
+        target = f"comp[{node[4:]}]" if node.startswith("comp") else node
+        initial[target] = level
+        events += [(round(t * 1e12), target, value) for t, value in edges]
+
+    # Release reset midway between the two clock edges around the end of the first cycle
+    clock_edges = sorted(t for t, target, _ in events if target.startswith("clk"))
+    boundary = round(period * 1e12)
+    before = max((t for t in clock_edges if t <= boundary), default=0)
+    after = min((t for t in clock_edges if t > boundary), default=boundary + 1000)
+    events.append(((before + after) // 2, "rst_n", 1))
+    events.sort()
+
+    lines = [
+        "`timescale 1ps/1ps",
+        "module replay;",
+        "    reg clk_cmp, clk_upd, rst_n;",
+        "    reg [7:0] comp;",
+        "    wire [63:0] en;",
+        f"    solver dut (.clk_cmp(clk_cmp), .clk_upd(clk_upd), .rst_n(rst_n), .fast(1'b{fast_mode}), .ld_en(1'b1),",
+        f"        .comp(comp), .gs_fast(10'd{words['gs_fast_word']}), .gs_eco(10'd{words['gs_eco_word']}), .en(en));",
+        "",
+        "    initial begin",
+        "        rst_n = 1'b0;",
+    ]
+    lines += [f"        {target} = 1'b{level};" for target, level in initial.items()]
+    now = 0
+    for t, target, value in events:
+        if t > now:
+            lines.append(f"        #{t - now};")
+            now = t
+        lines.append(f"        {target} = 1'b{value};")
     lines += [
-        ".save i(Vsolver)",
-        f".tran 20p {replay_stop:.4g}",
-        ".control",
-        "run",
-        f"meas tran solver_avg avg i(Vsolver) from={period:.4g} to={replay_stop:.4g}",
-        "let solver_ua = -solver_avg * 1e6",
-        'echo "solver_ua = $&solver_ua"',
-        ".endc",
-        ".end",
+        "    end",
+        "",
+        "    initial begin",
+        f"        #{round(period * 1e12)};",
+        '        $dumpfile("solver.vcd");',
+        "        $dumpvars(0, dut);",
+        f"        #{round(REPLAY_CYCLES * period * 1e12)};",
+        "        $dumpall;",
+        '        $display("replay: %0d ps simulated, en %h", $time, en);',
+        "        $finish;",
+        "    end",
+        "endmodule",
     ]
     return "\n".join(lines) + "\n"
+
+
+def groups(text):
+    """Spans of every Liberty group, as (header start, body start, end) with the end past its brace."""
+    spans = []
+    stack = []
+    line_start = 0
+    for index, char in enumerate(text):
+        if char == "\n":
+            line_start = index + 1
+        elif char == "{":
+            stack.append((line_start, index + 1))
+        elif char == "}":
+            start, body = stack.pop()
+            spans.append((start, body, index + 1))
+    return spans
+
+
+def liberty_with_default_conditions(source, target):
+    """Copy a Liberty file, giving the when-less internal_power group of an input pin the complement of its when groups.
+
+    OpenSTA adds such a default group at full weight on top of the when groups, which doubles
+    a flip-flop's clock energy. A transistor-level run of one sg13g2_dfrbpq_1 at typical gave
+    20.7 fJ a clock cycle, the when groups 21.5 fJ and OpenSTA 53 fJ. With the complement as
+    its condition, the default group only counts in the states that no when group covers.
+    """
+    text = source.read_text()
+    spans = groups(text)
+    inserts = []
+    for start, body, end in spans:
+        if not re.match(r"\s*pin\s*\(", text[start:body]):
+            continue
+        if not re.search(r'direction\s*:\s*"?input"?', text[body:end]):
+            continue
+        powers = [(b, e) for s, b, e in spans
+                  if body <= s and e < end and re.match(r"\s*internal_power\s*\(", text[s:b])]
+        conditions = []
+        defaults = []
+        for power_body, power_end in powers:
+            when = re.search(r'\bwhen\s*:\s*"([^"]*)"', text[power_body:power_end])
+            if when:
+                conditions.append(when.group(1))
+            else:
+                defaults.append(power_body)
+        if conditions and defaults:
+            complement = "!(" + " + ".join(f"({condition})" for condition in conditions) + ")"
+            inserts += [(position, f'\n        when : "{complement}";') for position in defaults]
+    pieces = []
+    last = 0
+    for position, line in sorted(inserts):
+        pieces += [text[last:position], line]
+        last = position
+    pieces.append(text[last:])
+    target.write_text("".join(pieces))
+    return len(inserts)
+
+
+def command(arguments, out, name, env=None):
+    print(f"quiescent: running {' '.join(str(a) for a in arguments[:2])} ({name})", file=sys.stderr)
+    try:
+        result = subprocess.run(arguments, cwd=out, capture_output=True, text=True, env=env)
+    except FileNotFoundError as error:
+        raise QuiescentError(f"{name}: {arguments[0]} is not installed ({error})") from error
+    log = result.stdout + result.stderr
+    (out / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise QuiescentError(f"{name}: exit {result.returncode}; see {out / (name + '.log')}")
+    return log
+
+
+def solver_liberty(traces, corner, fast_mode, period, out):
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+    words = gain_words(vdd, VREF_V)
+    (out / "replay.v").write_text(replay_bench(traces, words, fast_mode, period, vdd))
+
+    # Simulate the netlist with the kit's cell models
+    vcd = out / "solver.vcd"
+    vcd.unlink(missing_ok=True)
+    models = kit_cells().parents[1] / "verilog"
+    command(["iverilog", "-g2012", "-o", "replay.vvp", "replay.v", str(ROOT / "build/solver/solver_synth.v"),
+             str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")], out, "iverilog")
+    log = command(["vvp", "-n", "replay.vvp"], out, "vvp")
+    if "replay:" not in log or not vcd.is_file() or vcd.stat().st_size == 0:
+        raise QuiescentError(f"the replay did not finish or wrote no {vcd.name}; see {out / 'vvp.log'}")
+
+    # Read the activity into OpenSTA at the corner's Liberty
+    liberty = out / "solver_power.lib"
+    changed = liberty_with_default_conditions(kit_cells().parents[1] / "lib" / LIBERTY[corner], liberty)
+    print(f"quiescent: conditioned {changed} default internal_power groups of input pins", file=sys.stderr)
+    if changed == 0:
+        raise QuiescentError(f"no default internal_power group found in {LIBERTY[corner]}")
+    env = dict(os.environ, LIBERTY=str(liberty), VDD=f"{vdd:g}", VCD=str(vcd), PERIOD_NS=f"{period * 1e9:g}",
+               EN_LOAD_PF=f"{EN_LOAD_F * 1e12:g}")
+    log = command(["sta", "-no_init", "-exit", str(ROOT / "flow" / "power.tcl")], out, "power", env)
+    figures = spice.parse_figures(log)
+    for name in ("cell_power_w", "input_power_w"):
+        if name not in figures:
+            raise QuiescentError(f"power.tcl printed no {name}; see {out / 'power.log'}")
+    annotated = re.search(r"Annotated (\d+) pin activities", log)
+    if not annotated or int(annotated.group(1)) == 0:
+        raise QuiescentError(f"the VCD annotated no pin of the netlist; see {out / 'power.log'}")
+    return {
+        "cell_ua": figures["cell_power_w"] / vdd * 1e6,
+        "input_ua": figures["input_power_w"] / vdd * 1e6,
+    }
 
 
 def main(argv=None):
@@ -177,18 +331,23 @@ def main(argv=None):
     header = corner_header(args.corner, out)
     try:
         analog = run(analog_deck(header, leaf_netlist(out), args.fast_mode, period), out, "analog")
+        for name in ("analog_ua", "decap_ua"):
+            if name not in analog:
+                raise QuiescentError(f"the analog run printed no {name}; see {out / 'analog.log'}")
         traces = measure.load(out / "replay.raw", [f"v({node})" for node in SOLVER_INPUTS])
-        solver = run(replay_deck(header, traces, args.fast_mode, period), out, "solver")
-        for name, figures in (("analog_ua", analog), ("solver_ua", solver)):
-            if name not in figures:
-                raise QuiescentError(f"{name} was not printed")
+        solver = solver_liberty(traces, args.corner, args.fast_mode, period, out)
     except (QuiescentError, measure.MeasureError) as error:
         print(f"quiescent: error: {error}", file=sys.stderr)
         return 1
-    total_ma = (analog["analog_ua"] + solver["solver_ua"]) * 1e-3
+
+    # Sum the shares, the solver's from Liberty
+    solver_ua = solver["cell_ua"] + solver["input_ua"]
+    total_ma = (analog["analog_ua"] + solver_ua) * 1e-3
     print(f"iq_analog_ua = {analog['analog_ua']:.4g}")
     print(f"iq_decap_ua = {analog['decap_ua']:.4g}")
-    print(f"iq_solver_ua = {solver['solver_ua']:.4g}")
+    print(f"iq_solver_cells_liberty_ua = {solver['cell_ua']:.4g}")
+    print(f"iq_solver_inputs_liberty_ua = {solver['input_ua']:.4g}")
+    print(f"iq_solver_liberty_ua = {solver_ua:.4g}")
     print(f"iq_ma = {total_ma:.4g}")
     return 0
 
