@@ -36,11 +36,11 @@ Vclock clk_source 0 pulse(0 {vdd} 0 80p 80p 4.92n 10n)
 Rclock clk_source clk 50
 
 * load steps 0.5 to 4.5 mA, 0.3, 3.5 and 6.8 ns after a sampling edge
-* The load falls back over 100 ns, so that the loop follows it without an overshoot that only
-* the 0.5 mA load could bleed away, and vout is settled again before the next step.
+* The load falls back over 100 ns, and vout is given 160 ns to bleed its overshoot at 0.5 mA
+* (a header array cannot pull vout down), so that every step starts from a settled output.
 Vstep load 0 pwl(0 0.5 60.34n 0.5 61.34n 4.5 160.34n 4.5 260.34n 0.5
-+ 323.54n 0.5 324.54n 4.5 423.54n 4.5 523.54n 0.5
-+ 586.84n 0.5 587.84n 4.5)
++ 423.54n 0.5 424.54n 4.5 523.54n 4.5 623.54n 0.5
++ 786.84n 0.5 787.84n 4.5)
 
 .ic v(vout)=0.9 v(domain)=0.9
 .save v(vout) v(vref) v(clk) v(load)
@@ -52,7 +52,7 @@ Vstep load 0 pwl(0 0.5 60.34n 0.5 61.34n 4.5 160.34n 4.5 260.34n 0.5
 .save v(xdut.xheaders.xunit40.gate) v(xdut.xheaders.xunit41.gate) v(xdut.xheaders.xunit42.gate) v(xdut.xheaders.xunit43.gate) v(xdut.xheaders.xunit44.gate) v(xdut.xheaders.xunit45.gate) v(xdut.xheaders.xunit46.gate) v(xdut.xheaders.xunit47.gate)
 .save v(xdut.xheaders.xunit48.gate) v(xdut.xheaders.xunit49.gate) v(xdut.xheaders.xunit50.gate) v(xdut.xheaders.xunit51.gate) v(xdut.xheaders.xunit52.gate) v(xdut.xheaders.xunit53.gate) v(xdut.xheaders.xunit54.gate) v(xdut.xheaders.xunit55.gate)
 .save v(xdut.xheaders.xunit56.gate) v(xdut.xheaders.xunit57.gate) v(xdut.xheaders.xunit58.gate) v(xdut.xheaders.xunit59.gate) v(xdut.xheaders.xunit60.gate) v(xdut.xheaders.xunit61.gate) v(xdut.xheaders.xunit62.gate) v(xdut.xheaders.xunit63.gate)
-.tran 20p 687n 0 100p
+.tran 20p 887n 0 100p
 
 .control
 run

@@ -51,8 +51,10 @@ severity, the fix taken into the plan, and the test or run that covers it. A tes
      - Serious
      - After a clamp the next cycle drops the b term, and the α_s term uses applied counts.
      - Now: the R4 case of the Icarus solver testbench (k held at 0, ê from -22 to -4 mV
-       must not raise k); regulation releases every load from 4.5 mA before it measures,
-       so the 0.1 mA points follow a release.
+       must not raise k), run by ``make test`` and by the solver_bench row. Later:
+       regulation at 0.1 mA after a release from 4.5 mA. The regulation bench ramps its load
+       in from no load, because the overshoot of a release takes about 1 µs to bleed at
+       0.1 mA.
    * - R5
      - XSPICE bridges default to 1 ns, which moves the update to about 6.5 ns at slow and
        raises the benched α_t at typical to about 0.53, hiding R1.
@@ -60,8 +62,10 @@ severity, the fix taken into the plan, and the test or run that covers it. A tes
      - Every bridge delay written out: 1 ps on inputs, the corner's STA clk_upd to en delay
        on the d_cosim outputs.
      - Now: ``tests/cases/solver_cosim_order.sp`` (run by ``make solver-cosim-check``)
-       shows the written delay lands; update_ns in step_fast. Later: an automatic check that
-       update_ns equals delay line plus STA plus driver within 0.1 ns.
+       shows the written delay lands, ``tests/test_cosim.py`` checks the library cycle by
+       cycle against the reference model, and step_fast prints update_ns at every corner.
+       Later: an automatic check that update_ns equals delay line plus STA plus driver
+       within 0.1 ns.
    * - R6
      - Taps at 0.84 and 0.90 of a 40 kΩ string see 5.0 and 3.6 kΩ, so kickback leaves an
        estimated 4 to 15 mV of systematic threshold shift that the sigma-only offset row
@@ -83,7 +87,9 @@ severity, the fix taken into the plan, and the test or run that covers it. A tes
      - A command bench: the analog blocks with d_cosim to steady state, then the solver
        alone replaying the recorded inputs.
      - Now: the quiescent bench (``ldo/quiescent.py``) and the measured run times in the
-       run-time note. See the pending list for the solver part.
+       run-time note. The solver's share is a Liberty estimate from a gate-level replay of
+       the recorded inputs, because the transistor-level replay ran at about 400 s per
+       simulated ns. It stands on the pending list until a transistor-level figure exists.
    * - R9
      - At the slow corner the worst pole radius (0.74 to 0.80) needs about 7 cycles to
        settle, and an array of exactly 5 mA leaves 0.5 mA of recovery.

@@ -12,8 +12,9 @@ from ldo import measure, spice
 
 ROOT = spice.ROOT
 PERIOD_S = {1: 10e-9, 0: 40e-9}
-SETTLE_CYCLES = 20
-MEASURE_CYCLES = 20
+# Cycles to settle and to average over, by mode; economy cycles are four times longer
+SETTLE_CYCLES = {1: 20, 0: 8}
+MEASURE_CYCLES = {1: 20, 0: 12}
 REPLAY_CYCLES = 10
 EN_LOAD_F = 17e-15
 VREF_V = 0.9
@@ -68,8 +69,8 @@ def run(deck_text, out, name):
 def analog_deck(header, leaves, fast_mode, period):
     comp = " ".join(f"comp{i}" for i in range(8))
     en = " ".join(f"en{i}" for i in range(64))
-    start = SETTLE_CYCLES * period
-    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * period
+    start = SETTLE_CYCLES[fast_mode] * period
+    stop = (SETTLE_CYCLES[fast_mode] + MEASURE_CYCLES[fast_mode]) * period
     replay = stop - REPLAY_CYCLES * period
     width = period / 2 - 80e-12
     saves = " ".join(f"v({node})" for node in SOLVER_INPUTS)

@@ -22,16 +22,46 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, the solver
-co-simulated from its RTL), unless it is marked otherwise. None is from an extracted layout
-yet, and no model exists yet. Each names the run that made it.
+No figure is from an extracted layout yet, and no model exists yet. Each figure names the run
+that made it.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | Kind | Run |
+|---|---|---|---|---|---|---|
+| droop_fast, 0.5 to 4.5 mA, 1 nF | at most 95 mV | 60.9 | 77.8 | 63.4 | schematic | step_fast, A |
+| settle_fast, to 10 mV of final | at most 6 cycles | 11 | 7 | 12 | schematic, **missed** | step_fast, A |
+| update_delay, edge to headers | at most 6 ns at slow | 3.65 | 4.67 | 3.04 | schematic | step_fast, A |
+| droop_eco, 0.1 to 1 mA, 1 nF | at most 80 mV | 64.8 | 56.2 | 64.4 | schematic | step_eco, B |
+| regulates, start from reset at 2 mA | at most 15 mV | 3.48 | 1.07 | 3.49 | schematic | startup, B |
+| mean_error, 0.1 to 4.5 mA, vref 0.8 V to top | at most 15 mV | 11.1 worst | 9.0 worst | 10.2 worst | schematic | regulation, B |
+| comparator_offset, sigma of 30 samples | at most 5 mV | 5.79 (29 samples) | | | schematic, **missed** | comparator_offset, B |
+| iq_fast, no load | at most 1 mA | 0.876 | | | schematic plus Liberty estimate of the solver | quiescent, B |
+| iq_eco, no load | at most 0.3 mA | 0.223 | | | schematic plus Liberty estimate of the solver | quiescent, B |
+| solver_bench, failures | 0 | 0 of 220 checks | | | RTL in Icarus | solver_bench, B |
+| solver_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | solver_reset, B |
+| model_droop and the stretch rows | | not built | | | model | |
+| flow rows | | not built | | | layout | |
+
+Run A is `signoff sim signoff/ldo.toml step_fast --corner CORNER` on the final step_fast deck.
+Run B is `signoff run signoff/ldo.toml` in the working tree before the last CI run. A figure
+marked schematic comes from transistors with estimated wire loads and the solver
+co-simulated from its RTL. The quiescent rows add a Liberty estimate of the synthesized
+solver, from a gate-level replay of the recorded inputs, to the transistor-level analog
+share (241 uA in fast mode, 96 uA in economy mode), because a transistor-level replay of the
+4,483-cell netlist runs at about 400 s per simulated ns.
 
 The comparator thresholds of the bank, with the clock running at 100 MHz (bench
 `thresholds`, schematic):
 
-THRESHOLD_TABLE
+| Comparator | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| nominal (mV) | -64 | -32 | -16 | -6 | +6 | +16 | +32 | +64 |
+| typ, 100 MHz | -62.7 | -31.2 | -16.2 | -6.2 | +6.8 | +16.8 | +32.8 | +63.3 |
+| typ, 25 MHz | -62.7 | -31.7 | -16.7 | -6.7 | +6.3 | +15.5 | +32.3 | +62.8 |
+| slow, 100 MHz | -61.3 | -30.3 | -15.3 | -5.8 | +6.2 | +16.2 | +31.7 | +62.7 |
+| fast, 100 MHz | -64.0 | -32.0 | -16.5 | -6.5 | +7.0 | +17.5 | +33.5 | +64.0 |
+
+The sweep resolves each threshold to 0.5 mV. At the slow corner and 25 MHz the +64 mV
+comparator sets falsely near +35 mV, which is on the pending list.
 
 What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
 prints after every sign-off run.
