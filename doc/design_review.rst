@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who took no part in it and saw
-only the requirements and the plan. They worked concrete cases by hand on the plan's own
-equations and reported only faults they could show. The table keeps each finding, its
-severity, the fix taken into the plan, and the test or run that covers it. A test marked
+The architecture was reviewed before any design work by reviewers who took no part in it and
+saw only the requirements and the architecture. They worked concrete cases by hand on its
+own equations and reported only faults they could show. The table keeps each finding, its
+severity, the fix taken into the architecture, and the test or run that covers it. A test marked
 *later* does not exist yet and stands on the pending list (``signoff/pending``).
 
 .. list-table::

@@ -21,14 +21,18 @@ solver_bench      1           1 min          under 0.1 min           0
 solver_reset      1 (+1)      1 min          under 0.1 min           0
 ================  ==========  =============  ======================  ===================
 
-The spec check of that run took 48 minutes of wall time (2,876 s), against the plan's aim of
+The spec check of that run took 48 minutes of wall time (2,876 s), against the architecture's aim of
 30 minutes for the whole of CI. Three benches are over their targets:
 
 - step_fast gives vout 160 ns after each load release to bleed its overshoot, because a
   header array cannot pull the output down and every step must start from a settled output.
 - regulation simulates 200 ns a point, of which the first 100 ns take the loop from reset
   to its load, and runs 27 points.
-- startup runs 600 ns from reset, against 3 minutes in the plan.
+- startup runs 600 ns from reset, against 3 minutes in the architecture's CPU table.
+
+The whole of ``.ci/run`` on a fresh clone of commit a1e2564 took 3,407 s (57 minutes): the
+build about 5 minutes, the unit tests under a minute, the spec check 2,604 s and the two
+planted faults 461 s. That is within the 120-minute limit and over the 30-minute aim.
 
 The next step to shorten them is to start the loop benches from a settled state rather than
 from reset, which needs the solver's registers to start at a given k.

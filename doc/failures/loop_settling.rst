@@ -6,8 +6,8 @@ slow and 12 at fast, against 6 cycles. The first step of the bench, which starts
 output settled since reset, settles in 6 cycles at typical and slow. Droop meets its limit at
 every corner (60.9, 77.8 and 63.4 mV).
 
-Attempt 1 (this first cut) uses the plan's solver constants (α_s 0.25, a 1.2, b 0.9) and the
-plan's levels (ê = 4, 22, 46 and 100 mV). Two effects stretch the tail. The inner level of
+Attempt 1 (this first cut) uses the architecture's solver constants (α_s 0.25, a 1.2, b 0.9) and its
+levels (ê = 4, 22, 46 and 100 mV). Two effects stretch the tail. The inner level of
 4 mV corrects an error of 6 to 16 mV by about 0.6 units a cycle at typical, so the last
 10 mV take several cycles. After a large correction the b term of the next cycle removes most
 of it again, and vout swings through the 16 to 32 mV band once or twice before it enters the

@@ -42,7 +42,10 @@ that made it.
 | flow rows | | not built | | | layout | |
 
 Run A is `signoff sim signoff/ldo.toml step_fast --corner CORNER` on the final step_fast deck.
-Run B is `signoff run signoff/ldo.toml` in the working tree before the last CI run. A figure
+Run B is `signoff run signoff/ldo.toml` as `.ci/run` runs it on a fresh clone of commit
+a1e2564, with an empty HOME. It gave the same step_fast figures as run A, ended
+`SIGNOFF OPEN` with every miss on the pending list, and took 57 minutes of wall time on
+8 cores (3,407 s, of which the spec check took 2,604 s and the planted faults 461 s). A figure
 marked schematic comes from transistors with estimated wire loads and the solver
 co-simulated from its RTL. The quiescent rows add a Liberty estimate of the synthesized
 solver, from a gate-level replay of the recorded inputs, to the transistor-level analog
@@ -63,8 +66,14 @@ The comparator thresholds of the bank, with the clock running at 100 MHz (bench
 The sweep resolves each threshold to 0.5 mV. At the slow corner and 25 MHz the +64 mV
 comparator sets falsely near +35 mV, which is on the pending list.
 
+The fast-mode step at typical (run A, plotted by `python3 -m ldo.measure step --png`):
+
+![Fast-mode load steps at typical](doc/plots/step_fast_typ.png)
+
 What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
-prints after every sign-off run.
+prints after every sign-off run. Note that a start from reset overshoots to about 1.08 V at
+typical before it settles, because the first corrections saturate the header count, and
+that at light load the output rests 10 to 15 mV below vref at typical.
 
 ## Getting started
 
@@ -107,7 +116,7 @@ signoff sim signoff/ldo.toml step_fast --corner typ
 | `rtl/` | the solver and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice decks, the co-simulation include and the generated G_S words |
 | `ldo/` | Python: `measure` (waveform figures), `spice` (corner runs outside sign-off), `words` (G_S table), `quiescent` (quiescent-current bench) |
-| `flow/` | synthesis, pre-layout STA and the shim build for the co-simulation library |
+| `flow/` | synthesis, pre-layout STA, the solver's power from a replay (`power.tcl`) and the shim build for the co-simulation library |
 | `tests/` | pytest and the Icarus solver testbench; `tests/cases` holds inputs written here |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, solver note, run times and design-failure notes |
