@@ -3,7 +3,7 @@
 .subckt strongarm clk inp inn outp outn vin vss
 
 * Tail switch
-* Four times the input device's width per finger gives 0.36 ns decision at typical.
+* A 4 um tail in two fingers gives a 0.36 ns decision at typical.
 XM1 tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * Input pair

@@ -52,8 +52,8 @@ solver, from a gate-level replay of the recorded inputs, to the transistor-level
 share (241 uA in fast mode, 96 uA in economy mode), because a transistor-level replay of the
 4,483-cell netlist runs at about 400 s per simulated ns.
 
-The comparator thresholds of the bank, with the clock running at 100 MHz (bench
-`thresholds`, schematic):
+The comparator thresholds of the bank, with the clock running (schematic; each row is
+`signoff sim signoff/ldo.toml thresholds --corner CORNER` on the bank of commit a1e2564):
 
 | Comparator | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
