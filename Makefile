@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup build main test check signoff whole ablate words solver-test layout flow model datasheet clean
+.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings solver-test layout flow model datasheet clean
 
 all: build
 
@@ -42,10 +42,14 @@ test: build
 # Run the tests, then the whole sign-off, then print what stays open
 check: test signoff
 
-signoff: build
-	signoff run signoff/ldo.toml
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# Both configurations run even when the first fails, so that every verdict is printed
+signoff: build layout
+	@status=0; \
+	signoff run signoff/ldo.toml || status=1; \
+	signoff run signoff/comparator_bank.toml || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # Run the step benches at every corner
 whole: build
@@ -53,6 +57,38 @@ whole: build
 		signoff sim signoff/ldo.toml step_fast --corner $$c; \
 		signoff sim signoff/ldo.toml step_eco --corner $$c; \
 	done
+
+# Start from reset with no load and at vref_top over the corners, recorded in doc/startup.rst
+startup-sweep: build
+	$(PYTHON) -m ldo.startup -j 3
+
+# Run the block benches once at the crossings that the corners leave out, outside CI
+# The corners go in a configuration under build/, because a corner in signoff/ldo.toml would join every row.
+CROSSING_BENCHES ?= strongarm_decision delay_line unit_current
+CROSSING_CORNERS ?= slow_cold,fast_hot_low,fast_wcs,slow_bcs
+CROSSING_OUT ?= build/crossings
+CROSSING_FLAGS ?=
+
+crossings: build
+	mkdir -p $(CROSSING_OUT)
+	printf '%s\n' 'include = "signoff/ldo.toml"' '' \
+	    '[[corner]]' 'name = "slow_cold"' 'process = "ss"' 'vdd = 1.08' 'temp = -40' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 0.93 }' '' \
+	    '[[corner]]' 'name = "fast_hot_low"' 'process = "ff"' 'vdd = 1.08' 'temp = 125' \
+	    'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = { vref_top = 0.93 }' '' \
+	    '[[corner]]' 'name = "fast_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = -40' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 1.0 }' '' \
+	    '[[corner]]' 'name = "slow_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 125' \
+	    'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' 'params = { vref_top = 0.93 }' \
+	    > $(CROSSING_OUT)/crossings.toml
+	signoff sim $(CROSSING_OUT)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
+	    $(CROSSING_FLAGS) --out $(CROSSING_OUT)/sim
+
+# Draw the comparator bank
+layout: build/layout/comparator_bank.gds
+
+build/layout/comparator_bank.gds: layout/comparator_bank.py ip/strongarm.spice ip/ladder.spice
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $$PYTHON_EXE layout/comparator_bank.py
 
 clean:
 	rm -rf build

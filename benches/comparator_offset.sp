@@ -2,6 +2,9 @@
 
 .include $ROOT/ip/comparator_bank.spice
 
+* Probe level about vref
+.param dv = 0
+
 * Supply
 Vvin vin 0 {vdd}
 
@@ -9,10 +12,8 @@ Vvin vin 0 {vdd}
 Vref_src vref_src 0 0.9
 Rref vref_src vref 50
 
-* Output domain ramp
-* Sweep 1 mV a clock cycle across -20 to +34 mV about vref, a window of about four sigma
-* either side of the +6 mV threshold at the present offset.
-Vout_src vout_src 0 pwl(0 0.880 20n 0.880 560n 0.934)
+* Output domain, held at vref + dv
+Vout_src vout_src vref_src {dv}
 Rout vout_src vout 50
 Cdecap vout 0 1n
 
@@ -56,17 +57,48 @@ Cq7 q7 0 10f
 .ic v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd} v(qb6)={vdd} v(qb7)={vdd}
 
 .control
-save vin vout vref q4
-tran 100p 560n
-let half = v(vin)[0] / 2
-let vd = (v(vout) - v(vref)) * 1000
+save vin q4
 
-* Read the trip of comparator 4
-* Half a 1 mV step is taken off, as the trip lies between two samples.
-meas tran t_trip when v(q4)=half rise=1
-meas tran vd_trip find vd at=t_trip
-let offset = vd_trip - 0.5 - 6
-echo "offset_mv = $&offset"
+* Bisect the trip of comparator 4
+* Each probe holds vout at one level for four clock cycles and reads the latch after the
+* fourth decision, so the kickback residue on the taps builds up as in use. The search
+* spans 32 mV either side of the +6 mV threshold, and a sample whose trip lies outside
+* prints no figure.
+* The search bounds are shell variables, because every tran opens a new plot.
+set lo = -26
+set hi = 38
+set inside = 1
+foreach side 0 1
+  let probe = $lo + $side * ($hi - $lo)
+  let probe_v = probe / 1000
+  alterparam dv = $&probe_v
+  reset
+  tran 100p 39.5n
+  meas tran q_end find v(q4) at=39.4n
+  let above = q_end gt v(vin)[0] / 2
+  if above ne $side
+    set inside = 0
+  end
+end
+if $inside
+  repeat 8
+    let probe = ($lo + $hi) / 2
+    let probe_v = probe / 1000
+    alterparam dv = $&probe_v
+    reset
+    tran 100p 39.5n
+    meas tran q_end find v(q4) at=39.4n
+    if q_end gt v(vin)[0] / 2
+      set hi = "$&probe"
+    else
+      set lo = "$&probe"
+    end
+  end
+  let offset = ($lo + $hi) / 2 - 6
+  echo "offset_mv = $&offset"
+else
+  echo "trip outside -26 to +38 mV"
+end
 .endc
 
 .end

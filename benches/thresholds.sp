@@ -10,26 +10,18 @@ Vref_src vref_src 0 0.9
 Rref vref_src vref 50
 
 * Output domain ramp
-* Near each nominal threshold the ramp rises 0.5 mV a cycle, so that eleven sampling edges
-* see -2.5 to +2.5 mV about it. It jumps to the next threshold within one cycle. The
-* 100 MHz section runs from 0 to 1010 ns and the 25 MHz section from 1010 ns to 5040 ns.
-* The 1 ohm source into the 1 nF decap follows within 1 ns. Thresholds are read against
-* the vout and vref pins.
-Vout_step vout_src vref_src pwl(
-+ 0n -90m 30n -90m 40n -66.75m 150n -61.25m 160n -34.75m 270n -29.25m
-+ 280n -18.75m 390n -13.25m 400n -8.75m 510n -3.25m 520n 3.25m 630n 8.75m
-+ 640n 13.25m 750n 18.75m 760n 29.25m 870n 34.75m 880n 61.25m 990n 66.75m
-+ 1000n 90m 1010n -90m 1130n -90m 1170n -66.75m 1610n -61.25m 1650n -34.75m
-+ 2090n -29.25m 2130n -18.75m 2570n -13.25m 2610n -8.75m 3050n -3.25m 3090n 3.25m
-+ 3530n 8.75m 3570n 13.25m 4010n 18.75m 4050n 29.25m 4490n 34.75m 4530n 61.25m
-+ 4970n 66.75m 5010n 90m)
+* vout rises from 84 mV below vref to 84 mV above it, 0.5 mV a cycle at 100 MHz (30 to
+* 3390 ns) and 1 mV a cycle at 25 MHz (3480 to 10200 ns), so that every threshold is read
+* however far mismatch moves it. The 1 ohm source into the 1 nF decap follows within 1 ns.
+* Thresholds are read against the vout and vref pins.
+Vout_step vout_src vref_src pwl(0n -84m 30n -84m 3390n 84m 3400n -84m 3480n -84m 10200n 84m)
 Rout vout_src vout 1
 Cdecap vout 0 1n
 
 * Clock, 80 ps edges behind 50 ohm
-* 101 cycles at 100 MHz, then 101 cycles at 25 MHz.
-Vclk_fast clk_src clk_mid pulse(0 {vdd} 5n 80p 80p 4.92n 10n 101)
-Vclk_eco clk_mid 0 pulse(0 {vdd} 1030n 80p 80p 19.92n 40n 101)
+* 340 cycles at 100 MHz, then 172 cycles at 25 MHz.
+Vclk_fast clk_src clk_mid pulse(0 {vdd} 5n 80p 80p 4.92n 10n 340)
+Vclk_eco clk_mid 0 pulse(0 {vdd} 3440n 80p 80p 19.92n 40n 172)
 Rclk clk_src clk 50
 
 * Clock wiring
@@ -69,7 +61,7 @@ Cq7 q7 0 10f
 
 .control
 save vin vout vref q0 q1 q2 q3 q4 q5 q6 q7
-tran 100p 5040n 0 0.5n
+tran 100p 10240n 0 0.5n
 let half = v(vin)[0] / 2
 let vd = (v(vout) - v(vref)) * 1000
 
@@ -101,13 +93,15 @@ foreach i 0 1 2 3 4 5 6 7
 end
 echo "th_error_max_mv = $&error_max"
 
-* Same for the 25 MHz section
+* Same for the 25 MHz section, in 1 mV steps
+* The search starts with the section, because a latch that toggles near its threshold
+* rises more than once in the 100 MHz section.
 let error_max = 0
 foreach i 0 1 2 3 4 5 6 7
-  meas tran t_set when v(q$i)=half rise=2
-  let t_edge = 1030e-9 + floor((t_set - 1030e-9) / 40e-9) * 40e-9
+  meas tran t_set when v(q$i)=half rise=1 td=3400n
+  let t_edge = 3440e-9 + floor((t_set - 3440e-9) / 40e-9) * 40e-9
   meas tran vd_edge find vd at=t_edge
-  let th = vd_edge - 0.25
+  let th = vd_edge - 0.5
   echo "th{$i}_eco_mv = $&th"
   let error = abs(th - nominal[$i])
   if error > error_max

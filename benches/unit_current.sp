@@ -37,28 +37,17 @@ let low = 0.1 * vin_v
 meas tran gate_fall trig v(xdut.gate) val=$&high fall=1 targ v(xdut.gate) val=$&low fall=1
 meas tran gate_rise trig v(xdut.gate) val=$&low rise=1 targ v(xdut.gate) val=$&high rise=1
 
-* print the levels that keep 0.15 V of headroom
-let headroom = vin_v - 0.15 + 1e-6
+* print every level; the word table keeps those with 0.15 V of headroom
 let value = id_080 * 1e6
-if headroom >= 0.80
-  echo "id_ua_0p80 = $&value"
-end
+echo "id_ua_0p80 = $&value"
 let value = id_085 * 1e6
-if headroom >= 0.85
-  echo "id_ua_0p85 = $&value"
-end
+echo "id_ua_0p85 = $&value"
 let value = id_090 * 1e6
-if headroom >= 0.90
-  echo "id_ua_0p90 = $&value"
-end
+echo "id_ua_0p90 = $&value"
 let value = id_095 * 1e6
-if headroom >= 0.95
-  echo "id_ua_0p95 = $&value"
-end
+echo "id_ua_0p95 = $&value"
 let value = id_100 * 1e6
-if headroom >= 1.00
-  echo "id_ua_1p00 = $&value"
-end
+echo "id_ua_1p00 = $&value"
 
 * print the headroom point, leakage and edges
 let value = id_head * 1e6

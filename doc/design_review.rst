@@ -98,3 +98,77 @@ severity, the fix taken into the architecture, and the test or run that covers i
        ±100 mV.
      - Now: a slow-corner array check (6.62 mA with all units on, 0.93 V out) and step_fast
        at slow with three phases. Later: the model's 16 phases at r = 0.5.
+   * - R10
+     - step_fast at typical and fast gave 11 and 12 cycles, the count for a step that never
+       settled inside its 10-cycle hold, and at 2 mA vout wandered from 0.893 to 0.906 V
+       with k still.
+     - Fatal
+     - The structure chosen with the sampled-loop calculation. step_fast holds each step 20
+       cycles and takes the final value as the mean of the last 10.
+     - settle_fast at the three corners in every sign-off run; the calculation's table in
+       the solver note; ``tests/test_measure.py`` has a wave that settles in a known number
+       of cycles inside a 20-cycle hold and a dead-zone wander that never settles.
+   * - R11
+     - One typical word over r from 0.78 to 1.35 and α_t from 0.31 to 0.49 left about 7
+       cycles in the worst case of every set tried.
+     - Fatal
+     - A wider search in the calculation, three recorded attempts on transistors, the row
+       pending with its best figure if it stays above 6 cycles. The calculation with the
+       ladder's lag added found the comparators' view of vout, not the spread of r and
+       α_t, to be the larger limit (see the ladder-lag note).
+     - The solver note's tables (2,500 sets with the lag, seed ``structure-search-4``);
+       settle_fast at the three corners; the attempts in the settling note.
+   * - R12
+     - At 0.5 and 1 mA the output rested 10 to 15 mV below vref at typical.
+     - Serious
+     - After a clamp at 0 the b term returns what the clamp let through (``b_limit_q``), and
+       R4's case still leaves k at 0.
+     - mean_error at 0.1 mA at the three corners in every sign-off run; the calculation's
+       mean error at 0.1 and 0.5 mA; the solver testbench's windup and light-load cases.
+   * - R13
+     - A start from reset at typical and 2 mA peaked at 1.088 V.
+     - Serious
+     - A soft start of a fixed step a cycle, smaller once q leaves 0 and in economy mode.
+     - The project's startup_overshoot row at the three corners; ``make startup-sweep``
+       with no load and at vref_top, recorded in the start-up note.
+   * - R14
+     - Ending the ramp only on a sample inside the dead zone lets a sample jump over it.
+     - Fatal
+     - The ramp ends on the first sample with q of at least 4.
+     - The startup bench at the three corners, the no-load sweep over vref, and the solver
+       testbench's soft_start_skip case.
+   * - R15
+     - The fractional accumulator adds a one-unit ripple and doubles the economy ripple at
+       the fast corner.
+     - Serious
+     - The accumulator is left out, because the calculation showed no gain for the chosen set.
+     - The calculation's ripple at 0.5, 2 and 4.5 mA in both modes (solver note).
+   * - R16
+     - At ss, 1.08 V and -40 C clk_upd came near 5.6 ns and the update after 6 ns.
+     - Serious
+     - The delay line's bias reworked for the cold corner (delay-line note).
+     - The crossings table (crossings note) and the project's row on the cold crossing.
+   * - R17
+     - The first landing's CI took 57 minutes before the bank, model and flow were added.
+     - Serious
+     - Loop benches start settled and measure at once, one regulator include, and the
+       start-up and crossing sweeps as make targets.
+     - The run-time note and the wall time of ``.ci/run`` in each closing note.
+   * - R18
+     - ldo/spice.py wrote its own corner headers beside the lock, and the co-simulation
+       picks its STA delay from the supply alone.
+     - Moderate
+     - ldo/spice.py is gone. The build's delay-line windows come from ``signoff sim``
+       (``flow/delay_windows.py``), and the crossings table states the STA delay of each run.
+     - The build from a clean clone; the crossings table.
+   * - R19
+     - The solver's switching power takes most of the quiescent margin.
+     - Serious
+     - The solver's share measured on the routed netlist.
+     - Later: iq_fast and iq_eco with the routed solver (pending, with the flow).
+   * - R20
+     - Setting fast before the clock rises applies the fast word to 40 ns cycles.
+     - Fatal
+     - The order of a mode change is specified in the README's pin table.
+     - The mode_change bench both ways at 1 mA with the project's rows at the three
+       corners; the wrong order run once outside CI (mode-change note).

@@ -1,38 +1,42 @@
 Bench run times
 ===============
 
-The times below are wall minutes of single runs, taken from the run folders of one
-``signoff run signoff/ldo.toml`` in the working tree on the 8-core machine, with eight runs
-going at once. The step_fast times come from three ``signoff sim`` runs of its final
-887 ns deck, made beside that sign-off run. Each loop bench simulates every analog block
-at transistor level with the solver co-simulated, which costs about 1.1 to 2 s of wall time
-per simulated ns at 100 MHz.
+Every loop bench simulates each analog block at transistor level with the solver
+co-simulated, so its cost is set by the simulated time at 100 MHz. The targets below are the
+architecture's CPU budget a run. The measured times are wall minutes of single runs on the
+8-core machine, from the time each run's deck was written to the time its raw file was, with
+three to eight simulations going at once. With the regulator include's trapezoidal KLU options a loop
+bench now costs about 0.15 to 0.3 s a simulated nanosecond.
 
-================  ==========  =============  ======================  ===================
-Bench             Runs a CI   Plan, a run    Measured, a run         Total (CPU minutes)
-================  ==========  =============  ======================  ===================
-step_fast         3           15 min         19.6 to 22.9 min        64
-step_eco          3           15 min         12.7 to 14.5 min        41
-regulation        27          2 min          3.3 to 6.3 min          121
-startup           3 (+1)      3 min          9.0 to 10.2 min         29 (+10 for a fault)
-comparator_offset 30          1 min          1.4 to 1.8 min          49
-quiescent         2           20 min         10.7 (fast), 13.6 (eco) 24
-solver_bench      1           1 min          under 0.1 min           0
-solver_reset      1 (+1)      1 min          under 0.1 min           0
-================  ==========  =============  ======================  ===================
+==================  =========  =========  =============  =================  =======
+Bench               Simulated  Runs a CI  Target, a run  Measured, a run    Made by
+==================  =========  =========  =============  =================  =======
+step_fast           1047 ns    3          12 min         3.2 to 4.6 min     (1)
+step_eco            1787 ns    3          8 min          not measured here
+regulation          a point    27         1.5 min        not measured here
+startup             905 ns     3          12 min         2.5 to 4.9 min     (2)
+mode_change         1351 ns    3          10 min         2.9 to 3.9 min     (3)
+comparator_offset   a sample   30 + 30    0.5 min        not measured here
+delay_line          251 ns     2 (+9)     (build)        about 0.5 min      (4)
+strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
+unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
+==================  =========  =========  =============  =================  =======
 
-The spec check of that run took 48 minutes of wall time (2,876 s), against the architecture's aim of
-30 minutes for the whole of CI. Three benches are over their targets:
+mode_change runs at the three corners, because its rows name no corner, where the
+architecture's table counted one run. The sign-off runs the delay line twice, at the slow
+corner at -40 C and 125 C for the row update_clock_slow_cold, and the build runs it nine times,
+at each corner plain and at both temperatures.
 
-- step_fast gives vout 160 ns after each load release to bleed its overshoot, because a
-  header array cannot pull the output down and every step must start from a settled output.
-- regulation simulates 200 ns a point, of which the first 100 ns take the loop from reset
-  to its load, and runs 27 points.
-- startup runs 600 ns from reset, against 3 minutes in the architecture's CPU table.
+The runs were:
 
-The whole of ``.ci/run`` on a fresh clone of commit a1e2564 took 3,407 s (57 minutes): the
-build about 5 minutes, the unit tests under a minute, the spec check 2,604 s and the two
-planted faults 461 s. That is within the 120-minute limit and over the 30-minute aim.
+1. ``signoff sim /tmp/runs/benches_crossings/crossings.toml step_fast --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 3 --out /tmp/runs/benches_crossings_step``,
+   twice (3.3 to 4.6 min), and three ``signoff sim signoff/ldo.toml step_fast --corner C`` runs at
+   typ, slow and fast (3.2 to 4.1 min).
+2. ``signoff sim signoff/ldo.toml startup --corner typ,slow,fast -j 3`` with the 905 ns deck,
+   in four sets of runs (2.5 to 4.9 min; the longest with the extracted bank and eight
+   simulations going at once). The 1105 ns deck took 3.2 to 4.1 min.
+3. ``signoff sim signoff/ldo.toml mode_change --corner typ,slow,fast -j 3``, in four sets of
+   runs, and the wrong-order runs (3.0 and 3.5 min).
+4. ``make crossings CROSSING_OUT=/tmp/runs/benches_crossings``, 12 runs in 88 s with three at once.
 
-The next step to shorten them is to start the loop benches from a settled state rather than
-from reset, which needs the solver's registers to start at a given k.
+The whole ``.ci/run`` was not timed here.

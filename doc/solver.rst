@@ -6,10 +6,13 @@ conducting header units. It evaluates the loop equation
 
 .. code-block:: text
 
-   k[n] = k[n-1] + ( G_S (a ê[n] - b ê[n-1]) - α_s (k[n-1] - k[n-2]) ) / (1 - α_s)
+   k[n] = k[n-1] + ( G_S (a ê[n] - b_j ê[n-1]) - α_s (k[n-1] - k[n-2]) ) / (1 - α_s)
 
-with ê in volts and G_S in header units per volt. The source is
-``rtl/solver.sv`` and the co-simulation wrapper is ``rtl/solver_cosim.sv``.
+with ê in volts, G_S in header units per volt and b_j the b share of the level that
+ê[n-1] took. The source is ``rtl/solver.sv`` and the co-simulation wrapper is
+``rtl/solver_cosim.sv``. Its integer arithmetic is modelled bit for bit by the
+``Solver`` class of ``ldo/model.py``, which also carries the sampled loop that chose
+the constants below.
 
 Ports
 -----
@@ -37,32 +40,39 @@ Arithmetic
 
 The word is reduced to q, the number of comparators that see vout above their
 threshold. A swapped pair of inner thresholds therefore costs one level and never
-a sign. The quantized error is
+a sign. The quantized error and the b share of each level are
 
-===  ====  ====  ====  ===  ===  ====  ====  ====  =====
-q    0     1     2     3    4    5     6     7     8
-===  ====  ====  ====  ===  ===  ====  ====  ====  =====
-ê    +100  +46   +22   +4   0    -4    -22   -46   -100
-===  ====  ====  ====  ===  ===  ====  ====  ====  =====
+=========  ====  ====  ====  ====  ===  ====  ====  ====  =====
+q          0     1     2     3     4    5     6     7     8
+=========  ====  ====  ====  ====  ===  ====  ====  ====  =====
+ê (mV)     +80   +48   +20   +6    0    -6    -20   -48   -80
+b_j / a    3/8   5/8   5/8   7/8   0    7/8   5/8   5/8   3/8
+=========  ====  ====  ====  ====  ===  ====  ====  ====  =====
 
-(ê in mV). k is held in sixteenths of a unit (four fractional bits) and is
-saturated to 0 to 1024, so it never wraps. The coefficients are
+A level with b_j = a would be a pure proportional kick that the next cycle takes
+back, and b_j = 0 would be pure integral. The inner level keeps 1/8 of its step as
+integral, which is enough to pull a static error out of the ±6 to ±16 mV band, and
+the outer level keeps 5/8, which carries the recovery from a load step. The outer level
+is 80 mV rather than the 96 mV of the search's best set, because 96 mV with 2/8 left a
+±60 mV limit cycle at slow, vref 0.8 V and 4.5 mA (see Choosing the structure).
 
-==========  =====  ====  ====  =============  ==============  ============
-Mode        α_s    a     b     Table scale    α_s/(1-α_s)     Alpha weight
-==========  =====  ====  ====  =============  ==============  ============
-fast        0.25   1.2   0.9   839 / 2^14     1/3             341 / 1024
-economy     0.05   1.2   0.9   662 / 2^14     1/19            54 / 1024
-ld_en low   0      1.2   0.9   629 / 2^14     0               0
-==========  =====  ====  ====  =============  ==============  ============
+k is held in sixteenths of a unit (four fractional bits) and is saturated to 0 to
+1024, so it never wraps. Both modes use a = 1 and the levels above.
 
-The table scale is a/(1-α_s) times 2 mV times 16. The table holds four
-magnitudes, ``T_j = (G_S scale m_j + 2^13) >> 14`` for m_j = 50, 23, 11 and 2
-steps of 2 mV, and its sign follows q. Because b/a is 0.75 in every mode, the
-b term is taken from the same table as ``(3 T + 2) >> 2``. The loop-delay term
-is ``((k[n-1] - k[n-2]) w + 512) >>> 10`` with the alpha weight w. The integer
-model in ``tests/solver/reference.py`` reproduces these steps and stays within
-0.25 units of the equation wherever no clamp acts.
+==========  =====  =============  ==============  ============
+Mode        α_s    Table scale    α_s/(1-α_s)     Alpha weight
+==========  =====  =============  ==============  ============
+fast        0.25   350 / 2^14     1/3             341 / 1024
+economy     0.05   276 / 2^14     1/19            54 / 1024
+ld_en low   0      262 / 2^14     0               0
+==========  =====  =============  ==============  ============
+
+The table scale is a/(1-α_s) times 1 mV times 16. The table holds four magnitudes,
+``T_j = (G_S scale m_j + 2^13) >> 14`` for m_j = 80, 48, 20 and 6 mV, and its sign
+follows q. The b shares are a second table, ``B_j = (T_j n_j + 4) >> 3`` with n_j
+the eighths above, registered a cycle after T_j so that no multiplication sits in
+the history path. The loop-delay term is ``((k[n-1] - k[n-2]) w + 512) >>> 10``
+with the alpha weight w.
 
 en is the thermometer code of the integer part of k, so k = 23.5 turns on
 en[0] to en[22].
@@ -71,11 +81,61 @@ Anti-windup
 -----------
 
 The history always holds what was applied. The α_s term uses the registered
-(saturated) values of k[n-1] and k[n-2]. When the request of a cycle falls
-outside 0 to 1024, the b term is dropped from the next cycle, because the
-proportional step that it would take back was never applied. For example, with
-k held at 0 by a light load, a move of ê from -22 to -4 mV leaves k at 0,
-where the plain equation would raise it by about 13 units.
+(saturated) values of k[n-1] and k[n-2]. When the request of a cycle falls below 0,
+only k[n-2] was actually taken away, so the next cycle's b term returns at most
+k[n-2] (``b_limit_q``, formed a cycle ahead as the lesser of each B_j and k). A
+request above 1024 keeps its b term. For example, with k held at 0 by a light
+load, a move of ê from -20 to -6 mV leaves k at 0, where the plain equation would
+raise it by several units. The first cut dropped the b term after every clamp,
+which lost the b share of a correction that was partly applied and left the
+output low at light load.
+
+Soft start
+----------
+
+From reset every comparator reads low, and the outer level alone would drive k to
+full scale within two cycles. A soft start therefore follows reset. While
+``starting_q`` is set, k rises without the table by a fixed step a cycle, and the
+step is smaller once vout is above the lowest threshold.
+
+==========  ===================  =======================
+Mode        q = 0                q = 1 to 3
+==========  ===================  =======================
+fast        6/16 unit a cycle    2/16 unit a cycle
+economy     2/16 unit a cycle    1/16 unit a cycle
+==========  ===================  =======================
+
+The first sample with q of at least 4 ends the ramp. That cycle runs with the
+history cleared (k[n] = k[n-1] + T(q)), and the loop takes over from the next one.
+Ending on q = 4 alone would fail, because near vref the ramp raises vout by more
+than the dead zone's width in a cycle and a sample can jump over it. The mode
+register clears with reset, so the first cycle after reset always takes the
+economy step. A loop bench that starts with vout at vref hands over in its first
+cycle.
+
+The steps were chosen with ``python3 -m ldo.model --startup`` for an overshoot of
+at most 60 mV above vref and a start within 100 cycles at every corner, with the
+startup bench's 450 Ω and with no load (the ladder's 40 kΩ only).
+
+==========  ===========  ================  =================  ================  =================
+Corner      vref (V)     450 Ω, peak (mV)  450 Ω, cycles      no load, peak     no load, cycles
+==========  ===========  ================  =================  ================  =================
+typ         0.80         27.6              34                 48.2              30
+typ         0.90         27.2              39                 43.7              33
+typ         1.00         19.4              46                 41.0              36
+slow        0.80         18.7              49                 33.8              40
+slow        0.90         9.9               60                 28.9              44
+slow        0.93         8.0               66                 27.1              46
+fast        0.80         43.8              26                 46.1              23
+fast        0.90         44.7              29                 42.5              25
+fast        1.00         34.8              32                 52.6              28
+==========  ===========  ================  =================  ================  =================
+
+Cycles count from reset to the first sample within 10 mV of vref. A q = 0 step of
+4/16 peaks at 31 mV at most but needs 93 cycles at slow and vref_top, and 8/16
+peaks at 64 mV at the fast corner with no load, so 6/16 is the middle. The model's
+unit current below 0.8 V is a linear extrapolation limited to three times its value
+at 0.9 V, so the start times are rougher than the peaks.
 
 Mode changes and reset
 ----------------------
@@ -86,14 +146,13 @@ history terms are cleared and ``k[n] = k[n-1] + T(q)``. A change of ld_en is
 handled like a change of mode. The gain words must be held still while the
 solver runs.
 
-rst_n low clears k, the history and en at once, without a clock. The table is
-cleared as well and is loaded at the first clk_upd after the release, so the
-first cycle after reset always gives k = 0.
+rst_n low clears k, the history, the tables and en at once, without a clock, and
+sets ``starting_q``. The table is loaded at the first clk_upd after the release.
 
 Timing
 ------
 
-Only the count and the select sit between clk_cmp and clk_upd. The table, the b
+Only the count and the select sit between clk_cmp and clk_upd. The tables, the b
 term, the α_s term and the nine candidates k(q) are computed from registers
 loaded at clk_upd and have a whole cycle. Each candidate is also decoded to its
 own 64-bit thermometer code within that cycle. At clk_cmp only the comparator
@@ -104,7 +163,7 @@ The window holds the module ``solver_select``. It sorts the word into
 the one-hot count, and forms each en bit as
 ``en[i] = code(8)[i] | OR over q < 8 of (!at_least[q+1] & code(q)[i])``. This is
 exact because the codes never rise with q, which holds as long as the table
-magnitudes fall from T_0 to T_3.
+magnitudes fall from T_0 to T_3 and the soft-start steps fall from q = 0 to q = 3.
 
 The history arithmetic is carried in carry-save form to keep one carry chain per
 candidate. k[n-2] w is registered a cycle ahead (``history_q``, with the weight
@@ -118,10 +177,13 @@ Register            Clock     Contents
 comp_q              clk_cmp   comparator word of this cycle
 k_q                 clk_upd   k[n-1] (applied value)
 history_q           clk_upd   k[n-2] times the alpha weight of the coming cycle
-clamped_q           clk_upd   last request was saturated
+clamped_q           clk_upd   last request was below 0
+starting_q          clk_upd   soft start still running
 at_least_last_q     clk_upd   sorted comparator word of the last cycle
 mode_q, ld_q        clk_upd   mode of the coming cycle, and the mode before it
-level_q             clk_upd   table of the coming cycle
+level_q             clk_upd   level table T_j of the coming cycle
+b_level_q           clk_upd   b shares B_j
+b_limit_q           clk_upd   lesser of B_j and k[n-2], used after a clamp at 0
 en                  clk_upd   thermometer code of k
 ==================  ========  ===================================================
 
@@ -129,7 +191,7 @@ en                  clk_upd   thermometer code of k
 carry-save trees with Sklansky carry chains, and runs abc with buffering and
 sizing against the en load. ``solver_select`` is mapped with a 300 ps target and
 the rest with 3 ns, because abc applies one target to every path of a module.
-The netlist is flattened afterwards and has 4,483 cells, of which 153 are flops.
+The netlist is flattened afterwards and has 4,741 cells.
 
 ``flow/sta.tcl`` times the netlist at the kit's slow, typical and fast Liberty
 corners with a 5 % derate. The clocks have the fast-mode period of 10 ns, and
@@ -139,21 +201,22 @@ The run writes ``build/solver/timing_CORNER.rpt`` with the setup and hold slack
 of each path group, and ``build/solver/delays_CORNER.inc`` with the clk_upd to
 en delay.
 
-The pre-layout results below come from ``make build`` in a fresh clone, with the windows
-of the delay_line runs at each corner.
+The pre-layout results below come from ``make build/solver/delays_typ.inc
+build/solver/delays_slow.inc build/solver/delays_fast.inc`` on this source, with the
+windows of the delay_line runs at each corner.
 
 =======  =======================  ===========  =============  ==========  ==========
 Corner   clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 =======  =======================  ===========  =============  ==========  ==========
-typ      1.142, 3.163             0.616 ns     3.727 ns       0.043 ns    0.226 ns
-slow     1.522, 3.922             0.201 ns     0.275 ns       0.058 ns    0.335 ns
-fast     0.868, 2.669             0.863 ns     5.846 ns       0.028 ns    0.157 ns
+typ      1.142, 3.163             0.586 ns     4.070 ns       0.043 ns    0.226 ns
+slow     1.522, 3.922             0.152 ns     0.793 ns       0.058 ns    0.335 ns
+fast     0.868, 2.669             0.849 ns     6.029 ns       0.028 ns    0.157 ns
 =======  =======================  ===========  =============  ==========  ==========
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at
-clk_upd), which have no input delay. The solve path needs a window of at least
-1.41 ns at typical, 2.20 ns at slow and 0.94 ns at fast. The history path has
-0.28 ns to spare at slow, and a longer cycle than 10 ns only helps it.
+clk_upd), which have no input delay. The solve path starts at comp_q and runs
+through the count, the select and the decode into en and k_q. The history path has
+0.79 ns to spare at slow, and a longer cycle than 10 ns only helps it.
 
 Co-simulation
 -------------
@@ -179,6 +242,101 @@ Supply   STA en delay (ns)   Measured (ns)       en22, en23, en63
 1.32 V   0.157               0.185               on, off, off
 =======  ==================  ==================  ====================
 
+Choosing the structure
+----------------------
+
+``ldo/model.py`` runs the sampled loop cycle by cycle. It holds the solver's
+integer arithmetic, the eight thresholds of the bank, the unit current and update
+time of each corner, the ladder's lag, the integer header count, and 1 nF behind
+0.5 Ω with the headers switching α_t into the cycle. The comparators see vout through
+a first-order lag, one for comparators 0 to 3 and one for 4 to 7. Its corner figures are
+typed in with the runs that made them.
+
+==========  =====  =========  ===========  =====  =========  ==============================================
+Corner      vin    I_D (µA)   update (ns)  r      lag (ns)   Thresholds (mV)
+==========  =====  =========  ===========  =====  =========  ==============================================
+typ         1.20   269.7      3.66         1.00   2.0, 3.8   -62.7 -30.7 -15.2 -5.2 +7.3 +17.8 +33.3 +63.8
+slow        1.08   119.7      4.67         0.78   2.3, 4.5   -60.9 -29.4 -14.4 -4.4 +7.6 +17.1 +32.6 +62.6
+fast        1.32   534.2      3.05         1.35   1.8, 3.2   -64.1 -31.6 -16.1 -5.6 +7.4 +17.9 +34.4 +64.4
+==========  =====  =========  ===========  =====  =========  ==============================================
+
+I_D is ``signoff sim signoff/ldo.toml unit_current --corner CORNER`` at vout 0.9 V,
+the update time is step_fast's update_ns, the lag is ``signoff sim signoff/ldo.toml
+ladder_lag --corner CORNER`` and the thresholds are ``signoff sim signoff/ldo.toml
+thresholds --corner CORNER`` at 100 MHz, all on the bank with the 4 um vout string and
+the first-landing comparator. The word at each corner is the one ``benches/gs_words.inc``
+gives for that corner's vin (371, 652 and 253 in fast mode), so r is the corner's unit
+current over the typical one at the same vin. The model applies each step at 16 phases
+of the cycle and measures it with ``ldo.measure``, the bench's own measure (each step
+held 20 cycles, the final value the mean of the hold's last 10 cycles).
+
+``python3 -m ldo.model`` prints the table below for the chosen structure, and
+``python3 -m ldo.model --structure first`` for the first cut. Ripple is peak to
+peak over 100 cycles at 0.5, 2 and 4.5 mA (economy 0.1, 0.5 and 1 mA), and the mean
+error is mean |vout - vref| at 0.1 and 0.5 mA.
+
+=========  =======  ======  =============  ==========  =====================  ================
+Structure  Mode     Corner  Settle (mean)  Droop (mV)  Ripple (mV)            Mean error (mV)
+=========  =======  ======  =============  ==========  =====================  ================
+first cut  fast     typ     9 (7.50)       72.7        15.9 / 14.7 / 0.0      3.7 / 3.9
+first cut  fast     slow    9 (6.31)       74.0        13.5 / 0.0 / 0.0       2.3 / 3.6
+first cut  fast     fast    21 (10.3)      69.0        15.9 / 17.1 / 18.8     4.5 / 3.8
+chosen     fast     typ     5 (3.94)       69.6        7.7 / 14.7 / 0.0       3.4 / 3.5
+chosen     fast     slow    6 (5.06)       70.1        13.4 / 0.0 / 0.0       2.3 / 3.3
+chosen     fast     fast    6 (3.50)       65.1        15.7 / 19.7 / 18.8     3.3 / 3.5
+chosen     economy  typ     21 (6.94)      52.1        23.6 / 10.3 / 17.2     5.5 / 3.7
+chosen     economy  slow    5 (4.00)       49.1        4.8 / 15.5 / 13.6      2.8 / 3.8
+chosen     economy  fast    21 (16.9)      56.1        45.4 / 28.4 / 21.0     6.8 / 6.4
+=========  =======  ======  =============  ==========  =====================  ================
+
+A settling count of 21 is the measure's count for a step that never settled inside
+its hold. A ripple of 0.0 mV is a load at which the unit current's fall with vout
+gives an exact fixed point inside the dead zone. The specification sets no settling
+limit in economy mode. At the fast corner one unit moves vout by about 21 mV a cycle
+there, three times the dead zone, so the output walks across it and never meets the
+10 mV band of the fast-mode measure, and at typical the same happens in some phases.
+
+The levels and b shares came from ``python3 -m ldo.model --search 6000`` (seed
+``structure-search-3``) before the lag was in the model, and the set found there,
+with an outer level of 96 mV and a b share of 2/8, ranked first among 6,000. Once the
+lag was added, ``python3 -m ldo.model --search 2500`` (seed ``structure-search-4``, which
+also draws a from 0.75 to 1 and α_s from 0.125 to 0.25) found no set that settles every
+corner in fewer than 7 cycles on 16 phases, and the same set came out first again.
+
+Two changes to that set came from transistor runs that the steps alone do not show.
+A start into a 4.5 mA load at vref 0.8 V showed a ±60 mV limit cycle at the slow corner,
+where the comparators answer later than the model's lag alone. The model shows the same
+cycle once the update or the lag is made a little longer, and an outer level of 80 mV
+with a b share of 3/8 removes it without changing any step figure. The regulation bench
+at the slow corner then left 15.6 mV of mean error at vref_top and 1 mA, because vout
+crawled through the 7 to 17 mV band for many cycles, and a b share of 5/8 on the 20 mV
+level halves that. ``python3 -m ldo.model --margin`` prints both tables.
+
+==========================  ===========  ==============  ================
+Structure                   As measured  Update 5.5 ns   Lag 4 and 6 ns
+==========================  ===========  ==============  ================
+chosen                      2 mV         7 mV            7 mV
+outer level 96 mV, b 2/8    2 mV         73 mV           76 mV
+==========================  ===========  ==============  ================
+
+The figure is the worst |vout - vref| over the last 15 of 50 cycles of a start into a
+30 ns ramp to 4.5 mA at vref 0.8 V, slow corner.
+
+==========================  ===============  ==============  ===============
+Structure                   0.80 V, 4.5 mA   0.93 V, 1 mA    0.93 V, 0.1 mA
+==========================  ===============  ==============  ===============
+chosen                      6.2 mV           6.0 mV          2.8 mV
+b 4/8 on the 20 mV level    7.0 mV           13.6 mV         2.8 mV
+==========================  ===============  ==============  ===============
+
+The figure is the regulation bench's mean |vout - vref| from 90 to 170 ns at the slow
+corner.
+
+The fractional accumulator is left out of the RTL. With it the chosen set settles in 5,
+6 and 21 cycles and its ripple at 0.5 mA grows to 21.2 and 26.6 mV at typical and fast,
+because the inner corrections are already several units at every corner and each carry
+adds a unit of its own (the model with ``accumulator=True`` in fast mode, 16 phases).
+
 Pole radius
 -----------
 
@@ -192,41 +350,26 @@ where r is the unit current at the corner over the typical unit current behind t
 and α_t is the header update time over the period. The solver's own pole at -α_s/(1 - α_s)
 cancels only when α_s equals α_t, and a root crosses z = -1 when r (a + b)(1 - 2 α_t)
 reaches 4 (1 - 2 α_s), so α_s must stay at or below the smallest α_t of its mode.
-``python3 -m ldo.poles`` gives the worst radius for measured corners.
-
-r comes from the unit_current runs at each corner (vout 0.9 V, the corner's vin) over the
-typical-corner current at the same vin and vout in ``benches/gs_words.inc``: 269.7 over
-269.65 uA at typical, 119.7 over 153.3 uA at slow and 534.2 over 395.8 uA at fast. The update
-times are the step_fast figure update_ns at each corner (``signoff sim signoff/ldo.toml
-step_fast --corner CORNER``, schematic).
-
-==========  =====  ===========  =====  ===========  =====  ===========
-Corner      r      update (ns)  α_t    radius,      α_t    radius,
-                                fast   fast mode    eco    economy mode
-==========  =====  ===========  =====  ===========  =====  ===========
-typ         1.00   3.76         0.376  0.658        0.094  0.650
-slow        0.78   4.91         0.491  0.599        0.123  0.503
-fast        1.35   3.11         0.311  0.693        0.078  0.692
-==========  =====  ===========  =====  ===========  =====  ===========
-
-Both α_s values sit below the smallest α_t of their mode (0.311 and 0.078). Over the wider
-box of r from 0.7 to 1.4 and α_t from 0.30 to 0.50 (fast) or 0.075 to 0.125 (economy) the
-worst radius is 0.85 and 0.70. These radii are for the linear loop. The quantizer's levels are
-not proportional to the error (4 mV for an error of 6 to 16 mV), so the transistor runs settle
-more slowly than the radius alone suggests.
+``ldo.model.radius`` gives the worst radius for one set of constants. These radii are
+for the linear loop and only screen a set. Both α_s values sit below the smallest
+α_t of their mode (0.311 and 0.078).
 
 Tests
 -----
 
-``make solver-test`` runs the reference model and the Icarus testbench
-``tests/solver/solver_tb.sv``. The testbench checks the reset state, saturation
-at 0 and 64 without wrap, the held-at-zero case above, a mode change, ld_en low,
-economy mode and a fixed random sequence of 20 cycles against k values from the
-reference model. The comparator word is rotated every cycle, so the count is
-taken from scattered bits. The testbench also checks that en never has an
-unknown bit. ``make solver-gate-test`` runs the same testbench on the
-synthesized netlist with the kit's cell models and checks en only.
-``make solver-cosim-check`` runs the bit-order deck at the three supplies.
+``make solver-test`` runs ``tests/solver/reference.py``, which checks the integer
+model against the loop equation and prints every directed case, and the Icarus
+testbench ``tests/solver/solver_tb.sv``. The testbench checks the reset state,
+the soft start, saturation at 0 and 64 without wrap, the held-at-zero case above,
+a light-load clamp, a mode change, ld_en low, economy mode and a fixed random
+sequence of 20 cycles against k values from the model. Its directed cases are the
+output of ``python3 tests/solver/reference.py --sv``. The comparator word is
+rotated every cycle, so the count is taken from scattered bits. The testbench
+also checks that en never has an unknown bit. ``make solver-gate-test`` runs the
+same testbench on the synthesized netlist with the kit's cell models and checks en
+only. ``make solver-cosim-check`` runs the bit-order deck at the three supplies,
+and ``tests/test_cosim.py`` runs the Verilator library over 40 cycles against the
+model. ``tests/test_model.py`` checks the model on cases with known answers.
 
 Building
 --------

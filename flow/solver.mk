@@ -4,6 +4,7 @@ SOLVER_BUILD   := build/solver
 SOLVER_RTL     := rtl/solver.sv
 SOLVER_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SOLVER_CORNERS := typ slow fast
+comma := ,
 SOLVER_SUPPLY_typ  := 1.2
 SOLVER_SUPPLY_slow := 1.08
 SOLVER_SUPPLY_fast := 1.32
@@ -53,10 +54,12 @@ $(SOLVER_BUILD)/solver_synth.v: $(SOLVER_RTL) flow/synth.tcl
 $(SOLVER_BUILD)/solver_synth.spice: $(SOLVER_BUILD)/solver_synth.v flow/netlist_spice.py
 	python3 flow/netlist_spice.py $< $(SOLVER_CELLS) $@
 
-# Each corner is timed against its own delay-line window
-.PRECIOUS: build/delay_line/%/figures.json
-build/delay_line/%/figures.json: benches/delay_line.sp ip/delay_line.spice
-	python3 -m ldo.spice benches/delay_line.sp --corner $* --out build/delay_line/$*
+# Each corner is timed against its own delay-line window, from one signoff sim of the three corners
+DELAY_WINDOWS := $(foreach corner,$(SOLVER_CORNERS),build/delay_line/$(corner)/figures.json)
+.PRECIOUS: $(DELAY_WINDOWS)
+
+$(DELAY_WINDOWS) &: benches/delay_line.sp ip/delay_line.spice flow/delay_windows.py signoff/ldo.toml signoff/ldo.limits.toml
+	python3 flow/delay_windows.py --corners $(subst $(eval) ,$(comma),$(SOLVER_CORNERS)) --out build/delay_line
 
 $(SOLVER_BUILD)/delays_%.inc: $(SOLVER_BUILD)/solver_synth.v flow/sta.tcl flow/solver.sdc build/delay_line/%/figures.json
 	@echo "solver: STA at the $* corner"

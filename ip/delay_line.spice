@@ -2,47 +2,52 @@
 .subckt delay_line clk clk_cmp clk_upd vin vss
 
 * set the bias current
-* The rppd takes vin less one Vgs and sets about 2.7 uA at typical. Stage current then follows vin much as the
-* switching threshold does, which holds clk_upd within -16 % and +24 % of typical at the fast and slow corners.
-XR1 vin nbias vss rppd w=0.5u l=600u
-* use long channels so the mirrors keep their ratio
-XMB1 nbias nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* mirror to the PMOS side at 0.3 of the reference, to save current
-XMB2 pbias nbias vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMB3 pbias pbias vin vin sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The rppd feeds a long NMOS diode held near its zero-temperature-coefficient point, so the
+* reference hardly moves from -40 C to 125 C at 1.08 V. A weak-inversion diode lost 10 % at cold.
+XR1 vin nztc vss rppd w=0.5u l=1450u
+XMZ1 nztc nztc vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZ2 pbias nztc vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* mirror to both rails
+* Every mirror device is built of equal fingers (0.4 um PMOS, 0.34 um NMOS) and sets its ratio by
+* the finger count. Ratios set by width drifted apart in weak inversion at cold.
+XMB3 pbias pbias vin vin sg13_lv_pmos w=1.2u l=1u ng=3 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMB2 nbias pbias vin vin sg13_lv_pmos w=1.2u l=1u ng=3 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMB1 nbias nbias vss vss sg13_lv_nmos w=0.34u l=1u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
 
 * starve stages 1 and 2 for clk_cmp at 1.2 ns
 * The switches stay at 0.3u so each node carries only a few fF and a few uA set the delay.
-XMSP1 p1 pbias vin vin sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP1 p1 pbias vin vin sg13_lv_pmos w=2.4u l=1u ng=6 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMP1 d1 clk p1 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN1 d1 clk n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSN1 n1 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN1 n1 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
 
-XMSP2 p2 pbias vin vin sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP2 p2 pbias vin vin sg13_lv_pmos w=2u l=1u ng=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 d2 d1 p2 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN2 d2 d1 n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSN2 n2 nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN2 n2 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
 
-* starve stages 3 to 6 for clk_upd at 3.2 ns, which leaves 1.8 ns after clk_cmp at the fast corner
-XMSP3 p3 pbias vin vin sg13_lv_pmos w=1.36u l=1u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u
+* starve stages 3 to 6 for clk_upd at 3.2 ns, which leaves 1.9 ns after clk_cmp at the fast corner
+* The PMOS finger counts of stages 2, 4 and 6 (on the rising edges) trim clk_cmp and the window.
+XMSP3 p3 pbias vin vin sg13_lv_pmos w=1.6u l=1u ng=4 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMP3 d3 d2 p3 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN3 d3 d2 n3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSN3 n3 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XMSN3 n3 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=2 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 
-XMSP4 p4 pbias vin vin sg13_lv_pmos w=1.36u l=1u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u
+XMSP4 p4 pbias vin vin sg13_lv_pmos w=2u l=1u ng=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP4 d4 d3 p4 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN4 d4 d3 n4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSN4 n4 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XMSN4 n4 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=2 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 
-XMSP5 p5 pbias vin vin sg13_lv_pmos w=1.36u l=1u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u
+XMSP5 p5 pbias vin vin sg13_lv_pmos w=1.6u l=1u ng=4 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMP5 d5 d4 p5 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN5 d5 d4 n5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSN5 n5 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XMSN5 n5 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=2 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 
-XMSP6 p6 pbias vin vin sg13_lv_pmos w=1.36u l=1u ng=1 as=0.4624p ad=0.4624p ps=3.4u pd=3.4u
+XMSP6 p6 pbias vin vin sg13_lv_pmos w=1.2u l=1u ng=3 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMP6 d6 d5 p6 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN6 d6 d5 n6 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSN6 n6 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+XMSN6 n6 nbias vss vss sg13_lv_nmos w=0.68u l=1u ng=2 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 
 * drive clk_cmp (60 fF)
 * Keep the first inverter small because its input ramps slowly and would draw crowbar current.

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 BAND_V = 0.010
+FINAL_CYCLES = 10
 PERIOD_S = {"fast": 10e-9, "eco": 40e-9}
 
 
@@ -111,20 +112,20 @@ def droop(time, vout, step, period, stop):
     return before - float(np.min(after))
 
 
-def settle_cycles(time, vout, step, period, stop, band=BAND_V):
+def settle_cycles(time, vout, step, period, stop, band=BAND_V, final_cycles=FINAL_CYCLES):
     """Whole cycles from the step until vout stays within the band of its final value.
 
-    The final value is the mean of the last three cycles before stop. A wave still
-    outside the band inside that window never settled and gets the cycles to stop plus one.
+    The final value is the mean of the hold's last final_cycles cycles. A wave that leaves the
+    band inside that window never settled and gets the cycles to stop plus one.
     """
-    final = mean_over(time, vout, stop - 3 * period, stop)
+    final = mean_over(time, vout, stop - final_cycles * period, stop)
     t, w = window(time, vout, step, stop)
     outside = np.nonzero(np.abs(w - final) > band)[0]
     never = math.ceil((stop - step) / period - 1e-9) + 1
     if len(outside) == 0:
         return 0
     last = t[min(outside[-1] + 1, len(t) - 1)]
-    if last > stop - 3 * period:
+    if last > stop - final_cycles * period:
         return never
     return math.ceil((last - step) / period - 1e-9)
 
@@ -142,7 +143,7 @@ def update_delay(time, clock, gates, step, period, vhalf, count=8):
     raise MeasureError(f"no header turned on within {count} cycles of the step at {step * 1e9:.2f} ns")
 
 
-def step_figures(traces, period, vhalf, gates=()):
+def step_figures(traces, period, vhalf, gates=(), settle=True):
     """Worst droop, settling and update delay over every rising load step."""
     time, vout, load = traces["time"], traces["v(vout)"], traces["v(load)"]
     rises, falls = load_steps(time, load)
@@ -155,14 +156,19 @@ def step_figures(traces, period, vhalf, gates=()):
         later = falls[falls > step]
         stop = float(later[0]) if len(later) else float(time[-1])
         droops.append(droop(time, vout, step, period, stop))
-        settles.append(settle_cycles(time, vout, step, period, stop))
         figures[f"droop{number}_mv"] = droops[-1] * 1e3
-        figures[f"settle{number}_cycles"] = settles[-1]
+        if settle:
+            if stop - step < (2 * FINAL_CYCLES - 0.1) * period:
+                raise MeasureError(f"the step at {step * 1e9:.2f} ns is held {(stop - step) * 1e9:.1f} ns, "
+                                   f"under the {2 * FINAL_CYCLES} cycles that settling needs")
+            settles.append(settle_cycles(time, vout, step, period, stop))
+            figures[f"settle{number}_cycles"] = settles[-1]
         if gates:
             updates.append(update_delay(time, traces["v(clk)"], gates, step, period, vhalf))
             figures[f"update{number}_ns"] = updates[-1] * 1e9
     figures["droop_mv"] = max(droops) * 1e3
-    figures["settle_cycles"] = max(settles)
+    if settles:
+        figures["settle_cycles"] = max(settles)
     if updates:
         figures["update_ns"] = max(updates) * 1e9
     return figures
@@ -172,8 +178,73 @@ def error_figure(traces, window_s):
     """Mean |vout - vref| over the last window of the run."""
     time = traces["time"]
     stop = float(time[-1])
+    if stop - window_s < float(time[0]):
+        raise MeasureError(f"the run lasts {stop * 1e9:.1f} ns, shorter than its {window_s * 1e9:.1f} ns window")
     error = np.abs(traces["v(vout)"] - traces["v(vref)"])
     return {"error_mv": mean_over(time, error, stop - window_s, stop) * 1e3}
+
+
+def startup_figures(traces, window_s, period):
+    """Error at the end of a start from reset, its peak above vref and the cycles it took.
+
+    The start ends at the first sample within BAND_V of vref, as in the model. The ripple that
+    follows is held by the error and overshoot figures. An output that never arrives gets the
+    run's cycles plus one.
+    """
+    figures = error_figure(traces, window_s)
+    time, vout, vref = traces["time"], traces["v(vout)"], traces["v(vref)"]
+    figures["overshoot_mv"] = float(np.max(vout - vref)) * 1e3
+    inside = np.nonzero(np.abs(vout - vref) <= BAND_V)[0]
+    if len(inside):
+        figures["start_cycles"] = math.ceil(float(time[inside[0]]) / period - 1e-9)
+    else:
+        figures["start_cycles"] = math.ceil(float(time[-1]) / period - 1e-9) + 1
+    return figures
+
+
+def mode_changes(time, clock, fast, vhalf):
+    """Start and end of each mode change: (new mode, start, end of its hold).
+
+    A change to economy mode starts where fast is cleared. A change to fast mode starts at
+    the first clock edge of the 100 MHz train that follows a 25 MHz one.
+    """
+    edges = crossings(time, clock, vhalf, True)
+    if len(edges) < 3:
+        raise MeasureError("the clock has fewer than three edges")
+    spacing = np.diff(edges)
+    boundary = 0.5 * (PERIOD_S["fast"] + PERIOD_S["eco"])
+    speed_ups = [float(edges[i]) for i in range(1, len(spacing))
+                 if spacing[i - 1] > boundary and spacing[i] < boundary]
+    starts = [("eco", float(t)) for t in crossings(time, fast, vhalf, False)] + [("fast", t) for t in speed_ups]
+    starts.sort(key=lambda item: item[1])
+    changes = []
+    for index, (mode, start) in enumerate(starts):
+        stop = starts[index + 1][1] if index + 1 < len(starts) else float(time[-1])
+        changes.append((mode, start, stop))
+    return changes
+
+
+def mode_change_figures(traces, vhalf):
+    """Worst droop and settling after each change of mode, each in the new mode's cycles."""
+    time, vout = traces["time"], traces["v(vout)"]
+    changes = mode_changes(time, traces["v(clk)"], traces["v(fast)"], vhalf)
+    if not changes:
+        raise MeasureError("no mode change found")
+    figures = {"changes": len(changes)}
+    worst = {}
+    for mode, start, stop in changes:
+        period = PERIOD_S[mode]
+        before = PERIOD_S["eco" if mode == "fast" else "fast"]
+        if stop - start < (2 * FINAL_CYCLES - 0.1) * period:
+            raise MeasureError(f"the change to {mode} mode at {start * 1e9:.2f} ns is held {(stop - start) * 1e9:.1f} ns, "
+                               f"under the {2 * FINAL_CYCLES} cycles that settling needs")
+        drop = (mean_over(time, vout, start - 3 * before, start) - float(np.min(window(time, vout, start, stop)[1]))) * 1e3
+        cycles = settle_cycles(time, vout, start, period, stop)
+        worst[f"{mode}_droop_mv"] = max(worst.get(f"{mode}_droop_mv", drop), drop)
+        worst[f"{mode}_settle_cycles"] = max(worst.get(f"{mode}_settle_cycles", cycles), cycles)
+    figures.update(worst)
+    figures["droop_mv"] = max(value for name, value in worst.items() if name.endswith("droop_mv"))
+    return figures
 
 
 # Plots
@@ -207,13 +278,16 @@ def run_dir():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a regulator bench's raw file.")
-    parser.add_argument("bench", choices=["step", "startup", "regulation"])
+    parser.add_argument("bench", choices=["step", "startup", "regulation", "mode_change"])
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--mode", choices=sorted(PERIOD_S), default="fast")
     parser.add_argument("--vdd", type=float, help="supply for the half-swing level (default $SIGNOFF_VDD or 1.2)")
     parser.add_argument("--gates", default="v(xdut.xheaders.", help="prefix of the header gate traces")
     parser.add_argument("--window-ns", type=float, default=200.0)
     parser.add_argument("--steps", type=int, help="number of rising load steps the bench applies")
+    parser.add_argument("--changes", type=int, help="number of mode changes the bench makes")
+    parser.add_argument("--settle", action=argparse.BooleanOptionalAction, default=True,
+                        help="count settling cycles (each step must be held 20 cycles)")
     parser.add_argument("--png", help="write a plot of vout here")
     args = parser.parse_args(argv)
 
@@ -227,9 +301,17 @@ def main(argv=None):
             gates = [wave for name, wave in traces.items() if name.lower().startswith(args.gates)]
             if args.mode == "fast" and len(gates) == 0:
                 raise MeasureError(f"no header gate traces starting with {args.gates}")
-            figures = step_figures(traces, period, vdd / 2, gates)
+            figures = step_figures(traces, period, vdd / 2, gates, settle=args.settle)
             if args.steps is not None and figures["steps"] != args.steps:
                 raise MeasureError(f"found {figures['steps']} rising load steps, the bench applies {args.steps}")
+        elif args.bench == "mode_change":
+            traces = load(raw, ["v(vout)", "v(clk)", "v(fast)"])
+            figures = mode_change_figures(traces, vdd / 2)
+            if args.changes is not None and figures["changes"] != args.changes:
+                raise MeasureError(f"found {figures['changes']} mode changes, the bench makes {args.changes}")
+        elif args.bench == "startup":
+            traces = load(raw, ["v(vout)", "v(vref)", "v(load)"])
+            figures = startup_figures(traces, args.window_ns * 1e-9, period)
         else:
             traces = load(raw, ["v(vout)", "v(vref)", "v(load)"])
             figures = error_figure(traces, args.window_ns * 1e-9)

@@ -8,9 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ldo import measure, spice
+from ldo import measure
 
-ROOT = spice.ROOT
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"error|simulation interrupted|no simulations run|timestep too small|failed to load|cannot open", re.I)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I | re.M)
 PERIOD_S = {1: 10e-9, 0: 40e-9}
 # Cycles to settle and to average over, by mode; economy cycles are four times longer
 SETTLE_CYCLES = {1: 20, 0: 8}
@@ -43,21 +46,55 @@ def leaf_netlist(out):
 
 
 def corner_header(corner, out):
-    if os.environ.get("SIGNOFF_HEADER"):
-        return [f".include {os.environ['SIGNOFF_HEADER']}"]
-    return spice.header(spice.corners()[corner])
+    if not os.environ.get("SIGNOFF_HEADER"):
+        raise QuiescentError("no corner header; run this bench through signoff sim, which sets SIGNOFF_HEADER")
+    return [f".include {os.environ['SIGNOFF_HEADER']}"]
+
+
+def inline(text, depth=0):
+    """Expand the project's own includes, so that $ROOT inside them is written out too."""
+    if depth > 8:
+        raise QuiescentError("includes nest more than eight deep")
+
+    def expand(match):
+        path = match.group(1).strip("'\"")
+        if not path.startswith("$ROOT/"):
+            return match.group(0)
+        target = ROOT / path[len("$ROOT/"):]
+        if not target.is_file():
+            raise QuiescentError(f"included file {target} is missing")
+        return f"* from {path}\n{inline(target.read_text(), depth + 1)}"
+
+    return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
+
+
+def spiceinit():
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi '{osdi / model}'")
+    return "\n".join(lines) + "\n"
+
+
+def parse_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def run(deck_text, out, name):
     deck = out / f"{name}.sp"
-    deck.write_text(spice.inline(deck_text))
-    (out / ".spiceinit").write_text(spice.spiceinit())
+    deck.write_text(inline(deck_text))
+    (out / ".spiceinit").write_text(spiceinit())
     print(f"quiescent: running {deck.name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (out / f"{name}.log").write_text(log)
-    figures = spice.parse_figures(log)
-    failures = [line for line in log.splitlines() if spice.FAILURE.search(line) and "warning" not in line.lower()]
+    figures = parse_figures(log)
+    failures = [line for line in log.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
     if result.returncode != 0 or failures:
         reason = failures[0] if failures else f"exit {result.returncode}"
         raise QuiescentError(f"{name}: ngspice failed ({reason}); see {out / (name + '.log')}")
@@ -77,23 +114,10 @@ def analog_deck(header, leaves, fast_mode, period):
     return "\n".join([
         "Quiescent current of the analog blocks",
         *header, *leaves,
-        ".include $ROOT/ip/comparator_bank.spice",
-        ".include $ROOT/ip/header_array.spice",
-        ".include $ROOT/ip/ldo_analog.spice",
-        ".include $ROOT/benches/solver_cosim.inc",
         f".param vref_v = {VREF_V}",
-        ".include $ROOT/benches/gs_words.inc",
-        f"Xdut vin 0 vout vref clk {comp} clk_cmp clk_upd {en} ldo_analog",
-        f"Xsolver clk_cmp clk_upd rst_n fast ld_en {comp} {en} vin 0 solver_cosim",
-        "Vsupply vin_source 0 {vdd}",
-        "Rsupply vin_source vin 0.1",
-        "Vreference vref_source 0 {vref_v}",
-        "Rreference vref_source vref 50",
-        "Vreset rst_n 0 pwl(0 0 5n 0 5.1n {vdd})",
+        ".param ld_level = 1",
+        ".include $ROOT/benches/regulator.inc",
         f"Vmode fast 0 {{vdd * {fast_mode}}}",
-        "Vloop_delay ld_en 0 {vdd}",
-        "Rgrid vout domain 0.5",
-        "Cdecap domain 0 1n",
         f"Vclock clk_source 0 pulse(0 {{vdd}} 0 80p 80p {width:.4g} {period:.4g})",
         "Rclock clk_source clk 50",
         ".ic v(vout)=0.9 v(domain)=0.9",
@@ -284,7 +308,9 @@ def command(arguments, out, name, env=None):
 
 
 def solver_liberty(traces, corner, fast_mode, period, out):
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+    if not os.environ.get("SIGNOFF_VDD"):
+        raise QuiescentError("no corner supply; run this bench through signoff sim, which sets SIGNOFF_VDD")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     words = gain_words(vdd, VREF_V)
     (out / "replay.v").write_text(replay_bench(traces, words, fast_mode, period, vdd))
 
@@ -307,7 +333,7 @@ def solver_liberty(traces, corner, fast_mode, period, out):
     env = dict(os.environ, LIBERTY=str(liberty), VDD=f"{vdd:g}", VCD=str(vcd), PERIOD_NS=f"{period * 1e9:g}",
                EN_LOAD_PF=f"{EN_LOAD_F * 1e12:g}")
     log = command(["sta", "-no_init", "-exit", str(ROOT / "flow" / "power.tcl")], out, "power", env)
-    figures = spice.parse_figures(log)
+    figures = parse_figures(log)
     for name in ("cell_power_w", "input_power_w"):
         if name not in figures:
             raise QuiescentError(f"power.tcl printed no {name}; see {out / 'power.log'}")
@@ -329,8 +355,8 @@ def main(argv=None):
     out = Path(args.out or ROOT / "build" / "quiescent" / f"{args.corner}_{args.fast_mode}")
     out.mkdir(parents=True, exist_ok=True)
     period = PERIOD_S[args.fast_mode]
-    header = corner_header(args.corner, out)
     try:
+        header = corner_header(args.corner, out)
         analog = run(analog_deck(header, leaf_netlist(out), args.fast_mode, period), out, "analog")
         for name in ("analog_ua", "decap_ua"):
             if name not in analog:

@@ -1,16 +1,19 @@
 """G_S word table."""
 
 import argparse
+import csv
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ldo.spice import ROOT, run_deck
-
+ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "unit_current.sp"
 OUTPUT = ROOT / "benches" / "gs_words.inc"
 RUNS = ROOT / "build" / "words"
+CONFIG = "signoff/ldo.toml"
+CORES = 3
 
 C_LOAD = 1e-9
 PERIODS = {"gs_fast_word": 10e-9, "gs_eco_word": 40e-9}
@@ -26,19 +29,61 @@ OUTPUT_MAX = 1.00
 DEGREE = 3
 
 
-def unit_currents(supply, out_dir):
-    """Run the unit-current bench at the typical corner and return (vout, microamps) pairs."""
-    figures = run_deck(DECK, corner="typ", out_dir=out_dir, params={"vdd": supply})
-    points = [(vout, figures[name]) for name, vout in LEVELS.items() if name in figures]
+def words_config(path):
+    """A configuration that adds a row for each printed current, so that values.csv holds them."""
+    lines = [f'include = "{CONFIG}"', ""]
+    for name in [*LEVELS, "id_head_ua"]:
+        lines += [
+            "[[spec]]",
+            f'name = "words_{name}"',
+            f'about = "Unit current for the G_S words ({name})"',
+            f'figure = "unit_current.{name}"',
+            "min = 0",
+            'unit = "uA"',
+            'corners = ["typ"]',
+            'reason = "the G_S words come from the typical unit current"',
+            "",
+        ]
+    path.write_text("\n".join(lines))
+
+
+def simulate(supplies, out_dir, cores=CORES):
+    """Run the unit-current bench at the typical corner over the supplies through signoff sim."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    config = out_dir / "words.toml"
+    words_config(config)
+    at = ",".join(f"{supply:g}" for supply in supplies)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "unit_current", "--corner", "typ",
+               "--at", f"vdd={at}", "-j", str(cores), "--out", str((out_dir / "sim").relative_to(ROOT))]
+    print(f"words: {' '.join(command)}", file=sys.stderr, flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out_dir / "sim.log").write_text(result.stdout + result.stderr)
+    values = out_dir / "sim" / "spec" / "values.csv"
+    if result.returncode != 0 or not values.is_file():
+        raise RuntimeError(f"signoff sim of unit_current failed (exit {result.returncode}); see {out_dir / 'sim.log'}")
+    figures = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            where = dict(item.split("=", 1) for item in row["where"].split()[1:] if "=" in item)
+            if "vdd" not in where:
+                raise RuntimeError(f"{values}: row {row['row']} at {row['where']!r} names no supply")
+            name = row["row"][len("words_"):]
+            figures.setdefault(round(float(where["vdd"]), 6), {})[name] = float(row["value"])
+    return figures
+
+
+def unit_currents(supply, figures):
+    """(vout, microamps) pairs at one supply, up to 0.15 V of headroom."""
     head = round(supply - HEADROOM, 6)
     if "id_head_ua" not in figures:
-        raise RuntimeError(f"{DECK.name} at vdd {supply} printed no id_head_ua")
+        raise RuntimeError(f"{DECK.name} at vdd {supply} gave no id_head_ua")
+    points = [(vout, figures[name]) for name, vout in LEVELS.items() if vout <= head + 1e-6 and name in figures]
     if OUTPUT_MIN <= head <= OUTPUT_MAX and all(abs(head - vout) > 1e-6 for vout, _ in points):
         points.append((head, figures["id_head_ua"]))
     expected = [vout for vout in LEVELS.values() if vout <= head + 1e-6]
     missing = [vout for vout in expected if all(abs(vout - seen) > 1e-6 for seen, _ in points)]
     if missing:
-        raise RuntimeError(f"{DECK.name} at vdd {supply} printed no current for vout {missing}")
+        raise RuntimeError(f"{DECK.name} at vdd {supply} gave no current for vout {missing}")
     for vout, current in points:
         if not current > 0:
             raise RuntimeError(f"{DECK.name} at vdd {supply}, vout {vout}: current {current} uA")
@@ -121,12 +166,13 @@ def write_include(path, table, coefficients, degree, fit_error, check_error):
     path.write_text("\n".join(lines) + "\n")
 
 
-def collect(supplies, label):
+def collect(supplies, figures, label):
     table = []
     for supply in supplies:
         print(f"{label}: unit current at vin {supply:.2f} V", file=sys.stderr, flush=True)
-        out_dir = RUNS / f"vdd_{supply:.2f}".replace(".", "p")
-        for vout, current in unit_currents(supply, out_dir):
+        if round(supply, 6) not in figures:
+            raise RuntimeError(f"no unit-current run at vin {supply} V")
+        for vout, current in unit_currents(supply, figures[round(supply, 6)]):
             table.append((supply, vout, current))
     return table
 
@@ -135,11 +181,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write benches/gs_words.inc from typical unit-current runs.")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     parser.add_argument("--degree", type=int, default=DEGREE)
+    parser.add_argument("-j", "--cores", type=int, default=CORES)
     args = parser.parse_args(argv)
 
     try:
-        fit_table = collect(FIT_SUPPLIES, "fit")
-        check_table = collect(CHECK_SUPPLIES, "check")
+        figures = simulate(FIT_SUPPLIES + CHECK_SUPPLIES, RUNS, args.cores)
+        fit_table = collect(FIT_SUPPLIES, figures, "fit")
+        check_table = collect(CHECK_SUPPLIES, figures, "check")
     except (RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

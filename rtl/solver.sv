@@ -12,13 +12,39 @@ module solver (
     output logic [63:0] en
 );
 
-    // Gain scale per mode, a/(1-alpha_s) * 2 mV * 16 with 14 fractional bits
-    localparam logic [9:0] SCALE_FAST    = 10'd839;   // 1.2/0.75
-    localparam logic [9:0] SCALE_ECONOMY = 10'd662;   // 1.2/0.95
-    localparam logic [9:0] SCALE_PLAIN   = 10'd629;   // 1.2, loop-delay term off
+    // Gain scale per mode, a/(1-alpha_s) * 1 mV * 16 with 14 fractional bits, a = 1
+    localparam logic [9:0] SCALE_FAST    = 10'd350;   // 1/0.75
+    localparam logic [9:0] SCALE_ECONOMY = 10'd276;   // 1/0.95
+    localparam logic [9:0] SCALE_PLAIN   = 10'd262;   // loop-delay term off
+
+    // Error levels in mV for 0 (8), 1 (7), 2 (6) and 3 (5) comparators above threshold,
+    // and b/a of each level in eighths
+    function automatic logic [6:0] level_mv(int j);
+        case (j)
+            0:       return 7'd80;
+            1:       return 7'd48;
+            2:       return 7'd20;
+            default: return 7'd6;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] b_eighths(int j);
+        case (j)
+            0:       return 4'd3;
+            1:       return 4'd5;
+            2:       return 4'd5;
+            default: return 4'd7;
+        endcase
+    endfunction
 
     // Full scale of k, 64 units with four fractional bits
     localparam logic signed [13:0] K_MAX = 14'sd1024;
+
+    // Soft-start steps in sixteenths, below the lowest threshold and above it
+    localparam logic [13:0] START_FAST         = 14'd6;
+    localparam logic [13:0] START_SLOW_FAST    = 14'd2;
+    localparam logic [13:0] START_ECONOMY      = 14'd2;
+    localparam logic [13:0] START_SLOW_ECONOMY = 14'd1;
 
     logic [7:0]  comp_q;
     logic [8:1]  at_least_last_q;
@@ -27,30 +53,34 @@ module solver (
     logic        mode_last_q;
     logic        ld_last_q;
     logic [11:0] level_q [4];
+    logic [11:0] b_level_q [4];
+    logic [11:0] b_limit_q [4];
     logic [10:0] k_q;
     logic [18:0] history_q;
     logic        clamped_q;
+    logic        starting_q;
 
-    // Table for the pins' mode, a word times 50, 23, 11 and 2 steps of 2 mV
+    // Table for the pins' mode, and the b share of each level
     logic [9:0]  gain_word;
     logic [9:0]  gain_scale;
     logic [19:0] gain;
-    logic [22:0] gain_11;
-    logic [23:0] gain_23;
-    logic [24:0] gain_50;
     logic [11:0] level_d [4];
+    logic [11:0] b_level_d [4];
+    logic [11:0] b_limit_d [4];
 
     always_comb begin
         gain_word  = fast ? gs_fast : gs_eco;
         gain_scale = !ld_en ? SCALE_PLAIN : (fast ? SCALE_FAST : SCALE_ECONOMY);
         gain       = gain_word * gain_scale;
-        gain_11    = (23'(gain) << 3) + (23'(gain) << 1) + 23'(gain);
-        gain_23    = (24'(gain_11) << 1) + 24'(gain);
-        gain_50    = (25'(gain_23) << 1) + (25'(gain) << 2);
-        level_d[0] = 12'((26'(gain_50) + 26'd8192) >> 14);
-        level_d[1] = 12'((26'(gain_23) + 26'd8192) >> 14);
-        level_d[2] = 12'((26'(gain_11) + 26'd8192) >> 14);
-        level_d[3] = 12'((26'(gain) * 26'd2 + 26'd8192) >> 14);
+        for (int j = 0; j < 4; j++) begin
+            level_d[j]   = 12'((27'(gain) * 27'(level_mv(j)) + 27'd8192) >> 14);
+            b_level_d[j] = 12'((16'(level_q[j]) * 16'(b_eighths(j)) + 16'd4) >> 3);
+        end
+
+        // After a clamp at 0 the b term returns at most what the clamp let through,
+        // k[n-2], so it is limited ahead of time against k_q.
+        for (int j = 0; j < 4; j++)
+            b_limit_d[j] = 12'(k_q) < b_level_q[j] ? 12'(k_q) : b_level_q[j];
     end
 
     // Sign of the b term from the last cycle's count, and its magnitude from the table
@@ -68,12 +98,12 @@ module solver (
                           | (at_least_last_q[8 - j] & !at_least_last_q[9 - j]);
         level_last = '0;
         for (int j = 0; j < 4; j++)
-            level_last = level_last | ({12{level_pick[j]}} & level_q[j]);
-        b_magnitude = 14'((14'(level_last) * 14'd3 + 14'd2) >> 2);
+            level_last = level_last | ({12{level_pick[j]}} & (clamped_q ? b_limit_q[j] : b_level_q[j]));
+        b_magnitude = 14'(level_last);
 
-        history_clear = mode_q != mode_last_q || ld_q != ld_last_q;
-        b_positive    = !clamped_q && !history_clear && !at_least_last_q[4];
-        b_negative    = !clamped_q && !history_clear && at_least_last_q[5];
+        history_clear = mode_q != mode_last_q || ld_q != ld_last_q || starting_q;
+        b_positive    = !history_clear && !at_least_last_q[4];
+        b_negative    = !history_clear && at_least_last_q[5];
     end
 
     // Loop-delay product (k[n-1] - k[n-2]) w + 512 in carry-save form. The weight w is
@@ -161,8 +191,12 @@ module solver (
 
     always_comb begin
         for (int q = 0; q < 9; q++) begin
-            // Subtract a level as its complement plus one, the one as the adder's carry in
-            if (q < 4)
+            // Subtract a level as its complement plus one, the one as the adder's carry in.
+            // Below the dead zone the soft start adds its own step instead of the table's.
+            if (q < 4 && starting_q)
+                level_operand = q == 0 ? (mode_q ? START_FAST : START_ECONOMY)
+                                       : (mode_q ? START_SLOW_FAST : START_SLOW_ECONOMY);
+            else if (q < 4)
                 level_operand = 14'(level_q[q]);
             else if (q > 4)
                 level_operand = ~14'(level_q[8 - q]);
@@ -174,7 +208,7 @@ module solver (
             request_wide  = {request_sum, 1'b1} + {request_carry, q > 4};
             request[q]    = $signed(request_wide[14:1]);
 
-            candidate_clamped[q] = request[q] < 0 || request[q] > K_MAX;
+            candidate_clamped[q] = request[q] < 0;
             if (request[q] < 0)
                 candidate[q] = '0;
             else if (request[q] > K_MAX)
@@ -236,26 +270,34 @@ module solver (
             k_q             <= '0;
             history_q       <= '0;
             clamped_q       <= 1'b0;
+            starting_q      <= 1'b1;
             en              <= '0;
             at_least_last_q <= 8'h0f;
             mode_q          <= 1'b0;
             ld_q            <= 1'b0;
             mode_last_q     <= 1'b0;
             ld_last_q       <= 1'b0;
-            for (int j = 0; j < 4; j++)
-                level_q[j] <= '0;
+            for (int j = 0; j < 4; j++) begin
+                level_q[j]   <= '0;
+                b_level_q[j] <= '0;
+                b_limit_q[j] <= '0;
+            end
         end else begin
             k_q             <= k_next;
             history_q       <= history_d;
             clamped_q       <= clamp_next;
+            starting_q      <= starting_q & !at_least[4];
             en              <= en_next;
             at_least_last_q <= at_least;
             mode_q          <= fast;
             ld_q            <= ld_en;
             mode_last_q     <= mode_q;
             ld_last_q       <= ld_q;
-            for (int j = 0; j < 4; j++)
-                level_q[j] <= level_d[j];
+            for (int j = 0; j < 4; j++) begin
+                level_q[j]   <= level_d[j];
+                b_level_q[j] <= b_level_d[j];
+                b_limit_q[j] <= b_limit_d[j];
+            end
         end
     end
 

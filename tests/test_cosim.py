@@ -2,12 +2,11 @@
 
 import random
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from ldo import spice
+from ldo import model
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "solver" / "solver_cosim.so"
@@ -15,9 +14,6 @@ PERIOD_NS = 10
 CYCLES = 40
 GS_FAST = 371
 GS_ECO = 93
-
-sys.path.insert(0, str(ROOT / "tests" / "solver"))
-from reference import Solver  # noqa: E402
 
 
 def word_sequence():
@@ -31,7 +27,7 @@ def deck(sequence):
         ".param vdd = 1.2",
         f".param gs_fast_word = {GS_FAST}",
         f".param gs_eco_word = {GS_ECO}",
-        ".include $ROOT/benches/solver_cosim.inc",
+        ".include solver_cosim.inc",
         "vvin vin 0 {vdd}",
         "vfast fast 0 {vdd}",
         "vld ld_en 0 {vdd}",
@@ -63,7 +59,10 @@ def deck(sequence):
 def test_library_follows_reference(tmp_path):
     assert LIBRARY.is_file(), "build/solver/solver_cosim.so is missing; run make build first"
     sequence = word_sequence()
-    (tmp_path / "sequence.sp").write_text(spice.inline(deck(sequence)))
+    # Write $ROOT out, as signoff does for a bench
+    wrapper = (ROOT / "benches" / "solver_cosim.inc").read_text().replace("$ROOT", str(ROOT))
+    (tmp_path / "solver_cosim.inc").write_text(wrapper)
+    (tmp_path / "sequence.sp").write_text(deck(sequence))
     print("running the solver library over a 40-cycle word sequence")
     result = subprocess.run(["ngspice", "-b", "sequence.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -72,11 +71,11 @@ def test_library_follows_reference(tmp_path):
     time = data[:, 0]
     values = data[:, 1::2]
 
-    model = Solver()
+    solver = model.Solver(model.CHOSEN)
     misses = []
     # The first sampling edge after reset is at 11.2 ns
     for cycle in range(1, len(sequence)):
-        expected = min(model.step(sequence[cycle], gs_fast=GS_FAST, gs_eco=GS_ECO) >> 4, 64)
+        expected = solver.step(sequence[cycle], gs_fast=GS_FAST, gs_eco=GS_ECO)[1]
         index = np.searchsorted(time, (cycle * PERIOD_NS + 6) * 1e-9)
         count = int(np.sum(values[index] > 0.6))
         if count != expected:

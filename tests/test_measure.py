@@ -1,6 +1,7 @@
 """Measurement checks on synthetic waveforms of known answer."""
 
 import itertools
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -101,7 +102,25 @@ def test_worst_update_delay_is_picked():
         assert figures["update_ns"] == pytest.approx(5.06, abs=0.03)
 
 
-# Settling failures
+# Settling inside a 20-cycle hold
+
+def test_known_settling_inside_a_twenty_cycle_hold(tmp_path):
+    traces, _, _ = cases.step_case([0.060], tau=25e-9)
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    result = run_cli("step", "--raw", str(raw), "--vdd", "1.2")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert cases.settle_of(0.060, tau=25e-9) == 6
+    assert figures["settle_cycles"] == 6
+    assert figures["droop_mv"] == pytest.approx(60.0, abs=0.3)
+
+
+def test_slower_tail_counts_more_cycles():
+    fast, _, _ = cases.step_case([0.060], tau=10e-9)
+    slow, _, _ = cases.step_case([0.060], tau=30e-9)
+    assert measure.step_figures(fast, cases.PERIOD, 0.6)["settle_cycles"] == cases.settle_of(0.060, tau=10e-9)
+    assert measure.step_figures(slow, cases.PERIOD, 0.6)["settle_cycles"] == cases.settle_of(0.060, tau=30e-9) == 7
+
 
 def test_never_settling_wave_prints_a_failing_count(tmp_path):
     traces, rises, falls = cases.step_case([0.050], oscillation=0.020)
@@ -110,8 +129,131 @@ def test_never_settling_wave_prints_a_failing_count(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     hold_cycles = int(np.ceil((falls[0] - 0.5e-9 - rises[0]) / cases.PERIOD))
-    assert figures["settle_cycles"] >= hold_cycles
-    assert figures["settle_cycles"] > 6
+    assert figures["settle_cycles"] == hold_cycles + 1
+
+
+def test_dead_zone_wander_never_settles(tmp_path):
+    # A 12 mV triangle drift with a 7-cycle period keeps leaving the 10 mV band to the end of the hold
+    traces, rises, falls = cases.step_case([0.050], wander=0.012)
+    raw = cases.write_raw(tmp_path / "step.raw", traces)
+    result = run_cli("step", "--raw", str(raw), "--vdd", "1.2")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    hold_cycles = int(np.ceil((falls[0] - 0.5e-9 - rises[0]) / cases.PERIOD))
+    assert hold_cycles == 20
+    assert figures["settle_cycles"] == 21
+
+
+def test_wander_inside_the_band_settles():
+    traces, _, _ = cases.step_case([0.050], wander=0.004)
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6)
+    assert figures["settle_cycles"] == cases.settle_of(0.050)
+
+
+def test_short_hold_cannot_give_settling():
+    traces, _, _ = cases.step_case([0.050], hold=100e-9)
+    with pytest.raises(measure.MeasureError, match="20 cycles"):
+        measure.step_figures(traces, cases.PERIOD, 0.6)
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6, settle=False)
+    assert "settle_cycles" not in figures
+    assert figures["droop_mv"] == pytest.approx(50.0, abs=0.3)
+
+
+# Start from reset
+
+@pytest.mark.parametrize("peak", [0.040, 0.085, 0.005])
+def test_startup_overshoot_and_start(tmp_path, peak):
+    raw = cases.write_raw(tmp_path / "startup.raw", cases.startup_case(peak))
+    result = run_cli("startup", "--raw", str(raw), "--window-ns", "100")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["overshoot_mv"] == pytest.approx(peak * 1e3, abs=0.05)
+    assert figures["start_cycles"] == cases.startup_cycles_of()
+    assert figures["error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rise_time", [200e-9, 400e-9])
+def test_slower_start_counts_more_cycles(rise_time):
+    figures = measure.startup_figures(cases.startup_case(0.030, rise_time=rise_time), 100e-9, cases.PERIOD)
+    assert figures["start_cycles"] == cases.startup_cycles_of(rise_time=rise_time)
+    assert figures["start_cycles"] == {200e-9: 21, 400e-9: 41}[rise_time]
+
+
+def test_startup_that_never_arrives_prints_a_failing_count(tmp_path):
+    raw = cases.write_raw(tmp_path / "startup.raw", cases.startup_case(0.040, rise_time=2000e-9))
+    result = run_cli("startup", "--raw", str(raw), "--window-ns", "100")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["start_cycles"] == 92
+    assert figures["error_mv"] > 300
+
+
+# Mode changes
+
+@pytest.mark.parametrize("depths", [(0.030, 0.012), (0.012, 0.030)])
+def test_mode_change_droop_and_settling(tmp_path, depths):
+    traces, _, _ = cases.mode_change_case(*depths)
+    raw = cases.write_raw(tmp_path / "mode_change.raw", traces)
+    result = run_cli("mode_change", "--raw", str(raw), "--vdd", "1.2", "--changes", "2")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["eco_droop_mv"] == pytest.approx(depths[0] * 1e3, abs=0.2)
+    assert figures["fast_droop_mv"] == pytest.approx(depths[1] * 1e3, abs=0.2)
+    assert figures["droop_mv"] == pytest.approx(max(depths) * 1e3, abs=0.2)
+    assert figures["eco_settle_cycles"] == cases.settle_of(depths[0], tau=60e-9, period=40e-9)
+    assert figures["fast_settle_cycles"] == cases.settle_of(depths[1], tau=8e-9, period=10e-9)
+
+
+def test_mode_change_that_never_settles_prints_a_failing_count():
+    traces, _, fast_start = cases.mode_change_case(0.030, 0.012)
+    time = traces["time"]
+    traces["v(vout)"] = traces["v(vout)"] + np.where(time > fast_start, 0.015 * np.sign(np.sin(np.pi * time / 10e-9)), 0)
+    figures = measure.mode_change_figures(traces, 0.6)
+    assert figures["fast_settle_cycles"] == math.ceil((time[-1] - fast_start) / 10e-9 - 1e-9) + 1
+
+
+def test_mode_change_settling_counts_economy_cycles():
+    traces, _, _ = cases.mode_change_case(0.050, 0.012, eco_tau=100e-9)
+    figures = measure.mode_change_figures(traces, 0.6)
+    assert figures["eco_settle_cycles"] == cases.settle_of(0.050, tau=100e-9, period=40e-9) == 5
+    assert figures["eco_droop_mv"] == pytest.approx(50.0, abs=0.2)
+
+
+def test_mode_change_short_hold_fails():
+    traces, _, _ = cases.mode_change_case(0.030, 0.012)
+    keep = traces["time"] < 1300e-9
+    traces = {name: wave[keep] for name, wave in traces.items()}
+    with pytest.raises(measure.MeasureError, match="20 cycles"):
+        measure.mode_change_figures(traces, 0.6)
+
+
+def test_mode_change_without_fast_pin_fails(tmp_path):
+    traces, _, _ = cases.mode_change_case(0.030, 0.012)
+    del traces["v(fast)"]
+    raw = cases.write_raw(tmp_path / "mode_change.raw", traces)
+    result = run_cli("mode_change", "--raw", str(raw), "--vdd", "1.2", "--changes", "2")
+    assert result.returncode != 0
+    assert "v(fast) is missing" in result.stderr
+    assert "droop_mv" not in result.stdout
+
+
+def test_truncated_mode_change_fails(tmp_path):
+    traces, _, _ = cases.mode_change_case(0.030, 0.012)
+    raw = cases.write_raw(tmp_path / "mode_change.raw", traces)
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) * 3 // 4])
+    result = run_cli("mode_change", "--raw", str(raw), "--vdd", "1.2", "--changes", "2")
+    assert result.returncode != 0
+    assert "measure: error:" in result.stderr
+    assert "droop_mv" not in result.stdout
+
+
+def test_mode_change_count_is_checked(tmp_path):
+    traces, _, _ = cases.mode_change_case(0.030, 0.012)
+    raw = cases.write_raw(tmp_path / "mode_change.raw", traces)
+    result = run_cli("mode_change", "--raw", str(raw), "--vdd", "1.2", "--changes", "3")
+    assert result.returncode != 0
+    assert "found 2 mode changes" in result.stderr
 
 
 # Regulation error

@@ -29,8 +29,10 @@ across corners (31.8 ohm at slow, 37.2 ohm at fast), which moves a threshold by 
 0.2 mV at slow and fast for every segment between its two taps. The string is 2 um wide so
 that it is long enough (310 um) to keep that shift under 0.7 mV for the +-64 mV pair.
 
-The threshold testbench sweeps only 2.5 mV either side of each nominal threshold, in 0.5 mV
-steps, and runs both clock rates in one transient. A typical run takes about 4 minutes.
+The threshold testbench runs both clock rates in one transient. It first swept only 2.5 mV
+either side of each nominal threshold, which mismatch samples left behind, so it now ramps
+vout once from -84 to +84 mV about vref at each rate, in 0.5 mV steps at 100 MHz and 1 mV
+steps at 25 MHz. A typical run of the schematic bank takes about 3 minutes.
 
 Timestep too small
 ------------------

@@ -5,8 +5,8 @@ What failed
 -----------
 
 The budget for the eight comparators and their latches is 70 uA at 100 MHz and 18 uA at
-25 MHz. The first bank took 73.2 and 18.9 uA at the typical corner. After the offset fix it
-takes 97.0 and 24.3 uA, and the clock pin takes another 64.0 and 16.0 uA.
+25 MHz. The first bank took 73.2 and 18.9 uA at the typical corner. After the first offset
+fix it took 97.0 and 24.3 uA, and the clock pin took another 64.0 and 16.0 uA.
 
 =======  ==============  =============  ==================  =================
 Corner   Bank, 100 MHz   Bank, 25 MHz   Clock pin, 100 MHz  Clock pin, 25 MHz
@@ -31,10 +31,26 @@ The x precharge devices are smaller (0.4 um square) and fight the tail less whil
 rises, and the second buffer inverters are half their first size. That did not make up for
 the latch NMOS.
 
+Second offset fix
+-----------------
+
+The second offset fix (16 um by 0.4 um input devices and dummies, 1 um tail, latch NMOS back at
+1.6 um2) raised the bank to 134.0 uA at 100 MHz and 33.7 uA at 25 MHz at the typical corner,
+and the clock pin to 112.5 and 28.3 uA (127.5, 32.3, 103.8 and 26.0 uA at slow), from
+``signoff sim signoff/ldo.toml strongarm_decision --corner CORNER`` on the schematic with
+0.4 um x precharge devices. An 8 um by 0.5 um latch NMOS had taken the bank to 192.0 uA.
+
+The extracted bank adds about 200 fF of wiring on clk and 20 to 27 fF on each integrating
+and regenerating node, and the x precharge devices are now 1 um wide. The same testbench
+with the extracted bank (final sizes, typical corner) gives 269.3 uA at 100 MHz and 68.6 uA
+at 25 MHz for the bank, and 152.2 and 38.3 uA for the clock pin.
+
 Open
 ----
 
-The budget is not met. The regulator's quiescent total (600 of 1000 uA in fast mode, 215 of
-300 uA in economy mode in the first-cut budget) has room for the difference, but the
-budget table must be changed before the bank is signed off at these figures. A double-tail
-comparator would let the latch shrink back.
+The budget is not met. Against the quiescent total of 876 uA in fast mode and 223 uA in
+economy mode, the extracted bank and its clock pin add about 260 and 66 uA, which puts fast
+mode near 1.14 mA, over the specification's 1 mA, and economy mode near 289 uA. Most of
+the increase is the wiring of the drawn cell, whose tracks span the whole cell width. A
+shorter cell, and a double-tail comparator that lets the latch and the input devices
+shrink, are the candidates.

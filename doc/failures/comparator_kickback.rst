@@ -53,25 +53,43 @@ the arms slow the common recovery further. Dummies of 4 um removed about two thi
 error, and dummies of 7 um expanded the thresholds by up to 2.9 mV at typical. Capacitors of
 50 fF instead of 150 fF left the -64 mV threshold outside its window.
 
+Larger input devices
+--------------------
+
+The offset fix made the input devices 16 um by 0.4 um (6.4 um2), with dummies of the same
+size. Each input device then forms almost twice the channel charge of the 3.6 um2 device,
+and the part that the dummies do not cancel grows with it. With 150 fF arm capacitors the
+-64 mV comparator no longer tripped inside its window at 100 MHz at the typical corner
+(above -61.25 mV), and neither did the -32 mV comparator. With 300 fF capacitors the
+same run read every threshold within 1.34 mV at 100 MHz.
+
 Results
 -------
 
-Largest error of the eight thresholds in the threshold testbench, read in 0.5 mV steps.
+Largest error of the eight thresholds of the schematic bank in the threshold testbench,
+which ramps vout across every threshold in 0.5 mV steps at 100 MHz and 1 mV steps at
+25 MHz. The typical and slow runs were made before the vout string was widened to 4 um.
 
-=======  ===========  ==========  =====================================================
+=======  ===========  ==========  ==================================================
 Corner   100 MHz      25 MHz      Note
-=======  ===========  ==========  =====================================================
-typ      1.31 mV      1.33 mV     inner pair -6.19 and +6.81 mV at 100 MHz
-slow     2.67 mV      open        -64 mV reads -61.3 mV; +64 mV falsely set at 25 MHz
-fast     1.45 mV      1.65 mV
-=======  ===========  ==========  =====================================================
+=======  ===========  ==========  ==================================================
+typ      1.59 mV      2.58 mV     the +-64 mV pair reads -61.4 and +61.6 mV at 25 MHz
+slow     2.06 mV      4.45 mV     the +-64 mV pair reads -59.5 and +60.5 mV at 25 MHz
+fast     1.22 mV      2.69 mV
+=======  ===========  ==========  ==================================================
 
-At the slow corner the 25 MHz section set the +64 mV comparator while vout was near +32 mV
-(read as 35.4 mV). This is the false set of the precharge note, which the stronger d
-precharge devices removed at the fast corner but not at slow.
+The runs came from ``signoff sim signoff/ldo.toml thresholds --corner CORNER`` with the
+bank still schematic. At 25 MHz the outer pair is pulled in by 2.5 to 4.5 mV at every
+corner, against 1.3 to 1.7 mV for the 3.6 um2 input devices. This is not explained yet.
+The extracted bank is worse (see the note on the offset of the extracted bank).
 
 Cost
 ----
 
-The dummies load clk. The bank's clock pin takes 64 uA at 100 MHz and 16 uA at 25 MHz at the
-typical corner (71 and 18 uA at fast), which the clock buffer must supply.
+The dummies load clk. The bank's clock pin takes 112 uA at 100 MHz and 28 uA at 25 MHz at
+the typical corner in the schematic, which the clock buffer must supply.
+
+The larger inputs and 300 fF arms also slow the taps. With the extracted bank,
+``signoff sim signoff/ldo.toml ladder_lag --corner typ`` gives 3.71 ns for comparator 0 and
+8.71 ns for comparator 4, against 2.00 and 3.78 ns with 3.6 um2 inputs and 150 fF arms
+(see the ladder lag note). This is open.

@@ -27,10 +27,16 @@ precharge devices, so that dn and dp rise ahead of the regenerating nodes. The x
 at 0.4 um square for the offset. The fast corner then read all eight thresholds within
 1.65 mV at 25 MHz.
 
-Open
-----
+The +64 mV comparator at the slow corner
+----------------------------------------
 
-At the slow corner the +64 mV comparator still set falsely once in the 25 MHz section. The
-next step is to precharge the regenerating nodes only after dn and dp (for example by
-driving the x precharge devices from a slightly delayed clock), or to give the output buffer
-a lower switching point so that a dip of xn cannot reach outn.
+The 25 MHz section of the slow run then read the +64 mV comparator near +35 mV. This was
+no false set. The testbench took the second rise of each latch over the whole run as its
+25 MHz trip. In the 100 MHz section that latch rose, fell and rose again within one cycle
+while vout sat within 0.5 mV of its threshold, because a decision that slow pulls both outputs
+low for a moment. Its second rise was therefore at 906 ns, and the edge computed from it
+fell in the +32 mV window of the 100 MHz ramp. A run of the same sizes with the latch
+nodes saved showed the 25 MHz set at +62.4 mV and no set in between.
+
+The testbench now searches each 25 MHz trip from the start of that section. The same
+sizes then read +61.4 mV at 25 MHz at the slow corner, and the final sizes +60.5 mV.

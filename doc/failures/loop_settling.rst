@@ -20,7 +20,21 @@ started from an unsettled output (droop up to 137 mV). The release is now a 100 
 followed by 160 ns at 0.5 mA. The measure first ended each step's window at the half-swing
 point of the release, inside the ramp, and now ends it where the load leaves its level.
 
-The next attempts are a smaller b (less undo of the big corrections), a level of about
-10 mV for the 16 to 32 mV band, and a look at why the output rests below the inner
-threshold at light load in the loop while the threshold bench puts that threshold at
--6.2 mV.
+Attempt 2 is the structure chosen by the sampled-loop calculation (levels 96, 48, 20 and 6 mV,
+b shares of 2, 5, 4 and 7 eighths, α_s 0.25, a soft start). The calculation gave 5, 6 and 5
+cycles, and the transistors never settled (22, 22 and 21 cycles, ``signoff sim
+signoff/ldo.toml step_fast --corner CORNER`` on that solver). The comparators saw vout late
+through the ladder, which the calculation did not model (see the ladder-lag note).
+
+Attempt 3 keeps that structure, with the vout string at half the resistance, the ladder's
+lag added to the calculation, the outer level lowered to 80 mV with a b share of 3/8 against
+a limit cycle at slow and vref 0.8 V, and a b share of 5/8 on the 20 mV level against a slow
+crawl at vref_top. With the first-landing comparator the step settled in 4, 7 and 7 cycles
+at typical, slow and fast (``signoff sim signoff/ldo.toml step_fast --corner CORNER`` on that
+bank). With the weak-tail comparator that meets the offset limit, ``signoff run
+signoff/ldo.toml`` gave 8, 6 and 6 cycles. The calculation, with the measured lag, gives 5,
+6 and 6 cycles on 16 phases.
+
+The row stays pending. The next step is less lag at the comparator inputs: a vout string of
+lower resistance (about 45 uA more for each halving of the lag) or less capacitance at each
+input.

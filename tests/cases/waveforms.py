@@ -57,7 +57,7 @@ def settle_of(depth, delay=14e-9, tau=8e-9, band=0.010, period=PERIOD):
 
 
 def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phases=None, overshoot=0.03,
-              oscillation=0.0, dt=20e-12, release=1e-9):
+              oscillation=0.0, dt=20e-12, release=1e-9, tau=8e-9, wander=0.0, wander_period=70e-9):
     """Rising load steps of the given depths, each followed by a falling step.
 
     Each rising step is placed a phase after a clock edge. The falling step gives an
@@ -72,12 +72,17 @@ def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phase
     vout = np.full_like(time, VREF)
     load = np.full_like(time, 0.5)
     for rise, fall, depth in zip(rises, falls, depths):
-        vout -= response(time, rise, depth)
+        vout -= response(time, rise, depth, tau=tau)
         vout += response(time, fall, overshoot)
         load += 4.0 * np.clip((time - rise) / 1e-9, 0, 1) - 4.0 * np.clip((time - fall) / release, 0, 1)
         if oscillation:
             since = time - rise
             vout += np.where((since > 0) & (time < fall), oscillation * np.sign(np.sin(math.pi * since / PERIOD)), 0)
+        if wander:
+            # Triangle drift across the dead zone, as an integer header count leaves it
+            since = time - rise - 30e-9
+            triangle = 2 * np.abs(2 * np.mod(since / wander_period, 1) - 1) - 1
+            vout += np.where((since > 0) & (time < fall), wander * triangle, 0)
     if ripple:
         vout += ripple * np.sin(2 * math.pi * time / PERIOD)
     traces = {"time": time, "v(vout)": vout, "v(load)": load, "v(clk)": clock(time)}
@@ -96,3 +101,42 @@ def regulation_case(offset, ripple=0.004, stop=600e-9, dt=50e-12):
     time = np.arange(0.0, stop, dt)
     vout = VREF + offset + ripple * np.sin(2 * math.pi * time / PERIOD)
     return {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, VREF), "v(load)": np.full_like(time, 2.0)}
+
+
+def startup_case(peak, rise_time=200e-9, settle=8e-9, stop=905e-9, dt=50e-12, reset=5e-9):
+    """Start from 0 V: a linear rise to vref, an overshoot of peak that decays, then vref."""
+    time = np.arange(0.0, stop, dt)
+    since = time - reset
+    ramp = VREF * np.clip(since / rise_time, 0, 1)
+    after = np.clip(since - rise_time, 0, None)
+    bump = peak * (after / settle) * np.exp(1 - after / settle)
+    vout = np.where(since < 0, 0.0, ramp + bump)
+    return {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, VREF),
+            "v(load)": np.full_like(time, 2.0)}
+
+
+def startup_cycles_of(rise_time=200e-9, reset=5e-9, band=0.010, period=PERIOD):
+    """Cycles from time zero until the ramp of startup_case first comes within the band."""
+    return math.ceil((reset + rise_time * (1 - band / VREF)) / period - 1e-9)
+
+
+def mode_change_case(eco_depth, fast_depth, eco_tau=60e-9, fast_tau=8e-9, dt=50e-12):
+    """Fast to economy and back in the specified order, with a dip of known depth after each change.
+
+    fast is cleared at 281 ns and the clock slows to 25 MHz at 300 ns; the clock returns to
+    100 MHz at 1140 ns and fast is set at 1161 ns. Each dip falls over 14 ns and decays with tau.
+    """
+    stop = 1351e-9
+    time = np.arange(0.0, stop, dt)
+    edges = [i * 10e-9 for i in range(30)] + [300e-9 + i * 40e-9 for i in range(21)]
+    edges += [1140e-9 + i * 10e-9 for i in range(22)]
+    clock_wave = np.zeros_like(time)
+    for edge, period in zip(edges, [10e-9] * 30 + [40e-9] * 21 + [10e-9] * 22):
+        clock_wave = np.maximum(clock_wave, np.clip((time - edge) / 80e-12, 0, 1) * (time < edge + period / 2))
+    fast = np.where((time > 281e-9) & (time < 1161e-9), 0.0, VDD)
+    vout = np.full_like(time, VREF)
+    vout -= response(time, 281e-9, eco_depth, tau=eco_tau)
+    vout -= response(time, 1140e-9, fast_depth, tau=fast_tau)
+    traces = {"time": time, "v(vout)": vout, "v(clk)": VDD * clock_wave, "v(fast)": fast,
+              "v(vref)": np.full_like(time, VREF), "v(load)": np.full_like(time, 1.0)}
+    return traces, 281e-9, 1140e-9

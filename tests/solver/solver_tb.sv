@@ -78,12 +78,12 @@ module solver_tb;
         cycle(0, 1, 1);
         check("reset", en === '0, $sformatf("en %h during reset", en));
 
-        // Release, load the table in the first cycle, then go full scale
+        // Release and ramp, which turns the first unit on after four cycles
         rst_n = 1;
         cycle(0, 1, 1);
         check("reset", en === '0, $sformatf("en %h in the first cycle after reset", en));
-        cycle(0, 1, 1);
-        check("reset", en === '1, $sformatf("en %h after a full-scale cycle", en));
+        repeat (3) cycle(0, 1, 1);
+        check("reset", en === 64'h1, $sformatf("en %h after four soft-start cycles", en));
 
         // Assert reset between clocks, which must clear en at once
         #1 rst_n = 0;
@@ -99,11 +99,11 @@ module solver_tb;
         start_case("step_fast");
         step("step_fast", 4, 1, 1, 0);
         step("step_fast", 4, 1, 1, 0);
-        step("step_fast", 2, 1, 1, 376);
-        step("step_fast", 3, 1, 1, 37);
-        step("step_fast", 4, 1, 1, 99);
-        step("step_fast", 5, 1, 1, 10);
-        step("step_fast", 4, 1, 1, 91);
+        step("step_fast", 2, 1, 1, 285);
+        step("step_fast", 3, 1, 1, 97);
+        step("step_fast", 4, 1, 1, 86);
+        step("step_fast", 5, 1, 1, 5);
+        step("step_fast", 4, 1, 1, 106);
 
         start_case("saturate_high");
         step("saturate_high", 4, 1, 1, 0);
@@ -114,11 +114,11 @@ module solver_tb;
         step("saturate_high", 0, 1, 1, 1024);
         step("saturate_high", 0, 1, 1, 1024);
         step("saturate_high", 1, 1, 1, 1024);
-        step("saturate_high", 3, 1, 1, 1024);
+        step("saturate_high", 3, 1, 1, 681);
 
         start_case("saturate_low");
         step("saturate_low", 4, 1, 1, 0);
-        step("saturate_low", 1, 1, 1, 786);
+        step("saturate_low", 1, 1, 1, 684);
         step("saturate_low", 8, 1, 1, 0);
         step("saturate_low", 8, 1, 1, 0);
         step("saturate_low", 8, 1, 1, 0);
@@ -126,7 +126,7 @@ module solver_tb;
 
         start_case("windup_r4");
         step("windup_r4", 4, 1, 1, 0);
-        step("windup_r4", 3, 1, 1, 68);
+        step("windup_r4", 3, 1, 1, 85);
         step("windup_r4", 7, 1, 1, 0);
         step("windup_r4", 6, 1, 1, 0);
         step("windup_r4", 6, 1, 1, 0);
@@ -134,55 +134,96 @@ module solver_tb;
         step("windup_r4", 5, 1, 1, 0);
         step("windup_r4", 4, 1, 1, 0);
 
+        start_case("light_load");
+        step("light_load", 4, 1, 1, 0);
+        step("light_load", 3, 1, 1, 85);
+        step("light_load", 4, 1, 1, 0);
+        step("light_load", 5, 1, 1, 0);
+        step("light_load", 4, 1, 1, 0);
+        step("light_load", 3, 1, 1, 85);
+        step("light_load", 5, 1, 1, 0);
+        step("light_load", 4, 1, 1, 102);
+
         start_case("mode_change");
         step("mode_change", 4, 1, 1, 0);
-        step("mode_change", 3, 1, 1, 68);
-        step("mode_change", 2, 1, 1, 370);
-        step("mode_change", 3, 0, 1, 55);
-        step("mode_change", 2, 0, 1, 129);
-        step("mode_change", 3, 1, 1, 82);
-        step("mode_change", 3, 1, 1, 150);
+        step("mode_change", 3, 1, 1, 85);
+        step("mode_change", 2, 1, 1, 268);
+        step("mode_change", 3, 0, 1, 114);
+        step("mode_change", 2, 0, 1, 170);
+        step("mode_change", 3, 1, 1, 149);
+        step("mode_change", 3, 1, 1, 234);
 
         start_case("loop_delay_off");
         step("loop_delay_off", 4, 1, 0, 0);
-        step("loop_delay_off", 3, 1, 0, 51);
-        step("loop_delay_off", 2, 1, 0, 295);
-        step("loop_delay_off", 3, 1, 0, 134);
+        step("loop_delay_off", 3, 1, 0, 64);
+        step("loop_delay_off", 2, 1, 0, 221);
+        step("loop_delay_off", 3, 1, 0, 152);
         step("loop_delay_off", 4, 0, 0, 96);
-        step("loop_delay_off", 3, 0, 0, 109);
-        step("loop_delay_off", 4, 0, 0, 99);
+        step("loop_delay_off", 3, 0, 0, 112);
+        step("loop_delay_off", 4, 0, 0, 98);
 
         start_case("economy");
         step("economy", 4, 0, 1, 0);
-        step("economy", 2, 0, 1, 74);
-        step("economy", 3, 0, 1, 27);
-        step("economy", 3, 0, 1, 32);
-        step("economy", 4, 0, 1, 22);
+        step("economy", 2, 0, 1, 56);
+        step("economy", 3, 0, 1, 35);
+        step("economy", 3, 0, 1, 38);
+        step("economy", 4, 0, 1, 23);
         step("economy", 6, 0, 1, 0);
-        step("economy", 4, 0, 1, 1);
+        step("economy", 4, 0, 1, 24);
 
         start_case("mixed");
         step("mixed", 4, 1, 1, 0);
         step("mixed", 5, 1, 1, 0);
         step("mixed", 8, 1, 1, 0);
         step("mixed", 5, 1, 1, 0);
-        step("mixed", 3, 1, 1, 68);
+        step("mixed", 3, 1, 1, 85);
         step("mixed", 5, 1, 1, 0);
-        step("mixed", 5, 1, 1, 0);
-        step("mixed", 1, 1, 1, 786);
-        step("mixed", 2, 0, 1, 310);
-        step("mixed", 4, 0, 1, 310);
-        step("mixed", 5, 0, 1, 297);
-        step("mixed", 5, 0, 0, 295);
-        step("mixed", 0, 0, 0, 616);
-        step("mixed", 3, 0, 0, 388);
-        step("mixed", 8, 0, 0, 57);
-        step("mixed", 4, 0, 0, 298);
-        step("mixed", 3, 0, 0, 311);
-        step("mixed", 6, 0, 0, 230);
-        step("mixed", 0, 0, 0, 604);
-        step("mixed", 4, 0, 0, 363);
-        step("mixed", 4, 0, 0, 363);
+        step("mixed", 5, 1, 1, 17);
+        step("mixed", 1, 1, 1, 769);
+        step("mixed", 2, 0, 1, 376);
+        step("mixed", 4, 0, 1, 376);
+        step("mixed", 5, 0, 1, 359);
+        step("mixed", 5, 0, 0, 358);
+        step("mixed", 0, 0, 0, 572);
+        step("mixed", 3, 0, 0, 508);
+        step("mixed", 8, 0, 0, 280);
+        step("mixed", 4, 0, 0, 360);
+        step("mixed", 3, 0, 0, 376);
+        step("mixed", 6, 0, 0, 309);
+        step("mixed", 0, 0, 0, 556);
+        step("mixed", 4, 0, 0, 476);
+        step("mixed", 4, 0, 0, 476);
+
+        start_case("soft_start");
+        step("soft_start", 0, 1, 1, 2);
+        step("soft_start", 0, 1, 1, 8);
+        step("soft_start", 0, 1, 1, 14);
+        step("soft_start", 0, 1, 1, 20);
+        step("soft_start", 0, 1, 1, 26);
+        step("soft_start", 0, 1, 1, 32);
+        step("soft_start", 1, 1, 1, 34);
+        step("soft_start", 2, 1, 1, 36);
+        step("soft_start", 3, 1, 1, 38);
+        step("soft_start", 5, 1, 1, 0);
+        step("soft_start", 4, 1, 1, 51);
+
+        start_case("soft_start_economy");
+        step("soft_start_economy", 0, 0, 1, 2);
+        step("soft_start_economy", 0, 0, 1, 4);
+        step("soft_start_economy", 0, 0, 1, 6);
+        step("soft_start_economy", 0, 0, 1, 8);
+        step("soft_start_economy", 0, 0, 1, 10);
+        step("soft_start_economy", 2, 0, 1, 11);
+        step("soft_start_economy", 2, 0, 1, 12);
+        step("soft_start_economy", 6, 0, 1, 0);
+        step("soft_start_economy", 3, 0, 1, 30);
+
+        start_case("soft_start_skip");
+        step("soft_start_skip", 0, 1, 1, 2);
+        step("soft_start_skip", 0, 1, 1, 8);
+        step("soft_start_skip", 0, 1, 1, 14);
+        step("soft_start_skip", 7, 1, 1, 0);
+        step("soft_start_skip", 1, 1, 1, 703);
 
         $display("solver_tb: %0d passed, %0d failed", passed, failed);
         if (failed > 0)

@@ -1,0 +1,60 @@
+* Ladder lag seen by the comparators
+
+.include $ROOT/ip/comparator_bank.spice
+
+* Supply
+Vvin vin 0 {vdd}
+
+* Reference, 0.9 V behind 50 ohm
+Vref_src vref_src 0 0.9
+Rref vref_src vref 50
+
+* Output domain
+* vout steps 20 mV up 3 ns before the sampling edge at 115 ns, with a 0.2 ns edge, from a
+* 1 ohm source and no decap, so that only the ladder slows it.
+Vout_step vout_src vref_src pwl(0 0 111.9n 0 112.1n 20m)
+Rout vout_src vout 1
+
+* Clock at 100 MHz, 80 ps edges behind 50 ohm
+Vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
+Rclk clk_src clk 50
+Cclk clk 0 20f
+
+* Bank and latches as in use
+Xbank vout vref clk vin 0
++ outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7
++ outn0 outn1 outn2 outn3 outn4 outn5 outn6 outn7 comparator_bank
+XL0 outn0 outp0 q0 qb0 vin 0 sr_latch
+XL1 outn1 outp1 q1 qb1 vin 0 sr_latch
+XL2 outn2 outp2 q2 qb2 vin 0 sr_latch
+XL3 outn3 outp3 q3 qb3 vin 0 sr_latch
+XL4 outn4 outp4 q4 qb4 vin 0 sr_latch
+XL5 outn5 outp5 q5 qb5 vin 0 sr_latch
+XL6 outn6 outp6 q6 qb6 vin 0 sr_latch
+XL7 outn7 outp7 q7 qb7 vin 0 sr_latch
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
+.ic v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd} v(qb6)={vdd} v(qb7)={vdd}
+
+.control
+save vout vref xbank.sp0 xbank.sn0 xbank.sp4 xbank.sn4
+tran 20p 200n 0 50p
+
+* Differential input of the lowest comparator and of the lowest positive one, read just
+* before the rising edges at 105 ns (before the step), 115 ns (3 ns after it) and 195 ns
+let d0 = v(xbank.sp0) - v(xbank.sn0)
+let d4 = v(xbank.sp4) - v(xbank.sn4)
+meas tran d0_before find d0 at=104.95n
+meas tran d0_edge find d0 at=114.95n
+meas tran d0_final find d0 at=194.95n
+meas tran d4_before find d4 at=104.95n
+meas tran d4_edge find d4 at=114.95n
+meas tran d4_final find d4 at=194.95n
+
+* Time constant that leaves the measured share of the step still to come at the edge
+let lag0 = -2.95 / ln(1 - (d0_edge - d0_before) / (d0_final - d0_before))
+let lag4 = -2.95 / ln(1 - (d4_edge - d4_before) / (d4_final - d4_before))
+echo "lag0_ns = $&lag0"
+echo "lag4_ns = $&lag4"
+.endc
+
+.end

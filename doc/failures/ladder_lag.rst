@@ -1,0 +1,66 @@
+Ladder lag
+==========
+
+What failed
+-----------
+
+With the solver structure chosen by the calculation, step_fast never settled at any corner
+(22, 22 and 21 cycles at typical, slow and fast, droop 77.5, 80.1 and 52.3 mV). After each step
+vout swung about ±30 mV with a period of four to six cycles, and k swung between 0 and 35
+units, although the calculation gave 5, 6 and 5 cycles for the same solver.
+
+Cause
+-----
+
+The comparator word was read against vout and vref at each clk_cmp edge of the typical
+run (a copy of step_fast that also saves comp[7:0], clk_cmp and clk_upd). The solver did what
+its model does with the word it got, but the word lagged vout. At 450 ns vout was 21.6 mV low
+and the word still read the dead zone, one cycle after a 20 mV drop.
+
+A deck that drives vout from a source, one level a cycle, showed the same lag with the
+solver out of the loop, and showed it with the first-landing comparator too. The comparators
+see vout through the vout string. Its c tap carries the four positive comparators, each
+behind a 1.1 kOhm arm and a 150 fF arm capacitor beside its own gate and kickback dummy, and
+sits 4.1 kOhm from vout. A 20 mV step of vout 3 ns before a sampling edge had reached only
+part of comparator 4's input at the edge. ``benches/ladder_lag.sp`` prints the time constant
+that leaves that share still to come.
+
+=================================  =====================  ======================
+Bank                               comparators 0 to 3     comparators 4 to 7
+=================================  =====================  ======================
+2 um vout string, 6.4 um2 inputs   2.81 ns                8.47 ns
+4 um vout string, 3.6 um2 inputs   2.00 ns                3.78 ns
+the same, weak tail (final)        2.02 ns                3.85 ns
+the same, extracted                2.36 ns                4.75 ns
+=================================  =====================  ======================
+
+Every row is ``signoff sim signoff/ldo.toml ladder_lag --corner typ`` on the bank as listed,
+the last on the netlist extracted from ``layout/comparator_bank.py``.
+The calculation, given the same lag on the comparator inputs (``lag_ns`` in
+``ldo/model.py``), reproduces the failure: 9, 9 and 21 cycles with 5 ns on every comparator (4 phases), and
+5, 7 and 9 cycles with 2.0 and 3.8 ns (16 phases).
+
+Fix
+---
+
+The vout string is 4 um wide, which halves its resistance and keeps its ratios, because the
+contact heads scale with the width. The arms of the vout string are lengthened so that every
+input still sees 5.0 kOhm, and the kickback stays common mode. This costs 22 uA more from
+vout. With the first-landing comparator the thresholds stay within 1.8 mV of nominal at
+typical, and step_fast settled in 7, 5 and 7 cycles with droops of 64.0, 60.9 and 58.6 mV
+before the solver's outer levels were changed (see the settling note).
+
+Tried and dropped
+-----------------
+
+- An 8 um vout string moved every threshold by about 30 mV at typical.
+- Taps below c for the positive thresholds, so that no vout tap carries more than one gate,
+  lengthen the path from vout to those taps. Comparator 4's time constant rose to 4.8 ns.
+- Removing the arm capacitors left the kickback on the taps, and the decisions were wrong at
+  every level of the driven deck.
+- Larger input devices, for a lower offset, load the c tap further (the first row of the
+  table has 6.4 um2 devices).
+
+The remaining lag is what keeps settle_fast above 6 cycles (see the settling note). Halving
+it again needs either a lower-resistance vout string, at about 45 uA more for each halving, or
+less capacitance on each input.

@@ -1,0 +1,104 @@
+Mode changes
+============
+
+Each mode's gain word assumes that mode's clock period, so the fast pin and the clock must
+change in this order:
+
+- To enter fast mode, raise clk to 100 MHz first and set fast one or more cycles later.
+- To enter economy mode, clear fast first and lower clk to 25 MHz one or more cycles later.
+
+In between, the economy word runs for a cycle or two at 100 MHz, which only lowers the loop gain
+by a factor of four for those cycles. The change takes effect at the next clk_cmp and clears the
+history terms, as described in the Mode changes and reset section of the solver description.
+
+Testbench
+---------
+
+``benches/mode_change.sp`` holds the regulator at 1 mA and changes mode twice in the specified
+order:
+
+==========  ======================================================================
+Time (ns)   Event
+==========  ======================================================================
+0 to 30     reset released at 5 ns with vout at 0.9 V, load ramped from 0 to 1 mA
+281         fast cleared
+300         clk slows to 25 MHz
+1140        clk returns to 100 MHz
+1161        fast set
+1351        end of run
+==========  ======================================================================
+
+``python3 -m ldo.measure mode_change`` finds each change (where fast falls, and at the first
+100 MHz edge after a 25 MHz one) and measures the new mode over its hold of at least 20 of its
+own cycles, with the step bench's rules. The droop is taken from the mean over the three cycles
+before the change, and settling counts the new mode's cycles until vout stays within 10 mV of
+the mean of the hold's last 10 cycles. A run takes about 3.5 minutes.
+
+=========================  ======================================  =========
+Row                        Figure                                  Limit
+=========================  ======================================  =========
+mode_change_droop          worst droop after either change         80 mV
+mode_change_settle_eco     settling after the change to economy    6 cycles
+mode_change_settle_fast    settling after the change to fast       6 cycles
+=========================  ======================================  =========
+
+The droop limit is the one that the specification sets for an economy-mode load step, and
+the settling limit is that of a fast-mode step, counted in the new mode's cycles.
+
+Results
+-------
+
+.. mode change results begin
+
+Made by ``signoff sim signoff/ldo.toml mode_change --corner typ,slow,fast -j 3 --schematic``.
+
+=======  ===============  ================  ===============  ================  =======
+Corner   To economy,      To economy,       To fast,         To fast,          Result
+         droop (mV)       settling          droop (mV)       settling
+=======  ===============  ================  ===============  ================  =======
+typ      69.4             5 cycles          12.3             0 cycles          pass
+slow     28.3             5 cycles          13.4             0 cycles          pass
+fast     17.6             never (23)        -1.3             0 cycles          fail
+=======  ===============  ================  ===============  ================  =======
+
+mode_change_settle_eco misses at the fast corner. In economy mode at 1 mA the output there rides
+a sawtooth of 20.8 mV peak to peak (740 to 1140 ns), so it never stays within 10 mV of its mean.
+One header unit at the fast corner moves vout by more than the dead zone in a 40 ns cycle, the
+case of finding R15 in the design review. This is a property of the loop in economy mode, not
+of the change. The specification sets no settling row for economy mode, and the step_eco bench
+does not count settling.
+
+At typical the fast mode at 1 mA has not settled before the first change: from 180 to 280 ns it
+swings 44 mV peak to peak about vref, and the droop after the change to economy mode (to
+-52 mV) depends on where in that swing the change lands.
+
+.. mode change results end
+
+The wrong order
+---------------
+
+The deck's parameter wrong_order = 1 clears fast one 25 MHz cycle after the clock slows (at
+341 ns) and sets it one 25 MHz cycle before the clock speeds up (at 1101 ns). It was run once at
+typical, outside CI.
+
+.. wrong order results begin
+
+``signoff sim signoff/ldo.toml mode_change --corner typ --at wrong_order=1 --schematic`` gave a
+droop of 8.9 mV after the change to economy mode and 6.6 mV after the change to fast mode, both
+settled at once. Here vout sat inside the dead zone (3 to 7 mV above vref) when the clock
+slowed, so the fast word had nothing to correct in its 40 ns cycle, and vout never left
+-3 to +7 mV after 250 ns. Note that the measure starts the economy change where fast falls, one
+cycle after the slowdown, so a surge in the cycle run with the wrong word would show in the
+droop and settling that follow it, not in its own peak.
+
+An earlier run of the same deck, with an earlier delay line, comparator bank and set of solver
+constants, reached the change while the loop still swung by about 20 mV at 1 mA. The fast word
+then corrected four times too much in its 40 ns cycle: vout rose to 169 mV above vref (1.069 V)
+within 100 ns, fell to -67 mV and needed about 14 economy cycles to come within 10 mV, which
+the measure counts as never settling (21)
+(``signoff sim signoff/ldo.toml mode_change --corner typ --at wrong_order=1``, folder
+``/tmp/runs/benches_mode_wrong``). The wrong order is therefore harmless only when vout sits in
+the dead zone at the change, which a system cannot count on, and the datasheet must state the
+specified order.
+
+.. wrong order results end

@@ -1,0 +1,580 @@
+"""Sampled-loop model"""
+
+import argparse
+import sys
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from ldo import measure
+
+# Load domain and array
+C_LOAD = 1e-9
+R_GRID = 0.5
+R_LADDER = 40e3
+UNITS = 64
+VREF = 0.9
+PERIOD = {"fast": 10e-9, "eco": 40e-9}
+SUBSTEPS = {"fast": 40, "eco": 80}
+
+# Full scale of k in sixteenths of a unit
+K_MAX = 1024
+
+
+@dataclass(frozen=True)
+class Corner:
+    """Block figures of one corner, each from the run named beside it."""
+
+    supply: float
+    unit_current: float
+    update_ns: float
+    thresholds_mv: tuple
+    slope: float
+    words: dict
+    lag_ns: tuple = (0.0, 0.0)
+
+
+# unit_current: signoff sim signoff/ldo.toml unit_current --corner CORNER (vout 0.9 V)
+# update_ns: signoff sim signoff/ldo.toml step_fast --corner CORNER, figure update_ns
+# thresholds_mv: signoff sim signoff/ldo.toml thresholds --corner CORNER, 100 MHz
+# slope: relative change of the unit current per volt of vout, from the typical-corner
+# runs behind benches/gs_words.inc at the corner's vin (0.8 to 1.0 V, 0.8 to 0.93 V at 1.08 V)
+# words: benches/gs_words.inc at the corner's vin and vout 0.9 V, from the typical unit
+# current there (269.65, 153.30 and 395.82 uA), so r is 1.00, 0.78 and 1.35
+# lag_ns: signoff sim signoff/ldo.toml ladder_lag --corner CORNER, lag0_ns and lag4_ns
+CORNERS = {
+    "typ": Corner(1.20, 269.7e-6, 3.66, (-62.7, -30.7, -15.2, -5.2, 7.3, 17.8, 33.3, 63.8), -2.29,
+                  {"fast": 371, "eco": 93}, (2.00, 3.78)),
+    "slow": Corner(1.08, 119.7e-6, 4.67, (-60.9, -29.4, -14.4, -4.4, 7.6, 17.1, 32.6, 62.6), -3.91,
+                   {"fast": 652, "eco": 163}, (2.28, 4.54)),
+    "fast": Corner(1.32, 534.2e-6, 3.05, (-64.1, -31.6, -16.1, -5.6, 7.4, 17.9, 34.4, 64.4), -1.46,
+                   {"fast": 253, "eco": 63}, (1.75, 3.15)),
+}
+
+
+@dataclass(frozen=True)
+class Mode:
+    """Solver constants of one mode.
+
+    levels are the error magnitudes for q = 0 (and 8), 1 (7), 2 (6) and 3 (5), in steps of
+    step_mv. b_eighths is b/a per level in eighths. alpha_weight is α_s/(1-α_s) with ten
+    fractional bits, and scale is a/(1-α_s) times one step times 16 with 14 fractional bits.
+    """
+
+    a: float
+    alpha_s: float
+    levels: tuple
+    b_eighths: tuple
+    accumulator: bool = False
+    step_mv: int = 1
+    start_step: int = 4
+    start_slow_step: int = 2
+
+    def scale(self, ld_en=True):
+        divisor = (1 - self.alpha_s) if ld_en else 1.0
+        return round(self.a / divisor * self.step_mv * 1e-3 * 16 * 2**14)
+
+    @property
+    def levels_mv(self):
+        return tuple(level * self.step_mv for level in self.levels)
+
+    @property
+    def alpha_weight(self):
+        return round(self.alpha_s / (1 - self.alpha_s) * 1024)
+
+
+@dataclass(frozen=True)
+class Structure:
+    fast: Mode
+    eco: Mode
+    clamp: str = "low"
+
+
+# Solver as landed first: a 1.2, b 0.9, levels 100, 46, 22 and 4 mV, b dropped after a clamp
+FIRST_CUT = Structure(
+    fast=Mode(1.2, 0.25, (50, 23, 11, 2), (6, 6, 6, 6), step_mv=2),
+    eco=Mode(1.2, 0.05, (50, 23, 11, 2), (6, 6, 6, 6), step_mv=2, start_step=2, start_slow_step=1),
+    clamp="drop",
+)
+
+
+# Solver chosen by the calculation: the same levels and b shares in both modes
+CHOSEN = Structure(
+    fast=Mode(1.0, 0.25, (80, 48, 20, 6), (3, 5, 5, 7), start_step=6),
+    eco=Mode(1.0, 0.05, (80, 48, 20, 6), (3, 5, 5, 7), start_step=2, start_slow_step=1),
+    clamp="low",
+)
+
+
+# Integer solver
+
+def table(mode, word, ld_en=True):
+    """Level magnitudes T_j in sixteenths, for one word."""
+    gain = word * mode.scale(ld_en)
+    return tuple((gain * level + 8192) >> 14 for level in mode.levels)
+
+
+def b_shares(mode, levels):
+    """b magnitudes B_j = T_j b_j / a, rounded to sixteenths."""
+    return tuple((level * eighths + 4) >> 3 for level, eighths in zip(levels, mode.b_eighths))
+
+
+def signed(values, q):
+    """Signed entry of a four-magnitude table for comparator count q."""
+    if q == 4:
+        return 0
+    magnitude = values[min(q, 8 - q)]
+    return magnitude if q < 4 else -magnitude
+
+
+class Solver:
+    """Integer model of rtl/solver.sv, k in sixteenths of a unit.
+
+    step() takes the count q sampled at clk_cmp and the pins sampled at clk_upd, which
+    rule the next cycle, and returns k and the number of units turned on.
+    """
+
+    def __init__(self, structure, start=True):
+        self.structure = structure
+        self.soft_start = start
+        self.reset()
+
+    def reset(self):
+        self.k = 0
+        self.k_last = 0
+        self.clamped = False
+        self.mode = (False, False)
+        self.mode_last = (False, False)
+        self.levels = (0, 0, 0, 0)
+        self.b_terms = (0, 0, 0, 0)
+        self.b_limits = (0, 0, 0, 0)
+        self.q_last = 4
+        self.fraction = 0
+        self.carry = 0
+        self.starting = self.soft_start
+
+    def mode_constants(self, mode):
+        fast, _ = mode
+        return self.structure.fast if fast else self.structure.eco
+
+    def request(self, q):
+        """Request of this cycle before saturation."""
+        structure = self.structure
+        constants = self.mode_constants(self.mode)
+
+        # Soft start, a fixed step a cycle until vout reaches the dead zone
+        if self.starting:
+            if q == 0:
+                return self.k + constants.start_step
+            if q < 4:
+                return self.k + constants.start_slow_step
+            return self.k + signed(self.levels, q)
+
+        # History cleared on a mode change
+        if self.mode != self.mode_last:
+            return self.k + signed(self.levels, q)
+
+        # Take back the last level's b share. After a clamp at 0 only k[n-2] was taken
+        # away, so at most that comes back (or nothing, in the first cut).
+        b_term = signed(self.b_terms, self.q_last)
+        if self.clamped:
+            b_term = 0 if structure.clamp == "drop" else signed(self.b_limits, self.q_last)
+
+        # Loop-delay term on applied values
+        weight = constants.alpha_weight if self.mode[1] else 0
+        alpha_term = ((self.k - self.k_last) * weight + 512) >> 10
+        return self.k - b_term - alpha_term + signed(self.levels, q)
+
+    def step(self, q, fast=True, ld_en=True, gs_fast=371, gs_eco=93):
+        request = self.request(q)
+        self.starting = self.starting and q < 4
+        self.clamped = request < 0 or (request > K_MAX and self.structure.clamp == "drop")
+        self.b_limits = tuple(min(self.k, share) for share in self.b_terms)
+        self.k_last = self.k
+        self.k = min(max(request, 0), K_MAX)
+        self.q_last = q
+
+        # First-order accumulator on the fraction of k[n-1]
+        units = self.k >> 4
+        if self.mode_constants(self.mode).accumulator:
+            units = min(units + self.carry, UNITS)
+            total = self.fraction + (self.k_last & 15)
+            self.fraction = total & 15
+            self.carry = total >> 4
+
+        self.mode_last = self.mode
+        self.mode = (bool(fast), bool(ld_en))
+        constants = self.mode_constants(self.mode)
+        self.b_terms = b_shares(constants, self.levels)
+        self.levels = table(constants, gs_fast if fast else gs_eco, ld_en)
+        return self.k, units
+
+
+# Linear loop
+
+def characteristic(r, alpha_t, alpha_s, a, b):
+    """(z-1)^2 ((1-α_s) z + α_s) + r ((1-α_t) z + α_t)(a z - b), highest power first."""
+    plant = np.polymul(np.polymul([1, -1], [1, -1]), [1 - alpha_s, alpha_s])
+    gain = r * np.polymul([1 - alpha_t, alpha_t], [a, -b])
+    return np.polyadd(plant, gain)
+
+
+def radius(r, alpha_t, alpha_s, a, b):
+    """Largest pole radius of the linear loop."""
+    return float(np.max(np.abs(np.roots(characteristic(r, alpha_t, alpha_s, a, b)))))
+
+
+# Sampled loop
+
+@dataclass
+class Run:
+    """One transient of the sampled loop, vout sampled SUBSTEPS times a cycle."""
+
+    time: np.ndarray
+    vout: np.ndarray
+    samples: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+
+
+def unit_current(corner, vout):
+    """Unit current at vout, linear around 0.9 V and limited to three times its value."""
+    factor = 1 + corner.slope * (vout - 0.9)
+    return corner.unit_current * min(max(factor, 0.0), 3.0)
+
+
+def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k0=None, start=False,
+             resistive=None, vref=VREF, word=None):
+    """Run the loop for a number of cycles.
+
+    load(t) gives the load current in A. resistive, if given, is a load resistance in ohm
+    added to it. The run starts with vout at vout0 and units0 headers on.
+    """
+    period = PERIOD[mode_name]
+    substeps = SUBSTEPS[mode_name]
+    dt = period / substeps
+    alpha_t = corner.update_ns * 1e-9 / period
+    thresholds = np.array(corner.thresholds_mv) * 1e-3 * vref / VREF
+    word = corner.words[mode_name] if word is None else word
+    fast = mode_name == "fast"
+
+    solver = Solver(structure, start=start)
+    if k0 is not None:
+        solver.k = solver.k_last = k0
+        solver.mode = solver.mode_last = (fast, True)
+        solver.levels = table(solver.mode_constants(solver.mode), word)
+        solver.b_terms = b_shares(solver.mode_constants(solver.mode), solver.levels)
+        solver.b_limits = tuple(min(k0, share) for share in solver.b_terms)
+        solver.starting = False
+    units = units0
+    domain = vout0
+    time = np.empty(cycles * substeps + 1)
+    vout = np.empty(cycles * substeps + 1)
+    run = Run(time, vout)
+
+    def load_at(t, v):
+        current = load(t) + v / R_LADDER
+        if resistive:
+            current += v / resistive
+        return current
+
+    # The comparators see vout through the ladder's vout string and arms, with the lag of
+    # the lower four (negative thresholds) and of the upper four
+    header = units * unit_current(corner, domain)
+    follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns]).repeat(4)
+    time[0] = 0.0
+    vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
+    taps = np.full(8, vout[0])
+    for n in range(cycles):
+        start_time = n * period
+
+        # Sample at the edge
+        sensed = domain + R_GRID * (units * unit_current(corner, domain) - load_at(start_time, domain))
+        seen = np.where(np.array(corner.lag_ns).repeat(4) > 0, taps, sensed)
+        q = int(np.count_nonzero(seen - vref > thresholds))
+        _, units_new = solver.step(q, fast, True, word, word)
+        run.samples.append(sensed)
+        run.units.append(units_new)
+
+        # Integrate the cycle, headers switching alpha_t into it
+        for i in range(substeps):
+            t0 = start_time + i * dt
+            before = min(max(alpha_t * substeps - i, 0.0), 1.0)
+            count = before * units + (1 - before) * units_new
+            current = count * unit_current(corner, domain) - load_at(t0 + dt / 2, domain)
+            domain += current * dt / C_LOAD
+            index = n * substeps + i + 1
+            time[index] = t0 + dt
+            after = units if alpha_t * substeps > i + 1 else units_new
+            vout[index] = domain + R_GRID * (after * unit_current(corner, domain) - load_at(t0 + dt, domain))
+            taps += (vout[index] - taps) * follow
+        units = units_new
+    return run
+
+
+# Figures
+
+def steady_units(corner, current):
+    return min(UNITS, int(round(current / corner.unit_current)))
+
+
+def settled_state(structure, corner, mode_name, current, cycles=60):
+    """k and vout after a run at a constant load, to start a step from."""
+    k0 = steady_units(corner, current) * 16
+    run = simulate(structure, corner, mode_name, lambda t: current, cycles, k0=k0, units0=k0 >> 4)
+    return run
+
+
+def step_run(structure, corner, mode_name, low, high, phase, hold=20, warm=30):
+    """A low to high load step with a 1 ns edge, phase seconds after a sampling edge."""
+    period = PERIOD[mode_name]
+    step = (warm + phase / period) * period
+    k0 = steady_units(corner, low) * 16
+
+    def load(t):
+        if t < step:
+            return low
+        return low + (high - low) * min((t - step) / 1e-9, 1.0)
+
+    run = simulate(structure, corner, mode_name, load, warm + hold + 1, k0=k0, units0=k0 >> 4)
+    stop = step + hold * period
+    return run, step, stop
+
+
+def step_figures(structure, corner, mode_name, low, high, phases=16, hold=20):
+    """Droop and settling over step phases, with the bench's measure."""
+    period = PERIOD[mode_name]
+    droops, settles = [], []
+    for index in range(phases):
+        phase = (0.3e-9 + index * period / phases) % period
+        run, step, stop = step_run(structure, corner, mode_name, low, high, phase, hold)
+        droops.append(measure.droop(run.time, run.vout, step, period, stop))
+        settles.append(measure.settle_cycles(run.time, run.vout, step, period, stop))
+    return {"droop_mv": max(droops) * 1e3, "settle": max(settles), "settle_mean": float(np.mean(settles)),
+            "settles": settles}
+
+
+def steady_figures(structure, corner, mode_name, current, cycles=160, window=100, vref=VREF):
+    """Peak-to-peak ripple and mean |vout - vref| at a constant load."""
+    period = PERIOD[mode_name]
+    k0 = steady_units(corner, current) * 16
+    run = simulate(structure, corner, mode_name, lambda t: current, cycles, k0=k0, units0=k0 >> 4, vref=vref)
+    keep = run.time >= (cycles - window) * period
+    ripple = float(np.ptp(run.vout[keep]))
+    traces = {"time": run.time, "v(vout)": run.vout, "v(vref)": np.full_like(run.vout, vref)}
+    error = measure.error_figure(traces, window * period)["error_mv"]
+    signed_error = float(np.mean(run.vout[keep]) - vref)
+    return {"ripple_mv": ripple * 1e3, "error_mv": error, "signed_mv": signed_error * 1e3}
+
+
+def startup_figures(structure, corner, mode_name="fast", resistive=450.0, vref=VREF, cycles=300, word=None):
+    """Peak above vref and cycles until vout first comes within 10 mV of vref, from reset."""
+    period = PERIOD[mode_name]
+    if word is None:
+        word = round(corner.words[mode_name] / (1 + corner.slope * (vref - 0.9)))
+    run = simulate(structure, corner, mode_name, lambda t: 0.0, cycles, vout0=0.0, start=True,
+                   resistive=resistive, vref=vref, word=word)
+    overshoot = float(np.max(run.vout) - vref)
+    inside = np.nonzero(np.abs(run.vout - vref) <= measure.BAND_V)[0]
+    start = run.time[inside[0]] / period if len(inside) else float(cycles + 1)
+    return {"overshoot_mv": overshoot * 1e3, "start_cycles": start}
+
+
+# Report
+
+LOADS = {"fast": (0.5e-3, 2e-3, 4.5e-3), "eco": (0.1e-3, 0.5e-3, 1e-3)}
+STEPS = {"fast": (0.5e-3, 4.5e-3), "eco": (0.1e-3, 1e-3)}
+
+
+def report(structure, corners=("typ", "slow", "fast"), modes=("fast", "eco"), phases=16):
+    rows = []
+    for mode_name in modes:
+        for name in corners:
+            corner = CORNERS[name]
+            row = {"mode": mode_name, "corner": name}
+            row.update(step_figures(structure, corner, mode_name, *STEPS[mode_name], phases))
+            for current in LOADS[mode_name]:
+                row[f"ripple_{current * 1e3:g}"] = steady_figures(structure, corner, mode_name, current)["ripple_mv"]
+            for current in (0.1e-3, 0.5e-3):
+                row[f"error_{current * 1e3:g}"] = steady_figures(structure, corner, mode_name, current)["error_mv"]
+            rows.append(row)
+    return rows
+
+
+def print_rows(rows, stream=sys.stdout):
+    print("| mode | corner | settle (cycles) | settle mean | droop (mV) | ripple (mV p-p) | "
+          "mean error 0.1 / 0.5 mA (mV) |", file=stream)
+    print("|---|---|---|---|---|---|---|", file=stream)
+    for row in rows:
+        ripples = " / ".join(f"{value:.1f}" for key, value in row.items() if key.startswith("ripple_"))
+        print(f"| {row['mode']} | {row['corner']} | {row['settle']} | {row['settle_mean']:.2f} | "
+              f"{row['droop_mv']:.1f} | {ripples} | {row['error_0.1']:.1f} / {row['error_0.5']:.1f} |",
+              file=stream)
+
+
+def startup_table(structure, stream=sys.stdout):
+    """Overshoot and start time from reset, with the startup bench's 450 ohm and with no load."""
+    print("| corner | vref (V) | load | overshoot (mV) | cycles to 10 mV |", file=stream)
+    print("|---|---|---|---|---|", file=stream)
+    for name, corner in CORNERS.items():
+        top = 0.93 if name == "slow" else 1.0
+        for vref in sorted({0.8, 0.9, top}):
+            for resistive in (450.0, None):
+                figures = startup_figures(structure, corner, "fast", resistive, vref)
+                load = "450 ohm" if resistive else "none"
+                print(f"| {name} | {vref:.2f} | {load} | {figures['overshoot_mv']:.1f} | "
+                      f"{figures['start_cycles']:.0f} |", file=stream)
+
+
+def error_sweep(structure, stream=sys.stdout):
+    """Worst mean |vout - vref| over vref 0.8 V to vref_top and 0.1 to 4.5 mA, fast mode."""
+    worst, where = 0.0, None
+    for name, corner in CORNERS.items():
+        for vref in (0.8, 0.9, 0.93 if name == "slow" else 1.0):
+            word = round(corner.words["fast"] / (1 + corner.slope * (vref - 0.9)))
+            moved = replace(corner, words={"fast": word, "eco": corner.words["eco"]})
+            for current in (0.1e-3, 0.5e-3, 1e-3, 2e-3, 3e-3, 4.5e-3):
+                error = steady_figures(structure, moved, "fast", current, vref=vref)["error_mv"]
+                print(f"{name} vref {vref:.2f} V {current * 1e3:g} mA: {error:.1f} mV", file=stream)
+                if error > worst:
+                    worst, where = error, (name, vref, current)
+    print(f"worst mean error {worst:.1f} mV at {where[0]}, vref {where[1]:.2f} V, {where[2] * 1e3:g} mA",
+          file=stream)
+    return worst
+
+
+# Large-signal margin
+
+def ramp_tail(structure, corner, vref, current, word, cycles=50):
+    """Worst |vout - vref| over the last 15 samples after a start into a 30 ns load ramp."""
+    moved = replace(corner, words={"fast": word, "eco": corner.words["eco"]})
+    run = simulate(structure, moved, "fast", lambda t: current * min(max((t - 10e-9) / 30e-9, 0.0), 1.0),
+                   cycles, vout0=vref, start=True, vref=vref)
+    return float(np.max(np.abs(np.array(run.samples[-15:]) - vref))) * 1e3
+
+
+def ramp_error(structure, corner, vref, current, word):
+    """Mean |vout - vref| from 90 to 170 ns after a start 8 mV high, as the regulation bench."""
+    moved = replace(corner, words={"fast": word, "eco": corner.words["eco"]})
+    run = simulate(structure, moved, "fast", lambda t: current * min(max((t - 10e-9) / 30e-9, 0.0), 1.0),
+                   17, vout0=vref + 0.008, start=True, vref=vref)
+    keep = run.time >= 90e-9
+    return float(np.mean(np.abs(run.vout[keep] - vref))) * 1e3
+
+
+def window_table(structures, stream=sys.stdout):
+    """The regulation bench's window at the slow corner, where the inner band crawls."""
+    slow = CORNERS["slow"]
+    cases = [(0.8, 4.5e-3, 476), (0.93, 1e-3, 756), (0.93, 0.1e-3, 756)]
+    print("| structure | " + " | ".join(f"{vref:.2f} V, {current * 1e3:g} mA" for vref, current, _ in cases)
+          + " |", file=stream)
+    print("|---" * (len(cases) + 1) + "|", file=stream)
+    for label, structure in structures:
+        errors = [ramp_error(structure, slow, vref, current, word) for vref, current, word in cases]
+        print(f"| {label} | " + " | ".join(f"{error:.1f} mV" for error in errors) + " |", file=stream)
+
+
+def margin_table(structures, stream=sys.stdout):
+    """Ramp to 4.5 mA at vref 0.8 V, slow corner, with the update or the lag made longer."""
+    slow = CORNERS["slow"]
+    cases = [("as measured", slow), ("update 5.5 ns", replace(slow, update_ns=5.5)),
+             ("lag 4 and 6 ns", replace(slow, lag_ns=(4.0, 6.0)))]
+    print("| structure | " + " | ".join(name for name, _ in cases) + " |", file=stream)
+    print("|---" * (len(cases) + 1) + "|", file=stream)
+    for label, structure in structures:
+        tails = [ramp_tail(structure, corner, 0.8, 4.5e-3, 476) for _, corner in cases]
+        print(f"| {label} | " + " | ".join(f"{tail:.0f} mV" for tail in tails) + " |", file=stream)
+
+
+# Structure search
+
+def drawn_mode(rng):
+    """A fast-mode set: levels in mV, b/a in eighths, a and α_s as built."""
+    levels = (rng.choice(range(60, 124, 4)), rng.choice(range(20, 52, 4)), rng.choice(range(8, 24, 2)),
+              rng.choice((2, 4, 6)))
+    b_eighths = (rng.randint(0, 8), rng.randint(0, 8), rng.randint(0, 7), rng.randint(3, 7))
+    return Mode(rng.choice((0.75, 0.875, 1.0)), rng.choice((0.125, 0.1875, 0.25)), levels, b_eighths,
+                start_step=6)
+
+
+def screen(mode, phases):
+    """Worst settling over the corners, then ripple and mean error where it settles."""
+    structure = replace(CHOSEN, fast=mode)
+    settle, mean = 0, 0.0
+    for name in ("fast", "slow", "typ"):
+        figures = step_figures(structure, CORNERS[name], "fast", *STEPS["fast"], phases)
+        settle, mean = max(settle, figures["settle"]), max(mean, figures["settle_mean"])
+        if settle > 8:
+            return {"settle": settle, "score": 100.0 + settle}
+    corners = [CORNERS[name] for name in ("fast", "slow", "typ")]
+    ripple = max(steady_figures(structure, corner, "fast", current)["ripple_mv"]
+                 for corner in corners for current in LOADS["fast"])
+    light = max(steady_figures(structure, corner, "fast", current)["error_mv"]
+                for corner in corners for current in (0.1e-3, 0.5e-3))
+    error = max(light, max(steady_figures(structure, corner, "fast", current)["error_mv"]
+                           for corner in corners for current in (1e-3, 2e-3, 3e-3, 4.5e-3)))
+
+    # Lightest load at vref 1.0 V on the fast corner, the worst case of the mean error
+    hot = replace(CORNERS["fast"], words={"fast": 296, "eco": 63})
+    error_top = steady_figures(structure, hot, "fast", 0.1e-3, vref=1.0)["error_mv"]
+    score = (settle + 0.3 * max(0.0, ripple - 10) + max(0.0, light - 6) + 0.1 * mean
+             + 2 * max(0.0, error - 8) + 2 * max(0.0, error_top - 8))
+    return {"settle": settle, "mean": mean, "ripple": ripple, "error": error, "error_top": error_top,
+            "score": score}
+
+
+def search(count, seed="structure-search-4", keep=60, workers=3):
+    """Draw sets, screen them on four step phases and rank the best on sixteen."""
+    import random
+    from multiprocessing import Pool
+
+    rng = random.Random(seed)
+    modes = [drawn_mode(rng) for _ in range(count)]
+    print(f"model: screening {count} sets on 4 phases", file=sys.stderr)
+    with Pool(workers) as pool:
+        first = pool.starmap(screen, [(mode, 4) for mode in modes], chunksize=8)
+    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
+    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
+    with Pool(workers) as pool:
+        second = pool.starmap(screen, [(mode, 16) for _, mode in ranked], chunksize=4)
+    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode.")
+    parser.add_argument("--structure", choices=["first", "chosen"], default="chosen")
+    parser.add_argument("--phases", type=int, default=16)
+    parser.add_argument("--startup", action="store_true", help="print the start from reset instead")
+    parser.add_argument("--error", action="store_true", help="print the mean error over vref and load instead")
+    parser.add_argument("--search", type=int, metavar="SETS", help="search this many fast-mode sets instead")
+    parser.add_argument("--margin", action="store_true", help="print the large-signal margin at slow instead")
+    args = parser.parse_args(argv)
+    structure = FIRST_CUT if args.structure == "first" else CHOSEN
+
+    if args.search:
+        for figures, mode in search(args.search)[:10]:
+            print(f"a {mode.a}, α_s {mode.alpha_s}, levels {mode.levels} mV, b/a {mode.b_eighths} eighths: "
+                  f"settle {figures['settle']}, "
+                  f"mean {figures.get('mean', 0):.2f}, ripple {figures.get('ripple', 0):.1f} mV, "
+                  f"mean error {figures.get('error', 0):.1f} mV, at 1.0 V {figures.get('error_top', 0):.1f} mV")
+        return 0
+    if args.margin:
+        wider = replace(CHOSEN, fast=replace(CHOSEN.fast, levels=(96, 48, 20, 6), b_eighths=(2, 5, 4, 7)))
+        inner = replace(CHOSEN, fast=replace(CHOSEN.fast, b_eighths=(3, 5, 4, 7)))
+        margin_table([("chosen", CHOSEN), ("outer level 96 mV, b 2/8", wider)])
+        print(file=sys.stdout)
+        window_table([("chosen", CHOSEN), ("b 4/8 on the 20 mV level", inner)])
+        return 0
+    if args.error:
+        error_sweep(structure)
+        return 0
+    if args.startup:
+        print(f"model: start from reset, {args.structure} structure", file=sys.stderr)
+        startup_table(structure)
+        return 0
+    print(f"model: {args.structure} structure, {args.phases} step phases", file=sys.stderr)
+    print_rows(report(structure, phases=args.phases))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

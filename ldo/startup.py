@@ -1,0 +1,136 @@
+"""Start-up sweep from reset"""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "startup.sp"
+DOC = ROOT / "doc" / "startup.rst"
+OUT = ROOT / "build" / "startup_sweep"
+CORNERS = "typ,slow,fast"
+OVERSHOOT_MV = 60
+ERROR_MV = 15
+START_CYCLES = 100
+
+# Run each case 1105 ns, because vref_top arrives later than the CI deck's 0.9 V
+STOP_NS = 1105
+
+# Cases: name, reference, load resistance (ohm)
+CASES = [
+    ("no_load", "0.9", "1e12"),
+    ("no_load_top", "{vref_top}", "1e12"),
+    ("load_top", "{vref_top}", "450"),
+]
+BEGIN = ".. sweep results begin"
+END = ".. sweep results end"
+
+
+def write_decks(out):
+    """Copy the startup deck once a case, with its reference, load and run length changed."""
+    text = DECK.read_text()
+    for name, vref, load in CASES:
+        deck, count = re.subn(r"^\.param vref_v = .*$", f".param vref_v = {vref}", text, flags=re.M)
+        deck, more = re.subn(r"^\.param load_ohm = .*$", f".param load_ohm = {load}", deck, flags=re.M)
+        deck, runs = re.subn(r"^\.tran (\S+) \S+ ", rf".tran \g<1> {STOP_NS}n ", deck, flags=re.M)
+        if count != 1 or more != 1 or runs != 1:
+            raise RuntimeError(f"{DECK.name} no longer sets vref_v, load_ohm and .tran on one line each")
+        (out / f"startup_{name}.sp").write_text(deck)
+
+
+def write_config(out):
+    lines = ['include = "signoff/ldo.toml"', ""]
+    for name, _, _ in CASES:
+        bench = f"startup_{name}"
+        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{(out / bench).relative_to(ROOT)}.sp"',
+                  'post = "python3 -m ldo.measure startup --window-ns 100"', ""]
+        for figure, limit, unit in (("overshoot_mv", f"max = {OVERSHOOT_MV}", "mV"), ("error_mv", f"max = {ERROR_MV}", "mV"),
+                                    ("start_cycles", f"max = {START_CYCLES}", "cycles")):
+            lines += ["[[spec]]", f'name = "{bench}_{figure}"', f'figure = "{bench}.{figure}"', limit, f'unit = "{unit}"', ""]
+    config = out / "sweep.toml"
+    config.write_text("\n".join(lines))
+    return config
+
+
+def table(values):
+    rows = {}
+    with open(values, newline="") as handle:
+        for row in csv.DictReader(handle):
+            rows[(row["row"], row["where"])] = float(row["value"])
+    lines = ["======================  =======  ==============  ============  ============  ======",
+             "Case                    Corner   Overshoot (mV)  Error (mV)    Start         Result",
+             "======================  =======  ==============  ============  ============  ======"]
+    labels = {"no_load": "no load, vref 0.9 V", "no_load_top": "no load, vref_top", "load_top": "450 ohm, vref_top"}
+    failures = 0
+    for name, _, _ in CASES:
+        for corner in CORNERS.split(","):
+            found = [rows.get((f"startup_{name}_{figure}", corner)) for figure in ("overshoot_mv", "error_mv", "start_cycles")]
+            if any(value is None for value in found):
+                cells, result = ["no value"] * 3, "fail"
+                failures += 1
+            else:
+                overshoot, error, start = found
+                passed = overshoot <= OVERSHOOT_MV and error <= ERROR_MV and start <= START_CYCLES
+                failures += not passed
+                cells, result = [f"{overshoot:.1f}", f"{error:.2f}", f"{start:.0f} cycles"], "pass" if passed else "fail"
+            lines.append(f"{labels[name]:<22}  {corner:<7}  {cells[0]:<14}  {cells[1]:<12}  {cells[2]:<12}  {result}")
+    lines.append(lines[0])
+    return lines, failures
+
+
+def record(lines, invocation, command):
+    text = DOC.read_text()
+    if BEGIN not in text or END not in text:
+        raise RuntimeError(f"{DOC} has no '{BEGIN}' and '{END}' markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    block = [BEGIN, "", f"Made by ``{invocation}``, which ran ``{command}``.", "", *lines, "", END]
+    DOC.write_text(head + "\n".join(block) + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Start from reset with no load and at vref_top over the corners.")
+    parser.add_argument("-j", "--cores", type=int, default=3)
+    parser.add_argument("--schematic", action="store_true", help="simulate the comparator bank from its schematic")
+    args = parser.parse_args(argv)
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        write_decks(OUT)
+        config = write_config(OUT)
+    except RuntimeError as error:
+        print(f"startup sweep: error: {error}", file=sys.stderr)
+        return 1
+
+    # Run every case at the three corners
+    benches = [f"startup_{name}" for name, _, _ in CASES]
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", CORNERS,
+               "-j", str(args.cores), "--out", str((OUT / "sim").relative_to(ROOT))]
+    if args.schematic:
+        command.append("--schematic")
+    print(f"startup sweep: {' '.join(command)}", file=sys.stderr, flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / "sim.log").write_text(result.stdout + result.stderr)
+    values = OUT / "sim" / "spec" / "values.csv"
+    if not values.is_file():
+        print(f"startup sweep: error: signoff sim wrote no values (exit {result.returncode}); see {OUT / 'sim.log'}",
+              file=sys.stderr)
+        return 1
+
+    # Record every case, failures too
+    lines, failures = table(values)
+    print("\n".join(lines))
+    try:
+        invocation = " ".join(["python3 -m ldo.startup", *(sys.argv[1:] if argv is None else argv)])
+        record(lines, invocation, " ".join(command))
+    except RuntimeError as error:
+        print(f"startup sweep: error: {error}", file=sys.stderr)
+        return 1
+    print(f"startup sweep: {failures} of {len(lines) - 4} cases fail; recorded in {DOC.relative_to(ROOT)}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

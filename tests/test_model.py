@@ -1,0 +1,99 @@
+"""Sampled-loop model on cases with known answers"""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from ldo import model
+
+FLAT = replace(model.CORNERS["typ"], slope=0.0)
+
+
+def test_deadbeat_loop_has_its_poles_at_the_origin():
+    # α_s = α_t cancels the solver's pole, and a = 2, b = 1 puts both loop poles at 0
+    roots = np.roots(model.characteristic(1.0, 0.25, 0.25, 2.0, 1.0))
+    assert sorted(np.abs(roots)) == pytest.approx([0.0, 0.0, 1 / 3], abs=1e-6)
+
+
+def test_root_at_minus_one_where_the_rule_says():
+    alpha_s, alpha_t, a, b = 0.25, 0.3, 1.2, 0.9
+    r = 4 * (1 - 2 * alpha_s) / ((a + b) * (1 - 2 * alpha_t))
+    assert np.polyval(model.characteristic(r, alpha_t, alpha_s, a, b), -1.0) == pytest.approx(0.0, abs=1e-12)
+    assert model.radius(r * 1.05, alpha_t, alpha_s, a, b) > 1.0
+    assert model.radius(r * 0.95, alpha_t, alpha_s, a, b) < 1.0
+
+
+def test_headers_switch_alpha_t_into_the_cycle():
+    # Ten units from the first update onwards, no load: the first cycle carries 1 - α_t of them
+    def load(t):
+        return -model.VREF / model.R_LADDER
+
+    run = model.simulate(model.CHOSEN, FLAT, "fast", load, 2, vout0=0.9, units0=0, k0=160)
+    unit_step = 10 * FLAT.unit_current * 10e-9 / model.C_LOAD
+    alpha_t = FLAT.update_ns / 10.0
+    first = run.vout[model.SUBSTEPS["fast"]] - 0.9
+    assert first - model.R_GRID * 10 * FLAT.unit_current == pytest.approx((1 - alpha_t) * unit_step, rel=2e-2)
+
+
+def test_loop_held_at_the_clamp_stays_there():
+    # q = 8 every cycle: k never leaves 0, and R4's case leaves it at 0
+    solver = model.Solver(model.CHOSEN, start=False)
+    assert all(solver.step(8)[0] == 0 for _ in range(10))
+    solver = model.Solver(model.CHOSEN, start=False)
+    for q in (4, 3, 7, 6, 6, 5, 5, 4):
+        k, _ = solver.step(q, gs_fast=667)
+    assert k == 0
+
+
+def test_clamp_returns_only_what_was_applied():
+    # From k = 30 sixteenths a level of -T3 clamps at 0; the next b share returns at most 30
+    solver = model.Solver(model.CHOSEN, start=False)
+    solver.step(4, gs_fast=667)
+    levels = model.table(model.CHOSEN.fast, 667)
+    solver.k = solver.k_last = 30
+    solver.step(4, gs_fast=667)
+    assert solver.step(5, gs_fast=667)[0] == 0
+    k, _ = solver.step(4, gs_fast=667)
+    assert 0 < k <= 30 + levels[3]
+
+
+def test_soft_start_ramps_then_hands_over():
+    solver = model.Solver(model.CHOSEN)
+    ramp = [solver.step(0)[0] for _ in range(4)]
+    first = model.CHOSEN.eco.start_step
+    step = model.CHOSEN.fast.start_step
+    assert ramp == [first + step * n for n in range(4)]
+    assert solver.step(2)[0] == ramp[-1] + model.CHOSEN.fast.start_slow_step
+    solver.step(4)
+    assert not solver.starting
+
+
+def test_steady_output_at_an_exact_unit_load_sits_still():
+    # A load of exactly ten units with a flat unit current needs no correction at all
+    figures = model.steady_figures(model.CHOSEN, FLAT, "fast", 10 * FLAT.unit_current - 0.9 / model.R_LADDER)
+    assert figures["ripple_mv"] < 0.1
+    assert figures["error_mv"] < 1.0
+
+
+def test_first_cut_misses_and_the_chosen_structure_settles_at_typical():
+    first = model.step_figures(model.FIRST_CUT, model.CORNERS["fast"], "fast", 0.5e-3, 4.5e-3, phases=4)
+    chosen = model.step_figures(model.CHOSEN, model.CORNERS["typ"], "fast", 0.5e-3, 4.5e-3, phases=4)
+    assert first["settle"] > 6
+    assert chosen["settle"] <= 6
+    assert 40 < chosen["droop_mv"] < 95
+
+
+def test_ladder_lag_holds_back_the_first_correction():
+    # A 4 mA step drops vout by about 35 mV before the next edge. Without a lag the next
+    # sample corrects, and behind a 50 ns lag the comparators still read the dead zone.
+    def sample_after_step(lag):
+        corner = replace(FLAT, lag_ns=(lag, lag))
+        run, step, _ = model.step_run(model.CHOSEN, corner, "fast", 0.5e-3, 4.5e-3, 0.3e-9, hold=2, warm=5)
+        edge = int(np.ceil(step / 10e-9))
+        return run.units[edge - 1], run.units[edge]
+
+    before, after = sample_after_step(0.0)
+    assert after >= before + 10
+    before, after = sample_after_step(50.0)
+    assert abs(after - before) <= 1
