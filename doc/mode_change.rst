@@ -50,27 +50,25 @@ Results
 
 .. mode change results begin
 
-Made by ``signoff sim signoff/ldo.toml mode_change --corner typ,slow,fast -j 3 --schematic``.
+Made by ``signoff run signoff/ldo.toml -j 8`` on the final tree (schematic comparator bank,
+solver with the 80 mV outer level).
 
 =======  ===============  ================  ===============  ================  =======
 Corner   To economy,      To economy,       To fast,         To fast,          Result
          droop (mV)       settling          droop (mV)       settling
 =======  ===============  ================  ===============  ================  =======
-typ      69.4             5 cycles          12.3             0 cycles          pass
-slow     28.3             5 cycles          13.4             0 cycles          pass
-fast     17.6             never (23)        -1.3             0 cycles          fail
+typ      4.6              0 cycles          16.0             0 cycles          pass
+slow     -0.1             0 cycles          12.9             0 cycles          pass
+fast     -0.2             0 cycles          26.5             7 cycles          fail
 =======  ===============  ================  ===============  ================  =======
 
-mode_change_settle_eco misses at the fast corner. In economy mode at 1 mA the output there rides
-a sawtooth of 20.8 mV peak to peak (740 to 1140 ns), so it never stays within 10 mV of its mean.
-One header unit at the fast corner moves vout by more than the dead zone in a 40 ns cycle, the
-case of finding R15 in the design review. This is a property of the loop in economy mode, not
-of the change. The specification sets no settling row for economy mode, and the step_eco bench
-does not count settling.
-
-At typical the fast mode at 1 mA has not settled before the first change: from 180 to 280 ns it
-swings 44 mV peak to peak about vref, and the droop after the change to economy mode (to
--52 mV) depends on where in that swing the change lands.
+mode_change_settle_fast misses at the fast corner by one cycle, and stands on the pending
+list. An earlier run on an intermediate comparator and solver
+(``signoff sim signoff/ldo.toml mode_change --corner typ,slow,fast -j 3 --schematic``) missed
+mode_change_settle_eco at the fast corner instead: in economy mode at 1 mA the output rode a
+sawtooth of 20.8 mV peak to peak there, because one header unit at the fast corner moves vout
+by more than the dead zone in a 40 ns cycle (finding R15 of the design review). Whether a
+change settles at once depends on where in that walk the change lands.
 
 .. mode change results end
 

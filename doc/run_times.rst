@@ -12,11 +12,11 @@ bench now costs about 0.15 to 0.3 s a simulated nanosecond.
 Bench               Simulated  Runs a CI  Target, a run  Measured, a run    Made by
 ==================  =========  =========  =============  =================  =======
 step_fast           1047 ns    3          12 min         3.2 to 4.6 min     (1)
-step_eco            1787 ns    3          8 min          not measured here
-regulation          a point    27         1.5 min        not measured here
+step_eco            2187 ns    3          8 min          2.2 to 2.5 min     (5)
+regulation          170 ns     27         1.5 min        0.6 to 0.9 min     (5)
 startup             905 ns     3          12 min         2.5 to 4.9 min     (2)
 mode_change         1351 ns    3          10 min         2.9 to 3.9 min     (3)
-comparator_offset   a sample   30 + 30    0.5 min        not measured here
+comparator_offset   a sample   30 + 30    0.5 min        0.3 to 0.5 min     (5)
 delay_line          251 ns     2 (+9)     (build)        about 0.5 min      (4)
 strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
 unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
@@ -39,4 +39,13 @@ The runs were:
    runs, and the wrong-order runs (3.0 and 3.5 min).
 4. ``make crossings CROSSING_OUT=/tmp/runs/benches_crossings``, 12 runs in 88 s with three at once.
 
-The whole ``.ci/run`` was not timed here.
+5. ``signoff run signoff/ldo.toml -j 8`` on the final tree (schematic bank), from the times
+   each run's deck and raw file were written. Its spec check took 643 s and its two planted
+   faults 173 s. In the same run step_fast took 3.1 to 4.5 min, startup 2.8 to 3.6 min and
+   mode_change 2.5 to 3.0 min. The offset bench on the extracted bank, in
+   ``signoff run signoff/comparator_bank.toml -j 6``, took about 0.7 min a sample (206 s for
+   30 samples on six cores).
+
+The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
+(18.7 minutes) of wall time on the 8-core machine, within the architecture's aim of 30
+minutes. It ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS`` for the bank.

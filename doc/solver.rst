@@ -191,7 +191,7 @@ en                  clk_upd   thermometer code of k
 carry-save trees with Sklansky carry chains, and runs abc with buffering and
 sizing against the en load. ``solver_select`` is mapped with a 300 ps target and
 the rest with 3 ns, because abc applies one target to every path of a module.
-The netlist is flattened afterwards and has 4,741 cells.
+The netlist is flattened afterwards and has 4,871 cells.
 
 ``flow/sta.tcl`` times the netlist at the kit's slow, typical and fast Liberty
 corners with a 5 % derate. The clocks have the fast-mode period of 10 ns, and
@@ -208,15 +208,15 @@ windows of the delay_line runs at each corner.
 =======  =======================  ===========  =============  ==========  ==========
 Corner   clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 =======  =======================  ===========  =============  ==========  ==========
-typ      1.142, 3.163             0.586 ns     4.070 ns       0.043 ns    0.226 ns
-slow     1.522, 3.922             0.152 ns     0.793 ns       0.058 ns    0.335 ns
-fast     0.868, 2.669             0.849 ns     6.029 ns       0.028 ns    0.157 ns
+typ      1.212, 3.210             0.563 ns     3.748 ns       0.043 ns    0.226 ns
+slow     1.585, 3.985             0.153 ns     0.275 ns       0.058 ns    0.335 ns
+fast     0.987, 2.861             0.922 ns     5.833 ns       0.028 ns    0.157 ns
 =======  =======================  ===========  =============  ==========  ==========
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at
 clk_upd), which have no input delay. The solve path starts at comp_q and runs
 through the count, the select and the decode into en and k_q. The history path has
-0.79 ns to spare at slow, and a longer cycle than 10 ns only helps it.
+0.28 ns to spare at slow, and a longer cycle than 10 ns only helps it.
 
 Co-simulation
 -------------
@@ -331,6 +331,20 @@ b 4/8 on the 20 mV level    7.0 mV           13.6 mV         2.8 mV
 
 The figure is the regulation bench's mean |vout - vref| from 90 to 170 ns at the slow
 corner.
+
+On transistors the chosen set gave the figures below. The first row is ``signoff sim
+signoff/ldo.toml step_fast --corner CORNER`` with the first-landing comparator, and the second
+``signoff run signoff/ldo.toml -j 8`` with the weak-tail comparator that meets the offset
+limit, both on the schematic bank with the 4 um vout string.
+
+======================  ==================  ==================  ==================
+Comparator              typ                 slow                fast
+======================  ==================  ==================  ==================
+first landing           4 cycles, 65.6 mV   7 cycles, 63.3 mV   7 cycles, 61.3 mV
+weak tail (final)       8 cycles, 68.4 mV   6 cycles, 61.4 mV   6 cycles, 56.2 mV
+======================  ==================  ==================  ==================
+
+Each entry is step_fast's worst settling over its three steps and its worst droop.
 
 The fractional accumulator is left out of the RTL. With it the chosen set settles in 5,
 6 and 21 cycles and its ripple at 0.5 mA grows to 21.2 and 26.6 mV at typical and fast,

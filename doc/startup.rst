@@ -47,22 +47,22 @@ Results
 
 .. startup results begin
 
-Made by ``signoff sim signoff/ldo.toml startup --corner typ,slow,fast -j 3 --schematic``, with
-the delay line of the Delay line slow at cold failure note.
+Made by ``signoff run signoff/ldo.toml -j 8`` on the final tree (schematic comparator bank),
+with the delay line of the Delay line slow at cold failure note.
 
 =======  ==============  ============  ==========  ================  ================
 Corner   Overshoot (mV)  Start         Error (mV)  Model overshoot   Model start
 =======  ==============  ============  ==========  ================  ================
-typ      35.1            44 cycles     2.84        27.2 mV           39 cycles
-slow     14.7            65 cycles     2.32        9.9 mV            60 cycles
-fast     53.0            32 cycles     2.35        44.7 mV           29 cycles
+typ      35.4            44 cycles     2.06        33.5 mV           39 cycles
+slow     14.9            65 cycles     5.92        13.7 mV           60 cycles
+fast     53.5            32 cycles     3.15        44.9 mV           29 cycles
 =======  ==============  ============  ==========  ================  ================
 
 Every row is met on the schematic bank. The model's figures are those of
-``python3 -m ldo.model --startup`` at vref 0.9 V and 450 Ω. The transistors peak 5 to 8 mV
-higher than the model and arrive 3 to 5 cycles later, so the fast corner keeps only 7 mV of
-margin against the 60 mV row. The same run without ``--schematic``, on the extracted comparator
-bank as it stood in the working tree, missed both rows at typical (error 49.6 mV, overshoot
+``python3 -m ldo.model --startup`` at vref 0.9 V and 450 Ω. The transistors peak 1 to 9 mV
+higher than the model and arrive 3 to 5 cycles later, so the fast corner keeps only 6.5 mV of
+margin against the 60 mV row. An earlier run on the extracted comparator bank as it then
+stood (6.4 um2 input pair) missed both rows at typical (error 49.6 mV, overshoot
 102 mV, ``signoff sim signoff/ldo.toml startup --corner typ``). The start itself matched the
 schematic run up to the hand-over, and the loop then swung between -57 and +102 mV about vref
 until the end of the run.

@@ -69,8 +69,10 @@ exists yet beyond the sampled-loop calculation. Each figure names the run that m
 | model_droop and the stretch rows | | not built | | | model | |
 | flow rows | | not built | | | layout | |
 
-Run B is `signoff run signoff/ldo.toml -j 8` on the working tree that was committed with this
-text, as `.ci/run` runs it. Run C is `signoff run signoff/comparator_bank.toml -j 6` on the
+Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
+on a fresh clone of that commit, with an empty HOME, gave the same figures, ended
+`SIGNOFF OPEN` for the regulator and `SIGNOFF PASS` for the bank, and took 1,119 s of wall
+time on 8 cores. Run C is `signoff run signoff/comparator_bank.toml -j 6` on the
 same tree, which ended `SIGNOFF PASS`: zero DRC errors, an LVS match, 2.02 pF of extracted
 wiring, and the layout fault caught by LVS. A figure marked schematic comes from transistors
 with estimated wire loads and the solver co-simulated from its RTL. The quiescent rows add
