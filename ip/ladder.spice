@@ -17,9 +17,11 @@
 
 * The vout string is twice as wide as the vref string to halve its resistance, because the
 * four gates on its c tap and the arm capacitors delay what the comparators see of vout.
-* At 2 um the positive comparators saw a vout step with a time constant of about 8 ns, which
-* made the loop ring. The heads scale with the width, so the ratios stay those of the vref
-* string.
+* At 2 um, with 6.4 um2 input devices, the positive comparators saw a vout step with a time
+* constant of about 8.5 ns, which made the loop ring. The same lengths at 4 um keep every
+* threshold within 1.8 mV of nominal at typical. At 8 um they moved by about 30 mV, so the
+* contact heads do not scale exactly with the width and the strings must not be widened
+* further without solving the lengths again.
 
 * Vout string
 XRo1 oc vss vss rppd w=4u l=276.690u

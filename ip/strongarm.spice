@@ -27,8 +27,8 @@ XM20 clk inp clk vss sg13_lv_nmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=19.6u p
 XM21 clk inn clk vss sg13_lv_nmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=19.6u pd=13.14u
 
 * Cross-coupled latch
-* Behind the weak tail a threshold step on one latch NMOS moves the trip by 0.56 of the
-* step, so 1.6 um2 a device is enough. Larger ones cost switched current and deepen the
+* Behind the weak tail a threshold step on one latch NMOS moved the trip by 0.56 of the
+* step (measured with 6.4 um2 input devices), so 1.6 um2 a device is enough. Larger ones cost switched current and deepen the
 * precharge dip below. Two fingers keep the regenerating node on the shared drain. The
 * PMOS pair moves the trip by under 0.05 of its step.
 XM4 xn xp dn vss sg13_lv_nmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
