@@ -51,12 +51,13 @@ signoff: build layout
 	cat signoff/pending; \
 	exit $$status
 
-# Run the step benches at every corner
+# Run the step benches at every corner and print their table
 whole: build
-	for c in $(CORNERS); do \
-		signoff sim signoff/ldo.toml step_fast --corner $$c; \
-		signoff sim signoff/ldo.toml step_eco --corner $$c; \
-	done
+	$(PYTHON) -m ldo.whole -j 3
+
+# Rerun the step benches with ld_en low and record both in doc/ablation.rst
+ablate: build
+	$(PYTHON) -m ldo.whole --ablate -j 3
 
 # Start from reset with no load and at vref_top over the corners, recorded in doc/startup.rst
 startup-sweep: build
@@ -83,6 +84,10 @@ crossings: build
 	    > $(CROSSING_OUT)/crossings.toml
 	signoff sim $(CROSSING_OUT)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    $(CROSSING_FLAGS) --out $(CROSSING_OUT)/sim
+
+# Write the datasheet's rows and curves from the last sign-off runs
+datasheet: setup
+	$(PYTHON) -m ldo.datasheet
 
 # Draw the comparator bank
 layout: build/layout/comparator_bank.gds

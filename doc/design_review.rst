@@ -51,10 +51,11 @@ severity, the fix taken into the architecture, and the test or run that covers i
      - Serious
      - After a clamp the next cycle drops the b term, and the α_s term uses applied counts.
      - Now: the R4 case of the Icarus solver testbench (k held at 0, ê from -22 to -4 mV
-       must not raise k), run by ``make test`` and by the solver_bench row. Later:
-       regulation at 0.1 mA after a release from 4.5 mA. The regulation bench ramps its load
-       in from no load, because the overshoot of a release takes about 1 µs to bleed at
-       0.1 mA.
+       must not raise k), run by ``make test`` and by the solver_bench row, and the
+       release bench with the project's row release_error at every corner: 4.5 mA released
+       to 0.1 mA at vref_top, mean error over the last 80 ns of an 1100 ns run (3.2 mV at
+       the fast corner, ``signoff sim`` of the release bench; vout back inside 10 mV about
+       400 ns after the release).
    * - R5
      - XSPICE bridges default to 1 ns, which moves the update to about 6.5 ns at slow and
        raises the benched α_t at typical to about 0.53, hiding R1.
