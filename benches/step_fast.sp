@@ -31,6 +31,13 @@ Vstep load 0 pwl(0 0.5 40.34n 0.5 41.34n 4.5 240.34n 4.5 320.34n 0.5
 .save v(xdut.xheaders.xunit40.gate) v(xdut.xheaders.xunit41.gate) v(xdut.xheaders.xunit42.gate) v(xdut.xheaders.xunit43.gate) v(xdut.xheaders.xunit44.gate) v(xdut.xheaders.xunit45.gate) v(xdut.xheaders.xunit46.gate) v(xdut.xheaders.xunit47.gate)
 .save v(xdut.xheaders.xunit48.gate) v(xdut.xheaders.xunit49.gate) v(xdut.xheaders.xunit50.gate) v(xdut.xheaders.xunit51.gate) v(xdut.xheaders.xunit52.gate) v(xdut.xheaders.xunit53.gate) v(xdut.xheaders.xunit54.gate) v(xdut.xheaders.xunit55.gate)
 .save v(xdut.xheaders.xunit56.gate) v(xdut.xheaders.xunit57.gate) v(xdut.xheaders.xunit58.gate) v(xdut.xheaders.xunit59.gate) v(xdut.xheaders.xunit60.gate) v(xdut.xheaders.xunit61.gate) v(xdut.xheaders.xunit62.gate) v(xdut.xheaders.xunit63.gate)
+* clk_upd and the enables split the update, and the STA delay is printed beside them
+.save v(clk_upd)
+.save v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15)
+.save v(en16) v(en17) v(en18) v(en19) v(en20) v(en21) v(en22) v(en23) v(en24) v(en25) v(en26) v(en27) v(en28) v(en29) v(en30) v(en31)
+.save v(en32) v(en33) v(en34) v(en35) v(en36) v(en37) v(en38) v(en39) v(en40) v(en41) v(en42) v(en43) v(en44) v(en45) v(en46) v(en47)
+.save v(en48) v(en49) v(en50) v(en51) v(en52) v(en53) v(en54) v(en55) v(en56) v(en57) v(en58) v(en59) v(en60) v(en61) v(en62) v(en63)
+.meas tran sta_en_ns param='en_delay*1e9'
 .tran 20p 1047n 0 100p
 
 .control

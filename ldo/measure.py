@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -143,6 +144,31 @@ def update_delay(time, clock, gates, step, period, vhalf, count=8):
     raise MeasureError(f"no header turned on within {count} cycles of the step at {step * 1e9:.2f} ns")
 
 
+def update_path(time, clock, clk_upd, enables, gates, step, period, vhalf, count=8):
+    """The update split at clk_upd and at the enable: delay line, solver output, driver.
+
+    enables and gates are lists in unit order. The unit is the first whose gate turns on
+    after a sampling edge following the step, as update_delay finds it.
+    """
+    edges = crossings(time, clock, vhalf, True)
+    edges = edges[edges > step][:count]
+    falls = [crossings(time, gate, vhalf, False) for gate in gates]
+    for edge in edges:
+        hits = [(f[(f > edge) & (f <= edge + period)], unit) for unit, f in enumerate(falls)]
+        hits = [(h[0], unit) for h, unit in hits if len(h)]
+        if not hits:
+            continue
+        gate_time, unit = min(hits)
+        updates = crossings(time, clk_upd, vhalf, True)
+        updates = updates[(updates > edge) & (updates < gate_time)]
+        enabled = crossings(time, enables[unit], vhalf, True)
+        enabled = enabled[(enabled > edge) & (enabled <= gate_time)]
+        if len(updates) == 0 or len(enabled) == 0:
+            raise MeasureError(f"unit {unit} turned on at {gate_time * 1e9:.2f} ns without a clk_upd and enable edge before it")
+        return {"line": updates[0] - edge, "solver": enabled[-1] - updates[0], "driver": gate_time - enabled[-1]}
+    raise MeasureError(f"no header turned on within {count} cycles of the step at {step * 1e9:.2f} ns")
+
+
 def step_figures(traces, period, vhalf, gates=(), settle=True):
     """Worst droop, settling and update delay over every rising load step."""
     time, vout, load = traces["time"], traces["v(vout)"], traces["v(load)"]
@@ -276,6 +302,39 @@ def run_dir():
     return Path(folder) if folder else Path.cwd()
 
 
+def sta_delay(log):
+    """The solver's STA delay that the deck printed as sta_en_ns."""
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such log, so the STA delay is unknown")
+    for line in log.read_text().splitlines():
+        match = re.match(r"^\s*sta_en_ns\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            return float(match.group(1)) * 1e-9
+    raise MeasureError(f"{log}: the deck printed no sta_en_ns")
+
+
+def path_figures(raw, traces, gates, period, vhalf, prefix):
+    """Each step's update split in three, and the solver part's distance from its STA delay."""
+    raw_traces = load(raw, ["v(clk_upd)"] + [f"v(en{unit})" for unit in range(len(gates))])
+    names = [name for name in traces if name.lower().startswith(prefix)]
+    units = [int(re.search(r"xunit(\d+)\.", name).group(1)) for name in names]
+    if sorted(units) != list(range(len(units))):
+        raise MeasureError("the header gate traces are not units 0 to N-1")
+    ordered = [gate for _, gate in sorted(zip(units, gates), key=lambda pair: pair[0])]
+    enables = [raw_traces[f"v(en{unit})"] for unit in range(len(ordered))]
+    sta = sta_delay(raw.parent / "run.log")
+    time, load_wave = traces["time"], traces["v(load)"]
+    rises, _ = load_steps(time, load_wave)
+    figures, errors = {}, []
+    for number, step in enumerate(rises, start=1):
+        parts = update_path(time, traces["v(clk)"], raw_traces["v(clk_upd)"], enables, ordered, step, period, vhalf)
+        for name, value in parts.items():
+            figures[f"update{number}_{name}_ns"] = value * 1e9
+        errors.append(abs(parts["solver"] - sta))
+    figures["path_error_ns"] = max(errors) * 1e9
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a regulator bench's raw file.")
     parser.add_argument("bench", choices=["step", "startup", "regulation", "mode_change"])
@@ -288,6 +347,8 @@ def main(argv=None):
     parser.add_argument("--changes", type=int, help="number of mode changes the bench makes")
     parser.add_argument("--settle", action=argparse.BooleanOptionalAction, default=True,
                         help="count settling cycles (each step must be held 20 cycles)")
+    parser.add_argument("--path", action="store_true",
+                        help="split the update at clk_upd and the enables, against the STA delay in run.log")
     parser.add_argument("--png", help="write a plot of vout here")
     args = parser.parse_args(argv)
 
@@ -304,6 +365,8 @@ def main(argv=None):
             figures = step_figures(traces, period, vdd / 2, gates, settle=args.settle)
             if args.steps is not None and figures["steps"] != args.steps:
                 raise MeasureError(f"found {figures['steps']} rising load steps, the bench applies {args.steps}")
+            if args.path:
+                figures.update(path_figures(raw, traces, gates, period, vdd / 2, args.gates))
         elif args.bench == "mode_change":
             traces = load(raw, ["v(vout)", "v(clk)", "v(fast)"])
             figures = mode_change_figures(traces, vdd / 2)

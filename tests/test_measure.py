@@ -319,3 +319,31 @@ def test_missing_trace_fails(tmp_path):
     result = run_cli("step", "--raw", str(raw))
     assert result.returncode != 0
     assert "v(load) is missing" in result.stderr
+
+
+def edge(time, at, rising=True, width=50e-12):
+    """A 0 to 1 V (or 1 to 0 V) edge at a time, linear over its width."""
+    level = np.clip((time - at) / width + 0.5, 0.0, 1.0)
+    return level if rising else 1.0 - level
+
+
+def test_update_path_is_split_at_clk_upd_and_the_enable():
+    time = np.linspace(0, 30e-9, 30001)
+    clock = edge(time, 10e-9) - edge(time, 15e-9) + edge(time, 20e-9)
+    clk_upd = edge(time, 13.0e-9)
+    enables = [np.zeros_like(time), edge(time, 13.4e-9)]
+    gates = [np.ones_like(time), edge(time, 13.9e-9, rising=False)]
+    parts = measure.update_path(time, clock, clk_upd, enables, gates, 9e-9, 10e-9, 0.5)
+    assert parts["line"] == pytest.approx(3.0e-9, abs=5e-12)
+    assert parts["solver"] == pytest.approx(0.4e-9, abs=5e-12)
+    assert parts["driver"] == pytest.approx(0.5e-9, abs=5e-12)
+
+
+def test_update_path_without_an_enable_edge_fails():
+    time = np.linspace(0, 30e-9, 30001)
+    clock = edge(time, 10e-9)
+    clk_upd = edge(time, 13.0e-9)
+    enables = [np.zeros_like(time)]
+    gates = [edge(time, 13.9e-9, rising=False)]
+    with pytest.raises(measure.MeasureError):
+        measure.update_path(time, clock, clk_upd, enables, gates, 9e-9, 10e-9, 0.5)
