@@ -64,9 +64,11 @@ severity, the fix taken into the architecture, and the test or run that covers i
        on the d_cosim outputs.
      - Now: ``tests/cases/solver_cosim_order.sp`` (run by ``make solver-cosim-check``)
        shows the written delay lands, ``tests/test_cosim.py`` checks the library cycle by
-       cycle against the reference model, and step_fast prints update_ns at every corner.
-       Later: an automatic check that update_ns equals delay line plus STA plus driver
-       within 0.1 ns.
+       cycle against the reference model, and step_fast prints update_ns at every
+       corner, split at clk_upd and at the enable into delay line, solver and driver. The
+       project's row update_path_error holds the solver part within 0.1 ns of the STA delay
+       that the deck printed (42 ps at slow: 0.377 ns against 0.335 ns, of which about 25 ps
+       is the output bridge's edge; ``signoff sim signoff/ldo.toml step_fast --corner slow``).
    * - R6
      - Taps at 0.84 and 0.90 of a 40 kΩ string see 5.0 and 3.6 kΩ, so kickback leaves an
        estimated 4 to 15 mV of systematic threshold shift that the sigma-only offset row
