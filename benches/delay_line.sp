@@ -23,7 +23,7 @@ Cupd clk_upd vss 150f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vin) v(clk) v(clk_cmp) v(clk_upd) i(vin)
+save v(vin) v(clk_in) v(clk) v(clk_cmp) v(clk_upd) i(vin)
 
 * run fast mode
 tran 5p 81n
@@ -37,7 +37,10 @@ let cmp_rise = 0
 let upd_rise = 0
 let cmp_fall = 0
 let upd_fall = 0
+let buffer = 0
 foreach edge 3 4 5 6
+  meas tran delay trig v(clk_in) val=$&half rise=$edge targ v(clk) val=$&half rise=$edge
+  let buffer = buffer + delay / 4
   meas tran delay trig v(clk) val=$&half rise=$edge targ v(clk_cmp) val=$&half rise=$edge
   let cmp_rise = cmp_rise + delay / 4
   meas tran delay trig v(clk) val=$&half rise=$edge targ v(clk_upd) val=$&half rise=$edge
@@ -54,6 +57,8 @@ meas tran upd_edge trig v(clk_upd) val=$&low rise=4 targ v(clk_upd) val=$&high r
 meas tran ivin avg i(vin) from=31n to=71n
 
 * print fast-mode figures
+let value = buffer * 1e9
+echo "t_buf_ns = $&value"
 let value = cmp_rise * 1e9
 echo "t_cmp_ns = $&value"
 let value = upd_rise * 1e9

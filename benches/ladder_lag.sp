@@ -36,7 +36,7 @@ XL7 outn7 outp7 q7 qb7 vin 0 sr_latch
 .ic v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd} v(qb6)={vdd} v(qb7)={vdd}
 
 .control
-save vout vref xbank.sp0 xbank.sn0 xbank.sp4 xbank.sn4
+save vout vref xbank.sp0 xbank.sn0 xbank.sp4 xbank.sn4 i(vout_step)
 tran 20p 200n 0 50p
 
 * Differential input of the lowest comparator and of the lowest positive one, read just
@@ -55,6 +55,12 @@ let lag0 = -2.95 / ln(1 - (d0_edge - d0_before) / (d0_final - d0_before))
 let lag4 = -2.95 / ln(1 - (d4_edge - d4_before) / (d4_final - d4_before))
 echo "lag0_ns = $&lag0"
 echo "lag4_ns = $&lag4"
+
+* Load of the vout string on vout, settled
+meas tran string_v avg v(vout) from=150n to=195n
+meas tran string_i avg i(vout_step) from=150n to=195n
+let string = -string_v / string_i / 1000
+echo "string_kohm = $&string"
 .endc
 
 .end

@@ -18,7 +18,7 @@ Xdut en vin vout vss header_unit
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vin) v(xdut.gate) i(vout)
+save v(vin) v(en) v(xdut.gate) i(vout)
 tran 5p 16n
 
 * sample the current at the end of each level
@@ -36,6 +36,10 @@ let high = 0.9 * vin_v
 let low = 0.1 * vin_v
 meas tran gate_fall trig v(xdut.gate) val=$&high fall=1 targ v(xdut.gate) val=$&low fall=1
 meas tran gate_rise trig v(xdut.gate) val=$&low rise=1 targ v(xdut.gate) val=$&high rise=1
+
+* time the driver, en to gate at half swing
+let half = 0.5 * vin_v
+meas tran gate_delay trig v(en) val=$&half rise=1 targ v(xdut.gate) val=$&half fall=1
 
 * print every level; the word table keeps those with 0.15 V of headroom
 let value = id_080 * 1e6
@@ -58,5 +62,7 @@ let value = gate_fall * 1e9
 echo "gate_fall_ns = $&value"
 let value = gate_rise * 1e9
 echo "gate_rise_ns = $&value"
+let value = gate_delay * 1e9
+echo "gate_delay_ns = $&value"
 .endc
 .end
