@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import zlib
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -11,7 +12,7 @@ from ldo import measure
 # Load domain and array
 C_LOAD = 1e-9
 R_GRID = 0.5
-R_LADDER = 40e3
+R_LADDER = 20.1e3
 UNITS = 64
 VREF = 0.9
 PERIOD = {"fast": 10e-9, "eco": 40e-9}
@@ -23,7 +24,13 @@ K_MAX = 1024
 
 @dataclass(frozen=True)
 class Corner:
-    """Block figures of one corner, each from the run named beside it."""
+    """Block figures of one corner, each from the run named beside it.
+
+    offsets_mv are added to the thresholds one comparator each, and every decision draws a
+    fresh noise of noise_mv rms per comparator. A comparator whose latch sets later than
+    clk_cmp (latch_ns after the edge, compare_ns for clk_cmp) hands the solver the word of
+    the cycle before. string_ohm is the ladder's vout string, which loads vout.
+    """
 
     supply: float
     unit_current: float
@@ -32,6 +39,11 @@ class Corner:
     slope: float
     words: dict
     lag_ns: tuple = (0.0, 0.0)
+    offsets_mv: tuple = (0.0,) * 8
+    noise_mv: float = 0.0
+    latch_ns: float = 0.0
+    compare_ns: float = 1.2
+    string_ohm: float = R_LADDER
 
 
 # unit_current: signoff sim signoff/ldo.toml unit_current --corner CORNER (vout 0.9 V)
@@ -224,6 +236,23 @@ def radius(r, alpha_t, alpha_s, a, b):
     return float(np.max(np.abs(np.roots(characteristic(r, alpha_t, alpha_s, a, b)))))
 
 
+def linear_response(r, alpha_t, alpha_s, a, b, cycles, load=1.0):
+    """Error e[n] = vref - V[n] of the loop without quantization after a load step at n = 0.
+
+    Voltages are in unit-cycles (I_D T / C_L of the typical unit), so G_S is 1:
+        V[n+1] = V[n] + r (α_t k[n-1] + (1 - α_t) k[n]) - load
+        k[n] = k[n-1] + (a e[n] - b e[n-1] - α_s (k[n-1] - k[n-2])) / (1 - α_s)
+    """
+    error = [0.0]
+    k = [0.0, 0.0]
+    for n in range(cycles):
+        e_last = error[-2] if len(error) > 1 else 0.0
+        k.append(k[-1] + (a * error[-1] - b * e_last - alpha_s * (k[-1] - k[-2])) / (1 - alpha_s))
+        delivered = r * (alpha_t * k[-2] + (1 - alpha_t) * k[-1])
+        error.append(error[-1] - delivered + load)
+    return np.array(error)
+
+
 # Sampled loop
 
 @dataclass
@@ -234,6 +263,7 @@ class Run:
     vout: np.ndarray
     samples: list = field(default_factory=list)
     units: list = field(default_factory=list)
+    load: np.ndarray = None
 
 
 def unit_current(corner, vout):
@@ -242,37 +272,60 @@ def unit_current(corner, vout):
     return corner.unit_current * min(max(factor, 0.0), 3.0)
 
 
+def seed_number(name):
+    """Integer seed from a readable seed name."""
+    return zlib.crc32(name.encode())
+
+
+def comparator_thresholds(corner, vref=VREF):
+    """Trip points of the eight comparators in V above vref, offsets included.
+
+    The ladder sets each threshold as a ratio of vref, so it scales with vref. The offsets
+    are the comparators' own and do not.
+    """
+    return np.array(corner.thresholds_mv) * 1e-3 * vref / VREF + np.array(corner.offsets_mv) * 1e-3
+
+
 def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k0=None, start=False,
-             resistive=None, vref=VREF, word=None):
+             resistive=None, vref=VREF, word=None, reset_cycles=0, noise_seed="comparator-noise",
+             schedule=None, record=None):
     """Run the loop for a number of cycles.
 
     load(t) gives the load current in A. resistive, if given, is a load resistance in ohm
-    added to it. The run starts with vout at vout0 and units0 headers on.
+    added to it. The run starts with vout at vout0 and units0 headers on, and the solver is
+    held in reset for the first reset_cycles cycles. schedule, if given, lists for every
+    cycle the clock's mode and the fast pin, for a change of mode. record, if given, gets the
+    solver's inputs and k of every clocked cycle as (q, fast, ld_en, gs_fast, gs_eco, k).
     """
-    period = PERIOD[mode_name]
-    substeps = SUBSTEPS[mode_name]
-    dt = period / substeps
-    alpha_t = corner.update_ns * 1e-9 / period
-    thresholds = np.array(corner.thresholds_mv) * 1e-3 * vref / VREF
-    word = corner.words[mode_name] if word is None else word
-    fast = mode_name == "fast"
+    if schedule is None:
+        schedule = [(mode_name, mode_name == "fast")] * cycles
+    words = dict(corner.words)
+    if word is not None:
+        words[mode_name] = word
+    thresholds = comparator_thresholds(corner, vref)
+    late = corner.latch_ns >= corner.compare_ns
+    noise = np.random.default_rng(seed_number(noise_seed))
 
     solver = Solver(structure, start=start)
     if k0 is not None:
+        fast = schedule[0][1]
         solver.k = solver.k_last = k0
         solver.mode = solver.mode_last = (fast, True)
-        solver.levels = table(solver.mode_constants(solver.mode), word)
+        solver.levels = table(solver.mode_constants(solver.mode), words["fast" if fast else "eco"])
         solver.b_terms = b_shares(solver.mode_constants(solver.mode), solver.levels)
         solver.b_limits = tuple(min(k0, share) for share in solver.b_terms)
         solver.starting = False
     units = units0
     domain = vout0
-    time = np.empty(cycles * substeps + 1)
-    vout = np.empty(cycles * substeps + 1)
+    points = sum(SUBSTEPS[clock] for clock, _ in schedule[:cycles]) + 1
+    time = np.empty(points)
+    vout = np.empty(points)
+    drawn = np.empty(points)
     run = Run(time, vout)
+    run.load = drawn
 
     def load_at(t, v):
-        current = load(t) + v / R_LADDER
+        current = load(t) + v / corner.string_ohm
         if resistive:
             current += v / resistive
         return current
@@ -280,18 +333,35 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
     # The comparators see vout through the ladder's vout string and arms, with the lag of
     # the lower four (negative thresholds) and of the upper four
     header = units * unit_current(corner, domain)
-    follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns]).repeat(4)
     time[0] = 0.0
+    drawn[0] = load(0.0)
     vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
     taps = np.full(8, vout[0])
-    for n in range(cycles):
-        start_time = n * period
+    lagging = np.array(corner.lag_ns).repeat(4) > 0
+    q_before = 4
+    index = 0
+    start_time = 0.0
+    for n, (clock, fast) in enumerate(schedule[:cycles]):
+        period = PERIOD[clock]
+        substeps = SUBSTEPS[clock]
+        dt = period / substeps
+        alpha_t = corner.update_ns * 1e-9 / period
+        follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns]).repeat(4)
 
         # Sample at the edge
         sensed = domain + R_GRID * (units * unit_current(corner, domain) - load_at(start_time, domain))
-        seen = np.where(np.array(corner.lag_ns).repeat(4) > 0, taps, sensed)
-        q = int(np.count_nonzero(seen - vref > thresholds))
-        _, units_new = solver.step(q, fast, True, word, word)
+        seen = np.where(lagging, taps, sensed)
+        if corner.noise_mv > 0:
+            seen = seen + noise.normal(0.0, corner.noise_mv * 1e-3, 8)
+        q_now = int(np.count_nonzero(seen - vref > thresholds))
+        q = q_before if late else q_now
+        q_before = q_now
+        if n < reset_cycles:
+            units_new = units
+        else:
+            k, units_new = solver.step(q, fast, True, words["fast"], words["eco"])
+            if record is not None:
+                record.append((q, int(fast), 1, words["fast"], words["eco"], k))
         run.samples.append(sensed)
         run.units.append(units_new)
 
@@ -302,12 +372,14 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             count = before * units + (1 - before) * units_new
             current = count * unit_current(corner, domain) - load_at(t0 + dt / 2, domain)
             domain += current * dt / C_LOAD
-            index = n * substeps + i + 1
+            index += 1
             time[index] = t0 + dt
+            drawn[index] = load(t0 + dt)
             after = units if alpha_t * substeps > i + 1 else units_new
             vout[index] = domain + R_GRID * (after * unit_current(corner, domain) - load_at(t0 + dt, domain))
             taps += (vout[index] - taps) * follow
         units = units_new
+        start_time += period
     return run
 
 
@@ -540,7 +612,14 @@ def search(count, seed="structure-search-4", keep=60, workers=3):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode.")
+    # Hand the bench its own arguments
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["bench"]:
+        from ldo import model_bench
+        return model_bench.main(argv[1:])
+
+    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode; "
+                                     "'bench' runs the model bench at the corner that signoff sets.")
     parser.add_argument("--structure", choices=["first", "chosen"], default="chosen")
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--startup", action="store_true", help="print the start from reset instead")

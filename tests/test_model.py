@@ -97,3 +97,68 @@ def test_ladder_lag_holds_back_the_first_correction():
     assert after >= before + 10
     before, after = sample_after_step(50.0)
     assert abs(after - before) <= 1
+
+
+def test_deadbeat_loop_answers_a_load_step_in_one_cycle():
+    # a = 2, b = 1 and α_s = α_t at r = 1: one cycle of error, then none
+    error = model.linear_response(1.0, 0.25, 0.25, 2.0, 1.0, 12)
+    assert error[1] == pytest.approx(1.0)
+    assert np.abs(error[2:]) == pytest.approx(np.zeros(11), abs=1e-12)
+
+
+def test_loop_on_the_z_minus_one_rule_swings_at_half_the_clock():
+    # On the rule the root at -1 neither grows nor decays, so the error alternates in sign
+    alpha_s, alpha_t, a, b = 0.25, 0.3, 1.2, 0.9
+    r = 4 * (1 - 2 * alpha_s) / ((a + b) * (1 - 2 * alpha_t))
+    error = model.linear_response(r, alpha_t, alpha_s, a, b, 200)
+    late = error[-20:] - np.mean(error[-20:])
+    assert np.all(np.sign(late[1:]) == -np.sign(late[:-1]))
+    assert np.max(np.abs(late[-10:])) / np.max(np.abs(late[:10])) == pytest.approx(1.0, abs=0.02)
+    assert np.max(np.abs(model.linear_response(0.95 * r, alpha_t, alpha_s, a, b, 400)[-20:])) < 0.05
+    assert np.max(np.abs(model.linear_response(1.05 * r, alpha_t, alpha_s, a, b, 400)[-20:])) > 10
+
+
+def test_loop_held_at_the_clamp_keeps_vout_above_vref():
+    # 0.1 mA at the fast corner is under one unit, so k rests near 0 and the mean stays high
+    figures = model.steady_figures(model.CHOSEN, model.CORNERS["fast"], "fast", 0.1e-3)
+    assert figures["signed_mv"] > -6.0
+
+
+def test_offset_moves_the_trip_of_its_comparator():
+    # vout held 10 mV above vref: comparator 4 (about +7 mV) trips, unless 5 mV of offset lifts it past 10 mV
+    def count(offsets):
+        corner = replace(FLAT, thresholds_mv=(-60, -30, -15, -5, 7, 17, 33, 63), offsets_mv=offsets, lag_ns=(0.0, 0.0))
+        return int(np.count_nonzero(0.010 > model.comparator_thresholds(corner)))
+
+    assert count((0.0,) * 8) == 5
+    assert count((0, 0, 0, 0, 5.0, 0, 0, 0)) == 4
+    assert count((0, 0, 0, -6.0, 0, 0, 0, 0)) == 5
+
+
+def test_noise_is_drawn_from_its_named_seed():
+    noisy = replace(model.CORNERS["typ"], noise_mv=2.0)
+    first = model.steady_figures(model.CHOSEN, noisy, "fast", 2e-3)
+    again = model.steady_figures(model.CHOSEN, noisy, "fast", 2e-3)
+    assert first == again
+    assert model.seed_number("comparator-noise") != model.seed_number("comparator-offsets")
+
+
+def test_latch_after_clk_cmp_answers_a_cycle_late():
+    # A step right after an edge is first answered at the next edge, or one later when late
+    def first_answer(latch_ns):
+        corner = replace(FLAT, lag_ns=(0.0, 0.0), latch_ns=latch_ns, compare_ns=1.2)
+        run, step, _ = model.step_run(model.CHOSEN, corner, "fast", 0.5e-3, 4.5e-3, 0.3e-9, hold=4, warm=5)
+        units = np.array(run.units)
+        return int(np.argmax(units > units[4] + 5))
+
+    assert first_answer(0.5) == 6
+    assert first_answer(1.5) == 7
+
+
+def test_reset_cycles_hold_the_soft_start_back():
+    def first_unit(reset_cycles):
+        run = model.simulate(model.CHOSEN, FLAT, "fast", lambda t: 1e-3, 12, vout0=0.8, start=True,
+                             reset_cycles=reset_cycles)
+        return run.units.index(1)
+
+    assert first_unit(2) == first_unit(0) + 2
