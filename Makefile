@@ -84,6 +84,11 @@ crossings: build
 	signoff sim $(CROSSING_OUT)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    $(CROSSING_FLAGS) --out $(CROSSING_OUT)/sim
 
+# Print the model's calculation, then run its bench at typical (block runs, model, transistor step)
+model: build
+	$(PYTHON) -m ldo.model
+	signoff sim signoff/ldo.toml model --corner typ
+
 # Draw the comparator bank
 layout: build/layout/comparator_bank.gds
 

@@ -1,0 +1,349 @@
+"""Model bench: block runs, the model and the transistor step at one corner"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from ldo import measure, model, quiescent
+
+ROOT = quiescent.ROOT
+LEAVES = ("ladder", "strongarm", "sr_latch", "delay_line", "header_unit")
+FIGURE = quiescent.FIGURE
+FAILURE = re.compile(r"^\s*error\b|\berror:|simulation interrupted|no simulations run|timestep too small|"
+                     r"failed to load|cannot open|out of interval", re.I)
+BOLTZMANN = 1.380649e-23
+
+# Sigma of the comparator offset on the extracted bank, 30 fixed-seed samples of
+# signoff run signoff/comparator_bank.toml
+OFFSET_SIGMA_MV = 3.93
+OFFSET_SEED = "comparator-offsets"
+NOISE_SEED = "comparator-noise"
+LOAD_SEED = "random-loads"
+
+# Ladder port of the noise deck, two of them in series around the input
+PORT_OHM = 5e3
+
+# Bench clock: the 80 ps edge crosses half swing 40 ps into each cycle
+CLOCK_EDGE_S = 40e-12
+
+# Block decks and the figures the model takes from each
+BLOCKS = {
+    "unit_current": ("id_ua_0p85", "id_ua_0p90", "id_ua_0p95", "gate_delay_ns"),
+    "delay_line": ("t_buf_ns", "t_cmp_ns", "t_upd_ns"),
+    "strongarm_decision": ("decision_ns", "latch_ns"),
+    "ladder_lag": ("lag0_ns", "lag4_ns", "string_kohm"),
+    "comparator_noise": ("inoise_10meg_nv",),
+    "thresholds": tuple(f"th{i}_mv" for i in range(8)),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+# Decks through the corner header and the leaf netlist
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff sim or signoff run")
+    return value
+
+
+def prepared(deck):
+    """A bench deck with the corner header and the sign-off netlist in place of its own leaf cells."""
+    lines = deck.read_text().splitlines()
+    own = re.compile(r"^\s*\.include\s+\$ROOT/ip/(" + "|".join(LEAVES) + r")\.spice\s*$", re.I)
+    body = [line for line in lines[1:] if not own.match(line)]
+    header = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    return "\n".join([lines[0], *header, *body]) + "\n"
+
+
+def simulate_deck(name, out):
+    """Run benches/NAME.sp in a folder of its own and return its printed figures."""
+    folder = out / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    try:
+        deck.write_text(quiescent.inline(prepared(ROOT / "benches" / f"{name}.sp")))
+    except quiescent.QuiescentError as error:
+        raise BenchError(f"{name}: {error}") from error
+    (folder / ".spiceinit").write_text(quiescent.spiceinit())
+    print(f"model: running {name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        reason = failures[0].strip() if failures else f"exit {result.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [figure for figure in BLOCKS.get(name, ()) if figure not in figures]
+    if missing:
+        raise BenchError(f"{name} printed no {', '.join(missing)}; see {folder / (name + '.log')}")
+    bad = [figure for figure in BLOCKS.get(name, ()) if not math.isfinite(figures[figure])]
+    if bad:
+        raise BenchError(f"{name} printed {', '.join(bad)} that are not finite")
+    return figures, folder
+
+
+# Figures of the blocks
+
+def en_delay_ns(vdd):
+    """STA delay of clk_upd to en, chosen by supply as benches/solver_cosim.inc chooses it."""
+    corner = "slow" if vdd < 1.14 else ("fast" if vdd > 1.26 else "typ")
+    path = ROOT / "build" / "solver" / f"delays_{corner}.inc"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; run make build")
+    match = re.search(r"\.param\s+en_delay_\w+\s*=\s*([-+0-9.eE]+)", path.read_text())
+    if not match:
+        raise BenchError(f"{path} defines no en_delay")
+    return float(match.group(1)) * 1e9
+
+
+def noise_sigma_mv(folder, decision_ns, temp):
+    """Input-referred rms noise of one decision, an estimate from .noise.
+
+    The input-referred density is integrated up to 1/(2 t_d), the noise bandwidth of an
+    integration over the decision time t_d.
+    """
+    path = folder / "comparator_noise.txt"
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable noise spectrum ({error})") from error
+    if data.ndim != 2 or data.shape[0] < 20 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: the noise spectrum is short or garbled")
+    frequency, density = data[:, 0], data[:, 1]
+    if np.any(density <= 0):
+        raise BenchError(f"{path}: a negative or zero noise density, which a fully-on switch can give")
+
+    # The two rppd ports alone set a floor, so a spectrum below it means the resistors are silent
+    floor = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * 2 * PORT_OHM)
+    if density[0] < 0.9 * floor:
+        raise BenchError(f"input noise {density[0] * 1e9:.1f} nV/rtHz at {frequency[0]:.3g} Hz is under the "
+                         f"ports' own {floor * 1e9:.1f} nV/rtHz; the rppd resistors make no noise")
+    band = 1 / (2 * decision_ns * 1e-9)
+    keep = frequency <= band
+    if frequency[0] >= band or np.count_nonzero(keep) < 2:
+        raise BenchError(f"the noise spectrum does not reach down to the {band:.3g} Hz band")
+    power = np.trapezoid(density[keep] ** 2, frequency[keep])
+    return math.sqrt(power) * 1e3, band
+
+
+def offsets_mv(sigma=OFFSET_SIGMA_MV, seed=OFFSET_SEED):
+    """One fixed draw of the eight comparator offsets."""
+    return tuple(float(x) for x in np.random.default_rng(model.seed_number(seed)).normal(0.0, sigma, 8))
+
+
+def measured_corner(blocks, vdd, temp, words):
+    """Corner of the model from the block runs, without mismatch or noise."""
+    unit = blocks["unit_current"]
+    delay = blocks["delay_line"]
+    decision = blocks["strongarm_decision"]
+    ladder = blocks["ladder_lag"]
+
+    # Headers switch after clk_upd, the solver's clock-to-en and the unit's own driver
+    update = delay["t_upd_ns"] + en_delay_ns(vdd) + unit["gate_delay_ns"]
+    slope = (unit["id_ua_0p95"] - unit["id_ua_0p85"]) / 0.1 / unit["id_ua_0p90"]
+    return model.Corner(
+        supply=vdd,
+        unit_current=unit["id_ua_0p90"] * 1e-6,
+        update_ns=update,
+        thresholds_mv=tuple(blocks["thresholds"][f"th{i}_mv"] for i in range(8)),
+        slope=slope,
+        words={"fast": words["gs_fast_word"], "eco": words["gs_eco_word"]},
+        lag_ns=(ladder["lag0_ns"], ladder["lag4_ns"]),
+        latch_ns=decision["latch_ns"],
+        compare_ns=delay["t_cmp_ns"],
+        string_ohm=ladder["string_kohm"] * 1e3,
+    )
+
+
+# The transistor step and its replay on the model
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"cannot read the number {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def step_stimulus(deck):
+    """Load of the step deck's Vstep source, in mA, and the run's stop time."""
+    text = re.sub(r"\n\+", " ", deck.read_text())
+    source = re.search(r"^Vstep\s+\S+\s+\S+\s+pwl\s*\(([^)]*)\)", text, re.I | re.M)
+    stop = re.search(r"^\.tran\s+(\S+)\s+(\S+)", text, re.I | re.M)
+    if not source or not stop:
+        raise BenchError(f"{deck.name} has no Vstep pwl source or no .tran line")
+    values = [spice_number(token) for token in source.group(1).split()]
+    if len(values) < 4 or len(values) % 2:
+        raise BenchError(f"{deck.name}: the Vstep pwl has an odd number of values")
+    return np.array(values[0::2]), np.array(values[1::2]), spice_number(stop.group(2))
+
+
+def replay(structure, corner, times, levels, stop, edge, vref=model.VREF):
+    """The step deck's run on the model: start 8 mV above vref, one cycle in reset."""
+    period = model.PERIOD["fast"]
+    cycles = math.ceil((stop - edge) / period)
+    run = model.simulate(structure, corner, "fast", lambda t: np.interp(t + edge, times, levels) * 1e-3, cycles,
+                         vout0=vref + 0.008, start=True, reset_cycles=1, vref=vref)
+    keep = run.time + edge <= stop
+    traces = {"time": run.time[keep] + edge, "v(vout)": run.vout[keep], "v(load)": run.load[keep] * 1e3}
+    return measure.step_figures(traces, period, 0.0, settle=True)
+
+
+def drawn_loads(cycles, seed=LOAD_SEED):
+    """Load function of levels drawn from 0.1 to 4.5 mA, each held 5 to 40 cycles, with 1 ns edges."""
+    rng = np.random.default_rng(model.seed_number(seed))
+    period = model.PERIOD["fast"]
+    edges, levels = [0.0], [float(rng.uniform(0.1e-3, 4.5e-3))]
+    while edges[-1] < cycles * period:
+        edges.append(edges[-1] + int(rng.integers(5, 41)) * period + float(rng.uniform(0, period)))
+        levels.append(float(rng.uniform(0.1e-3, 4.5e-3)))
+
+    def load(t):
+        index = np.searchsorted(edges, t, side="right") - 1
+        if index == 0:
+            return levels[0]
+        ramp = min((t - edges[index]) / 1e-9, 1.0)
+        return levels[index - 1] + (levels[index] - levels[index - 1]) * ramp
+
+    return load, len(edges) - 1
+
+
+def random_loads(structure, corner, cycles=600, seed=LOAD_SEED):
+    """Worst and mean |vout - vref| under drawn loads, from cycle 20 on."""
+    load, changes = drawn_loads(cycles, seed)
+    k0 = model.steady_units(corner, load(0.0)) * 16
+    run = model.simulate(structure, corner, "fast", load, cycles, k0=k0, units0=k0 >> 4)
+    keep = run.time >= 20 * model.PERIOD["fast"]
+    error = np.abs(run.vout[keep] - model.VREF)
+    return {"worst_mv": float(np.max(error)) * 1e3, "mean_mv": float(np.mean(error)) * 1e3, "changes": changes}
+
+
+# Bench
+
+def transistor_step(out, vdd):
+    """The step deck on transistors, in its own run, measured as its post script does."""
+    _, folder = simulate_deck("step_fast", out)
+    traces = measure.load(folder / "step.raw", ["v(vout)", "v(load)", "v(clk)"], prefix="v(xdut.xheaders.")
+    gates = [wave for name, wave in traces.items() if name.lower().startswith("v(xdut.xheaders.")]
+    if not gates:
+        raise BenchError("the step run saved no header gate traces")
+    figures = measure.step_figures(traces, model.PERIOD["fast"], vdd / 2, gates)
+    if figures["steps"] != 3:
+        raise BenchError(f"found {figures['steps']} rising load steps in the step run, the deck applies 3")
+    return figures
+
+
+def run_bench(out, step=True):
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    words = quiescent.gain_words(vdd, model.VREF)
+
+    # Run the blocks
+    blocks, folders = {}, {}
+    for name in BLOCKS:
+        blocks[name], folders[name] = simulate_deck(name, out)
+    corner = measured_corner(blocks, vdd, temp, words)
+    noise, band = noise_sigma_mv(folders["comparator_noise"], blocks["strongarm_decision"]["decision_ns"], temp)
+    full = replace(corner, offsets_mv=offsets_mv(), noise_mv=noise)
+    structure = model.CHOSEN
+    edge = CLOCK_EDGE_S + blocks["delay_line"]["t_buf_ns"] * 1e-9
+
+    print(f"unit_current_ua = {corner.unit_current * 1e6:.4g}")
+    print(f"unit_slope_per_v = {corner.slope:.4g}")
+    print(f"update_ns = {corner.update_ns:.4g}")
+    print(f"alpha_t = {corner.update_ns / 10:.4g}")
+    print(f"compare_ns = {corner.compare_ns:.4g}")
+    print(f"latch_ns = {corner.latch_ns:.4g}")
+    print(f"latch_late = {int(corner.latch_ns >= corner.compare_ns)}")
+    print(f"lag_lower_ns = {corner.lag_ns[0]:.4g}")
+    print(f"lag_upper_ns = {corner.lag_ns[1]:.4g}")
+    print(f"string_kohm = {corner.string_ohm * 1e-3:.4g}")
+    print(f"noise_band_ghz = {band * 1e-9:.4g}")
+    print(f"noise_mv = {noise:.4g}")
+    print(f"offset_sigma_mv = {OFFSET_SIGMA_MV:.4g}")
+    print(f"gs_fast_word = {corner.words['fast']}")
+    print(f"unit_ratio = {corner.unit_current / words_current(corner):.4g}")
+
+    # Replay the step deck on the model, with the thresholds as the transistor run has them
+    deck = ROOT / "benches" / "step_fast.sp"
+    times, levels, stop = step_stimulus(deck)
+    predicted = replay(structure, corner, times, levels, stop, edge)
+    for number in range(1, 4):
+        print(f"model_droop{number}_mv = {predicted[f'droop{number}_mv']:.4g}")
+    print(f"model_droop_mv = {predicted['droop_mv']:.4g}")
+    print(f"model_settle_cycles = {predicted['settle_cycles']}")
+
+    # Sweep phases, loads and G_S on the model with offsets and noise
+    phases = model.step_figures(structure, full, "fast", *model.STEPS["fast"], phases=16)
+    nominal = model.step_figures(structure, corner, "fast", *model.STEPS["fast"], phases=16)
+    ripple = model.steady_figures(structure, full, "fast", 2e-3)
+    print(f"phase_droop_mv = {phases['droop_mv']:.4g}")
+    print(f"phase_settle_worst_cycles = {phases['settle']}")
+    print(f"mean_settle_nominal_cycles = {nominal['settle_mean']:.4g}")
+    print(f"ripple_nominal_mv = {model.steady_figures(structure, corner, 'fast', 2e-3)['ripple_mv']:.4g}")
+    for factor in (0.5, 1.5):
+        label = f"gs_{round(factor * 100)}"
+        word = round(corner.words["fast"] * factor)
+        swept = model.step_figures(structure, replace(full, words={"fast": word, "eco": corner.words["eco"]}),
+                                   "fast", *model.STEPS["fast"], phases=16)
+        print(f"{label}_droop_mv = {swept['droop_mv']:.4g}")
+        print(f"{label}_settle_worst_cycles = {swept['settle']}")
+        print(f"{label}_settle_mean_cycles = {swept['settle_mean']:.4g}")
+    loads = random_loads(structure, full)
+    print(f"random_load_changes = {loads['changes']}")
+    print(f"random_error_worst_mv = {loads['worst_mv']:.4g}")
+    print(f"random_error_mean_mv = {loads['mean_mv']:.4g}")
+
+    # Compare with the transistors
+    if step:
+        transistor = transistor_step(out, vdd)
+        for number in range(1, 4):
+            print(f"transistor_droop{number}_mv = {transistor[f'droop{number}_mv']:.4g}")
+        print(f"transistor_droop_mv = {transistor['droop_mv']:.4g}")
+        print(f"transistor_settle_cycles = {transistor['settle_cycles']}")
+        print(f"transistor_update_ns = {transistor['update_ns']:.4g}")
+        error = abs(predicted["droop_mv"] - transistor["droop_mv"]) / transistor["droop_mv"] * 100
+        print(f"droop_error_pct = {error:.4g}")
+    print(f"mean_settle_cycles = {phases['settle_mean']:.4g}")
+    print(f"ripple_mv = {ripple['ripple_mv']:.4g}")
+
+
+def words_current(corner):
+    """Typical unit current behind the corner's fast word, G_S = C_L / (I_D T)."""
+    return model.C_LOAD / (corner.words["fast"] * model.PERIOD["fast"])
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Model bench at the corner that signoff sets.")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--no-step", action="store_true", help="leave out the transistor step and the comparison")
+    args = parser.parse_args(argv)
+    out = Path(args.out or ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", "typ"))
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        run_bench(out, step=not args.no_step)
+    except (BenchError, measure.MeasureError, quiescent.QuiescentError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""Model bench helpers on inputs with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ldo import model, model_bench
+
+
+def test_step_deck_stimulus_is_read_from_its_pwl():
+    times, levels, stop = model_bench.step_stimulus(model_bench.ROOT / "benches" / "step_fast.sp")
+    assert stop == pytest.approx(1047e-9)
+    assert times[2] == pytest.approx(41.34e-9)
+    assert levels[:3] == pytest.approx([0.5, 0.5, 4.5])
+    assert np.count_nonzero(np.diff(levels) > 0) == 3
+
+
+def test_spice_numbers_take_their_suffix():
+    assert model_bench.spice_number("40.34n") == pytest.approx(40.34e-9)
+    assert model_bench.spice_number("2meg") == pytest.approx(2e6)
+    assert model_bench.spice_number("0.5") == 0.5
+    with pytest.raises(model_bench.BenchError):
+        model_bench.spice_number("4.5x")
+
+
+def test_deck_without_a_pwl_load_fails(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("Plain\nVstep load 0 0.5\n.tran 20p 100n\n.end\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.step_stimulus(deck)
+
+
+def write_spectrum(path, density, start=1e6, stop=20e9):
+    frequency = np.logspace(math.log10(start), math.log10(stop), 200)
+    np.savetxt(path / "comparator_noise.txt", np.column_stack([frequency, density(frequency)]))
+
+
+def test_flat_noise_integrates_over_its_band(tmp_path):
+    # 30 nV/rtHz flat, a 0.5 ns decision: band 1 GHz, sigma 30e-9 * sqrt(1e9 - 1e6)
+    write_spectrum(tmp_path, lambda f: np.full_like(f, 30e-9))
+    sigma, band = model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    assert band == pytest.approx(1e9)
+    assert sigma == pytest.approx(30e-9 * math.sqrt(1e9 - 1e6) * 1e3, rel=0.02)
+
+    # Twice the decision time halves the band
+    sigma_long, _ = model_bench.noise_sigma_mv(tmp_path, 1.0, 25.0)
+    assert sigma_long == pytest.approx(sigma / math.sqrt(2), rel=0.03)
+
+
+def test_silent_resistors_negative_noise_and_a_missing_spectrum_fail(tmp_path):
+    write_spectrum(tmp_path, lambda f: np.full_like(f, 3e-9))
+    with pytest.raises(model_bench.BenchError, match="no noise"):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    write_spectrum(tmp_path, lambda f: np.where(f > 1e8, -30e-9, 30e-9))
+    with pytest.raises(model_bench.BenchError, match="negative"):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    (tmp_path / "comparator_noise.txt").write_text("garbled\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    (tmp_path / "comparator_noise.txt").unlink()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+
+
+def test_decks_take_the_corner_header_and_drop_their_own_leaves(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = model_bench.prepared(model_bench.ROOT / "benches" / "unit_current.sp")
+    assert text.splitlines()[1] == f".include {tmp_path / 'header.spice'}"
+    assert "ip/header_unit.spice" not in text
+    text = model_bench.prepared(model_bench.ROOT / "benches" / "thresholds.sp")
+    assert ".include $ROOT/ip/comparator_bank.spice" in text
+
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.prepared(model_bench.ROOT / "benches" / "unit_current.sp")
+
+
+def test_offsets_are_one_fixed_draw_of_their_sigma():
+    first = model_bench.offsets_mv()
+    assert first == model_bench.offsets_mv()
+    assert len(first) == 8
+    wide = model_bench.offsets_mv(sigma=2 * model_bench.OFFSET_SIGMA_MV)
+    assert wide == pytest.approx(tuple(2 * x for x in first))
+
+
+def test_replay_of_the_step_deck_finds_its_three_steps():
+    times, levels, stop = model_bench.step_stimulus(model_bench.ROOT / "benches" / "step_fast.sp")
+    figures = model_bench.replay(model.CHOSEN, model.CORNERS["typ"], times, levels, stop, 0.1e-9)
+    assert figures["steps"] == 3
+    assert 40 < figures["droop_mv"] < 95
