@@ -72,9 +72,11 @@ $(SOLVER_BUILD)/delays_%.inc: $(SOLVER_BUILD)/solver_synth.v flow/sta.tcl flow/s
 solver-test:
 	@echo "solver: reference model"
 	python3 tests/solver/reference.py
+	@echo "solver: vectors recorded from the model"
+	python3 tests/solver/model_vectors.py --check
 	@echo "solver: Icarus testbench"
 	mkdir -p $(SOLVER_BUILD)
-	iverilog -g2012 -o $(SOLVER_BUILD)/solver_tb tests/solver/solver_tb.sv $(SOLVER_RTL)
+	iverilog -g2012 -I tests/solver -o $(SOLVER_BUILD)/solver_tb tests/solver/solver_tb.sv $(SOLVER_RTL)
 	vvp -n $(SOLVER_BUILD)/solver_tb
 
 # Run the same testbench on the synthesized netlist, en checks only
@@ -82,7 +84,7 @@ SOLVER_CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 solver-gate-test: $(SOLVER_BUILD)/solver_synth.v
 	@echo "solver: Icarus testbench on the netlist"
-	iverilog -g2012 -DGATE_LEVEL -o $(SOLVER_BUILD)/solver_gate_tb tests/solver/solver_tb.sv $< \
+	iverilog -g2012 -I tests/solver -DGATE_LEVEL -o $(SOLVER_BUILD)/solver_gate_tb tests/solver/solver_tb.sv $< \
 	    $(SOLVER_CELL_MODELS)/sg13g2_stdcell.v $(SOLVER_CELL_MODELS)/sg13g2_udp.v
 	vvp -n $(SOLVER_BUILD)/solver_gate_tb
 

@@ -22,7 +22,7 @@ class LogicError(Exception):
 def simulate(testbench, out):
     binary = out / (testbench.stem + ".vvp")
     print(f"logic: compiling {testbench.name} with {RTL.name}", file=sys.stderr)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(testbench), str(RTL)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(testbench.parent), "-o", str(binary), str(testbench), str(RTL)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise LogicError(f"iverilog failed: {compiled.stderr.strip()[-500:]}")

@@ -225,6 +225,9 @@ module solver_tb;
         step("soft_start_skip", 7, 1, 1, 0);
         step("soft_start_skip", 1, 1, 1, 703);
 
+        // Cases recorded from runs of the model
+`include "model_vectors.svh"
+
         $display("solver_tb: %0d passed, %0d failed", passed, failed);
         if (failed > 0)
             $fatal(1, "solver_tb failed");
