@@ -20,6 +20,7 @@ comparator_offset   a sample   30 + 30    0.5 min        0.3 to 0.5 min     (5)
 delay_line          251 ns     2 (+9)     (build)        about 0.5 min      (4)
 strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
 unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
+model               (command)  3 (+3)     15 min         8.2 to 8.6 min     (6)
 ==================  =========  =========  =============  =================  =======
 
 mode_change runs at the three corners, because its rows name no corner, where the
@@ -45,7 +46,14 @@ The runs were:
    mode_change 2.5 to 3.0 min. The offset bench on the extracted bank, in
    ``signoff run signoff/comparator_bank.toml -j 6``, took about 0.7 min a sample (206 s for
    30 samples on six cores).
+6. ``signoff sim signoff/ldo.toml model --corner C`` at typ, slow and fast, two runs at once
+   (8.6, 8.2 and 8.5 min). About 4 minutes of each is the transistor step and 2.7 minutes the
+   threshold bench.
 
 The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
 (18.7 minutes) of wall time on the 8-core machine, within the architecture's aim of 30
 minutes. It ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS`` for the bank.
+
+That clone had no model bench. The model bench adds three runs of about 8.5 minutes to the
+spec check, and its planted fault (delay_line_outputs_swapped) reruns it at every corner,
+which adds three more to the fault check. No CI run has been made with them yet.

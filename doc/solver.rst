@@ -296,6 +296,27 @@ limit in economy mode. At the fast corner one unit moves vout by about 21 mV a c
 there, three times the dead zone, so the output walks across it and never meets the
 10 mV band of the fast-mode measure, and at typical the same happens in some phases.
 
+That table was made with the vout string typed in as 40 kΩ, the load of the 2 µm string.
+The 4 µm string measures 20.0 kΩ at typical (model string load note), and with it the same
+command gives the figures below. The structure was not searched again.
+
+=========  =======  ======  =============  ==========  =====================  ================
+Structure  Mode     Corner  Settle (mean)  Droop (mV)  Ripple (mV)            Mean error (mV)
+=========  =======  ======  =============  ==========  =====================  ================
+first cut  fast     typ     10 (7.06)      65.9        1.4 / 14.9 / 0.0       3.4 / 3.1
+first cut  fast     slow    8 (6.00)       77.3        13.2 / 0.0 / 0.0       3.4 / 3.6
+first cut  fast     fast    21 (9.62)      64.6        16.2 / 18.1 / 18.8     4.3 / 3.8
+chosen     fast     typ     5 (4.00)       62.9        1.4 / 15.3 / 0.0       3.2 / 3.1
+chosen     fast     slow    6 (5.06)       73.2        13.5 / 0.0 / 0.0       2.8 / 3.4
+chosen     fast     fast    21 (4.44)      58.7        11.1 / 17.1 / 17.1     3.7 / 3.1
+chosen     economy  typ     7 (4.88)       51.0        20.0 / 0.2 / 18.7      4.6 / 4.1
+chosen     economy  slow    9 (6.94)       47.5        14.7 / 13.8 / 13.9     3.1 / 4.6
+chosen     economy  fast    21 (14.00)     53.3        41.3 / 28.7 / 21.3     6.6 / 6.3
+=========  =======  ======  =============  ==========  =====================  ================
+
+The model with the block figures that the model bench measures at each corner, and its
+comparison with the transistor step, are in the model note.
+
 The levels and b shares came from ``python3 -m ldo.model --search 6000`` (seed
 ``structure-search-3``) before the lag was in the model, and the set found there,
 with an outer level of 96 mV and a b share of 2/8, ranked first among 6,000. Once the
@@ -331,6 +352,11 @@ b 4/8 on the 20 mV level    7.0 mV           13.6 mV         2.8 mV
 
 The figure is the regulation bench's mean |vout - vref| from 90 to 170 ns at the slow
 corner.
+
+Both tables were made with the 40 kΩ string load. With 20 kΩ, ``--margin`` gives 3, 7 and
+7 mV for the chosen set and 4, 72 and 75 mV for the wider outer level, and 5.9, 2.9 and
+3.2 mV (chosen) against 6.7, 2.5 and 3.2 mV (b 4/8) in the window, so the model no longer
+shows the benefit of the 5/8 share at vref_top and 1 mA that the transistors showed.
 
 On transistors the chosen set gave the figures below. The first row is ``signoff sim
 signoff/ldo.toml step_fast --corner CORNER`` with the first-landing comparator, and the second

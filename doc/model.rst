@@ -1,0 +1,198 @@
+Model
+=====
+
+The model is the regulator's sampled loop in Python (``ldo/model.py``). It steps the
+loop one clock cycle at a time and integrates the load domain inside each cycle, so it
+runs a 16-phase step sweep in well under a second where the transistor step takes about
+four minutes. Its parameters come from block runs at the same corner, which the model
+bench makes itself, and it is held to the transistors on one figure: the droop of the
+fast-mode load step.
+
+What the model contains
+-----------------------
+
+Each cycle starts at a sampling edge and runs these steps:
+
+1. The eight comparators compare what they see of vout with vref plus their thresholds.
+   Comparators 0 to 3 see vout through one first-order lag of the ladder and comparators
+   4 to 7 through another. Each comparator adds its own offset, one fixed draw per
+   comparator, and a fresh noise sample at every decision. The count q of comparators
+   that see vout above their threshold is the decision word.
+2. If the latches set later than clk_cmp, the solver takes the word of the cycle before.
+3. The solver (the ``Solver`` class, the integer arithmetic of ``rtl/solver.sv`` bit
+   for bit, in sixteenths of a unit) turns q and the pins into k and the number of
+   units that are on.
+4. The headers change α_t = t_update / T into the cycle. Before that the old units
+   conduct, after it the new ones, each with the unit current at the present vout
+   (linear in vout around 0.9 V).
+5. The units charge 1 nF behind 0.5 Ω of grid against the load current and the vout
+   string of the ladder, integrated in 40 sub-steps a cycle in fast mode and 80 in
+   economy mode.
+
+Steps, settling and droop are measured with ``ldo.measure``, the step bench's own
+measure: each step held 20 cycles, the final value the mean of the hold's last 10
+cycles, the droop taken from the mean of the three cycles before the step.
+
+The loop equations themselves are in ``linear_response`` and ``characteristic``, which
+the tests use for the cases with known answers: a deadbeat loop (a = 2, b = 1 and
+α_s = α_t at r = 1 answers a load step in one cycle), the root at z = -1 where
+r (a + b)(1 - 2 α_t) = 4 (1 - 2 α_s), and a loop held at the clamp at 0.
+
+Where each figure comes from
+----------------------------
+
+The model bench runs the project's own block decks at the corner that sign-off gives it,
+through ``$SIGNOFF_HEADER`` and the sign-off netlist. The comparator bank is simulated
+from its schematic, as the loop benches simulate it.
+
+======================  ===================================================  ==========================
+Model figure            Block run                                            Printed by the block as
+======================  ===================================================  ==========================
+unit current, slope     ``benches/unit_current.sp`` at vout 0.85, 0.9, 0.95  id_ua_0p85 ... id_ua_0p95
+update time             ``benches/delay_line.sp`` (clk_upd after the         t_upd_ns
+                        buffered clock), STA clk_upd to en from the build,
+                        and the unit's own driver from
+                        ``benches/unit_current.sp``                          gate_delay_ns
+clk_cmp                 ``benches/delay_line.sp``                            t_cmp_ns
+latch delay             ``benches/strongarm_decision.sp``, 1 mV input        latch_ns
+sampling edge           the bench clock's half swing plus the clock buffer   t_buf_ns
+                        of ``benches/delay_line.sp``
+thresholds              ``benches/thresholds.sp``, 100 MHz section           th0_mv ... th7_mv
+ladder lag, string      ``benches/ladder_lag.sp``                            lag0_ns, lag4_ns,
+                                                                             string_kohm
+comparator noise        ``benches/comparator_noise.sp``                      comparator_noise.txt
+comparator offsets      sigma 3.93 mV, typed in                              (see below)
+======================  ===================================================  ==========================
+
+The offset sigma is the extracted bank's, 30 fixed-seed samples of ``signoff run
+signoff/comparator_bank.toml``. The eight offsets are one draw from it with the seed
+``comparator-offsets``. The G_S word at each corner is the one ``benches/gs_words.inc``
+gives for that corner's vin at vref 0.9 V, as in the loop benches.
+
+The block figures the bench measured are below (``signoff sim signoff/ldo.toml model
+--corner CORNER``).
+
+==============================  ===============  ===============  ===============
+Figure                          typ              slow             fast
+==============================  ===============  ===============  ===============
+unit current at 0.9 V           269.7 µA         119.7 µA         534.2 µA
+unit current slope              -2.27 /V         -4.32 /V         -1.46 /V
+r (unit over the word's unit)   1.00             0.78             1.35
+update after the buffered clk   3.47 ns          4.37 ns          3.04 ns
+clk_cmp                         1.21 ns          1.59 ns          0.99 ns
+latch set                       0.63 ns          1.04 ns          0.42 ns
+clock buffer                    0.13 ns          0.20 ns          0.10 ns
+ladder lag, lower and upper     2.02, 3.85 ns    2.30, 4.60 ns    1.78, 3.22 ns
+vout string                     20.0 kΩ          22.4 kΩ          17.8 kΩ
+comparator noise, rms           1.33 mV          1.56 mV          1.30 mV
+==============================  ===============  ===============  ===============
+
+The update time is clk_upd (3.21, 3.99 and 2.86 ns) plus the STA delay to en (0.226,
+0.335 and 0.157 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns).
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis, so the comparator noise is an estimate from a
+``.noise`` run of one comparator, not a simulation of the clocked circuit. The deck
+holds clk at half swing, where the comparator starts to integrate, with both inputs at
+0.9 V behind a 5 kΩ rppd ladder port and its 150 fF MIM capacitor. It refers the
+noise at the integrating nodes (dn, dp) to the input. The bench integrates that
+density from 1 MHz up to 1/(2 t_d), the noise bandwidth of an integration over the
+decision time t_d of the decision bench (0.53, 0.87 and 0.35 ns). The input density at
+10 MHz is 19, 30 and 14 nV/√Hz at typ, slow and fast, above the 12.8 nV/√Hz of the two
+ports alone at 25 C, so the rppd resistors do make noise. The bench stops with an error
+if the density falls under that floor or goes negative.
+
+Running the model
+-----------------
+
+``make model`` prints the calculation's table and then runs the bench at typical. The
+bench alone is::
+
+   signoff sim signoff/ldo.toml model --corner typ
+
+It runs the six block decks, prints the block figures, replays the step deck on the
+model, sweeps the model, runs the transistor step (``benches/step_fast.sp`` with the
+regulator and the co-simulated solver) in its own folder and prints the comparison. It
+exits non-zero if a simulation fails or a figure is missing.
+
+``python3 -m ldo.model`` prints the calculation with the figures typed into
+``CORNERS`` (``--startup``, ``--error``, ``--margin`` and ``--search`` print the start
+from reset, the mean error, the large-signal margin and the structure search).
+
+Results
+-------
+
+The bench replays the step deck's own load (three steps, 0.3, 3.5 and 6.8 ns after an
+edge, each from a settled output, the first after a start 8 mV above vref) on the model
+without offsets or noise, because the transistor run has neither, and compares the worst
+droop of the three.
+
+=====================================  ===========  ===========  ===========
+Figure                                 typ          slow         fast
+=====================================  ===========  ===========  ===========
+droop, model (steps 1, 2, 3)           53.8, 69.1,  60.2, 55.2,  50.7, 37.6,
+                                       59.8 mV      63.9 mV      57.3 mV
+droop, transistors (steps 1, 2, 3)     53.6, 68.5,  60.2, 55.0,  49.6, 45.1,
+                                       64.4 mV      61.5 mV      56.2 mV
+droop_error_pct (at most 15 %)         0.88 %       3.98 %       2.06 %
+settling, model and transistors        4 and 8      6 and 6      6 and 6
+mean_settle_cycles, 16 phases          3.88         4.69         6.81
+  (stretch, at most 3.5)               missed       missed       missed
+ripple_mv at 2 mA (stretch, 20 mV)     20.5 mV      0.0 mV       24.0 mV
+                                       missed       met          missed
+bench run time                         8.6 min      8.2 min      8.5 min
+=====================================  ===========  ===========  ===========
+
+The mean settling and the ripple are those of the model with the offsets and the
+noise, over 16 phases of the 0.5 to 4.5 mA step. Without them the mean settling is 3.94,
+5.00 and 3.06 cycles and the ripple 15.1, 0.0 and 17.2 mV. A ripple of 0.0 mV is a load
+at which the unit current's fall with vout gives a fixed point inside the dead zone, and
+the noise is too small to leave it. The run times are wall times of single runs, two at
+once on the 8-core machine.
+
+The sweeps print, at each corner:
+
+- the 16-phase droop and worst settling (66.2, 69.8 and 60.8 mV, and 5, 6 and 21
+  cycles, where 21 is the measure's count for a step that never settles inside its
+  hold);
+- G_S at half and at one and a half times the word: the worst droop grows to 74.1, 75.8
+  and 64.7 mV at half the word, and some phase fails to settle at both ends at every
+  corner except slow at 1.5 times;
+- 600 cycles of random loads (seed ``random-loads``, 30 levels from 0.1 to 4.5 mA, each
+  held 5 to 40 cycles): the worst |vout - vref| is 48.5, 47.4 and 39.6 mV and the mean
+  7.2, 7.6 and 7.2 mV.
+
+Solver vectors
+--------------
+
+``tests/solver/model_vectors.py`` records the solver's inputs and k from four model runs
+at the typical corner's words and writes ``tests/solver/model_vectors.svh``, which the
+Icarus testbench includes after its directed cases: the step deck's run from reset (104
+cycles), a start from 0 V into 450 Ω (120 cycles), a change to economy mode and back
+in the specified order at 1 mA (84 cycles) and the random loads (300 cycles). ``make
+solver-test`` checks that the committed file matches the model before it runs the
+testbench, so rerun the script after any change to the model's solver.
+
+Planted fault
+-------------
+
+A slip the model cannot track is one outside every block it measures. The fault
+``delay_line_outputs_swapped`` swaps the delay line's two outputs where the analog top
+places it. The delay line's own bench still measures clk_cmp at 1.2 ns and clk_upd at
+3.2 ns, so the model still predicts a 69 mV droop at typical, but in the loop the solver
+registers k a cycle later. The transistor step drooped 218.6 mV, and droop_error_pct
+became 68.4 % (``signoff sim signoff/ldo.toml model --corner typ`` on a patched copy).
+A slip inside a measured block, such as a narrower header unit, moves the model's
+parameters with it and leaves the comparison met, so it would not serve.
+
+Limits
+------
+
+- The comparators sample at the edge through first-order lags. Their aperture, kickback
+  and the residue of the last decision are in the thresholds and lags only as far as the
+  block runs contain them.
+- The offsets are one draw, and the rows judge that draw alone.
+- The noise is an estimate from ``.noise`` at one operating point.
+- The model keeps no supply droop, no header gate slew and no clock jitter.

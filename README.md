@@ -44,8 +44,9 @@ oscillates until the clock changes.
 
 The regulator's rows run on the schematic comparator bank. The bank is drawn and its offset
 row is met on the extracted netlist, but with the drawn bank in the loop the comparators
-answer after clk_cmp, so the loop does not yet run on it (see `signoff/pending`). No model
-exists yet beyond the sampled-loop calculation. Each figure names the run that made it.
+answer after clk_cmp, so the loop does not yet run on it (see `signoff/pending`). The model
+takes its parameters from block runs at each corner and is compared with the transistor step
+(see the model note in `doc/`). Each figure names the run that made it.
 
 | Row | Limit | typ | slow | fast | Kind | Run |
 |---|---|---|---|---|---|---|
@@ -66,10 +67,12 @@ exists yet beyond the sampled-loop calculation. Each figure names the run that m
 | mode_change_settle_eco (own row) | at most 6 cycles | 0 | 0 | 0 | schematic | B |
 | mode_change_settle_fast (own row) | at most 6 cycles | 0 | 0 | 7 | schematic, **missed** | B |
 | update_clock_slow_cold (own row), clk_upd at ss and 1.08 V | at most 5 ns | | 4.79 at -40 C | | schematic | B |
-| model_droop and the stretch rows | | not built | | | model | |
+| model_droop, model against transistors | at most 15 % | 0.88 | 3.98 | 2.06 | model and schematic | M |
+| settle_mean, 16 phases (stretch) | at most 3.5 cycles | 3.88 | 4.69 | 6.81 | model, **missed** | M |
+| ripple at 2 mA (stretch) | at most 20 mV | 20.5 | 0.0 | 24.0 | model, **missed** at typ and fast | M |
 | flow rows | | not built | | | layout | |
 
-Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
+Run M is `signoff sim signoff/ldo.toml model --corner CORNER`, one corner at a time. Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
 on a fresh clone of that commit, with an empty HOME, gave the same figures, ended
 `SIGNOFF OPEN` for the regulator and `SIGNOFF PASS` for the bank, and took 1,119 s of wall
 time on 8 cores. Run C is `signoff run signoff/comparator_bank.toml -j 6` on the
@@ -153,12 +156,12 @@ signoff sim signoff/ldo.toml step_fast --corner typ
 | `ip/` | one hand-written SPICE subcircuit a block |
 | `rtl/` | the solver and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice decks, the co-simulation include and the generated G_S words |
-| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `logic` (solver bench commands) |
+| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `model_bench` (the model's bench), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `logic` (solver bench commands) |
 | `layout/` | the KLayout script that draws the comparator bank from the kit's PCells |
 | `flow/` | synthesis, pre-layout STA, the delay-line windows from `signoff sim`, the solver's power from a replay (`power.tcl`) and the shim build for the co-simulation library |
 | `tests/` | pytest and the Icarus solver testbench; `tests/cases` holds inputs written here |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, solver, start-up, mode-change and crossing notes, run times, design-failure notes and plots |
+| `doc/` | design review, solver, model, start-up, mode-change and crossing notes, run times, design-failure notes and plots |
 
 ## Tools and packages
 
