@@ -54,6 +54,8 @@ class Corner:
 # words: benches/gs_words.inc at the corner's vin and vout 0.9 V, from the typical unit
 # current there (269.65, 153.30 and 395.82 uA), so r is 1.00, 0.78 and 1.35
 # lag_ns: signoff sim signoff/ldo.toml ladder_lag --corner CORNER, lag0_ns and lag4_ns
+# The offsets, noise, latch timing and string load keep their defaults here. The model bench
+# (ldo/model_bench.py) measures every figure at its own corner instead.
 CORNERS = {
     "typ": Corner(1.20, 269.7e-6, 3.66, (-62.7, -30.7, -15.2, -5.2, 7.3, 17.8, 33.3, 63.8), -2.29,
                   {"fast": 371, "eco": 93}, (2.00, 3.78)),
@@ -245,7 +247,7 @@ def linear_response(r, alpha_t, alpha_s, a, b, cycles, load=1.0):
     """
     error = [0.0]
     k = [0.0, 0.0]
-    for n in range(cycles):
+    for _ in range(cycles):
         e_last = error[-2] if len(error) > 1 else 0.0
         k.append(k[-1] + (a * error[-1] - b * e_last - alpha_s * (k[-1] - k[-2])) / (1 - alpha_s))
         delivered = r * (alpha_t * k[-2] + (1 - alpha_t) * k[-1])

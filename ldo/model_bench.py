@@ -1,5 +1,6 @@
 """Model bench: block runs, the model and the transistor step at one corner"""
 
+import argparse
 import math
 import os
 import re
@@ -146,7 +147,7 @@ def offsets_mv(sigma=OFFSET_SIGMA_MV, seed=OFFSET_SEED):
     return tuple(float(x) for x in np.random.default_rng(model.seed_number(seed)).normal(0.0, sigma, 8))
 
 
-def measured_corner(blocks, vdd, temp, words):
+def measured_corner(blocks, vdd, words):
     """Corner of the model from the block runs, without mismatch or noise."""
     unit = blocks["unit_current"]
     delay = blocks["delay_line"]
@@ -257,7 +258,7 @@ def run_bench(out, step=True):
     blocks, folders = {}, {}
     for name in BLOCKS:
         blocks[name], folders[name] = simulate_deck(name, out)
-    corner = measured_corner(blocks, vdd, temp, words)
+    corner = measured_corner(blocks, vdd, words)
     noise, band = noise_sigma_mv(folders["comparator_noise"], blocks["strongarm_decision"]["decision_ns"], temp)
     full = replace(corner, offsets_mv=offsets_mv(), noise_mv=noise)
     structure = model.CHOSEN
@@ -266,7 +267,7 @@ def run_bench(out, step=True):
     print(f"unit_current_ua = {corner.unit_current * 1e6:.4g}")
     print(f"unit_slope_per_v = {corner.slope:.4g}")
     print(f"update_ns = {corner.update_ns:.4g}")
-    print(f"alpha_t = {corner.update_ns / 10:.4g}")
+    print(f"alpha_t = {corner.update_ns * 1e-9 / model.PERIOD['fast']:.4g}")
     print(f"compare_ns = {corner.compare_ns:.4g}")
     print(f"latch_ns = {corner.latch_ns:.4g}")
     print(f"latch_late = {int(corner.latch_ns >= corner.compare_ns)}")
@@ -329,8 +330,6 @@ def words_current(corner):
 
 
 def main(argv=None):
-    import argparse
-
     parser = argparse.ArgumentParser(description="Model bench at the corner that signoff sets.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--no-step", action="store_true", help="leave out the transistor step and the comparison")
