@@ -127,23 +127,24 @@ Results
 The bench replays the step deck's own load (three steps, 0.3, 3.5 and 6.8 ns after an
 edge, each from a settled output, the first after a start 8 mV above vref) on the model
 without offsets or noise, because the transistor run has neither, and compares the worst
-droop of the three.
+droop of the three. Each column is one run of ``signoff sim signoff/ldo.toml model
+--corner CORNER``, and ``make model`` repeated the typical one with the same figures.
 
-=====================================  ===========  ===========  ===========
-Figure                                 typ          slow         fast
-=====================================  ===========  ===========  ===========
-droop, model (steps 1, 2, 3)           53.8, 69.1,  60.2, 55.2,  50.7, 37.6,
-                                       59.8 mV      63.9 mV      57.3 mV
-droop, transistors (steps 1, 2, 3)     53.6, 68.5,  60.2, 55.0,  49.6, 45.1,
-                                       64.4 mV      61.5 mV      56.2 mV
-droop_error_pct (at most 15 %)         0.88 %       3.98 %       2.06 %
-settling, model and transistors        4 and 8      6 and 6      6 and 6
-mean_settle_cycles, 16 phases          3.88         4.69         6.81
-  (stretch, at most 3.5)               missed       missed       missed
-ripple_mv at 2 mA (stretch, 20 mV)     20.5 mV      0.0 mV       24.0 mV
-                                       missed       met          missed
-bench run time                         8.6 min      8.2 min      8.5 min
-=====================================  ===========  ===========  ===========
+==========================================  ============  ============  ============
+Figure                                      typ           slow          fast
+==========================================  ============  ============  ============
+droop, model, steps 1 to 3 (mV)             53.8          60.2          50.7
+                                            69.1          55.2          37.6
+                                            59.8          63.9          57.3
+droop, transistors, steps 1 to 3 (mV)       53.6          60.2          49.6
+                                            68.5          55.0          45.1
+                                            64.4          61.5          56.2
+droop_error_pct (at most 15 %)              0.88          3.98          2.06
+settling, model and transistors (cycles)    4 and 8       6 and 6       6 and 6
+mean_settle_cycles (stretch, 3.5 cycles)    3.88, missed  4.69, missed  6.81, missed
+ripple_mv at 2 mA (stretch, 20 mV)          20.5, missed  0.0, met      24.0, missed
+bench run time                              8.6 min       8.2 min       8.5 min
+==========================================  ============  ============  ============
 
 The mean settling and the ripple are those of the model with the offsets and the
 noise, over 16 phases of the 0.5 to 4.5 mA step. Without them the mean settling is 3.94,

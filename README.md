@@ -149,6 +149,9 @@ While you design, run one bench at one corner:
 signoff sim signoff/ldo.toml step_fast --corner typ
 ```
 
+`make model` prints the sampled-loop calculation and then runs the model bench at typical,
+which measures the blocks, runs the model and compares it with the transistor step.
+
 ## Layout of the project
 
 | Folder | Contents |
