@@ -183,8 +183,9 @@ A slip the model cannot track is one outside every block it measures. The fault
 ``delay_line_outputs_swapped`` swaps the delay line's two outputs where the analog top
 places it. The delay line's own bench still measures clk_cmp at 1.2 ns and clk_upd at
 3.2 ns, so the model still predicts a 69 mV droop at typical, but in the loop the solver
-registers k a cycle later. The transistor step drooped 218.6 mV, and droop_error_pct
-became 68.4 % (``signoff sim signoff/ldo.toml model --corner typ`` on a patched copy).
+registers k a cycle later. On a patched copy the transistor step drooped 218.6 mV at
+typical and 195.8 mV at the fast corner, and droop_error_pct became 68.4 % and 70.7 %
+(``signoff sim signoff/ldo.toml model --corner typ``, then ``--corner fast``).
 A slip inside a measured block, such as a narrower header unit, moves the model's
 parameters with it and leaves the comparison met, so it would not serve.
 
