@@ -89,6 +89,11 @@ crossings: build
 datasheet: setup
 	$(PYTHON) -m ldo.datasheet
 
+# Print the model's calculation, then run its bench at typical (block runs, model, transistor step)
+model: build
+	$(PYTHON) -m ldo.model
+	signoff sim signoff/ldo.toml model --corner typ
+
 # Draw the comparator bank
 layout: build/layout/comparator_bank.gds
 
