@@ -192,10 +192,22 @@ def plot_phases(path):
 
     from ldo import model
 
+    from ldo import measure
+
+    # Step 0.5 to 4.5 mA at 16 phases, the corners' typed-in block figures
+    period = model.PERIOD["fast"]
+    low, high = model.STEPS["fast"]
     figure, axis = plt.subplots(figsize=(7, 3.5))
     for corner in CORNERS:
-        phases, droops = model.droop_by_phase(corner)
-        axis.plot(np.asarray(phases) * 1e9, np.asarray(droops) * 1e3, marker="o", markersize=3, label=corner)
+        phases, droops = [], []
+        for index in range(16):
+            phase = (0.3e-9 + index * period / 16) % period
+            run, step, stop = model.step_run(model.CHOSEN, model.CORNERS[corner], "fast", low, high, phase)
+            phases.append(phase)
+            droops.append(measure.droop(run.time, run.vout, step, period, stop))
+        order = np.argsort(phases)
+        axis.plot(np.asarray(phases)[order] * 1e9, np.asarray(droops)[order] * 1e3, marker="o", markersize=3,
+                  label=corner)
     axis.set_xlabel("step edge after the sampling edge (ns)")
     axis.set_ylabel("droop (mV)")
     axis.set_title("Model droop against step phase, fast mode, 0.5 to 4.5 mA")
