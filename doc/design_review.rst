@@ -175,3 +175,77 @@ severity, the fix taken into the architecture, and the test or run that covers i
      - The order of a mode change is specified in the README's pin table.
      - The mode_change bench both ways at 1 mA with the project's rows at the three
        corners; the wrong order run once outside CI (mode-change note).
+
+Review of later changes
+-----------------------
+
+Two changes to the architecture were reviewed in the same way after they were made: the
+threshold ladder with a vout string twice as wide as the vref string, and the solver's
+registers loaded only when their values change. The reviewer saw the specification, the
+architecture, the earlier findings and the two changes, and worked each case in numbers
+(the kit's resistor equations, the model, OpenSTA on the netlists and Icarus runs of the
+solver). The ratio match of the two strings over the corners and mismatch, the port
+resistance of each pair, kickback, the input common mode, tap settling in both modes, light
+load, reset release, ld_en changes and gated-clock glitches were worked and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The level table was reloaded only when the stored word, mode or ld_en differed from
+       the pins. Those registers capture a pin change within 0.8 to 2.3 ns at slow, but
+       the table comes through the multiplier in 4.7 to 7.1 ns, so an edge stored the new
+       mode with the old table and never reloaded. After a change from fast to economy
+       mode the fast table (634, 380, 159, 48) stayed in use, 5.07 times the economy gain.
+     - Fatal
+     - S1_FIX
+     - S1_COVER
+   * - S2
+     - The 64 enables were clocked through one clock gate that synthesis may not resize,
+       which adds 0.93 ns at slow to the update that the ideal-clock STA delay does not
+       carry, about 6.9 ns at the slow, cold crossing.
+     - Serious
+     - The enables are clocked every cycle, and the co-simulation's delay comes from the
+       routed netlist's STA with its clock tree.
+     - The project's row update_path_error and update_delay at slow, on the routed STA
+       delays.
+   * - S3
+     - The pre-layout STA ran with ideal clocks. With the clock gates' latency, hold was
+       -0.08 ns at fast and -0.16 ns at slow on paths into gated registers.
+     - Moderate
+     - Hold is judged on the routed netlist with its clock tree.
+     - flow_hold_slack at the slow and fast corners.
+   * - L1
+     - The 4 um vout string draws 44.6 uA at 0.9 V and typical against the 25 uA a string
+       of the architecture, which raises the analog share to 292 and 126 uA in the two
+       modes against budgets of 250 and 100 uA.
+     - Moderate
+     - L1_FIX
+     - iq_fast and iq_eco with the routed solver, each run printing the analog share.
+   * - L2
+     - The calculation used the typical 20.1 kOhm string load at every corner, and one
+       phase at the fast corner flips between settling in 5 cycles and never settling for
+       string loads between 15 and 40 kOhm.
+     - Minor
+     - The model bench uses each corner's own string load from its ladder_lag run; the
+       calculation's typed-in corners keep the typical value, which the model note states.
+     - The model bench at the three corners.
+   * - L3
+     - The ladder's comment blamed the 30 mV shift of an 8 um string on contact heads that
+       do not scale with width. In the kit's model they do; with the arms unchanged the
+       positive ports fall to 4.02 kOhm against 5.00 kOhm.
+     - Minor
+     - The comment states the rule: a wider string needs its arms solved again for 5.0 kOhm.
+     - The thresholds bench at the three corners after any change of width.
+   * - L4
+     - At the fast corner the vref string is 35.9 kOhm, so at 1.0 V it draws 27.9 uA against
+       the 25 uA of the pin table. This predates the change.
+     - Minor
+     - The pin table states 25 uA at typical and 28 uA at the fast corner.
+     - The ladder's resistance printed by ladder_lag at the three corners.

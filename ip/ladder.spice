@@ -19,9 +19,10 @@
 * four gates on its c tap and the arm capacitors delay what the comparators see of vout.
 * At 2 um, with 6.4 um2 input devices, the positive comparators saw a vout step with a time
 * constant of about 8.5 ns, which made the loop ring. The same lengths at 4 um keep every
-* threshold within 1.8 mV of nominal at typical. At 8 um they moved by about 30 mV, so the
-* contact heads do not scale exactly with the width and the strings must not be widened
-* further without solving the lengths again.
+* threshold within 1.8 mV of nominal at typical. At 8 um with the same arms they moved by
+* about 30 mV. The kit scales the contact heads with the width, so the ratios hold, but the
+* positive ports fell to about 4.0 kOhm against 5.0 kOhm. A wider string needs its arms solved
+* again for 5.0 kOhm.
 
 * Vout string
 XRo1 oc vss vss rppd w=4u l=276.690u

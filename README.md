@@ -27,7 +27,7 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 | vin | supply | input rail, 1.08 to 1.32 V; also supplies the comparators, delay line, header drivers and solver |
 | vss | ground | |
 | vout | output | regulated output, sensed at the load domain node |
-| vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws at most 25 uA |
+| vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws at most 25 uA at typical and 28 uA at the fast corner |
 | clk | input | 100 MHz in fast mode, 25 MHz in economy mode, 50 % duty |
 | rst_n | input | asynchronous reset, active low: every header off, solver history cleared, then a soft start |
 | fast | input | 1 selects fast mode, 0 economy mode; takes effect at the next clk_cmp |
