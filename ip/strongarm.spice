@@ -5,8 +5,9 @@
 * Tail switch
 * The tail is weak on purpose. A long integration lets the input pair build most of the
 * decision before the latch NMOS conducts, which cuts the latch's share of the offset by
-* about 40 % against a 4 um tail. The decision then takes 0.53 ns at typical.
-XM1 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 40 % against a 4 um tail. It is 2 um rather than 1 um because the drawn bank's
+* wiring on dn, dp, xn and xp put the extracted outputs after clk_cmp at the slow corner.
+XM1 tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Input pair
 * 3.6 um2 a device. Behind the weak tail this meets the offset limit with 4.0 mV sigma on
@@ -54,13 +55,16 @@ XM11 dp clk vin vin sg13_lv_pmos w=2u l=0.52u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * Output buffers
 * The regenerating nodes drive only these equal inverters. A latch input loads its node by
 * a different amount in each latch state, which showed as about 14 mV of offset.
+* Only the falling edge of a regenerating node is timed: its PMOS pulls b up and the second
+* NMOS pulls out down. Those two are sized for the extracted wiring (about 14 fF on b and
+* 10 fF on out), which with the first sizes put the extracted outputs 0.3 ns behind clk_cmp.
 XM12 bn xn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM13 bn xn vin vin sg13_lv_pmos w=0.75u l=0.26u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u
-XM14 outn bn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM13 bn xn vin vin sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM14 outn bn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.38u
 XM15 outn bn vin vin sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u
 XM16 bp xp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM17 bp xp vin vin sg13_lv_pmos w=0.75u l=0.26u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u
-XM18 outp bp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM17 bp xp vin vin sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM18 outp bp vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.38u
 XM19 outp bp vin vin sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u
 
 .ends strongarm
