@@ -19,7 +19,7 @@ layer = {name: layout.layer(number, datatype) for name, number, datatype in [
     ('m1', 8, 0), ('v1', 19, 0), ('m2', 10, 0), ('v2', 29, 0), ('m3', 30, 0),
     ('v3', 49, 0), ('m4', 50, 0), ('v4', 66, 0), ('m5', 67, 0), ('tv1', 125, 0),
     ('tm1', 126, 0), ('m2_label', 10, 25), ('m3_label', 30, 25), ('m2_pin', 10, 2),
-    ('m3_pin', 30, 2), ('psd', 14, 0)]}
+    ('m3_pin', 30, 2), ('m5_label', 67, 25), ('m5_pin', 67, 2), ('psd', 14, 0)]}
 pcells = {}
 
 
@@ -121,28 +121,50 @@ def strongarm_cell():
         name = 'XM2' if side == 'A' else 'XM3'
         order.append((f'{name}_{index}', dict(single, nets=devices[name]['nets'])))
     order.append(('dummy_right', dummy))
-    order += [(name, devices[name]) for name in
-              ['XM20', 'XM21', 'XM1', 'XM4', 'XM5', 'XM12', 'XM14', 'XM16', 'XM18',
-               'XM6', 'XM7', 'XM8', 'XM9', 'XM10', 'XM11', 'XM13', 'XM15', 'XM17', 'XM19']]
+    order += [(name, devices[name]) for name in ['XM20', 'XM21', 'XM1']]
+
+    # Latch and buffers, the p side mirrored about the centre tap
+    # Every n-side device has its p-side twin drawn mirrored at the same distance from the
+    # centre, so each net of a pair sees its partner's surroundings. With the twins side by
+    # side a fraction of a femtofarad more on xn than on xp moved the extracted trip by
+    # several millivolts.
+    n_side = ['XM15', 'XM14', 'XM13', 'XM12', 'XM8', 'XM10', 'XM6', 'XM4']
+    twin = dict(zip(n_side, ['XM19', 'XM18', 'XM17', 'XM16', 'XM9', 'XM11', 'XM7', 'XM5']))
+    mirrored = set(twin.values())
+    order += [('taps', None), ('exit', 'outn')] + [(name, devices[name]) for name in n_side]
+    order += [('centre', None)] + [(twin[name], devices[twin[name]]) for name in reversed(n_side)]
+    order += [('exit', 'outp'), ('taps', None)]
 
     # Rows and tracks
-    fingers = [(float(d['w'][:-1]) / d['ng'], d['model']) for _, d in order]
+    fingers = [(float(d['w'][:-1]) / d['ng'], d['model']) for _, d in order if isinstance(d, dict)]
     nmos_top = max(w for w, model in fingers if model.endswith('nmos'))
     pmos_height = max(w for w, model in fingers if model.endswith('pmos'))
-    # The two sides of each differential pair are nested about the input pair, so that
-    # every track of one side has the mirror neighbours of its partner, and the supply
-    # tracks keep the inputs off the dn and dp tracks. clk has a track at each edge, one
-    # for the NMOS and one for the PMOS precharge gates. A single clk track in the middle
-    # moved the extracted trip of comparator 4 by 12.5 mV, and inputs next to dn and dp
-    # moved comparator 0 by another 4 mV.
-    nets = ['clk', 'tail', 'outn', 'bn', 'xn', 'dn', 'vss', 'inp', 'inn', 'vin', 'dp', 'xp',
-            'bp', 'outp', 'clk_top']
+    # The two tracks of each differential pair are neighbours, with a supply track on
+    # either side, so that both sides of a pair see the same surroundings and the stubs
+    # stay short. Nesting the pairs about the input pair had put up to 13 um of extra stub
+    # on every regenerating and output node, and neighbouring pairs without a shield
+    # between them moved the extracted thresholds by several millivolts. Nets that serve
+    # mostly NMOS lie low and those that serve mostly PMOS high. clk has a track at each
+    # edge, the upper one for the PMOS precharge gates, and the extra supply tracks are
+    # joined to their own net at the right edge. A single clk track in the middle moved
+    # the extracted trip of comparator 4 by 12.5 mV.
+    nets = ['clk', 'tail', 'vss', 'dn', 'dp', 'vss_mid', 'xn', 'xp', 'vin_mid', 'outn', 'bn',
+            'bp', 'outp', 'vin_top', 'clk_top']
+    joined = {'vin_top': ['vin_mid'], 'vss': ['vss_mid']}
     partner = {'inp': 'inn', 'dn': 'dp', 'xn': 'xp', 'bn': 'bp', 'outn': 'outp'}
     partner.update({b: a for a, b in partner.items()})
-    track_y = {net: nmos_top + 1.2 + 1.2 * index for index, net in enumerate(nets)}
+    track_y = {net: nmos_top + 1.2 + 0.9 * index for index, net in enumerate(nets)}
+
+    # Input tracks below the NMOS row
+    # The input gates are contacted below their devices and the inputs run under the row
+    # between two ground tracks, away from the dn and dp stubs above. With the inputs in
+    # the channel every input coupled about 4.5 fF to its own drain, and the kick of dn and
+    # dp at every decision slowed what the comparators see of vout.
+    exit_y = -4.0
+    track_y.update({'vss_low': -0.9, 'inp': -1.8, 'inn': -2.7, 'vss_base': -3.6})
     pmos_y = track_y['clk_top'] + 1.3
     cell_top = pmos_y + pmos_height + 2.0
-    stubs = {net: [] for net in nets}
+    stubs = {net: [] for net in track_y}
 
     # Substrate and well taps
     # A tap column every 12 um keeps every diffusion within the 20 um latch-up distance.
@@ -152,62 +174,88 @@ def strongarm_cell():
         stubs['vss'].append((x + 0.5, 1.0, 'n'))
         tap(cell, x, pmos_y + 0.2, False)
         via1(cell, x + 0.5, pmos_y + 0.7)
-        stubs['vin'].append((x + 0.5, pmos_y + 0.7, 'p'))
+        stubs['vin_top'].append((x + 0.5, pmos_y + 0.7, 'p'))
         return x + 1.6
 
     x = taps(0.6)
     last_taps = x
+    for net in ['vss_low', 'vss_base']:
+        stubs[net].append((1.1, 1.0, 'b'))
 
     # Exits of the inputs, downwards
     exits = {}
     for net in ['inp', 'inn']:
         exits[net] = x
-        stubs[net].append((x, -2.0, 'n'))
+        stubs[net].append((x, exit_y, 'n'))
         x += 2.0
 
+    # The p side is laid out as the mirror image of the n side. There x is the right edge
+    # of what is already placed, and an element of length L puts what the n side puts at
+    # x + d at x + L - d.
+    flip = False
     for name, device in order:
-        if x - last_taps > 12.0:
+        if name in ('taps', 'centre'):
+            tap_x = x + 0.6 if flip else x
+            taps(tap_x)
+            x = tap_x + 1.0 if name == 'centre' else x + 1.6
+            if name == 'centre':
+                flip = True
+                centre_x = tap_x + 0.5
+            continue
+        if name == 'exit':
+            exits[device] = x + (0.8 if flip else 0.4)
+            stubs[device].append((exits[device], cell_top, 'p'))
+            x += 1.2
+            continue
+        if name not in twin and name not in mirrored and x - last_taps > 12.0:
             x = last_taps = taps(x)
         drain, gate, source, _ = device['nets']
         pmos = device['model'].endswith('pmos')
         child = pcell('pmos' if pmos else 'nmos', w=device['w'], l=device['l'],
                       ng=str(device['ng']))
         base = pmos_y if pmos else 0.0
-        place(cell, child, x, base)
         active = shapes_of(child, 'activ')
         right = max(b.right for b in active) / 1000
         top = max(b.top for b in active) / 1000
         strips = sorted({(b.left + b.right) / 2000 for b in shapes_of(child, 'm1')
                          if b.height() > b.width()})
         gates = sorted({(b.left, b.right) for b in shapes_of(child, 'poly')})
+        length = right + 1.05
+        if flip:
+            origin = x + length
+            cell.insert(pya.CellInstArray(child.cell_index(),
+                                          pya.Trans(2, True, um(origin), um(base))))
+            contact_x = x + 0.65
+        else:
+            origin = x
+            place(cell, child, x, base)
+            contact_x = x + right + 0.4
+        sign = -1 if flip else 1
 
         # Source and drain strips alternate, source first
         for index, strip in enumerate(strips):
             net = source if index % 2 == 0 else drain
+            if pmos and net == 'vin':
+                net = 'vin_top'
             y = base + (0.155 if pmos else top - 0.155)
-            via1(cell, x + strip, y)
-            stubs[net].append((x + strip, y, 'p' if pmos else 'n'))
+            via1(cell, origin + sign * strip, y)
+            stubs[net].append((origin + sign * strip, y, 'p' if pmos else 'n'))
 
-        # Poly bar and gate contact
-        bar_y = base - 0.25 if pmos else top + 0.25
-        contact_x = x + right + 0.4
-        box(cell, 'poly', x + gates[0][0] / 1000, bar_y - 0.15, contact_x + 0.15, bar_y + 0.15)
+        # Poly bar and gate contact, below the device for PMOS and input gates
+        below = pmos or gate in ('inp', 'inn')
+        bar_y = base - 0.25 if below else top + 0.25
+        box(cell, 'poly', origin + sign * gates[0][0] / 1000, bar_y - 0.15,
+            contact_x + sign * 0.15, bar_y + 0.15)
         for left, right_edge in gates:
-            box(cell, 'poly', x + left / 1000, bar_y, x + right_edge / 1000,
-                base if pmos else top)
+            box(cell, 'poly', origin + sign * left / 1000, bar_y,
+                origin + sign * right_edge / 1000, base if below else top)
         square(cell, 'cont', contact_x, bar_y, 0.16)
         box(cell, 'm1', contact_x - 0.145, bar_y - 0.2, contact_x + 0.145, bar_y + 0.2)
         via1(cell, contact_x, bar_y)
         gate_net = 'clk_top' if gate == 'clk' and pmos else gate
-        stubs[gate_net].append((contact_x, bar_y, 'p' if pmos else 'n'))
-        x = contact_x + 0.65
+        stubs[gate_net].append((contact_x, bar_y, 'p' if pmos else 'b' if below else 'n'))
+        x += length
 
-    # Exits of the outputs, upwards
-    for net in ['outp', 'outn']:
-        exits[net] = x
-        stubs[net].append((x, cell_top, 'p'))
-        x += 0.8
-    x = taps(x)
     width = x + 0.4
 
     # Metal2 stubs and Metal3 tracks
@@ -223,7 +271,13 @@ def strongarm_cell():
                 y_end = max(pair_y) if side == 'n' else min(pair_y)
             box(cell, 'm2', stub_x - 0.14, stub_y, stub_x + 0.14, y_end)
             via2(cell, stub_x, y_track)
-        if net in ('vss', 'vin', 'clk', 'clk_top'):
+        if net in ('clk', 'clk_top'):
+            xs = [p[0] for p in points]
+            left, right = min(xs) - 0.155, max(xs) + 0.155
+        elif net in ('vss_low', 'vss_base'):
+            xs = [p[0] for p in points + stubs['inp'] + stubs['inn']]
+            left, right = min(xs) - 0.155, max(xs) + 0.155
+        elif net in joined or any(net in extra for extra in joined.values()):
             left, right = 0.0, width
         else:
             # Both tracks of a pair span the same length
@@ -231,13 +285,29 @@ def strongarm_cell():
             left, right = min(xs) - 0.155, max(xs) + 0.155
         box(cell, 'm3', left, y_track - 0.15, right, y_track + 0.15)
 
-    # Join the two clk tracks on Metal4 at the right edge
-    via3(cell, width - 0.3, track_y['clk'])
-    via3(cell, width - 0.3, track_y['clk_top'])
-    box(cell, 'm4', width - 0.45, track_y['clk'], width - 0.15, track_y['clk_top'])
+    # Clock spine on Metal5
+    # The spine runs the whole row above the lower clk track, and the two clk tracks serve
+    # only their own stubs. Two full-width Metal3 clk tracks between signal and supply
+    # tracks had carried about 200 fF of the bank's wiring.
+    spine_y = track_y['clk']
+    box(cell, 'm5', 0.0, spine_y - 0.15, width, spine_y + 0.15)
+    clk_xs = [p[0] for p in stubs['clk']]
+    lower_x = (min(clk_xs) + max(clk_xs)) / 2
+    via3(cell, lower_x, spine_y)
+    via4(cell, lower_x, spine_y)
+    via3(cell, centre_x, track_y['clk_top'])
+    box(cell, 'm4', centre_x - 0.15, spine_y, centre_x + 0.15, track_y['clk_top'])
+    via4(cell, centre_x, spine_y)
+
+    # Join the extra supply tracks to their own net on Metal4 at the right edge
+    for net, join_x in [('vin_top', width - 1.0), ('vss', width - 1.7)]:
+        ys = [track_y[track] for track in [net] + joined[net]]
+        for y in ys:
+            via3(cell, join_x, y)
+        box(cell, 'm4', join_x - 0.15, min(ys), join_x + 0.15, max(ys))
 
     box(cell, 'nwell', 0.0, pmos_y - 0.8, width, pmos_y + pmos_height + 1.0)
-    return cell, width, exits, track_y, cell_top
+    return cell, width, exits, track_y, cell_top, exit_y
 
 
 def read_ladder(path):
@@ -259,7 +329,7 @@ def chain(segments, low):
     return ordered
 
 
-strongarm, pitch, exits, track_y, cell_top = strongarm_cell()
+strongarm, pitch, exits, track_y, cell_top, exit_y = strongarm_cell()
 bank = layout.create_cell('comparator_bank')
 ladder = read_ladder(os.path.join(root, 'ip', 'ladder.spice'))
 arms = {part['nets'][1]: part for part in ladder if part['name'].startswith('XA')}
@@ -267,8 +337,8 @@ columns = {}
 vss_risers = []
 
 # Comparators in a row
-# The clk, vin and vss tracks of neighbouring cells abut, so they form the clock spine
-# and the supply rails along the row.
+# The Metal5 clk spine and the supply tracks of neighbouring cells abut, so they run
+# along the whole row.
 for index in range(8):
     x0 = index * pitch
     place(bank, strongarm, x0, 0.0)
@@ -313,7 +383,7 @@ for net, column in columns.items():
     width = float(arm['w'][:-1])
     place(bank, pcell('rppd', w=arm['w'], l=arm['l']), column - width / 2, arm_top - length)
     via1(bank, column, arm_top + 0.28)
-    box(bank, 'm2', column - 0.15, arm_top + 0.28, column + 0.15, -2.0)
+    box(bank, 'm2', column - 0.15, arm_top + 0.28, column + 0.15, exit_y)
     via1(bank, column, arm_top - length - 0.28)
     arm_feet[net] = (column, arm_top - length - 0.28, arm['nets'][0])
 
@@ -321,7 +391,7 @@ for net, column in columns.items():
 # Each string runs left to right from vss. The vout string lies above the vref string
 # and every segment sits directly over its twin, so both see the same gradient.
 tap_nets = sorted({foot[2] for foot in arm_feet.values()}) + ['vss']
-channel_y = {net: arm_top - 15.0 - 0.6 * index for index, net in enumerate(tap_nets)}
+channel_y = {net: arm_top - 15.0 - 1.2 * index for index, net in enumerate(tap_nets)}
 strings = {prefix: chain([p for p in ladder if p['name'].startswith('XR' + prefix)], 'vss')
            for prefix in 'or'}
 widths = {prefix: float(segments[0]['w'][:-1]) for prefix, segments in strings.items()}
@@ -385,10 +455,12 @@ for riser_x, riser_y in vss_risers:
     via3(bank, riser_x, track_y['vss'])
 
 # Supply and clock ports
-# The clk label stands clear of the vss label and riser below it, for Metal3 spacing.
+# The clk port is on the Metal5 spine
 ports_x = {'clk': 2.0, 'vin': 0.3, 'vss': 0.3}
+port_metal = {'clk': 'm5', 'vin': 'm3', 'vss': 'm3'}
+port_track = {'clk': 'clk', 'vin': 'vin_top', 'vss': 'vss'}
 for net in ['clk', 'vin', 'vss']:
-    label(bank, net, ports_x[net], track_y[net])
+    label(bank, net, ports_x[net], track_y[port_track[net]], port_metal[net])
 
 os.makedirs(os.path.join(root, 'build', 'layout'), exist_ok=True)
 bank.write(os.path.join(root, 'build', 'layout', 'comparator_bank.gds'))
@@ -397,9 +469,9 @@ print('wrote build/layout/comparator_bank.gds')
 
 # Write the StrongARM alone with its own labels, for a check of that cell
 for net in ['clk', 'vin', 'vss']:
-    label(strongarm, net, ports_x[net], track_y[net])
+    label(strongarm, net, ports_x[net], track_y[port_track[net]], port_metal[net])
 for net in ['inp', 'inn']:
-    label(strongarm, net, exits[net], -1.8, 'm2')
+    label(strongarm, net, exits[net], exit_y + 0.2, 'm2')
 for net in ['outp', 'outn']:
     label(strongarm, net, exits[net], cell_top - 0.2, 'm2')
 strongarm.write(os.path.join(root, 'build', 'layout', 'strongarm.gds'))
