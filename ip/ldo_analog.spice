@@ -29,8 +29,9 @@ Xheaders en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 e
 + vin vout vss header_array
 
 * estimated wire loads
-* Clock spine across the bank and to the delay line
-Cwire_clk clk_buf vss 40f
+* The clock spine along the bank is part of the drawn bank, so this is only the route from
+* the clock buffer to the bank's clock pin and to the delay line
+Cwire_clk clk_buf vss 10f
 Cwire_comp0 comp0 vss 8f
 Cwire_comp1 comp1 vss 8f
 Cwire_comp2 comp2 vss 8f
