@@ -10,8 +10,8 @@
 XM1 tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Input pair
-* 3.6 um2 a device. Behind the weak tail this meets the offset limit with 4.0 mV sigma on
-* the schematic, and every square micron more adds gate and dummy capacitance to the taps,
+* 3.6 um2 a device. Behind the weak tail this meets the offset limit with 4.3 mV sigma on
+* the extracted bank, and every square micron more adds gate and dummy capacitance to the taps,
 * which delays what the comparators see of vout (6.4 um2 devices put the c tap's time
 * constant at 8.7 ns and made the loop ring). Four fingers put both drains on inner strips
 * and give the interdigitated layout its eight fingers.

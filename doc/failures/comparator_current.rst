@@ -54,3 +54,23 @@ mode near 1.14 mA, over the specification's 1 mA, and economy mode near 289 uA. 
 the increase is the wiring of the drawn cell, whose tracks span the whole cell width. A
 shorter cell, and a double-tail comparator that lets the latch and the input devices
 shrink, are the candidates.
+
+Redrawn bank
+------------
+
+The cell was redrawn for speed (see the note on the extracted bank answering after clk_cmp),
+which cut the bank's wiring from 2.02 to 1.52 pF and the clock's from 174 to 122 fF. The tail
+grew to 2 um and the timed buffer devices grew too. ``signoff sim signoff/ldo.toml
+strongarm_decision --corner typ`` then gives these currents at 100 MHz and 25 MHz.
+
+=============================  ==============  =============  ==================  =================
+Bank                           Bank, 100 MHz   Bank, 25 MHz   Clock pin, 100 MHz  Clock pin, 25 MHz
+=============================  ==============  =============  ==================  =================
+first drawn, extracted         236.2 uA        59.9 uA        116.0 uA            29.2 uA
+redrawn, extracted             196.4 uA        49.9 uA        108.1 uA            27.1 uA
+same sizes, schematic          123.5 uA        31.0 uA        87.0 uA             21.8 uA
+=============================  ==============  =============  ==================  =================
+
+The schematic row is the same command with ``--schematic``. The drawn bank still adds about
+93 uA at 100 MHz over its schematic. Most of it is the Metal2 stubs that cross the channel
+between the NMOS and PMOS rows on dn, dp, xn and xp (18 to 19 fF each a comparator).

@@ -73,3 +73,20 @@ slow, 1 um by 0.4 um     6.32 mV      9.39 mV     -57.7 -27.2 -12.7 -3.7 7.8 16.
 The 1 um x precharge devices removed the 23 mV shift at the slow corner. The outer
 thresholds are still pulled in by 4 to 7 mV and the negative ones shifted up, at every
 corner. This is open. The typical and fast corners were not rerun with the 1 um devices.
+
+Redrawn cell
+------------
+
+The cell was redrawn with the two tracks of each pair side by side (see the note on the
+extracted bank answering after clk_cmp). With the latch devices of both sides side by side,
+the extracted trip of comparator 4 without mismatch was 8.6 mV above its nominal +6 mV, and
+the threshold testbench read every threshold about 7 mV high at typical. Taking the coupling
+of xn and xp to vss out of the netlist moved the trip down by 7.5 mV, and their coupling to
+vin up by 5.5 mV, so a fraction of a femtofarad decided it.
+
+The latch, precharge and buffer devices of the p side are now drawn as the mirror image of
+the n side about a centre tap, which brought the trip to 2.1 mV above. With the inputs
+under the row and the 2 um tail the trip is -0.1 mV. The offset row of
+``signoff run signoff/comparator_bank.toml -j 2`` then gives a sigma of 4.32 mV over 30
+samples, every one tripping inside the search window.
+

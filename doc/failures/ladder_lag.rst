@@ -25,17 +25,24 @@ sits 4.1 kOhm from vout. A 20 mV step of vout 3 ns before a sampling edge had re
 part of comparator 4's input at the edge. ``benches/ladder_lag.sp`` prints the time constant
 that leaves that share still to come.
 
-=================================  =====================  ======================
-Bank                               comparators 0 to 3     comparators 4 to 7
-=================================  =====================  ======================
-2 um vout string, 6.4 um2 inputs   2.81 ns                8.47 ns
-4 um vout string, 3.6 um2 inputs   2.00 ns                3.78 ns
-the same, weak tail (final)        2.02 ns                3.85 ns
-the same, extracted                2.36 ns                4.75 ns
-=================================  =====================  ======================
+==================================  =====================  ======================
+Bank                                comparators 0 to 3     comparators 4 to 7
+==================================  =====================  ======================
+2 um vout string, 6.4 um2 inputs    2.81 ns                8.47 ns
+4 um vout string, 3.6 um2 inputs    2.00 ns                3.78 ns
+the same, 1 um weak tail            2.02 ns                3.85 ns
+the same, extracted                 2.36 ns                4.75 ns
+redrawn cell, 2 um tail, extracted  2.21 ns                4.36 ns
+==================================  =====================  ======================
 
 Every row is ``signoff sim signoff/ldo.toml ladder_lag --corner typ`` on the bank as listed,
-the last on the netlist extracted from ``layout/comparator_bank.py``.
+the last two on the netlist extracted from ``layout/comparator_bank.py``. Before the tap channel
+under the strings was spread to 1.2 um, the redrawn bank gave 4.50 ns for comparator 4, and
+4.14 and 4.17 ns with the extracted capacitors of the inputs or of the ladder nodes left
+out, so each group adds about 0.35 ns. At the slow corner that bank gave 2.58 and 5.38 ns,
+against 2.30 and 4.60 ns for the schematic (``--corner slow``, with and without
+``--schematic``).
+
 The calculation, given the same lag on the comparator inputs (``lag_ns`` in
 ``ldo/model.py``), reproduces the failure: 9, 9 and 21 cycles with 5 ns on every comparator (4 phases), and
 5, 7 and 9 cycles with 2.0 and 3.8 ns (16 phases).

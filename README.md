@@ -42,21 +42,20 @@ oscillates until the clock changes.
 
 ## Results
 
-The regulator's rows run on the schematic comparator bank. The bank is drawn and its offset
-row is met on the extracted netlist, but with the drawn bank in the loop the comparators
-answer after clk_cmp, so the loop does not yet run on it (see `signoff/pending`). No model
-exists yet beyond the sampled-loop calculation. Each figure names the run that made it.
+The regulator's rows run on the drawn comparator bank, extracted from its layout, with the
+other analog blocks as schematics with estimated wire loads. The quiescent rows are the
+exception and still take the bank's schematic (see `signoff/pending`). No model exists yet
+beyond the sampled-loop calculation. Each figure names the run that made it.
 
 | Row | Limit | typ | slow | fast | Kind | Run |
 |---|---|---|---|---|---|---|
-| droop_fast, 0.5 to 4.5 mA, 1 nF | at most 95 mV | 68.4 | 61.4 | 56.2 | schematic | B |
-| settle_fast, to 10 mV of final | at most 6 cycles | 8 | 6 | 6 | schematic, **missed** | B |
-| update_delay, edge to headers | at most 6 ns at slow | | 4.81 | | schematic | B |
+| droop_fast, 0.5 to 4.5 mA, 1 nF | at most 95 mV | 77.6 | 70.0 | 56.3 | extracted bank | D |
+| settle_fast, to 10 mV of final | at most 6 cycles | 5 | 7 | 10 | extracted bank, **missed** | D |
+| update_delay, edge to headers | at most 6 ns at slow | | 4.87 | | extracted bank | D |
 | droop_eco, 0.1 to 1 mA, 1 nF | at most 80 mV | 49.3 | 51.1 | 44.7 | schematic | B |
 | regulates, start from reset at 2 mA | at most 15 mV | 2.06 | 5.92 | 3.15 | schematic | B |
 | mean_error, 0.1 to 4.5 mA, vref 0.8 V to top | at most 15 mV | 5.5 worst | 10.5 worst | 3.6 worst | schematic | B |
-| comparator_offset, sigma of 30 samples | at most 5 mV | 3.93 | | | extracted | C |
-| comparator_offset, sigma of 30 samples | at most 5 mV | 4.03 | | | schematic | B |
+| comparator_offset, sigma of 30 samples | at most 5 mV | 4.32 | | | extracted bank | E |
 | iq_fast, no load | at most 1 mA | 1.214 | | | schematic plus Liberty estimate of the solver, **missed** | B |
 | iq_eco, no load | at most 0.3 mA | 0.285 | | | schematic plus Liberty estimate of the solver | B |
 | solver_bench, failures | 0 | 0 | | | RTL in Icarus | B |
@@ -69,13 +68,15 @@ exists yet beyond the sampled-loop calculation. Each figure names the run that m
 | model_droop and the stretch rows | | not built | | | model | |
 | flow rows | | not built | | | layout | |
 
-Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
-on a fresh clone of that commit, with an empty HOME, gave the same figures, ended
-`SIGNOFF OPEN` for the regulator and `SIGNOFF PASS` for the bank, and took 1,119 s of wall
-time on 8 cores. Run C is `signoff run signoff/comparator_bank.toml -j 6` on the
-same tree, which ended `SIGNOFF PASS`: zero DRC errors, an LVS match, 2.02 pF of extracted
-wiring, and the layout fault caught by LVS. A figure marked schematic comes from transistors
-with estimated wire loads and the solver co-simulated from its RTL. The quiescent rows add
+Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc, before
+the bank was redrawn and its output buffers and tail resized. `.ci/run` on a fresh clone of
+that commit, with an empty HOME, gave the same figures and took 1,119 s of wall time on 8
+cores. Run D is `signoff sim signoff/ldo.toml BENCH --corner CORNER`, one bench and corner at a
+time, on commit ed57f35. Run E is `signoff run signoff/comparator_bank.toml -j 2` on the same
+commit, which ended `SIGNOFF PASS`: zero DRC errors, an LVS match, 1.52 pF of extracted wiring
+(2.02 pF before the redraw), and the layout fault caught by LVS. A figure marked schematic
+comes from transistors with estimated wire loads and the solver co-simulated from its RTL,
+and one marked extracted bank has the comparator bank extracted from its layout instead. The quiescent rows add
 a Liberty estimate of the synthesized solver, from a gate-level replay of the recorded
 inputs, to the transistor-level analog share (292 uA in fast mode, 126 uA in economy mode).
 
