@@ -20,8 +20,8 @@ setup: $(VENV)/.done
 
 include flow/solver.mk
 
-# Build the co-simulation model, the synthesized solver and the delay includes
-build: setup build/solver/solver_cosim.so build/solver/solver_synth.spice $(foreach c,$(CORNERS),build/solver/delays_$(c).inc)
+# Build the co-simulation model, the synthesized solver, the delay includes and the drawn bank
+build: setup build/solver/solver_cosim.so build/solver/solver_synth.spice $(foreach c,$(CORNERS),build/solver/delays_$(c).inc) build/layout/comparator_bank.gds
 
 # Regenerate the G_S words from typical unit-current runs
 words: setup
