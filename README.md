@@ -52,18 +52,18 @@ beyond the sampled-loop calculation. Each figure names the run that made it.
 | droop_fast, 0.5 to 4.5 mA, 1 nF | at most 95 mV | 77.6 | 70.0 | 56.3 | extracted bank | D |
 | settle_fast, to 10 mV of final | at most 6 cycles | 5 | 7 | 10 | extracted bank, **missed** | D |
 | update_delay, edge to headers | at most 6 ns at slow | | 4.87 | | extracted bank | D |
-| droop_eco, 0.1 to 1 mA, 1 nF | at most 80 mV | 49.3 | 51.1 | 44.7 | schematic | B |
-| regulates, start from reset at 2 mA | at most 15 mV | 2.06 | 5.92 | 3.15 | schematic | B |
-| mean_error, 0.1 to 4.5 mA, vref 0.8 V to top | at most 15 mV | 5.5 worst | 10.5 worst | 3.6 worst | schematic | B |
+| droop_eco, 0.1 to 1 mA, 1 nF | at most 80 mV | 53.2 | 50.8 | 53.2 | extracted bank | D |
+| regulates, start from reset at 2 mA | at most 15 mV | 2.88 | 2.62 | 2.94 | extracted bank | D |
+| mean_error, 0.1 to 4.5 mA, vref 0.8 V to top | at most 15 mV | 6.0 worst | 14.8 worst | 12.0 worst | extracted bank | D |
 | comparator_offset, sigma of 30 samples | at most 5 mV | 4.32 | | | extracted bank | E |
-| iq_fast, no load | at most 1 mA | 1.214 | | | schematic plus Liberty estimate of the solver, **missed** | B |
-| iq_eco, no load | at most 0.3 mA | 0.285 | | | schematic plus Liberty estimate of the solver | B |
+| iq_fast, no load | at most 1 mA | 1.214 | | | schematic bank before the resize, plus Liberty estimate of the solver, **missed** | B |
+| iq_eco, no load | at most 0.3 mA | 0.285 | | | schematic bank before the resize, plus Liberty estimate of the solver | B |
 | solver_bench, failures | 0 | 0 | | | RTL in Icarus | B |
 | solver_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | B |
-| startup_overshoot (own row) | at most 60 mV | 35.4 | 14.9 | 53.5 | schematic | B |
-| mode_change_droop (own row) | at most 80 mV | 16.0 | 12.9 | 26.5 | schematic | B |
-| mode_change_settle_eco (own row) | at most 6 cycles | 0 | 0 | 0 | schematic | B |
-| mode_change_settle_fast (own row) | at most 6 cycles | 0 | 0 | 7 | schematic, **missed** | B |
+| startup_overshoot (own row) | at most 60 mV | 26.8 | 10.5 | 53.4 | extracted bank | D |
+| mode_change_droop (own row) | at most 80 mV | 14.2 | 15.2 | 14.8 | extracted bank | D |
+| mode_change_settle_eco (own row) | at most 6 cycles | 0 | 0 | 23 | extracted bank, **missed** | D |
+| mode_change_settle_fast (own row) | at most 6 cycles | 9 | 3 | 0 | extracted bank, **missed** | D |
 | update_clock_slow_cold (own row), clk_upd at ss and 1.08 V | at most 5 ns | | 4.79 at -40 C | | schematic | B |
 | model_droop and the stretch rows | | not built | | | model | |
 | flow rows | | not built | | | layout | |
@@ -71,8 +71,10 @@ beyond the sampled-loop calculation. Each figure names the run that made it.
 Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc, before
 the bank was redrawn and its output buffers and tail resized. `.ci/run` on a fresh clone of
 that commit, with an empty HOME, gave the same figures and took 1,119 s of wall time on 8
-cores. Run D is `signoff sim signoff/ldo.toml BENCH --corner CORNER`, one bench and corner at a
-time, on commit ed57f35. Run E is `signoff run signoff/comparator_bank.toml -j 2` on the same
+cores. Run D is `signoff sim signoff/ldo.toml step_fast --corner CORNER` at each corner, and
+`signoff sim signoff/ldo.toml regulation` and `signoff sim signoff/ldo.toml step_eco startup
+mode_change -j 2` at their rows' corners, on commit ed57f35. Its worst mean_error, 14.8 mV at
+slow, 1 mA and the lowest vref, is within 0.25 mV of the limit. Run E is `signoff run signoff/comparator_bank.toml -j 2` on the same
 commit, which ended `SIGNOFF PASS`: zero DRC errors, an LVS match, 1.52 pF of extracted wiring
 (2.02 pF before the redraw), and the layout fault caught by LVS. A figure marked schematic
 comes from transistors with estimated wire loads and the solver co-simulated from its RTL,
@@ -80,15 +82,19 @@ and one marked extracted bank has the comparator bank extracted from its layout 
 a Liberty estimate of the synthesized solver, from a gate-level replay of the recorded
 inputs, to the transistor-level analog share (292 uA in fast mode, 126 uA in economy mode).
 
-The comparator thresholds of the schematic bank with the clock running, from
-`signoff sim signoff/ldo.toml thresholds --corner typ` on the final bank (weak-tail
-comparator, 3.6 um2 input pair, 4 um vout string):
+The comparator thresholds with the clock running, from `signoff sim signoff/ldo.toml
+thresholds --corner CORNER`. The first two rows are the schematic bank before the redraw
+(1 um tail, first buffers, 3.6 um2 input pair, 4 um vout string), and the rows marked
+extracted bank are the drawn bank of run D, whose inner thresholds sit 2.5 to 3 mV low:
 
 | Comparator | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | nominal (mV) | -64 | -32 | -16 | -6 | +6 | +16 | +32 | +64 |
 | typ, 100 MHz | -60.9 | -29.9 | -14.4 | -4.9 | +7.6 | +17.6 | +32.6 | +61.6 |
 | typ, 25 MHz | -57.4 | -27.5 | -12.5 | -2.5 | +9.5 | +19.5 | +33.5 | +61.5 |
+| typ, 100 MHz, extracted bank | -65.9 | -34.4 | -18.9 | -8.9 | +3.6 | +13.1 | +28.6 | +58.6 |
+| typ, 25 MHz, extracted bank | -63.4 | -32.4 | -17.4 | -7.4 | +4.6 | +14.6 | +29.5 | +58.5 |
+| slow, 100 MHz, extracted bank | -64.1 | -33.1 | -18.1 | -8.6 | +2.9 | +12.4 | +27.4 | +55.9 |
 
 The spread over five mismatch samples (seeds 1 to 5) was measured on an earlier bank (6.4 um2
 input pair, 2 um vout string), with `signoff sim signoff/ldo.toml thresholds --corner typ
