@@ -90,3 +90,10 @@ under the row and the 2 um tail the trip is -0.1 mV. The offset row of
 ``signoff run signoff/comparator_bank.toml -j 2`` then gives a sigma of 4.32 mV over 30
 samples, every one tripping inside the search window.
 
+With the clock running the threshold testbench reads the inner thresholds of the redrawn
+bank 2.5 to 3 mV low (-8.9 and +3.6 mV for the -6 and +6 mV comparators at typical, -8.6 and
++2.9 mV at slow, ``signoff sim signoff/ldo.toml thresholds --corner CORNER``), although the
+offset testbench without mismatch trips comparator 4 within 0.1 mV. The threshold testbench
+drives vout through 1 ohm and the offset testbench through 50 ohm with 1 nF, so the kickback
+residue on the taps differs between the two. This is open.
+
