@@ -106,10 +106,9 @@ note). The offset row of ``signoff run signoff/comparator_bank.toml -j 2`` gives
 of 4.32 mV over 30 samples of the extracted bank, every one tripping, and that run ended
 ``SIGNOFF PASS``.
 
-The other loop benches on the extracted bank (``signoff sim signoff/ldo.toml regulation`` and
-``signoff sim signoff/ldo.toml step_eco startup mode_change -j 2``) meet their rows except
-the settling after a change of mode. After the change to economy mode the fast corner takes
-23 cycles, and the schematic bank with the same sizes does too, so that miss follows the
-resized comparator or the smaller clock wire estimate rather than the drawn wiring. The worst mean error, 14.8 mV at slow, is close
-to its 15 mV limit.
-
+The other loop benches on the extracted bank (``signoff sim signoff/ldo.toml regulation``
+and ``signoff sim signoff/ldo.toml step_eco startup mode_change -j 2``) meet their rows
+except the settling after a change of mode. After the change to economy mode the fast corner
+takes 23 cycles, and the schematic bank with the same sizes does too, so that miss follows
+the resized comparator or the smaller clock wire estimate rather than the drawn wiring. The
+worst mean error, 14.8 mV at slow, is close to its 15 mV limit.
