@@ -16,6 +16,9 @@ hierarchy -check -top solver
 # Build sums as carry-save trees with Sklansky carry chains
 synth -top solver -arith_tree -extra-map +/choices/sklansky.v
 
+# Gate the clocks of registers that load on an enable
+clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 4
+
 # Map flops
 set exclude {}
 foreach cell $dont_use { lappend exclude -dont_use $cell }

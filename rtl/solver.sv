@@ -50,8 +50,7 @@ module solver (
     logic [8:1]  at_least_last_q;
     logic        mode_q;
     logic        ld_q;
-    logic        mode_last_q;
-    logic        ld_last_q;
+    logic        mode_changed_q;
     logic [11:0] level_q [4];
     logic [11:0] b_level_q [4];
     logic [11:0] b_limit_q [4];
@@ -101,7 +100,7 @@ module solver (
             level_last = level_last | ({12{level_pick[j]}} & (clamped_q ? b_limit_q[j] : b_level_q[j]));
         b_magnitude = 14'(level_last);
 
-        history_clear = mode_q != mode_last_q || ld_q != ld_last_q || starting_q;
+        history_clear = mode_changed_q || starting_q;
         b_positive    = !history_clear && !at_least_last_q[4];
         b_negative    = !history_clear && at_least_last_q[5];
     end
@@ -243,6 +242,7 @@ module solver (
     logic [8:1]  at_least;
     logic [10:0] k_next;
     logic        clamp_next;
+    logic        en_load;
     logic [63:0] en_next;
 
     solver_select select (
@@ -250,9 +250,11 @@ module solver (
         .candidate  (candidate),
         .clamped    (candidate_clamped),
         .code       (candidate_code),
+        .k_last     (k_q),
         .at_least   (at_least),
         .k          (k_next),
         .clamp      (clamp_next),
+        .en_load    (en_load),
         .en         (en_next)
     );
 
@@ -264,40 +266,98 @@ module solver (
             comp_q <= comp;
     end
 
-    // Update registers, with the mode and its table taken for the next cycle
+    // Registers that hold between changes of the words, the mode or k are loaded only
+    // when their next value differs, so that synthesis can gate their clocks. The table
+    // compares the word and mode it was made from rather than its own product, which
+    // keeps the multiplier out of the clock gate's setup path. b_level_q follows a cycle
+    // later (b_pending_q). From reset both tables and the stored word are zero, which is
+    // the table of a zero word.
+    logic [9:0] gain_word_q;
+    logic       b_pending_q;
+    logic       table_load;
+    logic       limit_load;
+    logic       history_load;
+
+    always_comb begin
+        table_load = (gain_word != gain_word_q) | (fast != mode_q) | (ld_en != ld_q);
+        limit_load = 1'b0;
+        for (int j = 0; j < 4; j++)
+            limit_load = limit_load | (b_limit_d[j] != b_limit_q[j]);
+        history_load = history_d != history_q;
+    end
+
+    // Update registers, with the mode taken for the next cycle. mode_changed_q marks the
+    // first cycle of a new mode or ld_en, which runs with the history cleared.
     always_ff @(posedge clk_upd or negedge rst_n) begin
         if (!rst_n) begin
             k_q             <= '0;
-            history_q       <= '0;
             clamped_q       <= 1'b0;
             starting_q      <= 1'b1;
-            en              <= '0;
             at_least_last_q <= 8'h0f;
+            b_pending_q     <= 1'b0;
             mode_q          <= 1'b0;
             ld_q            <= 1'b0;
-            mode_last_q     <= 1'b0;
-            ld_last_q       <= 1'b0;
-            for (int j = 0; j < 4; j++) begin
-                level_q[j]   <= '0;
-                b_level_q[j] <= '0;
-                b_limit_q[j] <= '0;
-            end
+            mode_changed_q  <= 1'b0;
         end else begin
             k_q             <= k_next;
-            history_q       <= history_d;
             clamped_q       <= clamp_next;
             starting_q      <= starting_q & !at_least[4];
-            en              <= en_next;
             at_least_last_q <= at_least;
+            b_pending_q     <= table_load;
             mode_q          <= fast;
             ld_q            <= ld_en;
-            mode_last_q     <= mode_q;
-            ld_last_q       <= ld_q;
-            for (int j = 0; j < 4; j++) begin
-                level_q[j]   <= level_d[j];
+            mode_changed_q  <= (fast != mode_q) | (ld_en != ld_q);
+        end
+    end
+
+    // Header enables
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n)
+            en <= '0;
+        else if (en_load)
+            en <= en_next;
+    end
+
+    // History
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n)
+            history_q <= '0;
+        else if (history_load)
+            history_q <= history_d;
+    end
+
+    // Level table and the word it was made from
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_word_q <= '0;
+            for (int j = 0; j < 4; j++)
+                level_q[j] <= '0;
+        end else if (table_load) begin
+            gain_word_q <= gain_word;
+            for (int j = 0; j < 4; j++)
+                level_q[j] <= level_d[j];
+        end
+    end
+
+    // b-share table, a cycle behind the level table
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int j = 0; j < 4; j++)
+                b_level_q[j] <= '0;
+        end else if (table_load | b_pending_q) begin
+            for (int j = 0; j < 4; j++)
                 b_level_q[j] <= b_level_d[j];
+        end
+    end
+
+    // Clamp limits of the b shares
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int j = 0; j < 4; j++)
+                b_limit_q[j] <= '0;
+        end else if (limit_load) begin
+            for (int j = 0; j < 4; j++)
                 b_limit_q[j] <= b_limit_d[j];
-            end
         end
     end
 
@@ -311,12 +371,15 @@ module solver_select (
     input  logic [8:0][10:0] candidate,
     input  logic [8:0]       clamped,
     input  logic [8:0][63:0] code,
+    input  logic [10:0]      k_last,
     output logic [8:1]       at_least,
     output logic [10:0]      k,
     output logic             clamp,
+    output logic             en_load,
     output logic [63:0]      en
 );
 
+    logic [8:0] moves;
     logic [4:0] low_at_least;
     logic [4:0] high_at_least;
     logic [8:0] count_is;
@@ -346,17 +409,25 @@ module solver_select (
         end
     end
 
-    // Pick k and its clamp flag by the one-hot count
+    // en is the thermometer code of k's integer part, so it changes only when that moves.
+    // Each candidate is compared ahead of the select, which keeps the compare off the path from clk_cmp.
+    always_comb
+        for (int q = 0; q < 9; q++)
+            moves[q] = candidate[q] >> 4 != k_last >> 4;
+
+    // Pick k, its clamp flag and whether en moves by the one-hot count
     always_comb begin
         count_is[0] = !at_least[1];
         for (int q = 1; q < 8; q++)
             count_is[q] = at_least[q] & !at_least[q + 1];
         count_is[8] = at_least[8];
-        k     = '0;
-        clamp = 1'b0;
+        k       = '0;
+        clamp   = 1'b0;
+        en_load = 1'b0;
         for (int q = 0; q < 9; q++) begin
-            k     = k | ({11{count_is[q]}} & candidate[q]);
-            clamp = clamp | (count_is[q] & clamped[q]);
+            k       = k | ({11{count_is[q]}} & candidate[q]);
+            clamp   = clamp | (count_is[q] & clamped[q]);
+            en_load = en_load | (count_is[q] & moves[q]);
         end
     end
 
