@@ -20,8 +20,9 @@ setup: $(VENV)/.done
 
 include flow/solver.mk
 
-# Build the co-simulation model, the synthesized solver and the delay includes
-build: setup build/solver/solver_cosim.so build/solver/solver_synth.spice $(foreach c,$(CORNERS),build/solver/delays_$(c).inc)
+# Build the co-simulation model, the synthesized and routed solver and the delay includes
+build: setup build/solver/solver_cosim.so build/solver/solver_synth.spice \
+       $(foreach c,$(CORNERS),build/solver/timing_synth_$(c).rpt build/solver/delays_$(c).inc)
 
 # Regenerate the G_S words from typical unit-current runs
 words: setup

@@ -8,11 +8,15 @@ comma := ,
 SOLVER_SUPPLY_typ  := 1.2
 SOLVER_SUPPLY_slow := 1.08
 SOLVER_SUPPLY_fast := 1.32
+SOLVER_FLOW    := $(SOLVER_BUILD)/flow
+SOLVER_RESULTS := $(SOLVER_FLOW)/results/ihp-sg13g2/solver/base
+SOLVER_FLOW_FILES := flow/flow.sh flow/config.mk flow/flow.sdc flow/solver.sdc flow/post_cts.tcl \
+                     flow/tracks.tcl flow/fastroute.tcl flow/fill_cells.tcl
 
-.PHONY: solver solver-test solver-gate-test solver-cosim-check
+.PHONY: solver solver-test solver-gate-test solver-cosim-check flow
 
 solver: $(SOLVER_BUILD)/solver_cosim.so $(SOLVER_BUILD)/solver_synth.spice \
-        $(foreach corner,$(SOLVER_CORNERS),$(SOLVER_BUILD)/delays_$(corner).inc)
+        $(foreach corner,$(SOLVER_CORNERS),$(SOLVER_BUILD)/timing_synth_$(corner).rpt $(SOLVER_BUILD)/delays_$(corner).inc)
 
 # vlnggen names its library after the first .v file and skips .sv files,
 # so the wrapper is copied under a .v name (Verilator still reads it as SystemVerilog).
@@ -61,13 +65,31 @@ DELAY_WINDOWS := $(foreach corner,$(SOLVER_CORNERS),build/delay_line/$(corner)/f
 $(DELAY_WINDOWS) &: benches/delay_line.sp ip/delay_line.spice flow/delay_windows.py signoff/ldo.toml signoff/ldo.limits.toml
 	python3 flow/delay_windows.py --corners $(subst $(eval) ,$(comma),$(SOLVER_CORNERS)) --out build/delay_line
 
-$(SOLVER_BUILD)/delays_%.inc: $(SOLVER_BUILD)/solver_synth.v flow/sta.tcl flow/solver.sdc build/delay_line/%/figures.json
-	@echo "solver: STA at the $* corner"
+# Pre-layout STA of the synthesized netlist with ideal clocks
+$(SOLVER_BUILD)/timing_synth_%.rpt: $(SOLVER_BUILD)/solver_synth.v flow/sta.tcl flow/solver.sdc build/delay_line/%/figures.json
+	@echo "solver: pre-layout STA at the $* corner"
 	window=$$(python3 -c 'import json, sys; f = json.load(open(sys.argv[1])); print(f["t_cmp_ns"], f["t_upd_ns"])' \
 	    build/delay_line/$*/figures.json) && set -- $$window && \
-	CORNER=$* T_CMP=$$1 T_UPD=$$2 sta -no_init -exit flow/sta.tcl > $(SOLVER_BUILD)/sta_$*.log 2>&1 || \
-	    (tail -20 $(SOLVER_BUILD)/sta_$*.log; false)
-	tail -1 $(SOLVER_BUILD)/sta_$*.log
+	STAGE=synth CORNER=$* T_CMP=$$1 T_UPD=$$2 sta -no_init -exit flow/sta.tcl > $(SOLVER_BUILD)/sta_synth_$*.log 2>&1 || \
+	    (tail -20 $(SOLVER_BUILD)/sta_synth_$*.log; false)
+	tail -1 $(SOLVER_BUILD)/sta_synth_$*.log
+
+# Place and route with the stock flow
+$(SOLVER_FLOW)/flow.done: $(SOLVER_BUILD)/solver_synth.v $(SOLVER_FLOW_FILES) build/delay_line/slow/figures.json
+	flow/flow.sh
+	touch $@
+
+flow: $(SOLVER_FLOW)/flow.done
+
+# STA of the routed netlist with its tree and SPEF, which gives the co-simulation its en delay
+$(SOLVER_BUILD)/delays_%.inc: $(SOLVER_FLOW)/flow.done flow/sta.tcl flow/solver.sdc build/delay_line/%/figures.json
+	@echo "solver: routed STA at the $* corner"
+	window=$$(python3 -c 'import json, sys; f = json.load(open(sys.argv[1])); print(f["t_cmp_ns"], f["t_upd_ns"])' \
+	    build/delay_line/$*/figures.json) && set -- $$window && \
+	STAGE=routed FLOW_RESULTS=$(SOLVER_RESULTS) CORNER=$* T_CMP=$$1 T_UPD=$$2 \
+	    sta -no_init -exit flow/sta.tcl > $(SOLVER_BUILD)/sta_routed_$*.log 2>&1 || \
+	    (tail -20 $(SOLVER_BUILD)/sta_routed_$*.log; false)
+	tail -1 $(SOLVER_BUILD)/sta_routed_$*.log
 
 solver-test:
 	@echo "solver: reference model"
