@@ -99,14 +99,18 @@ solver-test:
 	iverilog -g2012 -o $(SOLVER_BUILD)/solver_tb tests/solver/solver_tb.sv $(SOLVER_RTL)
 	vvp -n $(SOLVER_BUILD)/solver_tb
 
-# Run the same testbench on the synthesized netlist, en checks only
+# Run the same testbench on the synthesized and the routed netlist, en checks only
 SOLVER_CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-solver-gate-test: $(SOLVER_BUILD)/solver_synth.v
-	@echo "solver: Icarus testbench on the netlist"
+solver-gate-test: $(SOLVER_BUILD)/solver_synth.v $(SOLVER_FLOW)/flow.done
+	@echo "solver: Icarus testbench on the synthesized netlist"
 	iverilog -g2012 -DGATE_LEVEL -o $(SOLVER_BUILD)/solver_gate_tb tests/solver/solver_tb.sv $< \
 	    $(SOLVER_CELL_MODELS)/sg13g2_stdcell.v $(SOLVER_CELL_MODELS)/sg13g2_udp.v
 	vvp -n $(SOLVER_BUILD)/solver_gate_tb
+	@echo "solver: Icarus testbench on the routed netlist"
+	iverilog -g2012 -DGATE_LEVEL -o $(SOLVER_BUILD)/solver_routed_tb tests/solver/solver_tb.sv $(SOLVER_RESULTS)/6_final.v \
+	    $(SOLVER_CELL_MODELS)/sg13g2_stdcell.v $(SOLVER_CELL_MODELS)/sg13g2_udp.v
+	vvp -n $(SOLVER_BUILD)/solver_routed_tb
 
 # Run the bit-order deck at the three supplies with $ROOT written out
 solver-cosim-check: $(SOLVER_BUILD)/solver_cosim.so $(foreach corner,$(SOLVER_CORNERS),$(SOLVER_BUILD)/delays_$(corner).inc)

@@ -150,6 +150,14 @@ module solver (
         round_carry = 11'(sum_e[9:0]) + 11'(carry_e[9:0]) > 11'd1023;
     end
 
+    // With q = 4 the request is k[n-1] less the b and alpha terms, so when both are zero
+    // k and en keep their values. This is known well before clk_cmp.
+    logic quiet;
+
+    always_comb
+        quiet = (!(b_positive || b_negative) || b_magnitude == '0)
+              && 14'(sum_e[23:10] + carry_e[23:10] + 14'(round_carry)) == '0;
+
     // Base k[n-1] - b - alpha term in carry-save form. The alpha term is
     // sum_e[23:10] + carry_e[23:10] + round_carry, so its negation is the two
     // complements plus 1 + !round_carry, and both bits go into free carry positions.
@@ -242,7 +250,7 @@ module solver (
     logic [8:1]  at_least;
     logic [10:0] k_next;
     logic        clamp_next;
-    logic        en_load;
+    logic        hold;
     logic [63:0] en_next;
 
     solver_select select (
@@ -250,11 +258,11 @@ module solver (
         .candidate  (candidate),
         .clamped    (candidate_clamped),
         .code       (candidate_code),
-        .k_last     (k_q),
+        .quiet      (quiet),
         .at_least   (at_least),
         .k          (k_next),
         .clamp      (clamp_next),
-        .en_load    (en_load),
+        .hold       (hold),
         .en         (en_next)
     );
 
@@ -290,7 +298,6 @@ module solver (
     // first cycle of a new mode or ld_en, which runs with the history cleared.
     always_ff @(posedge clk_upd or negedge rst_n) begin
         if (!rst_n) begin
-            k_q             <= '0;
             clamped_q       <= 1'b0;
             starting_q      <= 1'b1;
             at_least_last_q <= 8'h0f;
@@ -299,7 +306,6 @@ module solver (
             ld_q            <= 1'b0;
             mode_changed_q  <= 1'b0;
         end else begin
-            k_q             <= k_next;
             clamped_q       <= clamp_next;
             starting_q      <= starting_q & !at_least[4];
             at_least_last_q <= at_least;
@@ -310,12 +316,15 @@ module solver (
         end
     end
 
-    // Header enables
+    // k and the header enables, which hold in a quiet cycle with four comparators above threshold
     always_ff @(posedge clk_upd or negedge rst_n) begin
-        if (!rst_n)
-            en <= '0;
-        else if (en_load)
-            en <= en_next;
+        if (!rst_n) begin
+            k_q <= '0;
+            en  <= '0;
+        end else if (!hold) begin
+            k_q <= k_next;
+            en  <= en_next;
+        end
     end
 
     // History
@@ -371,15 +380,14 @@ module solver_select (
     input  logic [8:0][10:0] candidate,
     input  logic [8:0]       clamped,
     input  logic [8:0][63:0] code,
-    input  logic [10:0]      k_last,
+    input  logic             quiet,
     output logic [8:1]       at_least,
     output logic [10:0]      k,
     output logic             clamp,
-    output logic             en_load,
+    output logic             hold,
     output logic [63:0]      en
 );
 
-    logic [8:0] moves;
     logic [4:0] low_at_least;
     logic [4:0] high_at_least;
     logic [8:0] count_is;
@@ -409,26 +417,19 @@ module solver_select (
         end
     end
 
-    // en is the thermometer code of k's integer part, so it changes only when that moves.
-    // Each candidate is compared ahead of the select, which keeps the compare off the path from clk_cmp.
-    always_comb
-        for (int q = 0; q < 9; q++)
-            moves[q] = candidate[q] >> 4 != k_last >> 4;
-
-    // Pick k, its clamp flag and whether en moves by the one-hot count
+    // Pick k and its clamp flag by the one-hot count
     always_comb begin
         count_is[0] = !at_least[1];
         for (int q = 1; q < 8; q++)
             count_is[q] = at_least[q] & !at_least[q + 1];
         count_is[8] = at_least[8];
-        k       = '0;
-        clamp   = 1'b0;
-        en_load = 1'b0;
+        k     = '0;
+        clamp = 1'b0;
         for (int q = 0; q < 9; q++) begin
-            k       = k | ({11{count_is[q]}} & candidate[q]);
-            clamp   = clamp | (count_is[q] & clamped[q]);
-            en_load = en_load | (count_is[q] & moves[q]);
+            k     = k | ({11{count_is[q]}} & candidate[q]);
+            clamp = clamp | (count_is[q] & clamped[q]);
         end
+        hold = quiet & count_is[4];
     end
 
     // The codes never rise with the count, because the table falls with it,
