@@ -15,10 +15,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"error|simulation interrupted|no simulations run|timestep too small|failed to load|cannot open", re.I)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I | re.M)
 PERIOD_S = {1: 10e-9, 0: 40e-9}
-# Cycles to settle and to average over, by mode; economy cycles are four times longer
+# Cycles to settle and to average over, by mode; economy cycles are four times longer.
+# The solver replays the whole averaged window, because at no load the loop takes a
+# correction only every twenty or so cycles and a shorter replay over- or undercounts it.
 SETTLE_CYCLES = {1: 20, 0: 8}
 MEASURE_CYCLES = {1: 20, 0: 12}
-REPLAY_CYCLES = 10
 EN_LOAD_F = 17e-15
 VREF_V = 0.9
 LIBERTY = {
@@ -27,6 +28,7 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 SOLVER_INPUTS = ["clk_cmp", "clk_upd"] + [f"comp{i}" for i in range(8)]
+ROUTED = ROOT / "build" / "solver" / "flow" / "results" / "ihp-sg13g2" / "solver" / "base"
 
 
 class QuiescentError(Exception):
@@ -108,7 +110,7 @@ def analog_deck(header, leaves, fast_mode, period):
     en = " ".join(f"en{i}" for i in range(64))
     start = SETTLE_CYCLES[fast_mode] * period
     stop = (SETTLE_CYCLES[fast_mode] + MEASURE_CYCLES[fast_mode]) * period
-    replay = stop - REPLAY_CYCLES * period
+    replay = stop - MEASURE_CYCLES[fast_mode] * period
     width = period / 2 - 80e-12
     saves = " ".join(f"v({node})" for node in SOLVER_INPUTS)
     return "\n".join([
@@ -179,10 +181,10 @@ def logic_edges(time, wave, vdd):
 
 
 def replay_bench(traces, words, fast_mode, period, vdd):
-    """Icarus bench that holds reset over one cycle, then dumps ten replayed cycles."""
+    """Icarus bench that holds reset over one cycle, then dumps the replayed window."""
     time = traces["time"]
     stop = float(time[-1])
-    start = stop - REPLAY_CYCLES * period
+    start = stop - MEASURE_CYCLES[fast_mode] * period
     first = start - period
     keep = time >= first
     shifted = time[keep] - first
@@ -229,7 +231,7 @@ def replay_bench(traces, words, fast_mode, period, vdd):
         f"        #{round(period * 1e12)};",
         '        $dumpfile("solver.vcd");',
         "        $dumpvars(0, dut);",
-        f"        #{round(REPLAY_CYCLES * period * 1e12)};",
+        f"        #{round(MEASURE_CYCLES[fast_mode] * period * 1e12)};",
         "        $dumpall;",
         '        $display("replay: %0d ps simulated, en %h", $time, en);',
         "        $finish;",
@@ -314,11 +316,16 @@ def solver_liberty(traces, corner, fast_mode, period, out):
     words = gain_words(vdd, VREF_V)
     (out / "replay.v").write_text(replay_bench(traces, words, fast_mode, period, vdd))
 
-    # Simulate the netlist with the kit's cell models
+    # Simulate the routed netlist, with its clock tree and hold buffers, on the kit's cell models
+    netlist = ROUTED / "6_final.v"
+    spef = ROUTED / "6_final.spef"
+    for path in (netlist, spef):
+        if not path.is_file():
+            raise QuiescentError(f"{path} is missing; make build runs the flow that writes it")
     vcd = out / "solver.vcd"
     vcd.unlink(missing_ok=True)
     models = kit_cells().parents[1] / "verilog"
-    command(["iverilog", "-g2012", "-o", "replay.vvp", "replay.v", str(ROOT / "build/solver/solver_synth.v"),
+    command(["iverilog", "-g2012", "-o", "replay.vvp", "replay.v", str(netlist),
              str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")], out, "iverilog")
     log = command(["vvp", "-n", "replay.vvp"], out, "vvp")
     if "replay:" not in log or not vcd.is_file() or vcd.stat().st_size == 0:
@@ -331,18 +338,22 @@ def solver_liberty(traces, corner, fast_mode, period, out):
     if changed == 0:
         raise QuiescentError(f"no default internal_power group found in {LIBERTY[corner]}")
     env = dict(os.environ, LIBERTY=str(liberty), VDD=f"{vdd:g}", VCD=str(vcd), PERIOD_NS=f"{period * 1e9:g}",
-               EN_LOAD_PF=f"{EN_LOAD_F * 1e12:g}")
+               EN_LOAD_PF=f"{EN_LOAD_F * 1e12:g}", NETLIST=str(netlist), SPEF=str(spef))
     log = command(["sta", "-no_init", "-exit", str(ROOT / "flow" / "power.tcl")], out, "power", env)
     figures = parse_figures(log)
-    for name in ("cell_power_w", "input_power_w"):
+    for name in ("cell_power_w", "input_power_w", "clk_upd_load_pf", "clk_cmp_load_pf"):
         if name not in figures:
             raise QuiescentError(f"power.tcl printed no {name}; see {out / 'power.log'}")
     annotated = re.search(r"Annotated (\d+) pin activities", log)
     if not annotated or int(annotated.group(1)) == 0:
         raise QuiescentError(f"the VCD annotated no pin of the netlist; see {out / 'power.log'}")
+    if not re.search(r"^\s*unannotated\s+0\s*$", log, re.M):
+        raise QuiescentError(f"the VCD left pins of the netlist unannotated; see {out / 'power.log'}")
     return {
         "cell_ua": figures["cell_power_w"] / vdd * 1e6,
         "input_ua": figures["input_power_w"] / vdd * 1e6,
+        "clk_upd_load_pf": figures["clk_upd_load_pf"],
+        "clk_cmp_load_pf": figures["clk_cmp_load_pf"],
     }
 
 
@@ -375,6 +386,8 @@ def main(argv=None):
     print(f"iq_solver_cells_liberty_ua = {solver['cell_ua']:.4g}")
     print(f"iq_solver_inputs_liberty_ua = {solver['input_ua']:.4g}")
     print(f"iq_solver_liberty_ua = {solver_ua:.4g}")
+    print(f"solver_clk_upd_load_pf = {solver['clk_upd_load_pf']:.4g}")
+    print(f"solver_clk_cmp_load_pf = {solver['clk_cmp_load_pf']:.4g}")
     print(f"iq_ma = {total_ma:.4g}")
     return 0
 
