@@ -15,9 +15,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
-# A compact block keeps the wires, their switching power and the clock tree's latency down
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.68
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.62
 export MAKE_TRACKS      = $(SOLVER_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL    = $(SOLVER_ROOT)/flow/fastroute.tcl
 
