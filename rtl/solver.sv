@@ -150,13 +150,6 @@ module solver (
         round_carry = 11'(sum_e[9:0]) + 11'(carry_e[9:0]) > 11'd1023;
     end
 
-    // With q = 4 the request is k[n-1] less the b and alpha terms, so when both are zero
-    // k and en keep their values. This is known well before clk_cmp.
-    logic quiet;
-
-    always_comb
-        quiet = (!(b_positive || b_negative) || b_magnitude == '0)
-              && 14'(sum_e[23:10] + carry_e[23:10] + 14'(round_carry)) == '0;
 
     // Base k[n-1] - b - alpha term in carry-save form. The alpha term is
     // sum_e[23:10] + carry_e[23:10] + round_carry, so its negation is the two
@@ -244,6 +237,20 @@ module solver (
             history_d = (19'(k_q) << 8) + (19'(k_q) << 6) + (19'(k_q) << 4) + (19'(k_q) << 2) + 19'(k_q);
         else
             history_d = (19'(k_q) << 5) + (19'(k_q) << 4) + (19'(k_q) << 2) + (19'(k_q) << 1);
+    end
+
+    // With q = 4 the request is k[n-1] less the b and alpha terms, so when both are zero k and
+    // en keep their values. The alpha term rounds to zero when k[n-1] w - k[n-2] w lies in
+    // [-512, 511]. That difference is taken from history_d rather than from the carry-save tree,
+    // which keeps the test off the history path, and history_d has this cycle's weight only
+    // while the mode holds, so a change of mode is never quiet.
+    logic signed [19:0] alpha_difference;
+    logic               quiet;
+
+    always_comb begin
+        alpha_difference = $signed({1'b0, history_d}) - $signed({1'b0, history_q});
+        quiet = (!(b_positive || b_negative) || b_magnitude == '0)
+              && (!alpha_on || (fast == mode_q && alpha_difference >= -20'sd512 && alpha_difference <= 20'sd511));
     end
 
     // Timed path from clk_cmp, kept apart so that synthesis can map it for speed
