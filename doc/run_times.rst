@@ -49,3 +49,15 @@ The runs were:
 The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
 (18.7 minutes) of wall time on the 8-core machine, within the architecture's aim of 30
 minutes. It ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS`` for the bank.
+
+The solver's place and route
+----------------------------
+
+``make build`` now runs the stock OpenROAD flow on the solver (``make flow``) before the
+routed STA that gives the co-simulation its en delays. On three cores the flow took 747 to 955 s
+in four runs of ``flow/flow.sh``, of which detailed routing took about ten minutes
+and the flow's KLayout DRC 43 s. It runs once a build, ahead of the sign-off, so on three cores a
+CI run would grow by about 14 minutes, to about 33 minutes from the 18.7 above, over the
+architecture's aim of 30 minutes. ``.ci/run`` therefore gives the flow every core of the
+machine (``NUM_CORES``). The flow has not been timed on eight cores here. The flow's own make does not follow a change of its configuration, so
+``flow/flow.sh`` clears its folders and starts from the netlist each time.

@@ -169,54 +169,131 @@ The history arithmetic is carried in carry-save form to keep one carry chain per
 candidate. k[n-2] w is registered a cycle ahead (``history_q``, with the weight
 of the pins' mode), the product k[n-1] w - k[n-2] w + 512 is a tree of full
 adders whose rounding carry comes from its ten fraction bits, and the base
-k[n-1] - b - α term is never resolved.
+k[n-1] - b - α term is never resolved. The history is cleared in the first cycle of a
+new mode or ld_en (``mode_changed_q``, set a cycle ahead) and during the soft start.
 
-==================  ========  ===================================================
-Register            Clock     Contents
-==================  ========  ===================================================
-comp_q              clk_cmp   comparator word of this cycle
-k_q                 clk_upd   k[n-1] (applied value)
-history_q           clk_upd   k[n-2] times the alpha weight of the coming cycle
-clamped_q           clk_upd   last request was below 0
-starting_q          clk_upd   soft start still running
-at_least_last_q     clk_upd   sorted comparator word of the last cycle
-mode_q, ld_q        clk_upd   mode of the coming cycle, and the mode before it
-level_q             clk_upd   level table T_j of the coming cycle
-b_level_q           clk_upd   b shares B_j
-b_limit_q           clk_upd   lesser of B_j and k[n-2], used after a clamp at 0
-en                  clk_upd   thermometer code of k
-==================  ========  ===================================================
+===================  ========  ==========  ===================================================
+Register             Clock     Loaded      Contents
+===================  ========  ==========  ===================================================
+comp_q               clk_cmp   every edge  comparator word of this cycle
+clamped_q            clk_upd   every edge  last request was below 0
+starting_q           clk_upd   every edge  soft start still running
+at_least_last_q      clk_upd   every edge  sorted comparator word of the last cycle
+mode_q, ld_q         clk_upd   every edge  mode of the coming cycle
+mode_changed_q       clk_upd   every edge  the coming cycle is the first of a new mode or ld_en
+b_pending_q          clk_upd   every edge  the b shares follow a new level table
+k_q, en              clk_upd   gated       k[n-1] (applied value) and its thermometer code
+history_q            clk_upd   gated       k[n-2] times the alpha weight of the coming cycle
+level_q, gain_word_q clk_upd   gated       level table T_j of the coming cycle, and the word it came from
+b_level_q            clk_upd   gated       b shares B_j
+b_limit_q            clk_upd   gated       lesser of B_j and k[n-2], used after a clamp at 0
+===================  ========  ==========  ===================================================
+
+Registers that hold their value between changes of the words, the mode or k are written with
+an enable, and synthesis gates their clocks with the kit's sg13g2_lgcp_1 (``clockgate`` in
+``flow/synth.tcl``), one gate for each group below. No enable changes the function: each is
+false only in a cycle in which the group would load the value it already holds.
+
+=====================  =====  ===========================================================
+Gated group            Flops  Loaded unless
+=====================  =====  ===========================================================
+k_q, en                75     q = 4 in a quiet cycle (below)
+level_q, gain_word_q   49     the selected gain word, fast and ld_en match the stored ones
+b_level_q              42     neither this cycle nor the last loaded the level table
+b_limit_q              42     every clamp limit keeps its value
+history_q              19     k[n-1] w keeps its value
+=====================  =====  ===========================================================
+
+With q = 4 the request is k[n-1] less the b and α_s terms. A cycle is quiet when both are
+zero: the b term is off or its magnitude is 0, and the α_s term is off or k[n-1] w - k[n-2] w
+lies in [-512, 511], which rounds to 0. That difference is taken from ``history_d`` and
+``history_q`` rather than from the carry-save tree, so the test stays off the history path,
+and a change of mode is never quiet because ``history_d`` carries the pins' weight. Only
+the count (``hold`` in ``solver_select``) lies between clk_cmp and this gate. At no load the
+loop sits in the dead zone with k at rest for most cycles, so k, en and their part of the
+tree are then idle. The header enables were first gated on a change of k's integer part,
+picked from all nine candidates, but that enable ends the history path and missed setup in
+the flow (Solver clock-gate and history timing).
 
 ``flow/synth.tcl`` reads the source with ``--keep-hierarchy``, builds sums as
 carry-save trees with Sklansky carry chains, and runs abc with buffering and
 sizing against the en load. ``solver_select`` is mapped with a 300 ps target and
 the rest with 3 ns, because abc applies one target to every path of a module.
-The netlist is flattened afterwards and has 4,871 cells.
+Then ``clockgate`` puts an sg13g2_lgcp_1 ahead of every group of at least four
+registers that share an enable. The netlist is flattened afterwards.
 
-``flow/sta.tcl`` times the netlist at the kit's slow, typical and fast Liberty
-corners with a 5 % derate. The clocks have the fast-mode period of 10 ns, and
-clk_upd follows clk_cmp by the window that ``benches/delay_line.sp`` measures at
-the same corner. Each en drives 8 fF (the header driver input and its wire).
-The run writes ``build/solver/timing_CORNER.rpt`` with the setup and hold slack
-of each path group, and ``build/solver/delays_CORNER.inc`` with the clk_upd to
-en delay.
+``flow/sta.tcl`` times a netlist at the kit's slow, typical and fast Liberty
+corners with a 5 % derate, early and late, on cells and wires. The clocks have the
+fast-mode period of 10 ns, and clk_upd follows clk_cmp by the window that
+``benches/delay_line.sp`` measures at the same corner. Each en drives 8 fF (the header
+driver input and its wire). The synthesized netlist is timed with ideal clocks
+(``build/solver/timing_synth_CORNER.rpt``). The routed netlist is timed with its clock
+tree, its SPEF and propagated clocks (``build/solver/timing_routed_CORNER.rpt``), and that
+run writes ``build/solver/delays_CORNER.inc`` with the clk_upd to en delay for the
+co-simulation. Once the tree is built the input delays count from the clocks' mean arrival
+at the registers (``at_mean_arrival`` of the sign-off's SDC helper), because the analog side
+delivers comp and the mode pins against the clock at the registers, while en counts from
+the clk_upd pin, so that its delay includes the tree.
 
-The pre-layout results below come from ``make build/solver/delays_typ.inc
-build/solver/delays_slow.inc build/solver/delays_fast.inc`` on this source, with the
-windows of the delay_line runs at each corner.
+The figures below come from ``make build`` on this source, with the windows of the
+delay_line runs at each corner. Every slack is the worst over all path groups, including
+the clock gates' setup and hold.
 
-=======  =======================  ===========  =============  ==========  ==========
-Corner   clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
-=======  =======================  ===========  =============  ==========  ==========
-typ      1.212, 3.210             0.563 ns     3.748 ns       0.043 ns    0.226 ns
-slow     1.585, 3.985             0.153 ns     0.275 ns       0.058 ns    0.335 ns
-fast     0.987, 2.861             0.922 ns     5.833 ns       0.028 ns    0.157 ns
-=======  =======================  ===========  =============  ==========  ==========
+==============  =======================  ===========  =============  ==========  ==========
+Netlist, corner clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
+==============  =======================  ===========  =============  ==========  ==========
+pre-layout typ  1.212, 3.210             0.535 ns     4.058 ns       0.043 ns    0.226 ns
+pre-layout slow 1.585, 3.985             0.103 ns     0.791 ns       0.058 ns    0.335 ns
+pre-layout fast 0.987, 2.861             0.900 ns     6.004 ns       0.028 ns    0.157 ns
+routed typ      1.212, 3.210             0.582 ns     3.886 ns       0.132 ns    0.951 ns
+routed slow     1.585, 3.985             0.136 ns     0.340 ns       0.188 ns    1.493 ns
+routed fast     0.987, 2.861             0.929 ns     5.965 ns       0.090 ns    0.633 ns
+==============  =======================  ===========  =============  ==========  ==========
 
-The least hold slack is on the input ports (comp at clk_cmp, the mode pins at
-clk_upd), which have no input delay. The solve path starts at comp_q and runs
-through the count, the select and the decode into en and k_q. The history path has
-0.28 ns to spare at slow, and a longer cycle than 10 ns only helps it.
+The least hold slack is on the input ports (comp at clk_cmp, the mode pins at clk_upd). The
+solve path starts at comp_q and runs through the count and the select into en and k_q, and
+through the count into the k and en gate. The history path starts at the registers loaded at
+clk_upd and runs through the tables, the carry-save trees and the nine candidates into the
+select. It has the least margin at slow, and a longer cycle than 10 ns only helps it. The
+routed en delay holds the clock tree, 1.0 ns at slow, and the update delay grows with it
+(Update delay with the routed solver).
+
+Layout
+------
+
+``make flow`` (part of ``make build``) runs ``flow/flow.sh``, which takes the kit's stock
+OpenROAD flow from the synthesized netlist (``SYNTH_NETLIST_FILES``) through routing, the
+final SPEF and the flow's KLayout DRC, in ``build/solver/flow``. ``flow/config.mk`` holds the
+settings below. The flow repairs timing at the slow and fast corners in one session, with
+the slow corner's delay-line window, which binds, in ``flow/flow.sdc``. Each corner is then
+timed on its own window by ``flow/sta.tcl``.
+
+=========================  =====================================================================
+Setting                    Value and reason
+=========================  =====================================================================
+CORNERS                    slow and fast, with the kit's slow and fast Liberty
+CORE_UTILIZATION           45 %, place density 0.62; 55 % failed global routing with congestion
+CTS_CLUSTER_SIZE           8, the Liberty fanout limit, which binds the clock tree too
+CTS_BUF_DISTANCE           200 um
+CTS_BUF_LIST               sg13g2_buf_2 and sg13g2_buf_4 (Solver clock tree power)
+SKIP_CTS_REPAIR_TIMING     1, with ``flow/post_cts.tcl`` reading the SDC again once the tree exists
+HOLD_SLACK_MARGIN          0.05 ns (setup 0.02 ns)
+MAKE_TRACKS, FASTROUTE     tracks at 0.48 um by 0.42 um on Metal1 to Metal5, layer adjustment 0.3
+FILL_CELLS                 decaps and fill cells, placed ahead of detailed routing
+USE_FILL                   1, the flow's metal fill
+OR_SEED                    7
+NUM_CORES                  3 (``NUM_CORES`` in the environment overrides it)
+=========================  =====================================================================
+
+The routed solver of ``make flow`` has 5,772 cells (249 registers, 5 clock gates, 64
+sg13g2_buf_4 in the clock trees) in 66,725 um2 of cells on a 400.8 um square die (50 %).
+The solver_flow bench (``signoff sim signoff/ldo.toml solver_flow``) gave 0 routing, antenna
+and DRC violations, a worst setup slack of 0.136 ns and hold slack of 0.090 ns over the slow
+and fast corners with the 5 % derate. The flow's KLayout deck also reports 10 violations of
+the global density rules (Activ and Metal1 to Metal5 density, filler coverage of 800 um
+windows), which hold over the whole chip and which a 400 um block cannot meet alone. The
+bench prints them as density_violations and leaves them out of violations. The flow took
+747 s on three cores.
 
 Co-simulation
 -------------
@@ -388,13 +465,16 @@ model. ``tests/test_model.py`` checks the model on cases with known answers.
 Building
 --------
 
-============================================  ==========================================
-Target                                        Contents
-============================================  ==========================================
-build/solver/solver_cosim.so                  Verilator model for d_cosim
-build/solver/solver_synth.v                   netlist of sg13g2_stdcell cells
-build/solver/solver_synth.spice               the same as a SPICE subcircuit (ports, vin, vss)
-build/solver/delays_CORNER.inc                clk_upd to en delay, with timing_CORNER.rpt
-============================================  ==========================================
+================================================  ================================================
+Target                                            Contents
+================================================  ================================================
+build/solver/solver_cosim.so                      Verilator model for d_cosim
+build/solver/solver_synth.v                       netlist of sg13g2_stdcell cells
+build/solver/solver_synth.spice                   the same as a SPICE subcircuit (ports, vin, vss)
+build/solver/timing_synth_CORNER.rpt              pre-layout STA
+build/solver/flow/flow.done                       the flow's run (``make flow``), results under flow/results
+build/solver/delays_CORNER.inc                    clk_upd to en delay, with timing_routed_CORNER.rpt
+================================================  ================================================
 
-The delay targets need ``build/delay_line/CORNER/figures.json``.
+The timing targets need ``build/delay_line/CORNER/figures.json``. ``make solver-gate-test``
+runs the Icarus testbench on the synthesized and on the routed netlist.

@@ -17,14 +17,18 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.62
+export IO_CONSTRAINTS   = $(SOLVER_ROOT)/flow/io.tcl
+
+# Buffer the inputs only. An output buffer adds 0.2 ns at slow to the update, and each en
+# register drives its own pin.
+export BUFFER_PORTS_ARGS = -inputs
 export MAKE_TRACKS      = $(SOLVER_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL    = $(SOLVER_ROOT)/flow/fastroute.tcl
 
-# Decap cells placed after routing break rule M1.b, so the gaps are filled ahead of detailed
-# routing. The decaps also bring Activ up to the global density rule, and metal fill the metals.
-export FILL_CELLS          = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
-export PRE_DETAIL_ROUTE_TCL = $(SOLVER_ROOT)/flow/fill_cells.tcl
-export USE_FILL            = 1
+# Decap cells placed after routing break rule M1.b, so the gaps take fill cells only. They are
+# placed after routing, because the router's antenna repair needs free sites for its diodes.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL   = 1
 
 # Liberty's fanout limit of 8 binds the clock tree as well. Small buffers keep the tree's
 # power down, because its default of sg13g2_buf_16 drew most of the solver's current.

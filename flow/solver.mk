@@ -11,7 +11,7 @@ SOLVER_SUPPLY_fast := 1.32
 SOLVER_FLOW    := $(SOLVER_BUILD)/flow
 SOLVER_RESULTS := $(SOLVER_FLOW)/results/ihp-sg13g2/solver/base
 SOLVER_FLOW_FILES := flow/flow.sh flow/config.mk flow/flow.sdc flow/solver.sdc flow/post_cts.tcl \
-                     flow/tracks.tcl flow/fastroute.tcl flow/fill_cells.tcl
+                     flow/tracks.tcl flow/fastroute.tcl flow/io.tcl
 
 .PHONY: solver solver-test solver-gate-test solver-cosim-check flow
 

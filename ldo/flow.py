@@ -107,7 +107,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the solver's flow figures from the routed results.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
-    out = Path(args.out or ROOT / "build" / "solver" / "flow_figures")
+    out = Path(args.out or ROOT / "build" / "solver" / "flow_figures").resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
         for name in ("6_final.odb", "6_final.v", "6_final.spef", "6_final.gds"):

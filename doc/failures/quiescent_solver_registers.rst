@@ -22,8 +22,24 @@ larger input and dummy devices.
 Fix
 ---
 
-Not made yet. The tables change only with the words and the mode, so they can be loaded
-only then, and the clamp limits can be formed where they are used if the history path keeps
-its setup slack (0.28 ns at slow). The solver's share is to be measured on the routed
-netlist with its clock tree (finding R19), where clock gating and the flow's own clock
-buffering also count.
+The solver's share is now measured on the routed netlist of the stock flow, with its clock
+tree, its hold and repair buffers and the SPEF of its wires, and the en outputs load the
+header drivers' inputs (17 fF). The replay covers the whole window over which the analog
+share is averaged (20 cycles in fast mode, 12 in economy mode), because at no load the loop
+takes a correction only about every 24 cycles (two in the 40 simulated cycles),
+so a 10-cycle replay counted one correction's switching twice. The clock inputs are loaded
+with the routed tree root's net at the analog top level (59 fF on clk_upd, 9 fF on clk_cmp)
+instead of being charged to the solver.
+
+Each step below is ``signoff sim signoff/ldo.toml quiescent --corner typ --at fast_mode=1``
+(and ``fast_mode=0``) on the routed solver of that step.
+
+1. The tables, the clamp limits and the history were loaded only when their next value
+   differed, on gated clocks, and the first routed run drew about 2.0 mW in the solver
+   because the clock tree was built of sg13g2_buf_16 (Solver clock tree power).
+2. With the tree of sg13g2_buf_2 and sg13g2_buf_4: iq_fast 1.014 mA (solver 713.7 µA,
+   analog 299.9 µA) and iq_eco 0.257 mA (solver 129.2 µA, analog 128.2 µA). OpenSTA put
+   295 µW in the registers, 310 µW in the logic and 252 µW in the clock tree.
+3. k and en hold on a gated clock in quiet dead-zone cycles (solver note, Timing).
+   With the flow's last settings: iq_fast 0.857 mA (solver 556.9 µA, analog 300.3 µA)
+   and iq_eco 0.224 mA (solver 95.3 µA, analog 128.3 µA).

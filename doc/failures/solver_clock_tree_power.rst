@@ -1,0 +1,22 @@
+Solver clock tree power
+=======================
+
+What failed
+-----------
+
+The first pass of the solver through the flow drew about 2.0 mW in the quiescent replay at
+typical in fast mode, twice the pre-layout estimate. OpenSTA put 996 µW of it in the clock
+network alone.
+
+Cause
+-----
+
+With no buffer list, the flow's clock tree synthesis built every tree of sg13g2_buf_16
+(74 tree buffers and 7 delay buffers for about 160 sinks), and each of them drew about 20 µW
+at 100 MHz.
+
+Fix
+---
+
+``CTS_BUF_LIST`` in ``flow/config.mk`` limits the tree to sg13g2_buf_2 and sg13g2_buf_4.
+The figures of the tree that the flow now builds are in the solver note (Layout).

@@ -57,8 +57,8 @@ exists yet beyond the sampled-loop calculation. Each figure names the run that m
 | mean_error, 0.1 to 4.5 mA, vref 0.8 V to top | at most 15 mV | 5.5 worst | 10.5 worst | 3.6 worst | schematic | B |
 | comparator_offset, sigma of 30 samples | at most 5 mV | 3.93 | | | extracted | C |
 | comparator_offset, sigma of 30 samples | at most 5 mV | 4.03 | | | schematic | B |
-| iq_fast, no load | at most 1 mA | 1.214 | | | schematic plus Liberty estimate of the solver, **missed** | B |
-| iq_eco, no load | at most 0.3 mA | 0.285 | | | schematic plus Liberty estimate of the solver | B |
+| iq_fast, no load | at most 1 mA | 0.857 | | | schematic plus Liberty estimate of the routed solver | D |
+| iq_eco, no load | at most 0.3 mA | 0.224 | | | schematic plus Liberty estimate of the routed solver | D |
 | solver_bench, failures | 0 | 0 | | | RTL in Icarus | B |
 | solver_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | B |
 | startup_overshoot (own row) | at most 60 mV | 35.4 | 14.9 | 53.5 | schematic | B |
@@ -67,9 +67,9 @@ exists yet beyond the sampled-loop calculation. Each figure names the run that m
 | mode_change_settle_fast (own row) | at most 6 cycles | 0 | 0 | 7 | schematic, **missed** | B |
 | update_clock_slow_cold (own row), clk_upd at ss and 1.08 V | at most 5 ns | | 4.79 at -40 C | | schematic | B |
 | model_droop and the stretch rows | | not built | | | model | |
-| flow rows | | not built | | | layout | |
+| flow rows: violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 0.136 ns, 0.090 ns, 5 % | | | routed solver, slow and fast | D |
 
-Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
+Run D is `signoff sim signoff/ldo.toml quiescent --corner typ --at fast_mode=1` (and `=0`) and `signoff sim signoff/ldo.toml solver_flow` on the routed solver of `make build`. With the routed solver's en delays, step_fast gave 72.2 mV and 7 cycles at typ and 65.3 mV, 8 cycles and an update delay of 6.02 ns at slow (`signoff sim signoff/ldo.toml step_fast --corner typ` and `--corner slow`), so update_delay is now pending. Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
 on a fresh clone of that commit, with an empty HOME, gave the same figures, ended
 `SIGNOFF OPEN` for the regulator and `SIGNOFF PASS` for the bank, and took 1,119 s of wall
 time on 8 cores. Run C is `signoff run signoff/comparator_bank.toml -j 6` on the
@@ -153,9 +153,9 @@ signoff sim signoff/ldo.toml step_fast --corner typ
 | `ip/` | one hand-written SPICE subcircuit a block |
 | `rtl/` | the solver and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice decks, the co-simulation include and the generated G_S words |
-| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `logic` (solver bench commands) |
+| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `logic` (solver bench commands), `flow` (the solver_flow bench's figures) |
 | `layout/` | the KLayout script that draws the comparator bank from the kit's PCells |
-| `flow/` | synthesis, pre-layout STA, the delay-line windows from `signoff sim`, the solver's power from a replay (`power.tcl`) and the shim build for the co-simulation library |
+| `flow/` | synthesis, the stock OpenROAD flow's script and settings (`flow.sh`, `config.mk`, `flow.sdc`), pre-layout and routed STA, the delay-line windows from `signoff sim`, the solver's power from a replay of the routed netlist (`power.tcl`) and the shim build for the co-simulation library |
 | `tests/` | pytest and the Icarus solver testbench; `tests/cases` holds inputs written here |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, solver, start-up, mode-change and crossing notes, run times, design-failure notes and plots |
@@ -163,8 +163,8 @@ signoff sim signoff/ldo.toml step_fast --corner typ
 ## Tools and packages
 
 The build uses ngspice 45 with XSPICE d_cosim, Verilator through ngspice's vlnggen, Yosys
-with read_slang, OpenSTA, Icarus Verilog and the Python of `$PYTHON_EXE` with its KLayout
-module, all on the machine, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages come from PyPI into `.venv` (`requirements.txt`). Raw
+with read_slang, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
+Icarus Verilog and the Python of `$PYTHON_EXE` with its KLayout module, all on the machine, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages come from PyPI into `.venv` (`requirements.txt`). Raw
 files are read with spicelib, which reads ngspice's binary raw format directly. vlnggen's
 own shim sets and reads port bits with a 32-bit shift, which breaks ports wider than 32
 bits, so the build compiles a copy with 64-bit shifts (see
