@@ -57,3 +57,15 @@ minutes. It ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS`` for th
 That clone had no model bench. The model bench adds three runs of about 8.5 minutes to the
 spec check, and its planted fault (delay_line_outputs_swapped) reruns it at every corner,
 which adds three more to the fault check. No CI run has been made with them yet.
+
+The solver's place and route
+----------------------------
+
+``make build`` now runs the stock OpenROAD flow on the solver (``make flow``) before the
+routed STA that gives the co-simulation its en delays. On three cores the flow took 747 to 955 s
+in four runs of ``flow/flow.sh``, of which detailed routing took about ten minutes
+and the flow's KLayout DRC 43 s. It runs once a build, ahead of the sign-off, so on three cores a
+CI run would grow by about 14 minutes, to about 33 minutes from the 18.7 above, over the
+architecture's aim of 30 minutes. ``.ci/run`` therefore gives the flow every core of the
+machine (``NUM_CORES``). The flow has not been timed on eight cores here. The flow's own make does not follow a change of its configuration, so
+``flow/flow.sh`` clears its folders and starts from the netlist each time.

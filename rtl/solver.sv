@@ -50,8 +50,7 @@ module solver (
     logic [8:1]  at_least_last_q;
     logic        mode_q;
     logic        ld_q;
-    logic        mode_last_q;
-    logic        ld_last_q;
+    logic        mode_changed_q;
     logic [11:0] level_q [4];
     logic [11:0] b_level_q [4];
     logic [11:0] b_limit_q [4];
@@ -101,7 +100,7 @@ module solver (
             level_last = level_last | ({12{level_pick[j]}} & (clamped_q ? b_limit_q[j] : b_level_q[j]));
         b_magnitude = 14'(level_last);
 
-        history_clear = mode_q != mode_last_q || ld_q != ld_last_q || starting_q;
+        history_clear = mode_changed_q || starting_q;
         b_positive    = !history_clear && !at_least_last_q[4];
         b_negative    = !history_clear && at_least_last_q[5];
     end
@@ -150,6 +149,7 @@ module solver (
         // Round by the carry out of the ten fraction bits
         round_carry = 11'(sum_e[9:0]) + 11'(carry_e[9:0]) > 11'd1023;
     end
+
 
     // Base k[n-1] - b - alpha term in carry-save form. The alpha term is
     // sum_e[23:10] + carry_e[23:10] + round_carry, so its negation is the two
@@ -239,10 +239,25 @@ module solver (
             history_d = (19'(k_q) << 5) + (19'(k_q) << 4) + (19'(k_q) << 2) + (19'(k_q) << 1);
     end
 
+    // With q = 4 the request is k[n-1] less the b and alpha terms, so when both are zero k and
+    // en keep their values. The alpha term rounds to zero when k[n-1] w - k[n-2] w lies in
+    // [-512, 511]. That difference is taken from history_d rather than from the carry-save tree,
+    // which keeps the test off the history path, and history_d has this cycle's weight only
+    // while the mode holds, so a change of mode is never quiet.
+    logic signed [19:0] alpha_difference;
+    logic               quiet;
+
+    always_comb begin
+        alpha_difference = $signed({1'b0, history_d}) - $signed({1'b0, history_q});
+        quiet = (!(b_positive || b_negative) || b_magnitude == '0)
+              && (!alpha_on || (fast == mode_q && alpha_difference >= -20'sd512 && alpha_difference <= 20'sd511));
+    end
+
     // Timed path from clk_cmp, kept apart so that synthesis can map it for speed
     logic [8:1]  at_least;
     logic [10:0] k_next;
     logic        clamp_next;
+    logic        hold;
     logic [63:0] en_next;
 
     solver_select select (
@@ -250,9 +265,11 @@ module solver (
         .candidate  (candidate),
         .clamped    (candidate_clamped),
         .code       (candidate_code),
+        .quiet      (quiet),
         .at_least   (at_least),
         .k          (k_next),
         .clamp      (clamp_next),
+        .hold       (hold),
         .en         (en_next)
     );
 
@@ -264,40 +281,99 @@ module solver (
             comp_q <= comp;
     end
 
-    // Update registers, with the mode and its table taken for the next cycle
+    // Registers that hold between changes of the words, the mode or k are loaded only
+    // when their next value differs, so that synthesis can gate their clocks. The table
+    // compares the word and mode it was made from rather than its own product, which
+    // keeps the multiplier out of the clock gate's setup path. b_level_q follows a cycle
+    // later (b_pending_q). From reset both tables and the stored word are zero, which is
+    // the table of a zero word.
+    logic [9:0] gain_word_q;
+    logic       b_pending_q;
+    logic       table_load;
+    logic       limit_load;
+    logic       history_load;
+
+    always_comb begin
+        table_load = (gain_word != gain_word_q) | (fast != mode_q) | (ld_en != ld_q);
+        limit_load = 1'b0;
+        for (int j = 0; j < 4; j++)
+            limit_load = limit_load | (b_limit_d[j] != b_limit_q[j]);
+        history_load = history_d != history_q;
+    end
+
+    // Update registers, with the mode taken for the next cycle. mode_changed_q marks the
+    // first cycle of a new mode or ld_en, which runs with the history cleared.
     always_ff @(posedge clk_upd or negedge rst_n) begin
         if (!rst_n) begin
-            k_q             <= '0;
-            history_q       <= '0;
             clamped_q       <= 1'b0;
             starting_q      <= 1'b1;
-            en              <= '0;
             at_least_last_q <= 8'h0f;
+            b_pending_q     <= 1'b0;
             mode_q          <= 1'b0;
             ld_q            <= 1'b0;
-            mode_last_q     <= 1'b0;
-            ld_last_q       <= 1'b0;
-            for (int j = 0; j < 4; j++) begin
-                level_q[j]   <= '0;
-                b_level_q[j] <= '0;
-                b_limit_q[j] <= '0;
-            end
+            mode_changed_q  <= 1'b0;
         end else begin
-            k_q             <= k_next;
-            history_q       <= history_d;
             clamped_q       <= clamp_next;
             starting_q      <= starting_q & !at_least[4];
-            en              <= en_next;
             at_least_last_q <= at_least;
+            b_pending_q     <= table_load;
             mode_q          <= fast;
             ld_q            <= ld_en;
-            mode_last_q     <= mode_q;
-            ld_last_q       <= ld_q;
-            for (int j = 0; j < 4; j++) begin
-                level_q[j]   <= level_d[j];
+            mode_changed_q  <= (fast != mode_q) | (ld_en != ld_q);
+        end
+    end
+
+    // k and the header enables, which hold in a quiet cycle with four comparators above threshold
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            k_q <= '0;
+            en  <= '0;
+        end else if (!hold) begin
+            k_q <= k_next;
+            en  <= en_next;
+        end
+    end
+
+    // History
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n)
+            history_q <= '0;
+        else if (history_load)
+            history_q <= history_d;
+    end
+
+    // Level table and the word it was made from
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_word_q <= '0;
+            for (int j = 0; j < 4; j++)
+                level_q[j] <= '0;
+        end else if (table_load) begin
+            gain_word_q <= gain_word;
+            for (int j = 0; j < 4; j++)
+                level_q[j] <= level_d[j];
+        end
+    end
+
+    // b-share table, a cycle behind the level table
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int j = 0; j < 4; j++)
+                b_level_q[j] <= '0;
+        end else if (table_load | b_pending_q) begin
+            for (int j = 0; j < 4; j++)
                 b_level_q[j] <= b_level_d[j];
+        end
+    end
+
+    // Clamp limits of the b shares
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int j = 0; j < 4; j++)
+                b_limit_q[j] <= '0;
+        end else if (limit_load) begin
+            for (int j = 0; j < 4; j++)
                 b_limit_q[j] <= b_limit_d[j];
-            end
         end
     end
 
@@ -311,9 +387,11 @@ module solver_select (
     input  logic [8:0][10:0] candidate,
     input  logic [8:0]       clamped,
     input  logic [8:0][63:0] code,
+    input  logic             quiet,
     output logic [8:1]       at_least,
     output logic [10:0]      k,
     output logic             clamp,
+    output logic             hold,
     output logic [63:0]      en
 );
 
@@ -358,6 +436,7 @@ module solver_select (
             k     = k | ({11{count_is[q]}} & candidate[q]);
             clamp = clamp | (count_is[q] & clamped[q]);
         end
+        hold = quiet & count_is[4];
     end
 
     // The codes never rise with the count, because the table falls with it,
