@@ -145,7 +145,7 @@ class Solver:
     """Integer model of rtl/solver.sv, k in sixteenths of a unit.
 
     step() takes the count q sampled at clk_cmp and the pins sampled at clk_upd, which
-    rule the next cycle, and returns k and the number of units turned on.
+    rule the cycle after next, and returns k and the number of units turned on.
     """
 
     def __init__(self, structure, start=True):
@@ -157,6 +157,7 @@ class Solver:
         self.k = 0
         self.k_last = 0
         self.clamped = False
+        self.pins = (False, False)
         self.mode = (False, False)
         self.mode_last = (False, False)
         self.levels = (0, 0, 0, 0)
@@ -216,11 +217,13 @@ class Solver:
             self.fraction = total & 15
             self.carry = total >> 4
 
+        # The pins pass one register before the table and the mode take them
         self.mode_last = self.mode
-        self.mode = (bool(fast), bool(ld_en))
+        self.mode = self.pins
+        self.pins = (bool(fast), bool(ld_en))
         constants = self.mode_constants(self.mode)
         self.b_terms = b_shares(constants, self.levels)
-        self.levels = table(constants, gs_fast if fast else gs_eco, ld_en)
+        self.levels = table(constants, gs_fast if self.mode[0] else gs_eco, self.mode[1])
         return self.k, units
 
 
@@ -312,7 +315,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
     if k0 is not None:
         fast = schedule[0][1]
         solver.k = solver.k_last = k0
-        solver.mode = solver.mode_last = (fast, True)
+        solver.pins = solver.mode = solver.mode_last = (fast, True)
         solver.levels = table(solver.mode_constants(solver.mode), words["fast" if fast else "eco"])
         solver.b_terms = b_shares(solver.mode_constants(solver.mode), solver.levels)
         solver.b_limits = tuple(min(k0, share) for share in solver.b_terms)

@@ -59,7 +59,24 @@ module solver (
     logic        clamped_q;
     logic        starting_q;
 
-    // Table for the pins' mode, and the b share of each level
+    // Mode pins, registered once before the table
+    // fast and ld_en may change at any time. The table's multiplier takes up to 7 ns at
+    // slow, so it is fed from these registers, and the table and mode_q then switch on the
+    // same edge a cycle later.
+    logic fast_pin_q;
+    logic ld_pin_q;
+
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            fast_pin_q <= 1'b0;
+            ld_pin_q   <= 1'b0;
+        end else begin
+            fast_pin_q <= fast;
+            ld_pin_q   <= ld_en;
+        end
+    end
+
+    // Table for the registered pins' mode, and the b share of each level
     logic [9:0]  gain_word;
     logic [9:0]  gain_scale;
     logic [19:0] gain;
@@ -68,8 +85,8 @@ module solver (
     logic [11:0] b_limit_d [4];
 
     always_comb begin
-        gain_word  = fast ? gs_fast : gs_eco;
-        gain_scale = !ld_en ? SCALE_PLAIN : (fast ? SCALE_FAST : SCALE_ECONOMY);
+        gain_word  = fast_pin_q ? gs_fast : gs_eco;
+        gain_scale = !ld_pin_q ? SCALE_PLAIN : (fast_pin_q ? SCALE_FAST : SCALE_ECONOMY);
         gain       = gain_word * gain_scale;
         for (int j = 0; j < 4; j++) begin
             level_d[j]   = 12'((27'(gain) * 27'(level_mv(j)) + 27'd8192) >> 14);
@@ -236,11 +253,11 @@ module solver (
         end
     end
 
-    // k[n-1] w for the coming cycle, with the weight of the pins' mode
+    // k[n-1] w for the coming cycle, with the weight of the registered pins' mode
     logic [18:0] history_d;
 
     always_comb begin
-        if (fast)
+        if (fast_pin_q)
             history_d = (19'(k_q) << 8) + (19'(k_q) << 6) + (19'(k_q) << 4) + (19'(k_q) << 2) + 19'(k_q);
         else
             history_d = (19'(k_q) << 5) + (19'(k_q) << 4) + (19'(k_q) << 2) + (19'(k_q) << 1);
@@ -287,7 +304,7 @@ module solver (
     logic       history_load;
 
     always_comb begin
-        table_load = (gain_word != gain_word_q) | (fast != mode_q) | (ld_en != ld_q);
+        table_load = (gain_word != gain_word_q) | (fast_pin_q != mode_q) | (ld_pin_q != ld_q);
         limit_load = 1'b0;
         for (int j = 0; j < 4; j++)
             limit_load = limit_load | (b_limit_d[j] != b_limit_q[j]);
@@ -310,9 +327,9 @@ module solver (
             starting_q      <= starting_q & !at_least[4];
             at_least_last_q <= at_least;
             b_pending_q     <= table_load;
-            mode_q          <= fast;
-            ld_q            <= ld_en;
-            mode_changed_q  <= (fast != mode_q) | (ld_en != ld_q);
+            mode_q          <= fast_pin_q;
+            ld_q            <= ld_pin_q;
+            mode_changed_q  <= (fast_pin_q != mode_q) | (ld_pin_q != ld_q);
         end
     end
 

@@ -35,18 +35,22 @@ START_CASES = [
 
 
 def drive(steps, prime=True):
-    """Pins for each clk_upd, one cycle ahead, after one priming cycle at q = 4."""
+    """Pins for each clk_upd, two cycles ahead, after two priming cycles at q = 4.
+
+    The pins pass one register before the table and the mode take them, so the pins given
+    at one clk_upd rule the cycle after next.
+    """
     modes = [(f, l) for _, f, l in steps]
-    pins = modes + [modes[-1]]
-    driven = [(q, *pin) for (q, _, _), pin in zip(steps, pins[1:])]
-    return [(4, *pins[0])] + driven if prime else [(steps[0][0], *pins[0])] + driven[:-1]
+    ahead = modes + [modes[-1]] * 2
+    driven = [(q, *pin) for (q, _, _), pin in zip(steps, ahead[2:])]
+    return [(4, *ahead[0]), (4, *ahead[1])] + driven if prime else driven
 
 
 def run_case(steps, prime=True, gs_fast=GS_FAST, gs_eco=GS_ECO, structure=None):
     """Return k after every cycle of steps, the priming cycle left out."""
     solver = model.Solver(structure or STRUCTURE)
     k = [solver.step(q, bool(f), bool(l), gs_fast, gs_eco)[0] for q, f, l in drive(steps, prime)]
-    return k[1:] if prime else k
+    return k[2:] if prime else k
 
 
 def check_against_equation(gs_fast=GS_FAST, gs_eco=GS_ECO):
@@ -56,11 +60,12 @@ def check_against_equation(gs_fast=GS_FAST, gs_eco=GS_ECO):
     for name, steps in CASES:
         solver = model.Solver(STRUCTURE)
         driven = drive(steps)
-        solver.step(*driven[0], gs_fast, gs_eco)
+        for priming in driven[:2]:
+            solver.step(*priming, gs_fast, gs_eco)
         mode = None
         k_before = k_last = 0.0
         error_last = b_last = 0.0
-        for index, ((q, fast, ld_en), pins) in enumerate(zip(steps, driven[1:])):
+        for index, ((q, fast, ld_en), pins) in enumerate(zip(steps, driven[2:])):
             constants = STRUCTURE.fast if fast else STRUCTURE.eco
             if (fast, ld_en) != mode:
                 error_last = 0.0
@@ -99,7 +104,7 @@ def main():
         k = run_case(steps, prime, args.gs_fast, args.gs_eco)
         print(f"{name}: k = {k}")
         if args.sv:
-            values = ([0] if prime else []) + k
+            values = ([0, 0] if prime else []) + k
             for (q, fast, ld_en), value in zip(drive(steps, prime), values):
                 print(f'        step("{name}", {q}, {fast}, {ld_en}, {value});')
 
@@ -109,11 +114,11 @@ def main():
         print("FAIL windup_r4: k rose after the clamp")
         failures += 1
 
-    # Soft start: the ramp ends on the first count of 4 or more. The first cycle after
-    # reset runs in economy mode, because the mode register clears with reset.
+    # Soft start: the ramp ends on the first count of 4 or more. The first two cycles after
+    # reset run in economy mode, because the pin and mode registers clear with reset.
     ramp = run_case(dict(START_CASES)["soft_start"], prime=False)
     first = STRUCTURE.eco.start_step
-    if ramp[:5] != [first + STRUCTURE.fast.start_step * n for n in range(5)]:
+    if ramp[:5] != [first, 2 * first] + [2 * first + STRUCTURE.fast.start_step * n for n in range(1, 4)]:
         print(f"FAIL soft_start: ramp {ramp[:5]}")
         failures += 1
 

@@ -78,7 +78,7 @@ module solver_tb;
         cycle(0, 1, 1);
         check("reset", en === '0, $sformatf("en %h during reset", en));
 
-        // Release and ramp, which turns the first unit on after four cycles
+        // Release and ramp, which turns the first unit on after four cycles (two in economy mode)
         rst_n = 1;
         cycle(0, 1, 1);
         check("reset", en === '0, $sformatf("en %h in the first cycle after reset", en));
@@ -99,6 +99,7 @@ module solver_tb;
         start_case("step_fast");
         step("step_fast", 4, 1, 1, 0);
         step("step_fast", 4, 1, 1, 0);
+        step("step_fast", 4, 1, 1, 0);
         step("step_fast", 2, 1, 1, 285);
         step("step_fast", 3, 1, 1, 97);
         step("step_fast", 4, 1, 1, 86);
@@ -106,6 +107,7 @@ module solver_tb;
         step("step_fast", 4, 1, 1, 106);
 
         start_case("saturate_high");
+        step("saturate_high", 4, 1, 1, 0);
         step("saturate_high", 4, 1, 1, 0);
         step("saturate_high", 0, 1, 1, 1024);
         step("saturate_high", 0, 1, 1, 1024);
@@ -118,6 +120,7 @@ module solver_tb;
 
         start_case("saturate_low");
         step("saturate_low", 4, 1, 1, 0);
+        step("saturate_low", 4, 1, 1, 0);
         step("saturate_low", 1, 1, 1, 684);
         step("saturate_low", 8, 1, 1, 0);
         step("saturate_low", 8, 1, 1, 0);
@@ -125,6 +128,7 @@ module solver_tb;
         step("saturate_low", 7, 1, 1, 0);
 
         start_case("windup_r4");
+        step("windup_r4", 4, 1, 1, 0);
         step("windup_r4", 4, 1, 1, 0);
         step("windup_r4", 3, 1, 1, 85);
         step("windup_r4", 7, 1, 1, 0);
@@ -136,6 +140,7 @@ module solver_tb;
 
         start_case("light_load");
         step("light_load", 4, 1, 1, 0);
+        step("light_load", 4, 1, 1, 0);
         step("light_load", 3, 1, 1, 85);
         step("light_load", 4, 1, 1, 0);
         step("light_load", 5, 1, 1, 0);
@@ -146,23 +151,26 @@ module solver_tb;
 
         start_case("mode_change");
         step("mode_change", 4, 1, 1, 0);
+        step("mode_change", 4, 1, 1, 0);
         step("mode_change", 3, 1, 1, 85);
-        step("mode_change", 2, 1, 1, 268);
+        step("mode_change", 2, 0, 1, 268);
         step("mode_change", 3, 0, 1, 114);
-        step("mode_change", 2, 0, 1, 170);
+        step("mode_change", 2, 1, 1, 170);
         step("mode_change", 3, 1, 1, 149);
         step("mode_change", 3, 1, 1, 234);
 
         start_case("loop_delay_off");
         step("loop_delay_off", 4, 1, 0, 0);
+        step("loop_delay_off", 4, 1, 0, 0);
         step("loop_delay_off", 3, 1, 0, 64);
         step("loop_delay_off", 2, 1, 0, 221);
-        step("loop_delay_off", 3, 1, 0, 152);
+        step("loop_delay_off", 3, 0, 0, 152);
         step("loop_delay_off", 4, 0, 0, 96);
         step("loop_delay_off", 3, 0, 0, 112);
         step("loop_delay_off", 4, 0, 0, 98);
 
         start_case("economy");
+        step("economy", 4, 0, 1, 0);
         step("economy", 4, 0, 1, 0);
         step("economy", 2, 0, 1, 56);
         step("economy", 3, 0, 1, 35);
@@ -173,16 +181,17 @@ module solver_tb;
 
         start_case("mixed");
         step("mixed", 4, 1, 1, 0);
+        step("mixed", 4, 1, 1, 0);
         step("mixed", 5, 1, 1, 0);
         step("mixed", 8, 1, 1, 0);
         step("mixed", 5, 1, 1, 0);
         step("mixed", 3, 1, 1, 85);
         step("mixed", 5, 1, 1, 0);
         step("mixed", 5, 1, 1, 17);
-        step("mixed", 1, 1, 1, 769);
+        step("mixed", 1, 0, 1, 769);
         step("mixed", 2, 0, 1, 376);
         step("mixed", 4, 0, 1, 376);
-        step("mixed", 5, 0, 1, 359);
+        step("mixed", 5, 0, 0, 359);
         step("mixed", 5, 0, 0, 358);
         step("mixed", 0, 0, 0, 572);
         step("mixed", 3, 0, 0, 508);
@@ -196,34 +205,34 @@ module solver_tb;
 
         start_case("soft_start");
         step("soft_start", 0, 1, 1, 2);
-        step("soft_start", 0, 1, 1, 8);
-        step("soft_start", 0, 1, 1, 14);
-        step("soft_start", 0, 1, 1, 20);
-        step("soft_start", 0, 1, 1, 26);
-        step("soft_start", 0, 1, 1, 32);
-        step("soft_start", 1, 1, 1, 34);
-        step("soft_start", 2, 1, 1, 36);
-        step("soft_start", 3, 1, 1, 38);
+        step("soft_start", 0, 1, 1, 4);
+        step("soft_start", 0, 1, 1, 10);
+        step("soft_start", 0, 1, 1, 16);
+        step("soft_start", 0, 1, 1, 22);
+        step("soft_start", 1, 1, 1, 24);
+        step("soft_start", 2, 1, 1, 26);
+        step("soft_start", 3, 1, 1, 28);
         step("soft_start", 5, 1, 1, 0);
-        step("soft_start", 4, 1, 1, 51);
+        step("soft_start", 4, 1, 1, 37);
+        step("soft_start", 3, 1, 1, 110);
 
         start_case("soft_start_economy");
         step("soft_start_economy", 0, 0, 1, 2);
         step("soft_start_economy", 0, 0, 1, 4);
         step("soft_start_economy", 0, 0, 1, 6);
         step("soft_start_economy", 0, 0, 1, 8);
-        step("soft_start_economy", 0, 0, 1, 10);
-        step("soft_start_economy", 2, 0, 1, 11);
-        step("soft_start_economy", 2, 0, 1, 12);
+        step("soft_start_economy", 2, 0, 1, 9);
+        step("soft_start_economy", 2, 0, 1, 10);
         step("soft_start_economy", 6, 0, 1, 0);
-        step("soft_start_economy", 3, 0, 1, 30);
+        step("soft_start_economy", 3, 0, 1, 28);
+        step("soft_start_economy", 3, 0, 1, 29);
 
         start_case("soft_start_skip");
         step("soft_start_skip", 0, 1, 1, 2);
-        step("soft_start_skip", 0, 1, 1, 8);
-        step("soft_start_skip", 0, 1, 1, 14);
+        step("soft_start_skip", 0, 1, 1, 4);
         step("soft_start_skip", 7, 1, 1, 0);
-        step("soft_start_skip", 1, 1, 1, 703);
+        step("soft_start_skip", 1, 1, 1, 689);
+        step("soft_start_skip", 4, 1, 1, 32);
 
         // Cases recorded from runs of the model
 `include "model_vectors.svh"
