@@ -63,7 +63,8 @@ def test_soft_start_ramps_then_hands_over():
     ramp = [solver.step(0)[0] for _ in range(4)]
     first = model.CHOSEN.eco.start_step
     step = model.CHOSEN.fast.start_step
-    assert ramp == [first + step * n for n in range(4)]
+    # The first two cycles run in economy mode, because the pin and mode registers clear with reset
+    assert ramp == [first, 2 * first, 2 * first + step, 2 * first + 2 * step]
     assert solver.step(2)[0] == ramp[-1] + model.CHOSEN.fast.start_slow_step
     solver.step(4)
     assert not solver.starting

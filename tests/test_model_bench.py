@@ -70,7 +70,7 @@ def test_decks_take_the_corner_header_and_drop_their_own_leaves(monkeypatch, tmp
     assert text.splitlines()[1] == f".include {tmp_path / 'header.spice'}"
     assert "ip/header_unit.spice" not in text
     text = model_bench.prepared(model_bench.ROOT / "benches" / "thresholds.sp")
-    assert ".include $ROOT/ip/comparator_bank.spice" in text
+    assert ".include $ROOT/ip/comparator_bank.spice" not in text
 
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(model_bench.BenchError):
