@@ -14,6 +14,12 @@ fast mode, 80 mV in economy mode and 6 cycles of settling. Every run uses the co
 that the regulator configuration uses (see the README). A step that never settles inside its
 20-cycle hold reads as the hold plus one or two cycles (21 or 22).
 
+The table below was made on commit 01d5b80, with the schematic comparator bank and the
+pre-layout solver delays, before the drawn bank and the routed solver entered the loop. It has
+not been rerun on the final tree, so ``make ablate`` will give other figures there. Its runs
+with ld_en low were measured by the bench's own measure command in each run folder, after the
+first pass of ``make ablate`` lost them to a missing package.
+
 Results
 -------
 

@@ -168,7 +168,9 @@ severity, the fix taken into the architecture, and the test or run that covers i
      - The solver's switching power takes most of the quiescent margin.
      - Serious
      - The solver's share measured on the routed netlist.
-     - Later: iq_fast and iq_eco with the routed solver (pending, with the flow).
+     - iq_fast and iq_eco with the solver's share replayed on the routed netlist with its
+       clock tree, hold buffers and SPEF, and the clock roots' loads at the analog top level
+       (solver 557 and 95 uA in fast and economy mode).
    * - R20
      - Setting fast before the clock rises applies the fast word to 40 ns cycles.
      - Fatal
@@ -204,8 +206,15 @@ load, reset release, ld_en changes and gated-clock glitches were worked and held
        mode with the old table and never reloaded. After a change from fast to economy
        mode the fast table (634, 380, 159, 48) stayed in use, 5.07 times the economy gain.
      - Fatal
-     - S1_FIX
-     - S1_COVER
+     - fast and ld_en pass one register at clk_upd before the table, so the multiplier
+       works from a register for a whole cycle, and the table, the mode and the history
+       clearing switch on the same edge one cycle later. The gain words must hold still
+       while the solver runs, as the pin table says.
+     - The routed setup slack at slow and fast (flow_setup_slack) on the register-to-register
+       path through the multiplier; the solver testbench's directed and model-recorded mode
+       changes with the extra cycle; the mode_change bench (at the fast corner 20.7 mV and 3
+       cycles after the change to fast mode, ``signoff sim signoff/ldo.toml mode_change
+       --corner fast`` on the schematic bank).
    * - S2
      - The 64 enables were clocked through one clock gate that synthesis may not resize,
        which adds 0.93 ns at slow to the update that the ideal-clock STA delay does not
@@ -226,7 +235,10 @@ load, reset release, ld_en changes and gated-clock glitches were worked and held
        of the architecture, which raises the analog share to 292 and 126 uA in the two
        modes against budgets of 250 and 100 uA.
      - Moderate
-     - L1_FIX
+     - Kept, because the lag sets the settling. The quiescent rows are met with the routed
+       solver (0.857 and 0.224 mA in fast and economy mode with the schematic bank,
+       ``signoff sim signoff/ldo.toml quiescent --corner typ``); switching half the vout
+       string off in economy mode is left as a margin, if the drawn bank's share needs it.
      - iq_fast and iq_eco with the routed solver, each run printing the analog share.
    * - L2
      - The calculation used the typical 20.1 kOhm string load at every corner, and one

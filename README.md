@@ -30,7 +30,7 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 | vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws at most 25 uA |
 | clk | input | 100 MHz in fast mode, 25 MHz in economy mode, 50 % duty |
 | rst_n | input | asynchronous reset, active low: every header off, solver history cleared, then a soft start |
-| fast | input | 1 selects fast mode, 0 economy mode; takes effect at the next clk_cmp |
+| fast | input | 1 selects fast mode, 0 economy mode; registered at clk_upd and in effect one cycle later |
 | gs_fast[9:0], gs_eco[9:0] | input | G_S = C_L/(I_D T) for each mode, in header units per volt, LSB 1; hold still while the solver runs |
 | ld_en | input | loop-delay term on (1, normal use) or off (0, ablation runs only) |
 
@@ -42,46 +42,25 @@ oscillates until the clock changes.
 
 ## Results
 
-The regulator's rows run on the schematic comparator bank. The bank is drawn and its offset
-row is met on the extracted netlist, but with the drawn bank in the loop the comparators
-answer after clk_cmp, so the loop does not yet run on it (see `signoff/pending`). No model
-exists yet beyond the sampled-loop calculation. Each figure names the run that made it.
+The datasheet, `doc/datasheet.rst`, lists every row of both configurations with its worst
+figure at each corner, its kind (model, schematic, extracted bank, routed solver or RTL) and
+whether it is met. `make datasheet` writes that table and its curves from the last sign-off
+runs in `build/signoff/`. The loop benches run on the drawn comparator bank, extracted from its
+layout, with the other analog blocks as schematics with estimated wire loads, and the solver
+co-simulated from its RTL with the clk_upd to en delay of the routed netlist. The quiescent
+rows add the routed solver's Liberty power, from a replay of its recorded inputs with the
+flow's SPEF, to the transistor-level analog share, which still takes the bank's schematic.
+The model bench compares the model with its own transistor step at each corner.
 
-| Row | Limit | typ | slow | fast | Kind | Run |
-|---|---|---|---|---|---|---|
-| droop_fast, 0.5 to 4.5 mA, 1 nF | at most 95 mV | 68.4 | 61.4 | 56.2 | schematic | B |
-| settle_fast, to 10 mV of final | at most 6 cycles | 8 | 6 | 6 | schematic, **missed** | B |
-| update_delay, edge to headers | at most 6 ns at slow | | 4.81 | | schematic | B |
-| droop_eco, 0.1 to 1 mA, 1 nF | at most 80 mV | 49.3 | 51.1 | 44.7 | schematic | B |
-| regulates, start from reset at 2 mA | at most 15 mV | 2.06 | 5.92 | 3.15 | schematic | B |
-| mean_error, 0.1 to 4.5 mA, vref 0.8 V to top | at most 15 mV | 5.5 worst | 10.5 worst | 3.6 worst | schematic | B |
-| comparator_offset, sigma of 30 samples | at most 5 mV | 3.93 | | | extracted | C |
-| comparator_offset, sigma of 30 samples | at most 5 mV | 4.03 | | | schematic | B |
-| iq_fast, no load | at most 1 mA | 0.857 | | | schematic plus Liberty estimate of the routed solver | D |
-| iq_eco, no load | at most 0.3 mA | 0.224 | | | schematic plus Liberty estimate of the routed solver | D |
-| solver_bench, failures | 0 | 0 | | | RTL in Icarus | B |
-| solver_reset, unknown outputs | 0 | 0 | | | RTL in Icarus | B |
-| startup_overshoot (own row) | at most 60 mV | 35.4 | 14.9 | 53.5 | schematic | B |
-| mode_change_droop (own row) | at most 80 mV | 16.0 | 12.9 | 26.5 | schematic | B |
-| mode_change_settle_eco (own row) | at most 6 cycles | 0 | 0 | 0 | schematic | B |
-| mode_change_settle_fast (own row) | at most 6 cycles | 0 | 0 | 7 | schematic, **missed** | B |
-| update_clock_slow_cold (own row), clk_upd at ss and 1.08 V | at most 5 ns | | 4.79 at -40 C | | schematic | B |
-| model_droop and the stretch rows | | not built | | | model | |
-| flow rows: violations, setup, hold, derate | 0, 0 ns, 0 ns, 5 % | 0, 0.136 ns, 0.090 ns, 5 % | | | routed solver, slow and fast | D |
-
-Run D is `signoff sim signoff/ldo.toml quiescent --corner typ --at fast_mode=1` (and `=0`) and `signoff sim signoff/ldo.toml solver_flow` on the routed solver of `make build`. With the routed solver's en delays, step_fast gave 72.2 mV and 7 cycles at typ and 65.3 mV, 8 cycles and an update delay of 6.02 ns at slow (`signoff sim signoff/ldo.toml step_fast --corner typ` and `--corner slow`), so update_delay is now pending. Run B is `signoff run signoff/ldo.toml -j 8` on the working tree of commit 55944fc. `.ci/run`
-on a fresh clone of that commit, with an empty HOME, gave the same figures, ended
-`SIGNOFF OPEN` for the regulator and `SIGNOFF PASS` for the bank, and took 1,119 s of wall
-time on 8 cores. Run C is `signoff run signoff/comparator_bank.toml -j 6` on the
-same tree, which ended `SIGNOFF PASS`: zero DRC errors, an LVS match, 2.02 pF of extracted
-wiring, and the layout fault caught by LVS. A figure marked schematic comes from transistors
-with estimated wire loads and the solver co-simulated from its RTL. The quiescent rows add
-a Liberty estimate of the synthesized solver, from a gate-level replay of the recorded
-inputs, to the transistor-level analog share (292 uA in fast mode, 126 uA in economy mode).
+What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
+prints after every sign-off run. The figures of the last CI run are in the datasheet, which
+names that run.
 
 The comparator thresholds of the schematic bank with the clock running, from
-`signoff sim signoff/ldo.toml thresholds --corner typ` on the final bank (weak-tail
-comparator, 3.6 um2 input pair, 4 um vout string):
+`signoff sim signoff/ldo.toml thresholds --corner typ --schematic` on the bank before its
+output buffers and tail were resized for the drawing (weak-tail comparator, 3.6 um2 input
+pair, 4 um vout string). The extracted bank after the resize reads -65.9, -34.4, -18.9,
+-8.9, +3.6, +13.1, +28.6 and +58.6 mV at typical and 100 MHz (same bench, extracted):
 
 | Comparator | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -99,16 +78,13 @@ final bank.
 | mean | -62.2 | -30.2 | -16.1 | -3.7 | +7.3 | +15.5 | +31.5 | +63.2 |
 | sigma | 2.3 | 3.2 | 4.3 | 3.3 | 3.9 | 3.5 | 4.6 | 5.0 |
 
-The fast-mode step at typical (run B, plotted by `python3 -m ldo.measure step --png`):
+The fast-mode steps at the three corners (`make datasheet`, from the last sign-off run):
 
-![Fast-mode load steps at typical](doc/plots/step_fast_typ.png)
+![Fast-mode load steps](doc/plots/step_fast_corners.png)
 
 The drawn comparator bank (`make layout`, rendered with `layout/comparator_bank.py --png`):
 
 ![Comparator bank layout](doc/plots/comparator_bank.png)
-
-What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
-prints after every sign-off run.
 
 ## Getting started
 
