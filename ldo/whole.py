@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ldo.datasheet import rst
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ldo.toml"
 CORNERS = ["typ", "slow", "fast"]
@@ -14,6 +16,7 @@ BENCHES = ["step_fast", "step_eco"]
 OUT = ROOT / "build" / "whole"
 DOC = ROOT / "doc" / "ablation.rst"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+HEAD = ["Corner", "Run", "Fast droop (mV)", "Fast settling (cycles)", "Update (ns)", "Economy droop (mV)"]
 BEGIN = ".. ablation results begin"
 END = ".. ablation results end"
 
@@ -82,22 +85,9 @@ def rows(normal, ablated=None):
 
 
 def markdown(lines):
-    head = ["Corner", "Run", "Fast droop (mV)", "Fast settling (cycles)", "Update (ns)", "Economy droop (mV)"]
-    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out = ["| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
     out += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(out) + "\n"
-
-
-def rst(lines):
-    head = ["Corner", "Run", "Fast droop (mV)", "Fast settling (cycles)", "Update (ns)", "Economy droop (mV)"]
-    table = [head] + lines
-    widths = [max(len(row[i]) for row in table) for i in range(len(head))]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(row):
-        return " ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(head), rule] + [line(row) for row in lines] + [rule])
 
 
 def write_doc(lines):
@@ -108,7 +98,7 @@ def write_doc(lines):
     before, rest = text.split(BEGIN, 1)
     _, after = rest.split(END, 1)
     body = ("\n.. Written by python3 -m ldo.whole --ablate (make ablate) from its signoff sim runs.\n\n"
-            + rst(lines) + "\n\n")
+            + rst(HEAD, lines) + "\n\n")
     DOC.write_text(before + BEGIN + "\n" + body + END + after)
 
 
