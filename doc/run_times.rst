@@ -69,3 +69,13 @@ CI run would grow by about 14 minutes, to about 33 minutes from the 18.7 above, 
 architecture's aim of 30 minutes. ``.ci/run`` therefore gives the flow every core of the
 machine (``NUM_CORES``). The flow has not been timed on eight cores here. The flow's own make does not follow a change of its configuration, so
 ``flow/flow.sh`` clears its folders and starts from the netlist each time.
+
+The merged tree
+---------------
+
+``.ci/run`` on a fresh clone of commit 353392c, with an empty HOME, took about 51 minutes of
+wall time on 8 cores (09:29 to 10:20 by its log; the run ended on the regulator's failing spec
+check before it printed its own wall time). The solver's flow took 421 s, the regulator's spec
+check 1117 s and its fault check 1218 s, in which the model bench's fault reruns the model bench
+at every corner. This is over the 40 minutes allowed, and is listed in ``signoff/pending``. The
+model bench on the extracted bank and that fault are the first places to cut.
