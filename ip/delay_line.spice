@@ -22,7 +22,7 @@ XMP1 d1 clk p1 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMN1 d1 clk n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSN1 n1 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
 
-XMSP2 p2 pbias vin vin sg13_lv_pmos w=2u l=1u ng=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSP2 p2 pbias vin vin sg13_lv_pmos w=2.4u l=1u ng=6 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMP2 d2 d1 p2 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN2 d2 d1 n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSN2 n2 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u

@@ -114,7 +114,7 @@ FIRST_CUT = Structure(
 
 # Solver chosen by the calculation: the same levels and b shares in both modes
 CHOSEN = Structure(
-    fast=Mode(1.0, 0.25, (80, 48, 20, 6), (3, 5, 5, 7), start_step=6),
+    fast=Mode(1.0, 1 / 3, (80, 48, 20, 6), (3, 5, 5, 7), start_step=6),
     eco=Mode(1.0, 0.05, (80, 48, 20, 6), (3, 5, 5, 7), start_step=2, start_slow_step=1),
     clamp="low",
 )

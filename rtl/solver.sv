@@ -13,7 +13,7 @@ module solver (
 );
 
     // Gain scale per mode, a/(1-alpha_s) * 1 mV * 16 with 14 fractional bits, a = 1
-    localparam logic [9:0] SCALE_FAST    = 10'd350;   // 1/0.75
+    localparam logic [9:0] SCALE_FAST    = 10'd393;   // 1/(2/3)
     localparam logic [9:0] SCALE_ECONOMY = 10'd276;   // 1/0.95
     localparam logic [9:0] SCALE_PLAIN   = 10'd262;   // loop-delay term off
 
@@ -55,7 +55,7 @@ module solver (
     logic [11:0] b_level_q [4];
     logic [11:0] b_limit_q [4];
     logic [10:0] k_q;
-    logic [18:0] history_q;
+    logic [19:0] history_q;
     logic        clamped_q;
     logic        starting_q;
 
@@ -123,7 +123,7 @@ module solver (
     end
 
     // Loop-delay product (k[n-1] - k[n-2]) w + 512 in carry-save form. The weight w is
-    // alpha_s/(1-alpha_s) with 10 fractional bits, 341 (1/3) in fast mode and 54 (1/19)
+    // alpha_s/(1-alpha_s) with 10 fractional bits, 512 (1/2) in fast mode and 54 (1/19)
     // in economy mode, written as shifted copies of k. The k[n-2] w part comes from a
     // register, so no subtraction sits ahead of the tree.
     logic        alpha_on;
@@ -137,11 +137,11 @@ module solver (
         alpha_on = ld_q && !history_clear;
         k_wide   = alpha_on ? 24'(k_q) : '0;
         if (mode_q) begin
-            weighted[0] = k_wide << 8;
-            weighted[1] = k_wide << 6;
-            weighted[2] = k_wide << 4;
-            weighted[3] = k_wide << 2;
-            weighted[4] = k_wide;
+            weighted[0] = k_wide << 9;
+            weighted[1] = '0;
+            weighted[2] = '0;
+            weighted[3] = '0;
+            weighted[4] = '0;
         end else begin
             weighted[0] = k_wide << 5;
             weighted[1] = k_wide << 4;
@@ -247,13 +247,13 @@ module solver (
     end
 
     // k[n-1] w for the coming cycle, with the weight of the registered pins' mode
-    logic [18:0] history_d;
+    logic [19:0] history_d;
 
     always_comb begin
         if (fast_pin_q)
-            history_d = (19'(k_q) << 8) + (19'(k_q) << 6) + (19'(k_q) << 4) + (19'(k_q) << 2) + 19'(k_q);
+            history_d = 20'(k_q) << 9;
         else
-            history_d = (19'(k_q) << 5) + (19'(k_q) << 4) + (19'(k_q) << 2) + (19'(k_q) << 1);
+            history_d = (20'(k_q) << 5) + (20'(k_q) << 4) + (20'(k_q) << 2) + (20'(k_q) << 1);
     end
 
     // With q = 4 the request is k[n-1] less the b and alpha terms, so when both are zero k and
@@ -261,13 +261,13 @@ module solver (
     // [-512, 511]. That difference is taken from history_d rather than from the carry-save tree,
     // which keeps the test off the history path, and history_d has this cycle's weight only
     // while the mode holds, so a change of mode is never quiet.
-    logic signed [19:0] alpha_difference;
+    logic signed [20:0] alpha_difference;
     logic               quiet;
 
     always_comb begin
         alpha_difference = $signed({1'b0, history_d}) - $signed({1'b0, history_q});
         quiet = (!(b_positive || b_negative) || b_magnitude == '0)
-              && (!alpha_on || (fast == mode_q && alpha_difference >= -20'sd512 && alpha_difference <= 20'sd511));
+              && (!alpha_on || (fast == mode_q && alpha_difference >= -21'sd512 && alpha_difference <= 21'sd511));
     end
 
     // Timed path from clk_cmp, kept apart so that synthesis can map it for speed
