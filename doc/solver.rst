@@ -62,7 +62,7 @@ k is held in sixteenths of a unit (four fractional bits) and is saturated to 0 t
 ==========  =====  =============  ==============  ============
 Mode        α_s    Table scale    α_s/(1-α_s)     Alpha weight
 ==========  =====  =============  ==============  ============
-fast        0.25   350 / 2^14     1/3             341 / 1024
+fast        1/3    393 / 2^14     1/2             512 / 1024
 economy     0.05   276 / 2^14     1/19            54 / 1024
 ld_en low   0      262 / 2^14     0               0
 ==========  =====  =============  ==============  ============
@@ -449,6 +449,29 @@ weak tail (final)       8 cycles, 68.4 mV   6 cycles, 61.4 mV   6 cycles, 56.2 m
 
 Each entry is step_fast's worst settling over its three steps and its worst droop.
 
+The routed solver moved the en delay from 0.34 to 1.46 ns at slow (0.93 ns at typical), which
+raised α_t to 0.45, 0.60 and 0.38 at typical, slow and fast. With α_s at 0.25 the loop then
+rang after a start into 4.5 mA at vref 0.8 V. The sampled words show k swinging between 0 and
+64 with a period of about seven cycles, because the comparators see vout through the ladder's
+lag and the corrections land more than half a cycle late. Raising α_s to 1/3 in fast mode
+(alpha weight 512, a single shifted copy of k) brought the loop back, on the same routed
+delays. The figures below are ``signoff sim signoff/ldo.toml regulation --corner CORNER
+--at vref_pos=0 --at iload_ma=I`` and ``signoff sim signoff/ldo.toml step_fast --corner
+CORNER``, on the drawn bank.
+
+==========================  =========  =========  =========
+Figure                      typ        slow       fast
+==========================  =========  =========  =========
+mean error, α_s 0.25        22.4 mV    44.5 mV    13.6 mV
+mean error, α_s 1/3         6.4 mV     12.2 mV    3.9 mV
+settling, α_s 0.25          10         10         11
+settling, α_s 1/3           4          8          7
+==========================  =========  =========  =========
+
+The mean error is at vref 0.8 V and 4.5 mA (typ, slow) and 1 mA (fast). The regulation
+bench's en delay was varied at slow with α_s at 0.25 (0.6, 0.9 and 1.2 ns gave 19.1, 9.8 and
+44.4 mV), so a shorter tree alone does not cure the ringing.
+
 The fractional accumulator is left out of the RTL. With it the chosen set settles in 5,
 6 and 21 cycles and its ripple at 0.5 mA grows to 21.2 and 26.6 mV at typical and fast,
 because the inner corrections are already several units at every corner and each carry
@@ -469,7 +492,7 @@ cancels only when α_s equals α_t, and a root crosses z = -1 when r (a + b)(1 -
 reaches 4 (1 - 2 α_s), so α_s must stay at or below the smallest α_t of its mode.
 ``ldo.model.radius`` gives the worst radius for one set of constants. These radii are
 for the linear loop and only screen a set. Both α_s values sit below the smallest
-α_t of their mode (0.311 and 0.078).
+α_t of their mode (0.36 and 0.078, the fast corner's routed update).
 
 Tests
 -----

@@ -14,13 +14,22 @@ same sign-off settle_fast rose to 10, 10 and 11 cycles.
 Cause
 -----
 
-Not found yet. The three changes entered the loop together, and no run separates them. The
-routed en delay (1.49 ns at slow against 0.335 ns before) raises the update fraction of the
-cycle, which the loop-delay term was set for (α_s 0.25), and at vref 0.8 V and 4.5 mA most of
-the array is on, so the loop gain is highest there.
+The routed en delay. At slow, 4.5 mA and vref 0.8 V the regulation bench gave 44.5 mV on the
+drawn bank and 24.2 mV on the schematic bank with the routed delay of 1.46 ns, and 10.5 mV on
+both with the pre-layout 0.335 ns (``signoff sim signoff/ldo.toml regulation --corner slow
+--at vref_pos=0 --at iload_ma=4.5``, with and without ``--schematic`` and with the delay
+typed into build/solver/delays_slow.inc). The sampled words show k swinging between 0 and 64
+with a period of about seven cycles. The corrections land 0.6 of a cycle late at slow, and
+the comparators see vout through the ladder's lag of 2.5 to 5.2 ns, so a loop-delay term of
+α_s = 0.25 no longer damps the large steps. The figure is not monotonic in the delay (0.6,
+0.9 and 1.2 ns gave 19.1, 9.8 and 44.4 mV), so a shorter clock tree alone is no cure.
 
 Fix
 ---
 
-Not made. The next runs are the regulation bench at slow, 4.5 mA and vref 0.8 V with each
-change taken out in turn, and the model with the routed update time. The row is pending.
+α_s is 1/3 in fast mode (alpha weight 512, table scale 393), which the model showed to damp
+the ringing at slow (ramp error 24.6 to 16.7 mV with the corners' measured lags). On
+transistors, with the same routed delays, the worst mean error fell to 6.4, 12.2 and 3.9 mV
+at typ, slow and fast for the points that had failed, and the full regulation bench at slow
+gave 14.4 mV at worst (1 mA, vref 0.8 V, the same as before the change). step_fast settled in
+4, 8 and 7 cycles against 10, 10 and 11.
