@@ -15,22 +15,19 @@ XMB3 pbias pbias vin vin sg13_lv_pmos w=1.2u l=1u ng=3 as=0.408p ad=0.408p ps=3.
 XMB2 nbias pbias vin vin sg13_lv_pmos w=1.2u l=1u ng=3 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMB1 nbias nbias vss vss sg13_lv_nmos w=0.34u l=1u ng=1 as=0.1156p ad=0.1156p ps=1.36u pd=1.36u
 
-* starve stages 1 and 2 for clk_cmp at 1.0 ns
-* Six PMOS fingers on stage 2 bring clk_cmp and clk_upd 0.22 ns earlier at slow, which keeps the
-* update within 6 ns with the routed solver. The latch still sets well before clk_cmp (0.62 ns
-* at slow in the model bench's decision run).
+* starve stages 1 and 2 for clk_cmp at 1.2 ns
 * The switches stay at 0.3u so each node carries only a few fF and a few uA set the delay.
 XMSP1 p1 pbias vin vin sg13_lv_pmos w=2.4u l=1u ng=6 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMP1 d1 clk p1 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN1 d1 clk n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSN1 n1 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
 
-XMSP2 p2 pbias vin vin sg13_lv_pmos w=2.4u l=1u ng=6 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMSP2 p2 pbias vin vin sg13_lv_pmos w=2u l=1u ng=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 d2 d1 p2 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN2 d2 d1 n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSN2 n2 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
 
-* starve stages 3 to 6 for clk_upd at 3.0 ns, which leaves 1.85 ns after clk_cmp at the fast corner
+* starve stages 3 to 6 for clk_upd at 3.2 ns, which leaves 1.9 ns after clk_cmp at the fast corner
 * The PMOS finger counts of stages 2, 4 and 6 (on the rising edges) trim clk_cmp and the window.
 XMSP3 p3 pbias vin vin sg13_lv_pmos w=1.6u l=1u ng=4 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMP3 d3 d2 p3 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

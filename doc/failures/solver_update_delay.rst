@@ -27,3 +27,13 @@ router's antenna repair found no free site for a diode among the decaps. The rou
 at slow fell to 1.493 ns and step_fast at slow gave 6.02 ns, still 22 ps over the limit, so
 the row is pending. Gating k and en costs about 0.2 ns of it, and a shallower tree for that
 group is the next step.
+
+A third attempt moved clk_cmp and clk_upd 0.22 ns earlier at slow, with six PMOS fingers
+instead of five on the second stage of the delay line. With α_s at 1/3 step_fast at slow then
+gave 5.80 ns (``signoff sim signoff/ldo.toml step_fast --corner slow``), but the regulation
+bench at slow rose to 17.1 mV at 4.5 mA and vref 0.865 V, and one step at the fast corner no
+longer settled within its hold (22 cycles against 7). An earlier clk_cmp also registers more
+comparators whose losing output has not yet recovered on the drawn bank, which the quiescent
+note blames for part of the economy-mode current. The delay line was left as it was, and the
+row stays pending at 6.05 ns. The cure is in the comparators, whose drawn outputs resolve a
+near-threshold decision up to 0.65 ns later than the schematic's.
