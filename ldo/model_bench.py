@@ -14,7 +14,7 @@ import numpy as np
 from ldo import measure, model, quiescent
 
 ROOT = quiescent.ROOT
-LEAVES = ("comparator_bank", "ladder", "strongarm", "sr_latch", "delay_line", "header_unit")
+LEAVES = quiescent.LEAVES
 FIGURE = quiescent.FIGURE
 FAILURE = re.compile(r"^\s*error\b|\berror:|simulation interrupted|no simulations run|timestep too small|"
                      r"failed to load|cannot open|out of interval", re.I)

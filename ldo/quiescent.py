@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"error|simulation interrupted|no simulations run|timestep too small|failed to load|cannot open", re.I)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I | re.M)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+LEAVES = ("comparator_bank", "ladder", "strongarm", "sr_latch", "delay_line", "header_unit")
 PERIOD_S = {1: 10e-9, 0: 40e-9}
 # Cycles to settle and to average over, by mode; economy cycles are four times longer.
 # The solver replays the whole averaged window, because at no load the loop takes a
@@ -39,11 +41,26 @@ def kit_cells():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+def supplied_leaves():
+    """Leaf cells that the sign-off netlist defines, which replace the project's own files."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return ()
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise QuiescentError(f"cannot read the sign-off netlist ({error})") from error
+    defined = {name.lower() for name in SUBCIRCUIT.findall(text)}
+    if "comparator_bank" not in defined:
+        raise QuiescentError(f"{netlist} defines no comparator_bank; list it in the quiescent bench's cell")
+    return tuple(name for name in LEAVES if name in defined)
+
+
 def leaf_netlist(out):
     """Leaf cells from sign-off, or the project's own files when run alone."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return [f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines = [f".include {ROOT}/ip/{name}.spice" for name in ("ladder", "strongarm", "sr_latch", "delay_line", "header_unit")]
+    lines = [f".include {ROOT}/ip/{name}.spice" for name in LEAVES if name != "comparator_bank"]
     return lines + [f".include {kit_cells()}"]
 
 
@@ -53,8 +70,12 @@ def corner_header(corner, out):
     return [f".include {os.environ['SIGNOFF_HEADER']}"]
 
 
-def inline(text, depth=0):
-    """Expand the project's own includes, so that $ROOT inside them is written out too."""
+def inline(text, depth=0, supplied=()):
+    """Expand the project's own includes, so that $ROOT inside them is written out too.
+
+    An include of a leaf cell named in supplied is dropped, because the sign-off netlist
+    defines that cell, and ngspice would silently keep whichever copy comes first.
+    """
     if depth > 8:
         raise QuiescentError("includes nest more than eight deep")
 
@@ -62,10 +83,12 @@ def inline(text, depth=0):
         path = match.group(1).strip("'\"")
         if not path.startswith("$ROOT/"):
             return match.group(0)
+        if path in {f"$ROOT/ip/{name}.spice" for name in supplied}:
+            return f"* {path} taken from the sign-off netlist"
         target = ROOT / path[len("$ROOT/"):]
         if not target.is_file():
             raise QuiescentError(f"included file {target} is missing")
-        return f"* from {path}\n{inline(target.read_text(), depth + 1)}"
+        return f"* from {path}\n{inline(target.read_text(), depth + 1, supplied)}"
 
     return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
 
@@ -87,9 +110,9 @@ def parse_figures(log):
     return figures
 
 
-def run(deck_text, out, name):
+def run(deck_text, out, name, supplied=()):
     deck = out / f"{name}.sp"
-    deck.write_text(inline(deck_text))
+    deck.write_text(inline(deck_text, supplied=supplied))
     (out / ".spiceinit").write_text(spiceinit())
     print(f"quiescent: running {deck.name}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True, text=True)
@@ -368,7 +391,10 @@ def main(argv=None):
     period = PERIOD_S[args.fast_mode]
     try:
         header = corner_header(args.corner, out)
-        analog = run(analog_deck(header, leaf_netlist(out), args.fast_mode, period), out, "analog")
+        supplied = supplied_leaves()
+        if supplied:
+            print(f"quiescent: {', '.join(supplied)} from the sign-off netlist", file=sys.stderr)
+        analog = run(analog_deck(header, leaf_netlist(out), args.fast_mode, period), out, "analog", supplied)
         for name in ("analog_ua", "decap_ua"):
             if name not in analog:
                 raise QuiescentError(f"the analog run printed no {name}; see {out / 'analog.log'}")
