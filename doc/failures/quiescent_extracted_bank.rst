@@ -1,0 +1,58 @@
+Economy quiescent current on the drawn bank
+===========================================
+
+What failed
+-----------
+
+With the drawn bank taken from the extraction, the quiescent testbench at typical gave
+0.3352 mA in economy mode against 0.3 mA, and 0.7566 mA in fast mode against 1.0 mA
+(``signoff sim signoff/ldo.toml quiescent --corner typ``). The schematic bank gives
+0.2828 mA and 0.9007 mA in the same tree (the same command with ``--schematic``).
+
+Cause
+-----
+
+Two things changed. The bank's wiring costs current at every clock, and the loop's no-load
+cycle is longer, which changes how often the solver switches.
+
+A copy of the analog deck with zero-volt sources on the supply pins of the clock buffer, the
+bank, the latches and the delay line, and on the bank's clock pin, splits the analog share
+as follows (averages over the measured window, in uA, the clock pin as the charge drawn on
+rising edges):
+
+=====================  =========  =========  =========  =========
+Share                  fast,      fast,      economy,   economy,
+                       drawn      schematic  drawn      schematic
+=====================  =========  =========  =========  =========
+Bank supply            194.3      118.7      48.9       29.9
+Clock buffer supply    124.4      102.1      31.2       25.6
+Bank clock pin         113.9      89.0       32.3       24.4
+Delay line             26.8       26.8       9.0        9.0
+Latches                0.7        2.6        0.3        0.7
+Reference (ladder)     22.4       22.4       22.4       22.4
+Analog share           413.2      317.2      156.4      132.2
+Solver (Liberty)       343.4      583.5      178.9      150.7
+=====================  =========  =========  =========  =========
+
+The bank's own supply carries most of the wiring's cost (76 uA in fast mode, 19 uA in
+economy mode), and its clock pin adds 25 and 8 uA through the clock buffer. The solver's
+share moves with the loop's cycle at no load, which the drawn bank changes.
+
+On the drawn bank a comparator within a few millivolts of its threshold pulls both outputs
+low for about 0.65 ns after the clock (outp3 and outn3 fall at 161.06 and 161.09 ns, and
+outn3 recovers at 161.73 ns). Its latch rises at 161.19 ns and settles low at 161.83 ns,
+after clk_cmp at 161.59 ns, so the solver registers the pulse as a pass. The schematic
+bank's dip lasts 0.2 ns and its latch settles before clk_cmp. The loop therefore holds
+until the next comparator trips, and vout at no load in economy mode swings from 882 to
+910 mV instead of 894 to 904 mV.
+
+Fix
+---
+
+None yet. The bank's layout, the comparators' timing and the loop stay as they are. No bias
+or buffer in the analog share has 35 uA of slack that is off the comparators' timed path.
+The clock buffer's own current is about 9 uA in fast mode, and the delay line and the
+ladder set loop figures. Two proposals remain open. A comparator whose losing output
+recovers before clk_cmp (or a clk_cmp later by the 0.25 ns it misses by) would restore the
+short no-load cycle. A solver clock gated in the cycles in which the comparator word does
+not change would cut its economy-mode share.
