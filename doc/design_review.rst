@@ -261,3 +261,35 @@ load, reset release, ld_en changes and gated-clock glitches were worked and held
      - Minor
      - The pin table states 25 uA at typical and 28 uA at the fast corner.
      - The ladder's resistance printed by ladder_lag at the three corners.
+
+Found at sign-off
+-----------------
+
+The first sign-off of the tree with the drawn bank and the routed solver showed two faults
+that no review case had named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The routed en delay raised α_t to 0.60 at slow, and a start into 4.5 mA at vref 0.8 V
+       rang with k swinging between 0 and 64, 44.5 mV of mean error against 15.
+     - Serious
+     - α_s is 1/3 in fast mode (alpha weight 512), which still lies below the smallest α_t of
+       the mode (0.38 at fast). The mean-error note holds the runs.
+     - mean_error and settle_fast at the three corners on the routed delays.
+   * - M2
+     - On the drawn bank a comparator near its threshold holds both outputs low for about
+       0.65 ns, so its latch settles up to 0.24 ns after clk_cmp at typical and the solver
+       registers a stale bit. The no-load cycle in economy mode grows and iq_eco reads
+       0.335 mA against 0.3 mA.
+     - Serious
+     - Not fixed. The comparators' output stage must recover before clk_cmp; a later clk_cmp
+       would cost update time, which is already at its limit. The row is pending.
+     - iq_eco on the drawn bank; the quiescent note.

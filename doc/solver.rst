@@ -492,7 +492,7 @@ cancels only when α_s equals α_t, and a root crosses z = -1 when r (a + b)(1 -
 reaches 4 (1 - 2 α_s), so α_s must stay at or below the smallest α_t of its mode.
 ``ldo.model.radius`` gives the worst radius for one set of constants. These radii are
 for the linear loop and only screen a set. Both α_s values sit below the smallest
-α_t of their mode (0.36 and 0.078, the fast corner's routed update).
+α_t of their mode (0.38 and 0.078, the fast corner's routed update).
 
 Tests
 -----
