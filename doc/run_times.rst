@@ -79,3 +79,10 @@ check before it printed its own wall time). The solver's flow took 421 s, the re
 check 1117 s and its fault check 1218 s, in which the model bench's fault reruns the model bench
 at every corner. This is over the 40 minutes allowed, and is listed in ``signoff/pending``. The
 model bench on the extracted bank and that fault are the first places to cut.
+
+The last ``.ci/run`` on a fresh clone of commit 23a69f5, with an empty HOME, took 3,507 s (58.5
+minutes) of wall time on the 8-core machine, over the 40 minutes allowed. The flow took 423 s,
+the regulator's spec check 1,293 s and its four planted faults 1,461 s, and the bank's sign-off
+about 3 minutes. The model bench runs at three corners in the spec check and again in the
+fault that swaps the delay line's outputs, and it is the largest share of both checks. It
+ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS`` for the bank.
