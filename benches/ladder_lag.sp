@@ -36,29 +36,29 @@ XL7 outn7 outp7 q7 qb7 vin 0 sr_latch
 .ic v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd} v(qb6)={vdd} v(qb7)={vdd}
 
 .control
-save vout vref xbank.sp0 xbank.sn0 xbank.sp4 xbank.sn4 i(vout_step)
+save vout vref xbank.sp0 xbank.sp1 xbank.sp2 xbank.sp3 xbank.sp4 xbank.sp5 xbank.sp6 xbank.sp7
+save xbank.sn0 xbank.sn1 xbank.sn2 xbank.sn3 xbank.sn4 xbank.sn5 xbank.sn6 xbank.sn7 i(vout_step)
 tran 20p 200n 0 50p
 
-* Differential input of the lowest comparator and of the lowest positive one, read just
-* before the rising edges at 105 ns (before the step), 115 ns (3 ns after it) and 195 ns
-let d0 = v(xbank.sp0) - v(xbank.sn0)
-let d4 = v(xbank.sp4) - v(xbank.sn4)
-meas tran d0_before find d0 at=104.95n
-meas tran d0_edge find d0 at=114.95n
-meas tran d0_final find d0 at=194.95n
-meas tran d4_before find d4 at=104.95n
-meas tran d4_edge find d4 at=114.95n
-meas tran d4_final find d4 at=194.95n
+* Differential input of each comparator
+foreach i 0 1 2 3 4 5 6 7
+  let d$i = v(xbank.sp$i) - v(xbank.sn$i)
+end
 
-* Time constant that leaves the measured share of the step still to come at the edge
-let lag0 = -2.95 / ln(1 - (d0_edge - d0_before) / (d0_final - d0_before))
-let lag4 = -2.95 / ln(1 - (d4_edge - d4_before) / (d4_final - d4_before))
-echo "lag0_ns = $&lag0"
-echo "lag4_ns = $&lag4"
+* Time constant as the time from the middle of the step's edge to 63.2 % of the change,
+* between the input's level just before the step and its level at the end
+foreach i 0 1 2 3 4 5 6 7
+  meas tran before find d$i at=111.9n
+  meas tran final find d$i at=194.95n
+  let level = before + 0.632 * (final - before)
+  meas tran t_cross when d$i=$&level rise=1 td=111.9n
+  let lag = (t_cross - 112n) * 1e9
+  echo "lag{$i}_ns = $&lag"
+end
 
-* Load of the vout string on vout, settled
-meas tran string_v avg v(vout) from=150n to=195n
-meas tran string_i avg i(vout_step) from=150n to=195n
+* Load of the vout string on vout, settled, over six whole cycles
+meas tran string_v avg v(vout) from=135n to=195n
+meas tran string_i avg i(vout_step) from=135n to=195n
 let string = -string_v / string_i / 1000
 echo "string_kohm = $&string"
 .endc

@@ -314,7 +314,7 @@ def read_ladder(path):
     parts = []
     for line in open(path):
         words = line.split()
-        if words and words[0][:2] in ('XR', 'XA', 'XC'):
+        if words and words[0][:2] in ('XR', 'XT', 'XA', 'XC'):
             params = dict(word.split('=') for word in words[4:] if '=' in word)
             parts.append(dict(name=words[0], nets=words[1:3], **params))
     return parts
@@ -349,16 +349,18 @@ for index in range(8):
 
 # Arm capacitors beside their comparator
 # The positive input's capacitor sits left of its column and the negative one's right of
-# its own, with the two top-plate stacks at different heights for TopMetal1 spacing.
+# its own, one row lower, so that the two TopMetal1 stacks keep their spacing.
 arm_cap = next(part for part in ladder if part['name'].startswith('XC'))
 cap_size = float(arm_cap['w'][:-1])
-cap_y = -4.0 - cap_size
+cap_top = -4.0 - 1.0
 cap = pcell('cmim', w=arm_cap['w'], l=arm_cap['l'])
 for index in range(8):
-    for net, side, stack_y in [(f'sp{index}', -1, cap_y + 0.75 * cap_size),
-                               (f'sn{index}', 1, cap_y + 0.25 * cap_size)]:
+    for net, side, cap_y in [(f'sp{index}', -1, cap_top - cap_size),
+                             (f'sn{index}', 1, cap_top - 2 * cap_size - 2.0)]:
         column = columns[net]
-        cap_x = column - cap_size - 2.0 if side < 0 else column + 2.0
+        centre = column + side * 7.0
+        cap_x = centre - cap_size / 2
+        stack_y = cap_y + cap_size / 2
         place(bank, cap, cap_x, cap_y)
         # The strap runs 1 um onto the top plate, whose TopMetal1 the PCell insets
         # at some sizes.
@@ -370,12 +372,11 @@ for index in range(8):
         via4(bank, column, stack_y)
         via3(bank, column, stack_y)
         via2(bank, column, stack_y)
-        riser = cap_x + cap_size / 2
-        via4(bank, riser, cap_y - 0.3)
-        vss_risers.append((riser, cap_y - 0.3))
+        via4(bank, centre, cap_y - 0.3)
+        vss_risers.append((centre, cap_y - 0.3))
 
 # Tap arms below the capacitors, tops aligned
-arm_top = cap_y - 2.0
+arm_top = cap_top - 2 * cap_size - 4.0
 arm_feet = {}
 for net, column in columns.items():
     arm = arms[net]
@@ -387,51 +388,61 @@ for net, column in columns.items():
     via1(bank, column, arm_top - length - 0.28)
     arm_feet[net] = (column, arm_top - length - 0.28, arm['nets'][0])
 
-# Strings side by side, segment by segment
-# Each string runs left to right from vss. The vout string lies above the vref string
-# and every segment sits directly over its twin, so both see the same gradient.
-tap_nets = sorted({foot[2] for foot in arm_feet.values()}) + ['vss']
+# Strings and their twins in four rows
+# Every string lies over its twin, segment by segment, and every row starts its segments in
+# the same slots, so that the taps of all four rows share the gaps between slots. Each row's
+# tap stub takes its own place in a gap and rises to the channel over the rows above it.
+rows = [('Ro', 'vss'), ('To', 'vref'), ('Rr', 'vss'), ('Tr', 'vout')]
+strings = {prefix: chain([p for p in ladder if p['name'].startswith('X' + prefix)], low)
+           for prefix, low in rows}
+tap_nets = sorted({foot[2] for foot in arm_feet.values()}) + ['vout', 'vref', 'vss']
 channel_y = {net: arm_top - 15.0 - 1.2 * index for index, net in enumerate(tap_nets)}
-strings = {prefix: chain([p for p in ladder if p['name'].startswith('XR' + prefix)], 'vss')
-           for prefix in 'or'}
-widths = {prefix: float(segments[0]['w'][:-1]) for prefix, segments in strings.items()}
-string_y = {'o': min(channel_y.values()) - 1.5}
-string_y['r'] = string_y['o'] - widths['o'] - 1.5
-gap = 1.3
-lengths = [float(segment['l'][:-1]) + 0.86 + gap for segment in strings['o']]
+gap = 2.9
+offsets = [-1.05, -0.35, 0.35, 1.05]
+slots = [max(float(strings[prefix][number]['l'][:-1]) for prefix, _ in rows) + 0.86 + gap
+         for number in range(len(strings['Ro']))]
+row_y = {}
+y = min(channel_y.values()) - 1.5
+for prefix, _ in rows:
+    row_y[prefix] = y
+    y -= float(strings[prefix][0]['w'][:-1]) + 1.5
 
-# Centre the tapped upper part of the strings between comparators 3 and 4, so that no tap
-# stub meets an arm's foot in the channel.
-string_x0 = (columns['sn3'] + columns['sp4'] - lengths[0] - sum(lengths)) / 2
+# Put the first gap just right of comparator 4's inputs, so that the tapped ends of the
+# strings lie between two comparators' columns and no stub meets an arm's foot.
+string_x0 = columns['sn4'] + 2.0 - slots[0] + gap / 2
 taps = {net: [] for net in tap_nets}
-for prefix, segments in strings.items():
+heads = {}
+for row, (prefix, _) in enumerate(rows):
+    segments = strings[prefix]
+    y = row_y[prefix]
+    width = float(segments[0]['w'][:-1])
+    head_y = y - width / 2
     x = string_x0
-    y = string_y[prefix]
-    width = widths[prefix]
     for number, segment in enumerate(segments):
         length = float(segment['l'][:-1])
         place(bank, pcell('rppd', w=segment['w'], l=segment['l']), x + 0.43, y, 3)
-        if number == 0:
-            box(bank, 'm1', x, y - width / 2 - 0.3, x + 0.3, y - width / 2 + 0.3)
         x_end = x + 0.43 + length + 0.43
-        upper = segment['nets'][0]
-        if number + 1 < len(segments):
-            box(bank, 'm1', x_end - 0.3, y - width / 2 - 0.3, x_end + gap + 0.3,
-                y - width / 2 + 0.3)
-            tap_x = x_end + gap / 2 + (-0.35 if prefix == 'o' else 0.35)
-            if upper in taps:
-                via1(bank, tap_x, y - width / 2)
-                taps[upper].append((tap_x, y - width / 2))
-            x = x_end + gap
-        else:
-            via1(bank, x_end - 0.15, y - width / 2)
-            label(bank, upper, x_end - 0.15, y - width / 2, 'm2')
+        x_next = x + slots[number]
+        link_end = x_next + 0.3 if number + 1 < len(segments) else x_next - gap / 2 + 1.35
+        box(bank, 'm1', x_end - 0.3, head_y - 0.3, link_end, head_y + 0.3)
+        tap_x = x_next - gap / 2 + offsets[row]
+        via1(bank, tap_x, head_y)
+        taps[segment['nets'][0]].append((tap_x, head_y))
+        x = x_next
 
-# Ground both strings at their left heads
-heads = {prefix: string_y[prefix] - widths[prefix] / 2 for prefix in 'or'}
-box(bank, 'm1', string_x0, heads['r'], string_x0 + 0.3, heads['o'])
-via1(bank, string_x0 + 0.15, heads['o'] + 0.6)
-taps['vss'].append((string_x0 + 0.15, heads['o'] + 0.6))
+    # Left head, out to the row's own stub
+    stub_x = string_x0 - 0.6 - 0.7 * row
+    box(bank, 'm1', stub_x - 0.145, head_y - 0.3, string_x0 + 0.3, head_y + 0.3)
+    heads[prefix] = (stub_x, head_y)
+    taps[dict(rows)[prefix]].append((stub_x, head_y))
+
+# Join the twins' left heads to their pins
+via1(bank, *heads['To'])
+via1(bank, *heads['Tr'])
+
+# Ground the two strings at their left heads
+via1(bank, *heads['Ro'])
+via1(bank, *heads['Rr'])
 
 # Tap channel
 for net, column_y in channel_y.items():
@@ -443,6 +454,8 @@ for net, column_y in channel_y.items():
     if net == 'vss':
         xs.append(1.0)
     box(bank, 'm3', min(xs) - 0.155, column_y - 0.15, max(xs) + 0.155, column_y + 0.15)
+    if net in ('vout', 'vref'):
+        label(bank, net, min(xs) - 0.155 + 0.2, column_y, 'm3')
 
 # Ground risers on Metal4
 vss_risers.append((1.0, channel_y['vss']))
