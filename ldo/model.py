@@ -12,7 +12,7 @@ from ldo import measure
 # Load domain and array
 C_LOAD = 1e-9
 R_GRID = 0.5
-R_LADDER = 20.1e3
+R_LADDER = 40.0e3
 UNITS = 64
 VREF = 0.9
 PERIOD = {"fast": 10e-9, "eco": 40e-9}
@@ -38,7 +38,7 @@ class Corner:
     thresholds_mv: tuple
     slope: float
     words: dict
-    lag_ns: tuple = (0.0, 0.0)
+    lag_ns: tuple = (0.0,) * 8
     offsets_mv: tuple = (0.0,) * 8
     noise_mv: float = 0.0
     latch_ns: float = 0.0
@@ -53,16 +53,16 @@ class Corner:
 # runs behind benches/gs_words.inc at the corner's vin (0.8 to 1.0 V, 0.8 to 0.93 V at 1.08 V)
 # words: benches/gs_words.inc at the corner's vin and vout 0.9 V, from the typical unit
 # current there (269.65, 153.30 and 395.82 uA), so r is 1.00, 0.78 and 1.35
-# lag_ns: signoff sim signoff/ldo.toml ladder_lag --corner CORNER, lag0_ns and lag4_ns
+# lag_ns: signoff sim signoff/ldo.toml ladder_lag --corner CORNER, lag0_ns to lag7_ns, extracted bank
 # The offsets, noise, latch timing and string load keep their defaults here. The model bench
 # (ldo/model_bench.py) measures every figure at its own corner instead.
 CORNERS = {
     "typ": Corner(1.20, 269.7e-6, 3.66, (-62.7, -30.7, -15.2, -5.2, 7.3, 17.8, 33.3, 63.8), -2.29,
-                  {"fast": 371, "eco": 93}, (2.00, 3.78)),
+                  {"fast": 371, "eco": 93}, (0.77, 0.66, 0.52, 0.40, 0.39, 0.51, 0.64, 0.74)),
     "slow": Corner(1.08, 119.7e-6, 4.67, (-60.9, -29.4, -14.4, -4.4, 7.6, 17.1, 32.6, 62.6), -3.91,
-                   {"fast": 652, "eco": 163}, (2.28, 4.54)),
+                   {"fast": 652, "eco": 163}, (0.86, 0.74, 0.58, 0.45, 0.45, 0.58, 0.73, 0.84)),
     "fast": Corner(1.32, 534.2e-6, 3.05, (-64.1, -31.6, -16.1, -5.6, 7.4, 17.9, 34.4, 64.4), -1.46,
-                   {"fast": 253, "eco": 63}, (1.75, 3.15)),
+                   {"fast": 253, "eco": 63}, (0.69, 0.59, 0.46, 0.35, 0.35, 0.46, 0.58, 0.66)),
 }
 
 
@@ -335,14 +335,14 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             current += v / resistive
         return current
 
-    # The comparators see vout through the ladder's vout string and arms, with the lag of
-    # the lower four (negative thresholds) and of the upper four
+    # The comparators see vout through the ladder's vout string, its twin and the arms, each
+    # with its own lag
     header = units * unit_current(corner, domain)
     time[0] = 0.0
     drawn[0] = load(0.0)
     vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
     taps = np.full(8, vout[0])
-    lagging = np.array(corner.lag_ns).repeat(4) > 0
+    lagging = np.array(corner.lag_ns) > 0
     q_before = 4
     index = 0
     start_time = 0.0
@@ -351,7 +351,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         substeps = SUBSTEPS[clock]
         dt = period / substeps
         alpha_t = corner.update_ns * 1e-9 / period
-        follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns]).repeat(4)
+        follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns])
 
         # Sample at the edge
         sensed = domain + R_GRID * (units * unit_current(corner, domain) - load_at(start_time, domain))
@@ -554,7 +554,7 @@ def margin_table(structures, stream=sys.stdout):
     """Ramp to 4.5 mA at vref 0.8 V, slow corner, with the update or the lag made longer."""
     slow = CORNERS["slow"]
     cases = [("as measured", slow), ("update 5.5 ns", replace(slow, update_ns=5.5)),
-             ("lag 4 and 6 ns", replace(slow, lag_ns=(4.0, 6.0)))]
+             ("lag 4 and 6 ns", replace(slow, lag_ns=(4.0,) * 4 + (6.0,) * 4))]
     print("| structure | " + " | ".join(name for name, _ in cases) + " |", file=stream)
     print("|---" * (len(cases) + 1) + "|", file=stream)
     for label, structure in structures:

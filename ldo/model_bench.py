@@ -38,7 +38,7 @@ BLOCKS = {
     "unit_current": ("id_ua_0p85", "id_ua_0p90", "id_ua_0p95", "gate_delay_ns"),
     "delay_line": ("t_buf_ns", "t_cmp_ns", "t_upd_ns"),
     "strongarm_decision": ("decision_ns", "latch_ns"),
-    "ladder_lag": ("lag0_ns", "lag4_ns", "string_kohm"),
+    "ladder_lag": tuple(f"lag{i}_ns" for i in range(8)) + ("string_kohm",),
     "comparator_noise": ("inoise_10meg_nv",),
     "thresholds": tuple(f"th{i}_mv" for i in range(8)),
 }
@@ -164,7 +164,7 @@ def measured_corner(blocks, vdd, words):
         thresholds_mv=tuple(blocks["thresholds"][f"th{i}_mv"] for i in range(8)),
         slope=slope,
         words={"fast": words["gs_fast_word"], "eco": words["gs_eco_word"]},
-        lag_ns=(ladder["lag0_ns"], ladder["lag4_ns"]),
+        lag_ns=tuple(ladder[f"lag{i}_ns"] for i in range(8)),
         latch_ns=decision["latch_ns"],
         compare_ns=delay["t_cmp_ns"],
         string_ohm=ladder["string_kohm"] * 1e3,
@@ -271,8 +271,8 @@ def run_bench(out, step=True):
     print(f"compare_ns = {corner.compare_ns:.4g}")
     print(f"latch_ns = {corner.latch_ns:.4g}")
     print(f"latch_late = {int(corner.latch_ns >= corner.compare_ns)}")
-    print(f"lag_lower_ns = {corner.lag_ns[0]:.4g}")
-    print(f"lag_upper_ns = {corner.lag_ns[1]:.4g}")
+    print(f"lag_lower_ns = {max(corner.lag_ns[:4]):.4g}")
+    print(f"lag_upper_ns = {max(corner.lag_ns[4:]):.4g}")
     print(f"string_kohm = {corner.string_ohm * 1e-3:.4g}")
     print(f"noise_band_ghz = {band * 1e-9:.4g}")
     print(f"noise_mv = {noise:.4g}")

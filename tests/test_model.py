@@ -89,7 +89,7 @@ def test_ladder_lag_holds_back_the_first_correction():
     # A 4 mA step drops vout by about 35 mV before the next edge. Without a lag the next
     # sample corrects, and behind a 50 ns lag the comparators still read the dead zone.
     def sample_after_step(lag):
-        corner = replace(FLAT, lag_ns=(lag, lag))
+        corner = replace(FLAT, lag_ns=(lag,) * 8)
         run, step, _ = model.step_run(model.CHOSEN, corner, "fast", 0.5e-3, 4.5e-3, 0.3e-9, hold=2, warm=5)
         edge = int(np.ceil(step / 10e-9))
         return run.units[edge - 1], run.units[edge]
@@ -128,7 +128,7 @@ def test_loop_held_at_the_clamp_keeps_vout_above_vref():
 def test_offset_moves_the_trip_of_its_comparator():
     # vout held 10 mV above vref: comparator 4 (about +7 mV) trips, unless 5 mV of offset lifts it past 10 mV
     def count(offsets):
-        corner = replace(FLAT, thresholds_mv=(-60, -30, -15, -5, 7, 17, 33, 63), offsets_mv=offsets, lag_ns=(0.0, 0.0))
+        corner = replace(FLAT, thresholds_mv=(-60, -30, -15, -5, 7, 17, 33, 63), offsets_mv=offsets, lag_ns=(0.0,) * 8)
         return int(np.count_nonzero(0.010 > model.comparator_thresholds(corner)))
 
     assert count((0.0,) * 8) == 5
@@ -147,7 +147,7 @@ def test_noise_is_drawn_from_its_named_seed():
 def test_latch_after_clk_cmp_answers_a_cycle_late():
     # A step right after an edge is first answered at the next edge, or one later when late
     def first_answer(latch_ns):
-        corner = replace(FLAT, lag_ns=(0.0, 0.0), latch_ns=latch_ns, compare_ns=1.2)
+        corner = replace(FLAT, lag_ns=(0.0,) * 8, latch_ns=latch_ns, compare_ns=1.2)
         run, step, _ = model.step_run(model.CHOSEN, corner, "fast", 0.5e-3, 4.5e-3, 0.3e-9, hold=4, warm=5)
         units = np.array(run.units)
         return int(np.argmax(units > units[4] + 5))
