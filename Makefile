@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings solver-test layout flow model datasheet clean
+.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode solver-test layout flow model datasheet clean
 
 all: build
 
@@ -86,6 +86,26 @@ crossings: build
 	    > $(CROSSING_OUT)/crossings.toml
 	signoff sim $(CROSSING_OUT)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    $(CROSSING_FLAGS) --out $(CROSSING_OUT)/sim
+
+# Run the decision and threshold benches once at vref_top with vin 1.08 and 1.15 V, slow
+# process at 125 and -40 C, outside CI, where the comparator inputs sit highest against vin
+TOP_BENCHES ?= strongarm_decision thresholds
+TOP_OUT ?= build/common_mode
+
+common-mode: build
+	mkdir -p $(TOP_OUT)
+	printf '%s\n' 'include = "signoff/ldo.toml"' '' \
+	    '[[corner]]' 'name = "slow_108"' 'process = "ss"' 'vdd = 1.08' 'temp = 125' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 0.93 }' '' \
+	    '[[corner]]' 'name = "slow_115"' 'process = "ss"' 'vdd = 1.15' 'temp = 125' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 1.0 }' '' \
+	    '[[corner]]' 'name = "slow_cold_108"' 'process = "ss"' 'vdd = 1.08' 'temp = -40' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 0.93 }' '' \
+	    '[[corner]]' 'name = "slow_cold_115"' 'process = "ss"' 'vdd = 1.15' 'temp = -40' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 1.0 }' \
+	    > $(TOP_OUT)/common_mode.toml
+	signoff sim $(TOP_OUT)/common_mode.toml $(TOP_BENCHES) \
+	    --corner slow_108,slow_115,slow_cold_108,slow_cold_115 --at at_top=1 -j 3 --out $(TOP_OUT)/sim
 
 # Write the datasheet's rows and curves from the last sign-off runs
 datasheet: setup

@@ -9,23 +9,29 @@ Vfast vin_fast 0 {vdd}
 Veco vin_eco 0 {vdd}
 Vdut vin_dut 0 {vdd}
 
+* Input level, 0.8 V for the timed comparator and 0.9 V for the banks, or the corner's
+* vref_top for all with at_top=1
+.param at_top = 0
+.param dut_level = {at_top > 0.5 ? vref_top : 0.8}
+.param bank_level = {at_top > 0.5 ? vref_top : 0.9}
+
 * Reference and output domain for the banks
-Vref_src vref_src 0 0.9
+Vref_src vref_src 0 {bank_level}
 Rref vref_src vref 50
-Vout_src vout_src 0 0.9
+Vout_src vout_src 0 {bank_level}
 Rout vout_src vout 50
 Cdecap vout 0 1n
 
 * Timed comparator, 1 mV input
-* Each input copies a ladder port: 5.0 kOhm with its 150 fF MIM capacitor. It sits beside
-* the banks on its own inputs and clock, so that the kickback of a bank does not move its
-* 1 mV and the clock currents can be read apart.
-Vinp inp_src 0 0.801
-Vinn inn_src 0 0.800
-Rinp inp_src inp 5k
-Rinn inn_src inn 5k
-XCinp inp 0 cap_cmim w=10u l=10u
-XCinn inn 0 cap_cmim w=10u l=10u
+* Each input copies a ladder port: 2.9 kOhm with its arm capacitor. It sits beside the banks
+* on its own inputs and clock, so that the kickback of a bank does not move its 1 mV and the
+* clock currents can be read apart.
+Vinp inp_src 0 {dut_level + 0.001}
+Vinn inn_src 0 {dut_level}
+Rinp inp_src inp 2.9k
+Rinn inn_src inn 2.9k
+XCinp inp 0 cap_cmim w=4.5u l=4.5u
+XCinn inn 0 cap_cmim w=4.5u l=4.5u
 Xdut clk_dut inp inn dutp dutn vin_dut 0 strongarm
 XLdut dutn dutp dq dqb vin_dut 0 sr_latch
 Cdq dq 0 10f

@@ -106,8 +106,9 @@ foreach i 0 1 2 3 4 5 6 7
 
   * Held decision, from the first edge after which the latch stays set
   * A slow decision can pull both comparator outputs low for a moment, which sets the
-  * latch briefly a few millivolts before the decision itself turns.
-  let q_section = v(q$i) * (time lt 3395n)
+  * latch briefly before the decision itself turns. The section's end is held high, so
+  * that the ramp's return is no fall.
+  let q_section = v(q$i) + (time gt 3390n) * v(vin)
   let t_fall = 0
   meas tran t_fall when q_section=half fall=last
   let th_held = th

@@ -64,8 +64,8 @@ XAsp7 o64 sp7 vss rppd w=1u l=1.315u
 XAsn7 to64 sn7 vss rppd w=1u l=1.315u
 
 * Arm capacitors
-* 33 fF each keeps the clock edge's kick off the taps. 150 fF put the +64 mV input's time
-* constant near 1 ns.
+* About 30 fF each takes the clock edge's kick off the gates. 54 fF put comparator 0's time
+* constant at 0.83 ns at slow before extraction.
 XCsp0 sp0 vss cap_cmim w=4.5u l=4.5u
 XCsn0 sn0 vss cap_cmim w=4.5u l=4.5u
 XCsp1 sp1 vss cap_cmim w=4.5u l=4.5u

@@ -47,18 +47,66 @@ The calculation, given the same lag on the comparator inputs (``lag_ns`` in
 ``ldo/model.py``), reproduces the failure: 9, 9 and 21 cycles with 5 ns on every comparator (4 phases), and
 5, 7 and 9 cycles with 2.0 and 3.8 ns (16 phases).
 
+First fix
+---------
+
+The vout string was made 4 um wide, which halves its resistance and keeps its ratios, because
+the contact heads scale with the width. The arms of the vout string were lengthened so that
+every input still saw 5.0 kOhm, and the kickback stayed common mode. This cost 22 uA more from
+vout. With the first-landing comparator the thresholds stayed within 1.8 mV of nominal at
+typical, and step_fast settled in 7, 5 and 7 cycles with droops of 64.0, 60.9 and 58.6 mV
+before the solver's outer levels were changed (see the settling note). The remaining lag of
+4.4 ns at typical and 5.2 ns at slow (comparator 4, extracted) still kept settle_fast above 6
+cycles.
+
 Fix
 ---
 
-The vout string is 4 um wide, which halves its resistance and keeps its ratios, because the
-contact heads scale with the width. The arms of the vout string are lengthened so that every
-input still sees 5.0 kOhm, and the kickback stays common mode. This costs 22 uA more from
-vout. With the first-landing comparator the thresholds stay within 1.8 mV of nominal at
-typical, and step_fast settled in 7, 5 and 7 cycles with droops of 64.0, 60.9 and 58.6 mV
-before the solver's outer levels were changed (see the settling note).
+No tap that a comparator reads of vout is shared any longer, and none lies far from vout.
+Both strings are 40.2 kOhm of 2 um rppd again. A negative threshold is a tap of the vref
+string at h = 1 + th / vref, and a positive one a tap of the vout string at
+h = vref / (vref + th), so every threshold is a ratio within one string. The other input of
+each comparator is a tap of a twin: a copy of the string whose two ends both sit on the
+other pin. A twin carries no current, so each of its taps rests at that pin's voltage, while
+its network matches the string's. Every input then has a port of 2.9 kOhm at typical (the
+tap's Thevenin resistance, 0.27 to 2.66 kOhm, and an arm) and its own MIM capacitor of about
+30 fF, so that a kick reaches both inputs of a comparator alike.
+
+The time constant is now read as the time from the middle of the step's edge to 63.2 % of
+the change of each comparator's differential input. The runs are
+``signoff sim signoff/ldo.toml ladder_lag --corner CORNER`` on the netlist extracted from
+``layout/comparator_bank.py`` (``--schematic`` for the last row), in ns:
+
+==================  ======  ======  ======  ======  ======  ======  ======  ======
+Corner              0       1       2       3       4       5       6       7
+==================  ======  ======  ======  ======  ======  ======  ======  ======
+typ                 0.77    0.66    0.52    0.40    0.39    0.51    0.64    0.74
+slow                0.86    0.74    0.58    0.45    0.45    0.58    0.73    0.84
+fast                0.69    0.59    0.46    0.35    0.35    0.46    0.58    0.66
+slow, schematic     0.67    0.60    0.48    0.38    0.37    0.47    0.58    0.64
+==================  ======  ======  ======  ======  ======  ======  ======  ======
+
+The ±64 mV pair is slowest, because its taps lie furthest from the pin and every tap above
+them also loads them. The vout string draws 22.5 uA from vout at 0.9 V (string_kohm 40.0 at
+typical), 22 uA less than the 4 um string.
 
 Tried and dropped
 -----------------
+
+- vout straight on one gate against a vref tap with a 150 fF capacitor, and a vout tap
+  against vref straight on the other gate. The clock edge kicked the capacitor's tap by about
+  0.1 V while vout, with 1 nF, did not move, and the thresholds moved by tens of millivolts.
+- Twins without arms or capacitors. vout has 1 nF and vref only its 50 ohm source in the
+  testbenches, so the kicks that reach vref through the twins and the vref string moved the
+  inner thresholds by up to 16 mV at typical (schematic, 100 MHz).
+- 54 fF capacitors on the ports gave 0.83 ns for comparator 0 at slow on the schematic, too
+  close to 1 ns once the wiring is extracted.
+- A 2.4 pF capacitor on vref inside the bank made the thresholds about 2 mV worse.
+
+Before, with the shared tap
+---------------------------
+
+These were tried against the 4 um vout string.
 
 - An 8 um vout string moved every threshold by about 30 mV at typical.
 - Taps below c for the positive thresholds, so that no vout tap carries more than one gate,
@@ -67,7 +115,3 @@ Tried and dropped
   every level of the driven deck.
 - Larger input devices, for a lower offset, load the c tap further (the first row of the
   table has 6.4 um2 devices).
-
-The remaining lag is what keeps settle_fast above 6 cycles (see the settling note). Halving
-it again needs either a lower-resistance vout string, at about 45 uA more for each halving, or
-less capacitance on each input.
