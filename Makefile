@@ -89,7 +89,6 @@ crossings: build
 
 # Run the decision and threshold benches once at vref_top with vin 1.08 and 1.15 V, slow
 # process at 125 and -40 C, outside CI, where the comparator inputs sit highest against vin
-TOP_BENCHES ?= strongarm_decision thresholds
 TOP_OUT ?= build/common_mode
 
 common-mode: build
@@ -104,8 +103,14 @@ common-mode: build
 	    '[[corner]]' 'name = "slow_cold_115"' 'process = "ss"' 'vdd = 1.15' 'temp = -40' \
 	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = { vref_top = 1.0 }' \
 	    > $(TOP_OUT)/common_mode.toml
-	signoff sim $(TOP_OUT)/common_mode.toml $(TOP_BENCHES) \
-	    --corner slow_108,slow_115,slow_cold_108,slow_cold_115 --at at_top=1 -j 3 --out $(TOP_OUT)/sim
+	signoff sim $(TOP_OUT)/common_mode.toml strongarm_decision --corner slow_108,slow_cold_108 \
+	    --at vref_v=0.93 --at dut_level=0.93 -j 2 --out $(TOP_OUT)/decision_108
+	signoff sim $(TOP_OUT)/common_mode.toml strongarm_decision --corner slow_115,slow_cold_115 \
+	    --at vref_v=1.0 --at dut_level=1.0 -j 2 --out $(TOP_OUT)/decision_115
+	signoff sim $(TOP_OUT)/common_mode.toml thresholds --corner slow_108,slow_cold_108 \
+	    --at vref_v=0.93 -j 2 --out $(TOP_OUT)/thresholds_108
+	signoff sim $(TOP_OUT)/common_mode.toml thresholds --corner slow_115,slow_cold_115 \
+	    --at vref_v=1.0 -j 2 --out $(TOP_OUT)/thresholds_115
 
 # Write the datasheet's rows and curves from the last sign-off runs
 datasheet: setup

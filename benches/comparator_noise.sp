@@ -11,14 +11,14 @@ Vvin vin 0 {vdd}
 Vclk clk 0 {vdd / 2}
 
 * Inputs at vref, each behind a ladder port
-* A port is 5 kOhm of rppd (128 ohm/um at 2 um plus two 35 ohm heads) with its 150 fF MIM
+* A port is 2.9 kOhm of rppd (129 ohm/um at 2 um plus 35 ohm of heads) with its arm
 * capacitor, as in the decision bench, so the ladder's own noise is counted.
 Vcm cm 0 0.9
 Vinp cm_p cm dc 0 ac 1
-XRinp inp cm_p 0 rppd w=2u l=38.4u
-XRinn inn cm 0 rppd w=2u l=38.4u
-XCinp inp 0 cap_cmim w=10u l=10u
-XCinn inn 0 cap_cmim w=10u l=10u
+XRinp inp cm_p 0 rppd w=2u l=22.170u
+XRinn inn cm 0 rppd w=2u l=22.170u
+XCinp inp 0 cap_cmim w=4.5u l=4.5u
+XCinn inn 0 cap_cmim w=4.5u l=4.5u
 
 * Comparator and its latch
 Xdut clk inp inn outp outn vin 0 strongarm

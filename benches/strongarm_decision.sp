@@ -9,16 +9,14 @@ Vfast vin_fast 0 {vdd}
 Veco vin_eco 0 {vdd}
 Vdut vin_dut 0 {vdd}
 
-* Input level, 0.8 V for the timed comparator and 0.9 V for the banks, or the corner's
-* vref_top for all with at_top=1
-.param at_top = 0
-.param dut_level = {at_top > 0.5 ? vref_top : 0.8}
-.param bank_level = {at_top > 0.5 ? vref_top : 0.9}
+* Input levels of the timed comparator and of the banks
+.param dut_level = 0.8
+.param vref_v = 0.9
 
 * Reference and output domain for the banks
-Vref_src vref_src 0 {bank_level}
+Vref_src vref_src 0 {vref_v}
 Rref vref_src vref 50
-Vout_src vout_src 0 {bank_level}
+Vout_src vout_src 0 {vref_v}
 Rout vout_src vout 50
 Cdecap vout 0 1n
 

@@ -5,11 +5,9 @@
 * Supply
 Vvin vin 0 {vdd}
 
-* Reference behind 50 ohm, 0.9 V unless set, or the corner's vref_top with at_top=1
+* Reference behind 50 ohm
 .param vref_v = 0.9
-.param at_top = 0
-.param vref_level = {at_top > 0.5 ? vref_top : vref_v}
-Vref_src vref_src 0 {vref_level}
+Vref_src vref_src 0 {vref_v}
 Rref vref_src vref 50
 
 * Output domain ramp

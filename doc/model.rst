@@ -14,8 +14,7 @@ What the model contains
 Each cycle starts at a sampling edge and runs these steps:
 
 1. The eight comparators compare what they see of vout with vref plus their thresholds.
-   Comparators 0 to 3 see vout through one first-order lag of the ladder and comparators
-   4 to 7 through another. Each comparator adds its own offset, one fixed draw per
+   Each comparator sees vout through its own first-order lag of the ladder. Each comparator adds its own offset, one fixed draw per
    comparator, and a fresh noise sample at every decision. The count q of comparators
    that see vout above their threshold is the decision word.
 2. If the latches set later than clk_cmp, the solver takes the word of the cycle before.
@@ -58,7 +57,7 @@ latch delay             ``benches/strongarm_decision.sp``, 1 mV input        lat
 sampling edge           the bench clock's half swing plus the clock buffer   t_buf_ns
                         of ``benches/delay_line.sp``
 thresholds              ``benches/thresholds.sp``, 100 MHz section           th0_mv ... th7_mv
-ladder lag, string      ``benches/ladder_lag.sp``                            lag0_ns, lag4_ns,
+ladder lag, string      ``benches/ladder_lag.sp``                            lag0_ns ... lag7_ns,
                                                                              string_kohm
 comparator noise        ``benches/comparator_noise.sp``                      comparator_noise.txt
 comparator offsets      sigma 3.93 mV, typed in                              (see below)
@@ -96,7 +95,7 @@ Comparator noise
 ngspice has no periodic noise analysis, so the comparator noise is an estimate from a
 ``.noise`` run of one comparator, not a simulation of the clocked circuit. The deck
 holds clk at half swing, where the comparator starts to integrate, with both inputs at
-0.9 V behind a 5 kΩ rppd ladder port and its 150 fF MIM capacitor. It refers the
+0.9 V behind a 2.9 kΩ rppd ladder port and its 30 fF MIM capacitor. It refers the
 noise at the integrating nodes (dn, dp) to the input. The bench integrates that
 density from 1 MHz up to 1/(2 t_d), the noise bandwidth of an integration over the
 decision time t_d of the decision bench (0.53, 0.87 and 0.35 ns). The input density at

@@ -28,7 +28,7 @@ NOISE_SEED = "comparator-noise"
 LOAD_SEED = "random-loads"
 
 # Ladder port of the noise deck, two of them in series around the input
-PORT_OHM = 5e3
+PORT_OHM = 2.9e3
 
 # Bench clock: the 80 ps edge crosses half swing 40 ps into each cycle
 CLOCK_EDGE_S = 40e-12
