@@ -91,3 +91,19 @@ drooped 98.8 mV while the loop rang between -97 and +99 mV. The window at slow_b
 of the slow path, which the co-simulation cannot show, because Verilator solves in zero time.
 
 .. crossing results end
+
+Comparator inputs at vref_top
+-----------------------------
+
+Every comparator input sits at vref or vout, between 0.74 and 1.0 V, and so at most 0.15 V
+below vin when vref is at vref_top. ``make common-mode`` writes a configuration with the slow
+process at 125 C and at -40 C, each with vin at 1.08 V (vref_top 0.93 V) and 1.15 V (vref_top
+1.0 V), under ``build/common_mode/``, and runs strongarm_decision with both the timed
+comparator and the banks at vref_top, and the threshold testbench with vref at vref_top. The
+timed comparator has 1 mV of input behind two copies of a ladder port (2.9 kOhm and its
+capacitor). Times are in ns, and the threshold errors are the largest of the eight against
+nominal (scaled with vref) over both clock rates, in mV.
+
+===============  ======  =====  ========  =======  ===========  ============  ========
+Corner           vin     Temp.  Decision  Latch    First set    Held          vref pin
+===============  ======  =====  ========  =======  ===========  ============  ========
