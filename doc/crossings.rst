@@ -107,3 +107,17 @@ nominal (scaled with vref) over both clock rates, in mV.
 ===============  ======  =====  ========  =======  ===========  ============  ========
 Corner           vin     Temp.  Decision  Latch    First set    Held          vref pin
 ===============  ======  =====  ========  =======  ===========  ============  ========
+slow_108         1.08 V  125 C  0.49      0.62     4.6          6.5           19.9 uA
+slow_cold_108    1.08 V  -40 C  0.72      0.85     6.0          6.0           21.0 uA
+slow_115         1.15 V  125 C  0.41      0.53     8.5          7.6           21.6 uA
+slow_cold_115    1.15 V  -40 C  0.54      0.66     6.6          6.6           22.6 uA
+===============  ======  =====  ========  =======  ===========  ============  ========
+
+Every decision lies within the 0.9 ns that the decision budget allows at the slow corner, the
+slowest at -40 C and 1.08 V (0.72 ns to the output edge, 0.85 ns to the set latch). The
+thresholds stay in order and inside the ramp at all four points, but they miss the 2 mV goal
+by 4.6 to 8.5 mV. At 1.15 V and 125 C the +64 mV comparator first sets at +62.6 mV against
++71.1 mV nominal at 25 MHz and holds from +71.6 mV. At -40 C and 1.08 V the latch holds from
+its first set, 1 to 6 mV above nominal. The vref pin takes at most 22.6 uA. The figures come
+from the four runs of ``make common-mode``, each started by hand with ``-j 1``, on the ladder
+of the ladder-lag failure note.

@@ -27,7 +27,7 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 | vin | supply | input rail, 1.08 to 1.32 V; also supplies the comparators, delay line, header drivers and solver |
 | vss | ground | |
 | vout | output | regulated output, sensed at the load domain node |
-| vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws at most 25 uA |
+| vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws at most 25 uA at typical and 28 uA with bcs resistors |
 | clk | input | 100 MHz in fast mode, 25 MHz in economy mode, 50 % duty |
 | rst_n | input | asynchronous reset, active low: every header off, solver history cleared, then a soft start |
 | fast | input | 1 selects fast mode, 0 economy mode; registered at clk_upd and in effect one cycle later |
@@ -56,27 +56,52 @@ What is not met yet, and every part not built yet, is listed in `signoff/pending
 prints after every sign-off run. The figures of the last CI run are in the datasheet, which
 names that run.
 
-The comparator thresholds of the schematic bank with the clock running, from
-`signoff sim signoff/ldo.toml thresholds --corner typ --schematic` on the bank before its
-output buffers and tail were resized for the drawing (weak-tail comparator, 3.6 um2 input
-pair, 4 um vout string). The extracted bank after the resize reads -65.9, -34.4, -18.9,
--8.9, +3.6, +13.1, +28.6 and +58.6 mV at typical and 100 MHz (same bench, extracted):
+The comparators read vout through a ladder of two 40.2 kOhm rppd strings, one from vout and one
+from vref, and a twin of each string with both ends on the other pin. A negative threshold is a
+tap of the vref string against a tap of its twin on vout, and a positive one a tap of the vout
+string against a tap of its twin on vref, so every threshold is a ratio within one string and
+both inputs of a comparator see the same network. The slowest input follows a vout step with a
+time constant of 0.86 ns at the slow corner on the extracted bank
+(`signoff sim signoff/ldo.toml ladder_lag --corner slow`, the ladder-lag failure note has
+all eight at each corner).
 
-| Comparator | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+The thresholds of the extracted bank with the clock running come from
+`signoff sim signoff/ldo.toml thresholds --corner CORNER --at vref_v=LEVEL`, and at the slow
+corner's vref_top of 0.93 V from `make common-mode` (corner slow_108, which is the slow corner
+at 0.93 V). Each cell gives the first latch set and the held decision, the level from which the
+latch stays set. The latch sets briefly 2 to 6.5 mV below the held decision (the note on the
+threshold offset of the twin-string bank), and the loop reads the held decision at clk_cmp.
+At vref 0.9 V and typical, the first sets are -59.5, -31.5, -15.5, -4.5, +7.5, +16.5, +31.5
+and +61.5 mV at 100 MHz. The nominal thresholds scale with vref from -64, -32, -16, -6, +6,
++16, +32 and +64 mV at 0.9 V, to -56.9 ... +56.9 mV at 0.8 V and -71.1 ... +71.1 mV at 1.0 V.
+
+At vref 0.8 V, first set / held, mV:
+
+| Corner, clock | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| nominal (mV) | -64 | -32 | -16 | -6 | +6 | +16 | +32 | +64 |
-| typ, 100 MHz | -60.9 | -29.9 | -14.4 | -4.9 | +7.6 | +17.6 | +32.6 | +61.6 |
-| typ, 25 MHz | -57.4 | -27.5 | -12.5 | -2.5 | +9.5 | +19.5 | +33.5 | +61.5 |
+| typ, 100 MHz | -52.6 / -50.1 | -27.1 / -24.6 | -13.1 / -10.6 | -3.1 / -0.6 | +7.9 / +10.4 | +15.9 / +18.4 | +28.9 / +31.9 | +55.4 / +58.4 |
+| typ, 25 MHz | -52.6 / -50.6 | -27.6 / -24.6 | -13.6 / -10.6 | -3.6 / -0.6 | +7.4 / +10.4 | +15.4 / +18.4 | +29.4 / +31.4 | +55.4 / +58.4 |
+| slow, 100 MHz | -53.2 / -50.7 | -27.7 / -24.7 | -13.7 / -10.7 | -3.7 / -1.2 | +6.8 / +9.8 | +14.8 / +17.8 | +27.8 / +30.8 | +54.3 / +57.8 |
+| slow, 25 MHz | -53.7 / -50.7 | -27.7 / -24.7 | -13.7 / -10.7 | -3.7 / -0.7 | +6.3 / +9.3 | +14.3 / +17.3 | +28.3 / +31.3 | +54.3 / +57.3 |
+| fast, 100 MHz | -53.0 / -49.5 | -28.0 / -24.5 | -14.0 / -10.5 | -3.5 / +0.0 | +7.5 / +11.0 | +15.5 / +19.5 | +29.0 / +32.5 | +55.5 / +59.5 |
+| fast, 25 MHz | -52.4 / -49.4 | -28.4 / -24.4 | -13.4 / -10.4 | -3.4 / -0.4 | +7.6 / +11.6 | +15.6 / +19.6 | +28.6 / +32.6 | +55.6 / +59.6 |
 
-The spread over five mismatch samples (seeds 1 to 5) was measured on an earlier bank (6.4 um2
-input pair, 2 um vout string), with `signoff sim signoff/ldo.toml thresholds --corner typ
---samples 5`: sigma 2.3 to 5.0 mV over the eight thresholds. It has not been repeated on the
-final bank.
+At vref_top (1.0 V at typical and fast, 0.93 V at slow), first set / held, mV:
 
-| Nominal (mV) | -64 | -32 | -16 | -6 | +6 | +16 | +32 | +64 |
+| Corner, clock | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| mean | -62.2 | -30.2 | -16.1 | -3.7 | +7.3 | +15.5 | +31.5 | +63.2 |
-| sigma | 2.3 | 3.2 | 4.3 | 3.3 | 3.9 | 3.5 | 4.6 | 5.0 |
+| typ, 100 MHz | -67.3 / -63.3 | -36.8 / -31.8 | -19.3 / -14.3 | -6.8 / -1.8 | +6.7 / +11.7 | +16.2 / +21.7 | +33.2 / +38.7 | +67.2 / +72.2 |
+| typ, 25 MHz | -67.3 / -63.3 | -36.3 / -32.3 | -19.3 / -14.3 | -7.3 / -2.3 | +6.7 / +11.7 | +16.7 / +21.7 | +32.7 / +38.7 | +66.7 / +72.7 |
+| slow, 100 MHz | -63.0 / -59.5 | -33.5 / -29.5 | -17.5 / -13.0 | -6.0 / -2.0 | +6.5 / +10.5 | +15.0 / +20.0 | +30.5 / +35.5 | +61.5 / +66.5 |
+| slow, 25 MHz | -63.5 / -59.5 | -33.5 / -29.5 | -17.5 / -12.5 | -5.5 / -1.5 | +6.5 / +10.5 | +15.5 / +19.5 | +30.5 / +35.5 | +61.5 / +66.5 |
+| fast, 100 MHz | -67.2 / -62.7 | -37.2 / -31.7 | -19.7 / -13.7 | -6.7 / -1.2 | +6.8 / +12.8 | +16.8 / +22.8 | +33.3 / +39.8 | +67.3 / +73.3 |
+| fast, 25 MHz | -67.2 / -62.2 | -37.2 / -32.2 | -19.2 / -14.2 | -7.2 / -1.2 | +6.8 / +12.8 | +16.8 / +22.8 | +33.8 / +39.8 | +66.8 / +73.8 |
+
+The vref pin takes 24.5, 19.9 and 27.7 uA at vref_top at typical, slow and fast, and 19.7, 17.3
+and 22.2 uA at 0.8 V (the same runs, figure vref_pin_ua, the 100 MHz section).
+
+The offset of comparator 4 over 30 fixed-seed mismatch samples of the extracted bank is
+4.94 mV sigma, with a mean of +4.6 mV (`signoff run signoff/comparator_bank.toml`).
 
 The fast-mode steps at the three corners (`make datasheet`, from the last sign-off run):
 
