@@ -352,7 +352,7 @@ for index in range(8):
 # its own, one row lower, so that the two TopMetal1 stacks keep their spacing.
 arm_cap = next(part for part in ladder if part['name'].startswith('XC'))
 cap_size = float(arm_cap['w'][:-1])
-cap_top = -4.0 - 1.0
+cap_top = exit_y - 1.0
 cap = pcell('cmim', w=arm_cap['w'], l=arm_cap['l'])
 for index in range(8):
     for net, side, cap_y in [(f'sp{index}', -1, cap_top - cap_size),
