@@ -56,3 +56,22 @@ ladder set loop figures. Two proposals remain open. A comparator whose losing ou
 recovers before clk_cmp (or a clk_cmp later by the 0.25 ns it misses by) would restore the
 short no-load cycle. A solver clock gated in the cycles in which the comparator word does
 not change would cut its economy-mode share.
+
+Twin-string ladder
+------------------
+
+The twin-string ladder gives back the 22 uA of the wide vout string, but the economy row
+still misses. ``signoff sim signoff/ldo.toml quiescent --corner typ --at fast_mode=MODE`` on
+the drawn twin-string bank gives:
+
+==========  ===========  ===========  ==========
+Mode        Analog       Solver       Total
+==========  ===========  ===========  ==========
+fast        400.5 uA     473.8 uA     0.874 mA
+economy     135.7 uA     203.9 uA     0.340 mA
+==========  ===========  ===========  ==========
+
+The analog share in economy mode fell by 20.7 uA against the 156.4 uA of the earlier run,
+and the solver's share rose by 25 uA against its 178.9 uA, so k moves more often at no load.
+That fits the comparators' held thresholds, which now sit 2 to 6.5 mV above their first
+sets (see the note on the threshold offset of the twin-string bank).
