@@ -73,5 +73,6 @@ economy     135.7 uA     203.9 uA     0.340 mA
 
 The analog share in economy mode fell by 20.7 uA against the 156.4 uA of the earlier run,
 and the solver's share rose by 25 uA against its 178.9 uA, so k moves more often at no load.
-That fits the comparators' held thresholds, which now sit 2 to 6.5 mV above their first
-sets (see the note on the threshold offset of the twin-string bank).
+The cause of that is not established. The comparators' held thresholds, which now sit 2 to
+6.5 mV above their first sets (see the note on the threshold offset of the twin-string bank),
+change the no-load cycle and are the first suspect.
