@@ -75,7 +75,10 @@ tap's Thevenin resistance, 0.27 to 2.66 kOhm, and an arm) and its own MIM capaci
 The time constant is now read as the time from the middle of the step's edge to 63.2 % of
 the change of each comparator's differential input. The runs are
 ``signoff sim signoff/ldo.toml ladder_lag --corner CORNER`` on the netlist extracted from
-``layout/comparator_bank.py`` (``--schematic`` for the last row), in ns:
+``layout/comparator_bank.py`` (``--schematic`` for the last row), in ns. The row at ss, 1.08 V
+and -40 C with wcs passives is corner slow_cold_108 of the configuration that
+``make common-mode`` writes (``signoff sim build/common_mode/common_mode.toml ladder_lag
+--corner slow_cold_108``).
 
 ==================  ======  ======  ======  ======  ======  ======  ======  ======
 Corner              0       1       2       3       4       5       6       7
@@ -83,6 +86,7 @@ Corner              0       1       2       3       4       5       6       7
 typ                 0.77    0.66    0.52    0.40    0.39    0.51    0.64    0.74
 slow                0.86    0.74    0.58    0.45    0.45    0.58    0.73    0.84
 fast                0.69    0.59    0.46    0.35    0.35    0.46    0.58    0.66
+ss, 1.08 V, -40 C   0.85    0.73    0.57    0.44    0.44    0.56    0.71    0.81
 slow, schematic     0.67    0.60    0.48    0.38    0.37    0.47    0.58    0.64
 ==================  ======  ======  ======  ======  ======  ======  ======  ======
 
