@@ -15,16 +15,19 @@ samples.
 Cause
 -----
 
-Two effects add up, and neither is fully separated yet.
+Two effects add up, and the second is not explained yet.
 
 - A slow decision pulls both regenerating nodes down to about 0.5 V before they part, so
   both output buffers pulse low together and the NAND latch sets for about 0.3 ns before the
   losing side clears it. With the ladder replaced by ideal sources, the schematic bank read
   every first set 7.5 mV early, while the decision itself was right after 0.9 ns. The latch
   settles long before clk_cmp, so the loop reads the held decision, not the pulse.
-- The ports now carry about 30 fF against the former 150 fF, so a few femtofarads of
-  difference between the drawn inp and inn wiring weigh five times as much in the kick that
-  each input gets at the clock edge.
+- The held decisions sit 3 to 6 mV high on the schematic bank too. At typical and 0.9 V it
+  holds from -61.0, -28.5, -11.5, -0.5, +12.0, +21.0, +36.0 and +67.0 mV at 100 MHz, and its
+  first sets lie 6 to 12 mV below nominal (``signoff sim signoff/ldo.toml thresholds --corner
+  typ --schematic``). The drawn wiring is therefore not the cause. The ports now carry about
+  30 fF against the former 150 fF, so the kick at the clock edge is larger on both inputs,
+  and how it splits between them during a decision is the next thing to measure.
 
 Results
 -------
