@@ -92,14 +92,24 @@ def test_worst_phase_is_picked_in_any_order(order):
     assert figures["settle_cycles"] == cases.settle_of(0.064)
 
 
-def test_worst_update_delay_is_picked():
-    traces, _, _ = cases.step_case([0.05, 0.05], update=5.1e-9)
-    slow_gate = traces[cases.GATE.format(0)]
-    traces2, _, _ = cases.step_case([0.05, 0.05], update=3.0e-9)
-    traces2[cases.GATE.format(0)] = slow_gate
-    for candidate in (traces, traces2):
-        figures = measure.step_figures(candidate, cases.PERIOD, 0.6, gates_of(candidate))
-        assert figures["update_ns"] == pytest.approx(5.06, abs=0.03)
+@pytest.mark.parametrize("taus", list(itertools.permutations([8e-9, 18e-9, 30e-9])))
+def test_worst_settling_is_picked_in_any_order(taus):
+    # Equal droops, so only the tails tell the steps apart: 3, 5 and 7 cycles
+    traces, _, _ = cases.step_case([0.060] * 3, tau=list(taus))
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6)
+    counts = [cases.settle_of(0.060, tau=tau) for tau in taus]
+    assert sorted(counts) == [3, 5, 7]
+    assert [figures[f"settle{number}_cycles"] for number in (1, 2, 3)] == counts
+    assert figures["settle_cycles"] == 7
+
+
+@pytest.mark.parametrize("updates", list(itertools.permutations([3.0e-9, 5.1e-9, 4.2e-9])))
+def test_worst_update_delay_is_picked_in_any_order(updates):
+    traces, _, _ = cases.step_case([0.05] * 3, update=list(updates))
+    figures = measure.step_figures(traces, cases.PERIOD, 0.6, gates_of(traces))
+    for number, update in enumerate(updates, start=1):
+        assert figures[f"update{number}_ns"] == pytest.approx(update * 1e9 - 0.05, abs=0.03)
+    assert figures["update_ns"] == pytest.approx(5.05, abs=0.03)
 
 
 # Settling inside a 20-cycle hold
@@ -347,3 +357,35 @@ def test_update_path_without_an_enable_edge_fails():
     gates = [edge(time, 13.9e-9, rising=False)]
     with pytest.raises(measure.MeasureError):
         measure.update_path(time, clock, clk_upd, enables, gates, 9e-9, 10e-9, 0.5)
+
+
+# Update path against the STA delay
+
+def write_path_case(folder, solver, log="sta_en_ns = 0.5\n"):
+    """A two-step raw file with clk_upd and enables, and the run log beside it."""
+    traces, _, _ = cases.step_case([0.05, 0.05], update=[4.4e-9, 4.6e-9], solver=solver)
+    raw = cases.write_raw(folder / "step.raw", traces)
+    if log is not None:
+        (folder / "run.log").write_text("* ngspice run\n" + log)
+    return raw
+
+
+@pytest.mark.parametrize("solver", [(0.6e-9, 1.4e-9), (1.4e-9, 0.6e-9)])
+def test_path_error_is_the_worst_step_in_either_order(tmp_path, solver):
+    raw = write_path_case(tmp_path, list(solver))
+    result = run_cli("step", "--raw", str(raw), "--vdd", "1.2", "--steps", "2", "--path")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    for number, part in enumerate(solver, start=1):
+        assert figures[f"update{number}_line_ns"] == pytest.approx(2.5, abs=0.01)
+        assert figures[f"update{number}_solver_ns"] == pytest.approx(part * 1e9, abs=0.01)
+    assert figures["path_error_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+@pytest.mark.parametrize("log", ["sta_en_ns =\nen_delay = 0.5\n", None])
+def test_path_without_an_sta_delay_fails(tmp_path, log):
+    raw = write_path_case(tmp_path, [0.6e-9, 1.4e-9], log=log)
+    result = run_cli("step", "--raw", str(raw), "--vdd", "1.2", "--steps", "2", "--path")
+    assert result.returncode != 0
+    assert "STA delay is unknown" in result.stderr or "printed no sta_en_ns" in result.stderr
+    assert "path_error_ns" not in result.stdout

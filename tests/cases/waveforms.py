@@ -56,13 +56,24 @@ def settle_of(depth, delay=14e-9, tau=8e-9, band=0.010, period=PERIOD):
     return math.ceil(last / period - 1e-9)
 
 
+def each(value, count):
+    """A value for every step, from one value or a list of them."""
+    return list(value) if isinstance(value, (list, tuple)) else [value] * count
+
+
 def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phases=None, overshoot=0.03,
-              oscillation=0.0, dt=20e-12, release=1e-9, tau=8e-9, wander=0.0, wander_period=70e-9):
+              oscillation=0.0, dt=20e-12, release=1e-9, tau=8e-9, wander=0.0, wander_period=70e-9,
+              line=2.5e-9, solver=None):
     """Rising load steps of the given depths, each followed by a falling step.
 
     Each rising step is placed a phase after a clock edge. The falling step gives an
     overshoot of its own, so a measure taken on the wrong edge reads a different droop.
+    tau and update may be lists with one value a step. With solver, a list of one time a
+    step, the traces also hold clk_upd (line after every clock edge) and one enable a step
+    that rises solver after clk_upd, ahead of that step's header gate.
     """
+    taus = each(tau, len(depths))
+    updates = each(update, len(depths))
     phases = phases or [0.3e-9 + 3.1e-9 * i for i in range(len(depths))]
     rises = [lead + i * 2 * hold + 0 * PERIOD for i in range(len(depths))]
     rises = [math.floor(r / PERIOD) * PERIOD + p for r, p in zip(rises, phases)]
@@ -71,8 +82,8 @@ def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phase
     time = np.arange(0.0, stop, dt)
     vout = np.full_like(time, VREF)
     load = np.full_like(time, 0.5)
-    for rise, fall, depth in zip(rises, falls, depths):
-        vout -= response(time, rise, depth, tau=tau)
+    for rise, fall, depth, step_tau in zip(rises, falls, depths, taus):
+        vout -= response(time, rise, depth, tau=step_tau)
         vout += response(time, fall, overshoot)
         load += 4.0 * np.clip((time - rise) / 1e-9, 0, 1) - 4.0 * np.clip((time - fall) / release, 0, 1)
         if oscillation:
@@ -88,11 +99,22 @@ def step_case(depths, hold=200e-9, lead=100e-9, update=3.8e-9, ripple=0.0, phase
     traces = {"time": time, "v(vout)": vout, "v(load)": load, "v(clk)": clock(time)}
 
     # One header gate per step falls update seconds after the first edge past the step
-    for number, rise in enumerate(rises):
+    for number, (rise, delay) in enumerate(zip(rises, updates)):
         edge = math.ceil(rise / PERIOD) * PERIOD
-        gate = np.where(time < edge + update, VDD, 0.0)
-        gate = np.where(time > edge + update + 2e-9 + hold / 2, VDD, gate)
+        gate = np.where(time < edge + delay, VDD, 0.0)
+        gate = np.where(time > edge + delay + 2e-9 + hold / 2, VDD, gate)
         traces[GATE.format(number)] = gate
+
+    # Split the update at clk_upd and at each step's enable
+    if solver is not None:
+        traces["v(clk_upd)"] = clock(time - line)
+        for number, (rise, delay, part) in enumerate(zip(rises, updates, each(solver, len(depths)))):
+            edge = math.ceil(rise / PERIOD) * PERIOD
+            enabled = edge + line + part
+            if not enabled < edge + delay:
+                raise ValueError(f"step {number}: the enable at {enabled * 1e9:.2f} ns follows its gate")
+            high = np.clip((time - enabled) / 80e-12, 0, 1) * (time < edge + delay + 2e-9 + hold / 2)
+            traces[f"v(en{number})"] = VDD * high
     return traces, rises, falls
 
 
