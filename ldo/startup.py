@@ -1,20 +1,22 @@
 """Start-up sweep from reset"""
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from ldo.runs import RunError, corner_row, met, results, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
 DOC = ROOT / "doc" / "startup.rst"
 OUT = ROOT / "build" / "startup_sweep"
 CORNERS = "typ,slow,fast"
-OVERSHOOT_MV = 60
-ERROR_MV = 15
-START_CYCLES = 100
+
+# The startup bench's rows, and the sweep's own bound on the start, which no row of CI holds
+FIGURES = [("overshoot_mv", "startup_overshoot"), ("error_mv", "regulates"), ("start_cycles", None)]
+START_ROW = {"max": 100, "unit": "cycles"}
 
 # Run each case 1105 ns, because vref_top arrives later than the CI deck's 0.9 V
 STOP_NS = 1105
@@ -42,24 +44,25 @@ def write_decks(out):
 
 
 def write_config(out):
+    """The sweep's benches, each holding the startup bench's rows at every corner."""
+    rows = spec_rows("signoff/ldo.toml")
     lines = ['include = "signoff/ldo.toml"', ""]
     for name, _, _ in CASES:
         bench = f"startup_{name}"
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{(out / bench).relative_to(ROOT)}.sp"',
                   'post = "python3 -m ldo.measure startup --window-ns 100"', ""]
-        for figure, limit, unit in (("overshoot_mv", f"max = {OVERSHOOT_MV}", "mV"), ("error_mv", f"max = {ERROR_MV}", "mV"),
-                                    ("start_cycles", f"max = {START_CYCLES}", "cycles")):
-            lines += ["[[spec]]", f'name = "{bench}_{figure}"', f'figure = "{bench}.{figure}"', limit, f'unit = "{unit}"', ""]
+        for figure, source in FIGURES:
+            for corner in CORNERS.split(","):
+                lines += corner_row(f"{bench}_{figure}_{corner}", rows[source] if source else START_ROW, corner,
+                                    figure=f"{bench}.{figure}")
     config = out / "sweep.toml"
     config.write_text("\n".join(lines))
     return config
 
 
-def table(values):
-    rows = {}
-    with open(values, newline="") as handle:
-        for row in csv.DictReader(handle):
-            rows[(row["row"], row["where"])] = float(row["value"])
+def table(folder):
+    """Each case at each corner, with signoff's verdict on its three rows."""
+    values, status = results(folder)
     lines = ["======================  =======  ==============  ============  ============  ======",
              "Case                    Corner   Overshoot (mV)  Error (mV)    Start         Result",
              "======================  =======  ==============  ============  ============  ======"]
@@ -67,15 +70,16 @@ def table(values):
     failures = 0
     for name, _, _ in CASES:
         for corner in CORNERS.split(","):
-            found = [rows.get((f"startup_{name}_{figure}", corner)) for figure in ("overshoot_mv", "error_mv", "start_cycles")]
+            names = [f"startup_{name}_{figure}_{corner}" for figure, _ in FIGURES]
+            found = [values.get((row, corner)) for row in names]
+            passed = all(met(status.get(row, "not measured")) for row in names)
+            failures += not passed
             if any(value is None for value in found):
-                cells, result = ["no value"] * 3, "fail"
-                failures += 1
+                cells = ["no value"] * 3
             else:
                 overshoot, error, start = found
-                passed = overshoot <= OVERSHOOT_MV and error <= ERROR_MV and start <= START_CYCLES
-                failures += not passed
-                cells, result = [f"{overshoot:.1f}", f"{error:.2f}", f"{start:.0f} cycles"], "pass" if passed else "fail"
+                cells = [f"{overshoot:.1f}", f"{error:.2f}", f"{start:.0f} cycles"]
+            result = "pass" if passed else "fail"
             lines.append(f"{labels[name]:<22}  {corner:<7}  {cells[0]:<14}  {cells[1]:<12}  {cells[2]:<12}  {result}")
     lines.append(lines[0])
     return lines, failures
@@ -113,14 +117,15 @@ def main(argv=None):
     print(f"startup sweep: {' '.join(command)}", file=sys.stderr, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "sim.log").write_text(result.stdout + result.stderr)
-    values = OUT / "sim" / "spec" / "values.csv"
-    if not values.is_file():
-        print(f"startup sweep: error: signoff sim wrote no values (exit {result.returncode}); see {OUT / 'sim.log'}",
-              file=sys.stderr)
-        return 1
 
     # Record every case, failures too
-    lines, failures = table(values)
+    try:
+        lines, failures = table(OUT / "sim")
+    except RunError as error:
+        print(f"startup sweep: error: {error} (exit {result.returncode}); see {OUT / 'sim.log'}", file=sys.stderr)
+        return 1
+    lines.append("")
+    lines.append(f"signoff sim ended with exit code {result.returncode}.")
     print("\n".join(lines))
     try:
         invocation = " ".join(["python3 -m ldo.startup", *(sys.argv[1:] if argv is None else argv)])
@@ -128,7 +133,8 @@ def main(argv=None):
     except RuntimeError as error:
         print(f"startup sweep: error: {error}", file=sys.stderr)
         return 1
-    print(f"startup sweep: {failures} of {len(lines) - 4} cases fail; recorded in {DOC.relative_to(ROOT)}", file=sys.stderr)
+    print(f"startup sweep: {failures} of {len(CASES) * len(CORNERS.split(','))} cases fail; "
+          f"recorded in {DOC.relative_to(ROOT)}", file=sys.stderr)
     return 0
 
 

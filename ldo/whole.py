@@ -2,12 +2,12 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from ldo.datasheet import rst
+from ldo.runs import RunError, corner_row, met, results, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ldo.toml"
@@ -15,60 +15,64 @@ CORNERS = ["typ", "slow", "fast"]
 BENCHES = ["step_fast", "step_eco"]
 OUT = ROOT / "build" / "whole"
 DOC = ROOT / "doc" / "ablation.rst"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 HEAD = ["Corner", "Run", "Fast droop (mV)", "Fast settling (cycles)", "Update (ns)", "Economy droop (mV)"]
 BEGIN = ".. ablation results begin"
 END = ".. ablation results end"
 
-# Limits of the rows that the step benches feed
-DROOP_FAST_MV = 95
-DROOP_ECO_MV = 80
-SETTLE_CYCLES = 6
+# Columns: the configuration's row behind each, and whether the run judges it
+COLUMNS = [("droop_fast", True), ("settle_fast", True), ("update_delay", False), ("droop_eco", True)]
 
 
-class WholeError(Exception):
-    pass
+def write_config(out):
+    """The regulator's configuration with each column's row repeated at every corner.
+
+    The update row holds the slow corner alone, so its figure is only measured at each corner.
+    """
+    rows = spec_rows(CONFIG)
+    lines = [f'include = "{CONFIG}"', ""]
+    for source, judged in COLUMNS:
+        row = rows[source] if judged else {"figure": rows[source]["figure"], "unit": rows[source].get("unit", "")}
+        for corner in CORNERS:
+            lines += corner_row(f"{source}_{corner}", row, corner, stretch=not judged)
+    out.mkdir(parents=True, exist_ok=True)
+    config = out / "whole.toml"
+    config.write_text("\n".join(lines))
+    return config
 
 
 def simulate(out, cores, loop_delay):
-    """Run both step benches at every corner through signoff sim."""
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", str(cores), "--out", str(out)]
+    """Run both step benches at every corner through signoff sim, and return its exit code."""
+    config = write_config(out)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", ",".join(CORNERS),
+               "-j", str(cores), "--out", str((out / "sim").relative_to(ROOT))]
     if not loop_delay:
         command += ["--at", "ld_level=0"]
     print("whole: " + " ".join(command), flush=True)
     # Put this interpreter's folder first, so that the benches' measures find its packages
     env = dict(os.environ, PATH=os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")]))
     result = subprocess.run(command, cwd=ROOT, env=env)
-
-    # A missed row ends signoff sim with 1 too, so a run counts by the figures it left
-    if result.returncode != 0:
-        print(f"whole: signoff sim ended with exit code {result.returncode}; reading what it measured", flush=True)
-
-
-def figures(out, bench, corner):
-    """Figures that the bench's measure printed, from its post log."""
-    logs = sorted((out / "spec" / bench).glob(f"{corner}*/post.log"))
-    if len(logs) != 1:
-        raise WholeError(f"{out}: expected one post log for {bench} at {corner}, found {len(logs)}")
-    values = {}
-    for line in logs[0].read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    wanted = ["droop_mv", "settle_cycles", "update_ns"] if bench == "step_fast" else ["droop_mv"]
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise WholeError(f"{logs[0]}: no {', '.join(missing)}")
-    return values
+    (out / "exit_code").write_text(f"{result.returncode}\n")
+    return result.returncode
 
 
 def collect(out):
-    return {(bench, corner): figures(out, bench, corner) for bench in BENCHES for corner in CORNERS}
+    """Each column's value and verdict at each corner, from the run's values.csv and table.md."""
+    values, status = results(out / "sim")
+    found = {}
+    for source, _ in COLUMNS:
+        for corner in CORNERS:
+            name = f"{source}_{corner}"
+            if (name, corner) not in values:
+                raise RunError(f"{out / 'sim'}: no value of {name} in spec/values.csv")
+            found[(source, corner)] = (values[(name, corner)], status.get(name, "not measured"))
+    exit_code = (out / "exit_code").read_text().strip() if (out / "exit_code").is_file() else "unknown"
+    return found, exit_code
 
 
-def mark(value, limit, digits=1):
+def cell(found, source, corner, digits=1):
+    value, status = found[(source, corner)]
     text = f"{value:.{digits}f}"
-    return text if value <= limit else f"{text} (missed)"
+    return text if met(status) or status.startswith("measured") else f"{text} ({status})"
 
 
 def rows(normal, ablated=None):
@@ -76,11 +80,9 @@ def rows(normal, ablated=None):
     lines = []
     for corner in CORNERS:
         sets = [("normal", normal)] + ([("ld_en low", ablated)] if ablated else [])
-        for label, results in sets:
-            fast = results[("step_fast", corner)]
-            eco = results[("step_eco", corner)]
-            lines.append([corner, label, mark(fast["droop_mv"], DROOP_FAST_MV), mark(fast["settle_cycles"], SETTLE_CYCLES, 0),
-                          f"{fast['update_ns']:.2f}", mark(eco["droop_mv"], DROOP_ECO_MV)])
+        for label, (found, _) in sets:
+            lines.append([corner, label, cell(found, "droop_fast", corner), cell(found, "settle_fast", corner, 0),
+                          cell(found, "update_delay", corner, 2), cell(found, "droop_eco", corner)])
     return lines
 
 
@@ -90,15 +92,16 @@ def markdown(lines):
     return "\n".join(out) + "\n"
 
 
-def write_doc(lines):
+def write_doc(lines, exits):
     """Replace the table between the markers of the ablation note."""
     text = DOC.read_text()
     if BEGIN not in text or END not in text:
-        raise WholeError(f"{DOC.relative_to(ROOT)} has lost its result markers")
+        raise RunError(f"{DOC.relative_to(ROOT)} has lost its result markers")
     before, rest = text.split(BEGIN, 1)
     _, after = rest.split(END, 1)
     body = ("\n.. Written by python3 -m ldo.whole --ablate (make ablate) from its signoff sim runs.\n\n"
-            + rst(HEAD, lines) + "\n\n")
+            + rst(HEAD, lines) + "\n\n" + f"signoff sim ended with exit code {exits[0]} on the normal runs "
+            f"and {exits[1]} on the runs with ld_en low.\n\n")
     DOC.write_text(before + BEGIN + "\n" + body + END + after)
 
 
@@ -112,7 +115,7 @@ def main():
     try:
         # Run the normal benches
         normal_out = OUT / "normal"
-        if not (args.reuse and (normal_out / "spec").is_dir()):
+        if not (args.reuse and (normal_out / "sim" / "spec").is_dir()):
             simulate(normal_out, args.j, loop_delay=True)
         normal = collect(normal_out)
 
@@ -120,7 +123,7 @@ def main():
         ablated = None
         if args.ablate:
             ablated_out = OUT / "ld_en_low"
-            if not (args.reuse and (ablated_out / "spec").is_dir()):
+            if not (args.reuse and (ablated_out / "sim" / "spec").is_dir()):
                 simulate(ablated_out, args.j, loop_delay=False)
             ablated = collect(ablated_out)
 
@@ -130,10 +133,12 @@ def main():
         OUT.mkdir(parents=True, exist_ok=True)
         (OUT / ("ablation.md" if args.ablate else "table.md")).write_text(table)
         print(table, end="")
+        print(f"whole: signoff sim ended with exit code {normal[1]}"
+              + (f", and {ablated[1]} with ld_en low" if ablated else ""))
         if args.ablate:
-            write_doc(lines)
+            write_doc(lines, (normal[1], ablated[1]))
             print(f"whole: wrote {DOC.relative_to(ROOT)}")
-    except WholeError as error:
+    except (RunError, KeyError) as error:
         print(f"whole: {error}", file=sys.stderr)
         return 1
     return 0
