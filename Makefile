@@ -91,7 +91,7 @@ crossings: build
 datasheet: setup
 	$(PYTHON) -m ldo.datasheet
 
-# Print the model's calculation, then run its bench at typical (block runs, model, transistor step)
+# Print the model's calculation, then run its bench (python3 -m ldo.model_bench) at typical through signoff
 model: build
 	$(PYTHON) -m ldo.model
 	signoff sim signoff/ldo.toml model --corner typ

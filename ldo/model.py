@@ -55,7 +55,7 @@ class Corner:
 # current there (269.65, 153.30 and 395.82 uA), so r is 1.00, 0.78 and 1.35
 # lag_ns: signoff sim signoff/ldo.toml ladder_lag --corner CORNER, lag0_ns and lag4_ns
 # The offsets, noise, latch timing and string load keep their defaults here. The model bench
-# (ldo/model_bench.py) measures every figure at its own corner instead.
+# (python3 -m ldo.model_bench) measures every figure at its own corner instead.
 CORNERS = {
     "typ": Corner(1.20, 269.7e-6, 3.66, (-62.7, -30.7, -15.2, -5.2, 7.3, 17.8, 33.3, 63.8), -2.29,
                   {"fast": 371, "eco": 93}, (2.00, 3.78)),
@@ -617,14 +617,7 @@ def search(count, seed="structure-search-4", keep=60, workers=3):
 
 
 def main(argv=None):
-    # Hand the bench its own arguments
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["bench"]:
-        from ldo import model_bench
-        return model_bench.main(argv[1:])
-
-    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode; "
-                                     "'bench' runs the model bench at the corner that signoff sets.")
+    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode.")
     parser.add_argument("--structure", choices=["first", "chosen"], default="chosen")
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--startup", action="store_true", help="print the start from reset instead")

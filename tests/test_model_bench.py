@@ -1,6 +1,8 @@
 """Model bench helpers on inputs with known answers"""
 
 import math
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -90,3 +92,12 @@ def test_replay_of_the_step_deck_finds_its_three_steps():
     figures = model_bench.replay(model.CHOSEN, model.CORNERS["typ"], times, levels, stop, 0.1e-9)
     assert figures["steps"] == 3
     assert 40 < figures["droop_mv"] < 95
+
+
+def test_bench_runs_from_its_own_module_and_the_model_stands_alone():
+    bench = subprocess.run([sys.executable, "-m", "ldo.model_bench", "--help"], cwd=model_bench.ROOT,
+                           capture_output=True, text=True)
+    assert bench.returncode == 0, bench.stderr
+    loaded = subprocess.run([sys.executable, "-c", "import sys, ldo.model; print('ldo.model_bench' in sys.modules)"],
+                            cwd=model_bench.ROOT, capture_output=True, text=True)
+    assert loaded.stdout.strip() == "False", loaded.stderr
