@@ -4,12 +4,14 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "datasheet.rst"
+README = ROOT / "README.md"
 PLOTS = ROOT / "doc" / "plots"
 RUNS = {
     "ldo": ROOT / "build" / "signoff" / "ldo",
@@ -18,12 +20,15 @@ RUNS = {
 CORNERS = ["typ", "slow", "fast"]
 BEGIN = ".. datasheet rows begin"
 END = ".. datasheet rows end"
+README_BEGIN = "<!-- results begin -->"
+README_END = "<!-- results end -->"
 
 # Rows whose figure is not a transistor netlist's
 MODEL_ROWS = {"model_droop", "settle_mean", "ripple"}
 FLOW_ROWS = {"flow_violations", "flow_setup_slack", "flow_hold_slack", "flow_derate"}
 LOGIC_ROWS = {"solver_bench", "solver_reset"}
 KIND = {"layout": "extracted", "schematic": "schematic"}
+MIXED = "extracted bank, other blocks schematic"
 
 
 class DatasheetError(Exception):
@@ -53,7 +58,37 @@ def read_limits(config):
     return limits
 
 
-def kind(row, netlist):
+def configurations(config):
+    """The configuration's own file and the files it includes, read as TOML."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    return [tomllib.loads((ROOT / name).read_text()) for name in ([included] if isinstance(included, str) else included)] + [data]
+
+
+def deck_text(deck):
+    """A deck with the text of the bench includes it names."""
+    text = (ROOT / deck).read_text()
+    for name in re.findall(r"^\s*\.include\s+\$ROOT/(benches/\S+)", text, re.M | re.I):
+        text += "\n" + deck_text(name)
+    return text
+
+
+def bank_benches(config):
+    """Benches that simulate the drawn comparator bank beside other blocks."""
+    found = set()
+    for data in configurations(config):
+        for bench in data.get("bench", []):
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            deck = bench.get("deck")
+            if "comparator_bank" in cells or (deck and re.search(r"\bcomparator_bank\b", deck_text(deck))):
+                found.add(bench["name"])
+    return found
+
+
+def kind(row, netlist, with_bank=False):
+    """Where a row's figure comes from; a schematic run that holds the bank takes the bank extracted."""
     if row in MODEL_ROWS:
         return "model"
     if row in FLOW_ROWS:
@@ -62,6 +97,8 @@ def kind(row, netlist):
         return "RTL"
     if netlist not in KIND:
         raise DatasheetError(f"row {row}: unknown netlist '{netlist}'")
+    if netlist == "schematic" and with_bank:
+        return MIXED
     return KIND[netlist]
 
 
@@ -74,13 +111,16 @@ def worst(values, limit_text):
 
 def collect(config):
     """Figures of every row, worst over its sweep at each corner."""
+    benches = bank_benches(config)
+    figure_of = {row["name"]: row.get("figure", "") for data in configurations(config) for row in data.get("spec", [])}
     table = {}
     for entry in read_values(config):
         row = entry["row"]
         corner = entry["where"].split(",")[0].split()[0]
         value = entry["value"].strip()
         figure = float(value) if value else None
-        item = table.setdefault(row, {"unit": entry["unit"], "kind": kind(row, entry["netlist"]), "corners": {}})
+        with_bank = figure_of.get(row, "").split(".")[0] in benches
+        item = table.setdefault(row, {"unit": entry["unit"], "kind": kind(row, entry["netlist"], with_bank), "corners": {}})
         if figure is not None:
             item["corners"].setdefault(corner, []).append(figure)
     return table
@@ -88,11 +128,8 @@ def collect(config):
 
 def about(config):
     """Row names in the order of the run's table, with their limits and status."""
-    import tomllib
-
     names = {}
-    for path in (ROOT / "signoff" / f"{config}.limits.toml", ROOT / "signoff" / f"{config}.toml"):
-        data = tomllib.loads(path.read_text())
+    for data in configurations(config):
         for spec in data.get("spec", []):
             names[spec["about"]] = (spec["name"], spec.get("unit", ""))
     rows = {}
@@ -139,17 +176,30 @@ def rst(head, lines):
     return "\n".join([rule, line(head), rule] + [line(row) for row in lines] + [rule])
 
 
+def markdown(head, lines):
+    return "\n".join(["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+                     + ["| " + " | ".join(cell.replace("|", "\\|") for cell in line) + " |" for line in lines])
+
+
+def replace_between(path, begin, end, body):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise DatasheetError(f"{path.relative_to(ROOT)} has lost its markers {begin} and {end}")
+    before, rest = text.split(begin, 1)
+    _, after = rest.split(end, 1)
+    path.write_text(before + begin + "\n" + body + end + after)
+
+
 def write_rows():
-    text = DOC.read_text()
-    if BEGIN not in text or END not in text:
-        raise DatasheetError(f"{DOC.relative_to(ROOT)} has lost its row markers")
+    """The rows into the datasheet, and the regulator's rows into the README."""
     head = ["Row", "Limit", "typ", "slow", "fast", "Kind", "Status", "Configuration"]
-    body = ("\n.. Written by python3 -m ldo.datasheet (make datasheet) from the last sign-off runs.\n\n"
-            + rst(head, rows_table()) + "\n\n")
-    before, rest = text.split(BEGIN, 1)
-    _, after = rest.split(END, 1)
-    DOC.write_text(before + BEGIN + "\n" + body + END + after)
+    lines = rows_table()
+    replace_between(DOC, BEGIN, END, "\n.. Written by python3 -m ldo.datasheet (make datasheet) from the last sign-off runs.\n\n"
+                    + rst(head, lines) + "\n\n")
     print(f"datasheet: wrote the rows of {DOC.relative_to(ROOT)}")
+    replace_between(README, README_BEGIN, README_END, "<!-- Written by make datasheet from the last sign-off runs. -->\n\n"
+                    + markdown(head, lines) + "\n\n")
+    print(f"datasheet: wrote the results table of {README.relative_to(ROOT)}")
 
 
 # Curves

@@ -20,6 +20,57 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
             └──► vout ──► load domain: 1 nF decap behind 0.5 Ω of grid, load current
 ```
 
+## Results
+
+The table holds every row of the sign-off with its worst figure at each corner, its kind and
+its verdict. It is written here and into the datasheet, `doc/datasheet.rst`, by `make datasheet`
+(`python3 -m ldo.datasheet`) from the last sign-off runs in `build/signoff/`. The corners are
+typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 125 C, worst-case passives) and fast (ff, 1.32 V,
+-40 C, best-case passives). The kind says where a figure comes from: the sampled-loop model,
+the schematic, the extracted bank alone, the extracted bank with every other block from its
+schematic and the solver co-simulated from its RTL with the routed netlist's en delay, the
+routed solver, or the solver's RTL. The quiescent rows add the routed solver's Liberty power,
+from a replay of its recorded inputs with the flow's SPEF, to the transistor-level analog
+share.
+
+<!-- results begin -->
+<!-- Written by make datasheet from the last sign-off runs. -->
+
+| Row | Limit | typ | slow | fast | Kind | Status | Configuration |
+|---|---|---|---|---|---|---|---|
+| droop_fast | at most 95 mV | 71.9 | 79.2 | 55.5 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| droop_eco | at most 80 mV | 57.8 | 55.7 | 53.8 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| settle_fast | at most 6 cycles | 4 | 8 | 7 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| update_delay | at most 6 ns |  | 6.06 |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| regulates_typical | at most 15 mV | 4.33 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| regulates | at most 15 mV | 4.33 | 1.69 | 2.52 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mean_error | at most 15 mV | 6.46 | 12.4 | 4.47 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| comparator_offset | at most 5 mV | 4.32 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_fast | at most 1 mA | 0.921 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_eco | at most 0.3 mA | 0.331 |  |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| model_droop | at most 15 % | 12.6 | 13.0 | 6.59 | model | met on the schematic | regulator |
+| settle_mean | at most 3.5 cycles | 14.6 | 12.7 | 13.3 | model | missed on the schematic (stretch) | regulator |
+| ripple | at most 20 mV | 53.3 | 62.2 | 55.4 | model | missed on the schematic (stretch) | regulator |
+| solver_bench | at most 0 | 0 |  |  | RTL | met | regulator |
+| solver_reset | at most 0 | 0 |  |  | RTL | met | regulator |
+| flow_violations | at most 0 | 0 |  |  | routed solver | met | regulator |
+| flow_setup_slack | at least 0 ns | 0.056 |  |  | routed solver | met | regulator |
+| flow_hold_slack | at least 0 ns | 0.1 |  |  | routed solver | met | regulator |
+| flow_derate | at least 5 % | 5 |  |  | routed solver | met | regulator |
+| startup_overshoot | at most 60 mV | 31.9 | 12.4 | 54.7 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mode_change_droop | at most 80 mV | 14.2 | 12.2 | 14.5 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mode_change_settle_eco | at most 6 cycles | 0 | 1 | 23.0 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| mode_change_settle_fast | at most 6 cycles | 0 | 0 | 0 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| release_error | at most 15 mV | 1.3 | 2.1 | 5.5 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| update_path_error | at most 0.1 ns | 0.0528 | 0.063 | 0.043 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| update_clock_slow_cold | at most 5 ns |  | 4.79 |  | schematic | met on the schematic | regulator |
+| comparator_offset | at most 5 mV | 4.32 |  |  | extracted | met | bank |
+
+<!-- results end -->
+
+What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
+prints after every sign-off run. The datasheet names the run behind the table.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -27,7 +78,7 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 | vin | supply | input rail, 1.08 to 1.32 V; also supplies the comparators, delay line, header drivers and solver |
 | vss | ground | |
 | vout | output | regulated output, sensed at the load domain node |
-| vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws at most 25 uA |
+| vref | input | reference, 0.8 V to the lesser of 1.0 V and vin - 0.15 V; draws 25 uA at typical and 28 uA at the fast corner |
 | clk | input | 100 MHz in fast mode, 25 MHz in economy mode, 50 % duty |
 | rst_n | input | asynchronous reset, active low: every header off, solver history cleared, then a soft start |
 | fast | input | 1 selects fast mode, 0 economy mode; registered at clk_upd and in effect one cycle later |
@@ -40,21 +91,7 @@ economy mode, clear fast first and lower clk to 25 MHz one or more cycles later.
 order the fast word is applied to 40 ns cycles, four times the intended gain, and the loop
 oscillates until the clock changes.
 
-## Results
-
-The datasheet, `doc/datasheet.rst`, lists every row of both configurations with its worst
-figure at each corner, its kind (model, schematic, extracted bank, routed solver or RTL) and
-whether it is met. `make datasheet` writes that table and its curves from the last sign-off
-runs in `build/signoff/`. The loop benches run on the drawn comparator bank, extracted from its
-layout, with the other analog blocks as schematics with estimated wire loads, and the solver
-co-simulated from its RTL with the clk_upd to en delay of the routed netlist. The quiescent
-rows add the routed solver's Liberty power, from a replay of its recorded inputs with the
-flow's SPEF, to the transistor-level analog share, which still takes the bank's schematic.
-The model bench compares the model with its own transistor step at each corner.
-
-What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
-prints after every sign-off run. The figures of the last CI run are in the datasheet, which
-names that run.
+## Comparator thresholds
 
 The comparator thresholds of the schematic bank with the clock running, from
 `signoff sim signoff/ldo.toml thresholds --corner typ --schematic` on the bank before its
