@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who took no part in it and
-saw only the requirements and the architecture. They worked concrete cases by hand on its
-own equations and reported only faults they could show. The table keeps each finding, its
-severity, the fix taken into the architecture, and the test or run that covers it. A test marked
-*later* does not exist yet and stands on the pending list (``signoff/pending``).
+The architecture was reviewed before any design work, from the requirements and the
+architecture alone. Every finding is a concrete case, worked by hand on the architecture's own
+equations, that shows the fault. The table keeps each finding, its severity, the fix taken into
+the architecture, and the test or run that covers it. A test marked *later* does not exist yet,
+and the pending row it names stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,16 +177,67 @@ severity, the fix taken into the architecture, and the test or run that covers i
      - The order of a mode change is specified in the README's pin table.
      - The mode_change bench both ways at 1 mA with the project's rows at the three
        corners; the wrong order run once outside CI (mode-change note).
+   * - R21
+     - Clocking the 64 en registers every cycle without a clock gate costs about 1.59 pJ a
+       cycle (20.8 fJ of internal clock energy a register with D equal to Q, plus 4 fJ for
+       its pin), 132 uA in fast mode and 33 uA in economy mode, so iq_fast would reach about
+       1,031 uA and iq_eco about 342 uA.
+     - Serious
+     - The en registers keep a clock gate, split into small gates straight on clk_upd (for
+       example eight gates of eight registers), one gate deep.
+     - iq_fast and iq_eco on the routed solver. Later: clk_upd to en at most 0.7 ns at slow
+       in the latency table (Latency note) and update_delay at slow, both with the split
+       gates (pending row ldo:spec:update_delay).
+   * - R22
+     - Two of the three remedies for the economy step fail on their own numbers. 128 half-width
+       units double the fast words to about 1,710, beyond 10 bits. A dead zone widened to the
+       21 mV step lets vout wander across the whole zone (at least 21 mV, 32 mV with the ±6 mV
+       pair ignored) against the 20 mV ripple criterion. A second update edge halves the step
+       to about 12 mV at vref 0.8 V, where the dead zone shrinks to 10.7 mV.
+     - Serious
+     - The widened dead zone is dropped. 128 half units, driven in pairs in fast mode (words
+       unchanged) and singly in economy mode, and the second update edge are to be decided at
+       vref 0.8 V.
+     - mode_change_settle_eco at the three corners. Later: the calculation's ripple in both
+       modes at vref 0.8 V, 0.9 V and vref_top at every corner (pending row
+       ldo:spec:mode_change_settle_eco).
+   * - R23
+     - A window that tracks the logic cannot keep a fixed 0.2 ns margin. The routed path is
+       2.26 ns at slow and 0.95 ns at fast, so a window scaled to 2.475 ns at slow (the most
+       that a 5.3 ns update allows) leaves 0.21 ns at slow but 0.09 ns at fast.
+     - Moderate
+     - The window is at least 1.1 times the routed path at every corner and crossing.
+     - flow_setup_slack with each corner's own window; the solve window against the routed
+       path in the latency table (Latency note) and in the crossings table (pending row
+       crossings).
+   * - R24
+     - With the positive comparators comparing a vout tap against vref and the negative ones
+       taking vout directly, the inputs sit at 1.0 V at vref_top with vin 1.15 V, above the
+       0.95 V top of the comparator's common-mode budget and 0.15 V below vin.
+     - Moderate
+     - The budget is 0.74 to 1.0 V, up to 0.15 V below vin.
+     - The crossings table (strongarm_decision at vref_top on the crossings). Later:
+       strongarm_decision and thresholds at vref_top with vin 1.08 and 1.15 V at slow and
+       -40 C, recorded (pending row common_mode_top).
+   * - R25
+     - A current-starved delay line biased from a self-biased MOS reference has a state with
+       no current, in which clk_upd never toggles and every header stays off.
+     - Moderate
+     - None needed as built. The line's reference is an rppd from vin into an NMOS diode,
+       which has no zero-current state. A self-biased reference would need its start-up
+       from a vin ramp shown at every corner.
+     - The delay_line bench at the three corners, whose line runs from its first clock edge.
+       Later, if the reference changes: a start-up bench of the delay line with a row of the
+       project's own at the three corners.
 
 Review of later changes
 -----------------------
 
 Two changes to the architecture were reviewed in the same way after they were made: the
 threshold ladder with a vout string twice as wide as the vref string, and the solver's
-registers loaded only when their values change. The reviewer saw the specification, the
-architecture, the earlier findings and the two changes, and worked each case in numbers
-(the kit's resistor equations, the model, OpenSTA on the netlists and Icarus runs of the
-solver). The ratio match of the two strings over the corners and mismatch, the port
+registers loaded only when their values change. Each case was worked in numbers from the
+specification, the architecture, the earlier findings and the two changes (the kit's resistor
+equations, the model, OpenSTA on the netlists and Icarus runs of the solver). The ratio match of the two strings over the corners and mismatch, the port
 resistance of each pair, kickback, the input common mode, tap settling in both modes, light
 load, reset release, ld_en changes and gated-clock glitches were worked and held.
 

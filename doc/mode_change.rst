@@ -50,25 +50,29 @@ Results
 
 .. mode change results begin
 
-Made by ``signoff run signoff/ldo.toml -j 8`` on the final tree (schematic comparator bank,
-solver with the 80 mV outer level).
+The sign-off of commit 23a69f5 (``.ci/run`` on a fresh clone, the drawn comparator bank from its
+extraction and the routed solver's en delays) printed these rows. The droop is the worse of the
+two changes.
 
-=======  ===============  ================  ===============  ================  =======
-Corner   To economy,      To economy,       To fast,         To fast,          Result
-         droop (mV)       settling          droop (mV)       settling
-=======  ===============  ================  ===============  ================  =======
-typ      4.6              0 cycles          16.0             0 cycles          pass
-slow     -0.1             0 cycles          12.9             0 cycles          pass
-fast     -0.2             0 cycles          26.5             7 cycles          fail
-=======  ===============  ================  ===============  ================  =======
+=======  ===============  ======================  ======================  =======
+Corner   Droop (mV)       To economy, settling    To fast, settling       Result
+=======  ===============  ======================  ======================  =======
+typ      14.2             0 cycles                0 cycles                pass
+slow     12.2             1 cycle                 0 cycles                pass
+fast     14.5             23 cycles               0 cycles                fail
+=======  ===============  ======================  ======================  =======
 
-mode_change_settle_fast misses at the fast corner by one cycle, and stands on the pending
-list. An earlier run on an intermediate comparator and solver
-(``signoff sim signoff/ldo.toml mode_change --corner typ,slow,fast -j 3 --schematic``) missed
-mode_change_settle_eco at the fast corner instead: in economy mode at 1 mA the output rode a
-sawtooth of 20.8 mV peak to peak there, because one header unit at the fast corner moves vout
-by more than the dead zone in a 40 ns cycle (finding R15 of the design review). Whether a
-change settles at once depends on where in that walk the change lands.
+mode_change_settle_eco misses at the fast corner and stands on the pending list. The schematic
+bank with the same comparator sizes gives the same 23 cycles (``signoff sim signoff/ldo.toml
+mode_change --corner fast``, with and without ``--schematic``). In economy mode at 1 mA one
+header unit at the fast corner moves vout by more than the dead zone in a 40 ns cycle (finding
+R15 of the design review), so whether a change settles at once depends on where in that walk
+it lands.
+
+An earlier tree, the one recorded in commit ce30d80 (schematic comparator bank, solver with the
+80 mV outer level, pre-layout solver delays), gave 4.6, -0.1 and -0.2 mV of droop and no
+settling after the change to economy mode, and 16.0, 12.9 and 26.5 mV and 0, 0 and 7 cycles
+after the change to fast mode, at typ, slow and fast (``signoff run signoff/ldo.toml -j 8``).
 
 .. mode change results end
 
@@ -81,6 +85,7 @@ typical, outside CI.
 
 .. wrong order results begin
 
+On the tree recorded in commit 55944fc,
 ``signoff sim signoff/ldo.toml mode_change --corner typ --at wrong_order=1 --schematic`` gave a
 droop of 8.9 mV after the change to economy mode and 6.6 mV after the change to fast mode, both
 settled at once. Here vout sat inside the dead zone (3 to 7 mV above vref) when the clock
@@ -94,8 +99,8 @@ constants, reached the change while the loop still swung by about 20 mV at 1 mA.
 then corrected four times too much in its 40 ns cycle: vout rose to 169 mV above vref (1.069 V)
 within 100 ns, fell to -67 mV and needed about 14 economy cycles to come within 10 mV, which
 the measure counts as never settling (21)
-(``signoff sim signoff/ldo.toml mode_change --corner typ --at wrong_order=1``, folder
-``/tmp/runs/benches_mode_wrong``). The wrong order is therefore harmless only when vout sits in
+(``signoff sim signoff/ldo.toml mode_change --corner typ --at wrong_order=1 --out
+build/mode_wrong``, before commit 55944fc). Neither run has been repeated on the current tree. The wrong order is therefore harmless only when vout sits in
 the dead zone at the change, which a system cannot count on, and the datasheet must state the
 specified order.
 

@@ -43,7 +43,7 @@ Where each figure comes from
 
 The model bench runs the project's own block decks at the corner that sign-off gives it,
 through ``$SIGNOFF_HEADER`` and the sign-off netlist. The comparator bank is simulated
-from its schematic, as the loop benches simulate it.
+from its extraction, as the loop benches simulate it.
 
 ======================  ===================================================  ==========================
 Model figure            Block run                                            Printed by the block as
@@ -69,8 +69,15 @@ signoff/comparator_bank.toml``. The eight offsets are one draw from it with the 
 ``comparator-offsets``. The G_S word at each corner is the one ``benches/gs_words.inc``
 gives for that corner's vin at vref 0.9 V, as in the loop benches.
 
-The block figures the bench measured are below (``signoff sim signoff/ldo.toml model
---corner CORNER``).
+The block figures of the current tree are below. They come from the same block decks, run
+on commit c40adb1 (whose circuits are those of commit 23a69f5) by ``signoff sim
+signoff/ldo.toml strongarm_decision ladder_lag unit_current --corner typ,slow,fast -j 2 --out
+build/latency/corners``, with the delay line from the build's own run (``make build``, which
+runs ``signoff sim build/delay_line/windows.toml delay_line --corner typ,slow,fast``) and the
+en delay from the build's routed STA (``build/solver/delays_CORNER.inc``). The Latency note
+lists the same runs. The comparator noise was not rerun, and its figures are from the tree
+recorded in commit 98d044c (``signoff sim signoff/ldo.toml model --corner CORNER``, schematic
+bank).
 
 ==============================  ===============  ===============  ===============
 Figure                          typ              slow             fast
@@ -78,17 +85,20 @@ Figure                          typ              slow             fast
 unit current at 0.9 V           269.7 µA         119.7 µA         534.2 µA
 unit current slope              -2.27 /V         -4.32 /V         -1.46 /V
 r (unit over the word's unit)   1.00             0.78             1.35
-update after the buffered clk   3.47 ns          4.37 ns          3.04 ns
+update after the buffered clk   4.18 ns          5.50 ns          3.52 ns
 clk_cmp                         1.21 ns          1.59 ns          0.99 ns
-latch set                       0.63 ns          1.04 ns          0.42 ns
+latch set                       0.38 ns          0.62 ns          0.24 ns
 clock buffer                    0.13 ns          0.20 ns          0.10 ns
-ladder lag, lower and upper     2.02, 3.85 ns    2.30, 4.60 ns    1.78, 3.22 ns
+ladder lag, lower and upper     2.21, 4.36 ns    2.51, 5.21 ns    1.95, 3.65 ns
 vout string                     20.0 kΩ          22.4 kΩ          17.8 kΩ
 comparator noise, rms           1.33 mV          1.56 mV          1.30 mV
 ==============================  ===============  ===============  ===============
 
-The update time is clk_upd (3.21, 3.99 and 2.86 ns) plus the STA delay to en (0.226,
-0.335 and 0.157 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns).
+The update time is clk_upd (3.21, 3.99 and 2.86 ns) plus the routed STA delay to en (0.939,
+1.469 and 0.630 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns). On the tree of commit
+98d044c, with the pre-layout STA delay to en (0.226, 0.335 and 0.157 ns), it was 3.47, 4.37
+and 3.04 ns, the latch set 0.63, 1.04 and 0.42 ns and the ladder lag 2.02 and 3.85, 2.30 and
+4.60, and 1.78 and 3.22 ns.
 
 Comparator noise
 ----------------
@@ -127,8 +137,18 @@ Results
 The bench replays the step deck's own load (three steps, 0.3, 3.5 and 6.8 ns after an
 edge, each from a settled output, the first after a start 8 mV above vref) on the model
 without offsets or noise, because the transistor run has neither, and compares the worst
-droop of the three. Each column is one run of ``signoff sim signoff/ldo.toml model
---corner CORNER``, and ``make model`` repeated the typical one with the same figures.
+droop of the three.
+
+On the current tree the sign-off of commit 23a69f5 (``.ci/run`` on a fresh clone, the bank
+extracted and the routed solver's en delays) printed droop_error_pct 12.6, 13.0 and 6.59 %,
+mean_settle_cycles 14.6, 12.7 and 13.3 and ripple_mv 53.3, 62.2 and 55.4 mV at typ, slow and
+fast. The droop rows are met and the two stretch rows are missed. That run kept no other figure
+of the bench.
+
+The table and the figures after it are from the earlier tree recorded in commit 6810ef7, with
+the schematic bank and the pre-layout en delays, and have not been repeated on the current
+tree. Each column is one run of ``signoff sim signoff/ldo.toml model --corner CORNER``, and
+``make model`` repeated the typical one with the same figures.
 
 ==========================================  ============  ============  ============
 Figure                                      typ           slow          fast
@@ -183,8 +203,8 @@ A slip the model cannot track is one outside every block it measures. The fault
 ``delay_line_outputs_swapped`` swaps the delay line's two outputs where the analog top
 places it. The delay line's own bench still measures clk_cmp at 1.2 ns and clk_upd at
 3.2 ns, so the model still predicts a 69 mV droop at typical, but in the loop the solver
-registers k a cycle later. On a patched copy the transistor step drooped 218.6 mV at
-typical and 195.8 mV at the fast corner, and droop_error_pct became 68.4 % and 70.7 %
+registers k a cycle later. On a patched copy of the tree recorded in commit 98d044c the
+transistor step drooped 218.6 mV at typical and 195.8 mV at the fast corner, and droop_error_pct became 68.4 % and 70.7 %
 (``signoff sim signoff/ldo.toml model --corner typ``, then ``--corner fast``).
 A slip inside a measured block, such as a narrower header unit, moves the model's
 parameters with it and leaves the comparison met, so it would not serve.

@@ -5,7 +5,9 @@ Every loop bench simulates each analog block at transistor level with the solver
 co-simulated, so its cost is set by the simulated time at 100 MHz. The targets below are the
 architecture's CPU budget a run. The measured times are wall minutes of single runs on the
 8-core machine, from the time each run's deck was written to the time its raw file was, with
-three to eight simulations going at once. With the regulator include's trapezoidal KLU options a loop
+three to eight simulations going at once. They were taken on earlier trees, each named with its
+runs below, and the circuits have changed since, so a run on the current tree can differ by a
+minute or so. With the regulator include's trapezoidal KLU options a loop
 bench now costs about 0.15 to 0.3 s a simulated nanosecond.
 
 ==================  =========  =========  =============  =================  =======
@@ -28,9 +30,9 @@ architecture's table counted one run. The sign-off runs the delay line twice, at
 corner at -40 C and 125 C for the row update_clock_slow_cold, and the build runs it nine times,
 at each corner plain and at both temperatures.
 
-The runs were:
+The runs were made on the tree recorded in commit 55944fc, except where a run names another:
 
-1. ``signoff sim /tmp/runs/benches_crossings/crossings.toml step_fast --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 3 --out /tmp/runs/benches_crossings_step``,
+1. ``signoff sim build/crossings/crossings.toml step_fast --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 3 --out build/crossings/step``,
    twice (3.3 to 4.6 min), and three ``signoff sim signoff/ldo.toml step_fast --corner C`` runs at
    typ, slow and fast (3.2 to 4.1 min).
 2. ``signoff sim signoff/ldo.toml startup --corner typ,slow,fast -j 3`` with the 905 ns deck,
@@ -38,16 +40,16 @@ The runs were:
    simulations going at once). The 1105 ns deck took 3.2 to 4.1 min.
 3. ``signoff sim signoff/ldo.toml mode_change --corner typ,slow,fast -j 3``, in four sets of
    runs, and the wrong-order runs (3.0 and 3.5 min).
-4. ``make crossings CROSSING_OUT=/tmp/runs/benches_crossings``, 12 runs in 88 s with three at once.
+4. ``make crossings``, 12 runs in 88 s with three at once.
 
-5. ``signoff run signoff/ldo.toml -j 8`` on the final tree (schematic bank), from the times
+5. ``signoff run signoff/ldo.toml -j 8`` on the tree recorded in commit ce30d80 (schematic bank), from the times
    each run's deck and raw file were written. Its spec check took 643 s and its two planted
    faults 173 s. In the same run step_fast took 3.1 to 4.5 min, startup 2.8 to 3.6 min and
    mode_change 2.5 to 3.0 min. The offset bench on the extracted bank, in
    ``signoff run signoff/comparator_bank.toml -j 6``, took about 0.7 min a sample (206 s for
    30 samples on six cores).
 6. ``signoff sim signoff/ldo.toml model --corner C`` at typ, slow and fast, two runs at once
-   (8.6, 8.2 and 8.5 min). About 4 minutes of each is the transistor step and 2.7 minutes the
+   (8.6, 8.2 and 8.5 min), on the tree recorded in commit 98d044c. About 4 minutes of each is the transistor step and 2.7 minutes the
    threshold bench.
 
 The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
@@ -61,9 +63,9 @@ which adds three more to the fault check. No CI run has been made with them yet.
 The solver's place and route
 ----------------------------
 
-``make build`` now runs the stock OpenROAD flow on the solver (``make flow``) before the
+``make build`` runs the stock OpenROAD flow on the solver (``make flow``) before the
 routed STA that gives the co-simulation its en delays. On three cores the flow took 747 to 955 s
-in four runs of ``flow/flow.sh``, of which detailed routing took about ten minutes
+in four runs of ``flow/flow.sh`` on the tree recorded in commit a2ed063, of which detailed routing took about ten minutes
 and the flow's KLayout DRC 43 s. It runs once a build, ahead of the sign-off, so on three cores a
 CI run would grow by about 14 minutes, to about 33 minutes from the 18.7 above, over the
 architecture's aim of 30 minutes. ``.ci/run`` therefore gives the flow every core of the

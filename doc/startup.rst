@@ -47,8 +47,14 @@ Results
 
 .. startup results begin
 
-Made by ``signoff run signoff/ldo.toml -j 8`` on the final tree (schematic comparator bank),
-with the delay line of the Delay line slow at cold failure note.
+The sign-off of commit 23a69f5 (``.ci/run`` on a fresh clone, the drawn comparator bank from its
+extraction and the routed solver's en delays) printed an overshoot of 31.9, 12.4 and 54.7 mV
+and an error of 4.33, 1.69 and 2.52 mV at typ, slow and fast, so every row is met there. That
+run prints no start time.
+
+The table below is from the earlier tree recorded in commit ce30d80 (schematic comparator
+bank, with the delay line of the Delay line slow at cold failure note), from ``signoff run
+signoff/ldo.toml -j 8``, and the model's figures are from the same tree.
 
 =======  ==============  ============  ==========  ================  ================
 Corner   Overshoot (mV)  Start         Error (mV)  Model overshoot   Model start
@@ -58,7 +64,7 @@ slow     14.9            65 cycles     5.92        13.7 mV           60 cycles
 fast     53.5            32 cycles     3.15        44.9 mV           29 cycles
 =======  ==============  ============  ==========  ================  ================
 
-Every row is met on the schematic bank. The model's figures are those of
+Every row was met on the schematic bank. The model's figures are those of
 ``python3 -m ldo.model --startup`` at vref 0.9 V and 450 Ω. The transistors peak 1 to 9 mV
 higher than the model and arrive 3 to 5 cycles later, so the fast corner keeps only 6.5 mV of
 margin against the 60 mV row. An earlier run on the extracted comparator bank as it then
@@ -82,7 +88,7 @@ rows, read from the run's ``spec/table.md``.
 
 .. sweep results begin
 
-Made by ``python3 -m ldo.startup -j 3 --schematic``, which ran ``signoff sim build/startup_sweep/sweep.toml startup_no_load startup_no_load_top startup_load_top --corner typ,slow,fast -j 3 --out build/startup_sweep/sim --schematic``.
+Made on the tree recorded in commit 55944fc, with the schematic bank, by ``python3 -m ldo.startup -j 3 --schematic``, which ran ``signoff sim build/startup_sweep/sweep.toml startup_no_load startup_no_load_top startup_load_top --corner typ,slow,fast -j 3 --out build/startup_sweep/sim --schematic``.
 
 ======================  =======  ==============  ============  ============  ======
 Case                    Corner   Overshoot (mV)  Error (mV)    Start         Result

@@ -1,6 +1,7 @@
 """Rows and results of signoff sim runs"""
 
 import csv
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -64,3 +65,12 @@ def results(folder):
 
 def met(status):
     return status.startswith("met")
+
+
+def commit():
+    """The tree's commit, and whether it has changes that are not committed."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "an unknown commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    return f"commit {head.stdout.strip()}" + (" with changes not committed" if dirty.stdout.strip() else "")

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ldo.runs import RunError, corner_row, met, results, spec_rows
+from ldo.runs import RunError, commit, corner_row, met, results, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
@@ -91,7 +91,7 @@ def record(lines, invocation, command):
         raise RuntimeError(f"{DOC} has no '{BEGIN}' and '{END}' markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    block = [BEGIN, "", f"Made by ``{invocation}``, which ran ``{command}``.", "", *lines, "", END]
+    block = [BEGIN, "", f"Made on {commit()} by ``{invocation}``, which ran ``{command}``.", "", *lines, "", END]
     DOC.write_text(head + "\n".join(block) + tail)
 
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ldo.datasheet import rst
-from ldo.runs import RunError, corner_row, met, results, spec_rows
+from ldo.runs import RunError, commit, corner_row, met, results, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ldo.toml"
@@ -100,7 +100,7 @@ def write_doc(lines, exits):
     before, rest = text.split(BEGIN, 1)
     _, after = rest.split(END, 1)
     body = ("\n.. Written by python3 -m ldo.whole --ablate (make ablate) from its signoff sim runs.\n\n"
-            + rst(HEAD, lines) + "\n\n" + f"signoff sim ended with exit code {exits[0]} on the normal runs "
+            + f"Made on {commit()} by ``make ablate``.\n\n" + rst(HEAD, lines) + "\n\n" + f"signoff sim ended with exit code {exits[0]} on the normal runs "
             f"and {exits[1]} on the runs with ld_en low.\n\n")
     DOC.write_text(before + BEGIN + "\n" + body + END + after)
 
