@@ -267,6 +267,7 @@ class Run:
     time: np.ndarray
     vout: np.ndarray
     samples: list = field(default_factory=list)
+    seen: list = field(default_factory=list)
     units: list = field(default_factory=list)
     load: np.ndarray = None
 
@@ -293,7 +294,7 @@ def comparator_thresholds(corner, vref=VREF):
 
 def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k0=None, start=False,
              resistive=None, vref=VREF, word=None, reset_cycles=0, noise_seed="comparator-noise",
-             schedule=None, record=None):
+             schedule=None, record=None, taps0=None):
     """Run the loop for a number of cycles.
 
     load(t) gives the load current in A. resistive, if given, is a load resistance in ohm
@@ -301,6 +302,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
     held in reset for the first reset_cycles cycles. schedule, if given, lists for every
     cycle the clock's mode and the fast pin, for a change of mode. record, if given, gets the
     solver's inputs and k of every clocked cycle as (q, fast, ld_en, gs_fast, gs_eco, k).
+    taps0, if given, is what the lagging comparators see at the start in place of vout.
     """
     if schedule is None:
         schedule = [(mode_name, mode_name == "fast")] * cycles
@@ -341,7 +343,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
     time[0] = 0.0
     drawn[0] = load(0.0)
     vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
-    taps = np.full(8, vout[0])
+    taps = np.full(8, vout[0] if taps0 is None else taps0)
     lagging = np.array(corner.lag_ns).repeat(4) > 0
     q_before = 4
     index = 0
@@ -368,6 +370,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             if record is not None:
                 record.append((q, int(fast), 1, words["fast"], words["eco"], k))
         run.samples.append(sensed)
+        run.seen.append(seen)
         run.units.append(units_new)
 
         # Integrate the cycle, headers switching alpha_t into it

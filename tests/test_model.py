@@ -100,6 +100,22 @@ def test_ladder_lag_holds_back_the_first_correction():
     assert abs(after - before) <= 1
 
 
+def test_comparators_see_vout_through_a_first_order_lag():
+    # vout held at 920 mV with the units in reset and the load balanced; the lagging taps start
+    # at 900 mV and close the gap as exp(-t / lag), the lower four with 5 ns and the upper with 2 ns
+    corner = replace(FLAT, lag_ns=(5.0, 2.0))
+    units = 10
+
+    def load(t):
+        return units * corner.unit_current - 0.92 / corner.string_ohm
+
+    run = model.simulate(model.CHOSEN, corner, "fast", load, 4, vout0=0.92, units0=units, reset_cycles=4, taps0=0.90)
+    assert np.ptp(run.vout) < 1e-9
+    for n, seen in enumerate(run.seen):
+        assert seen[:4] == pytest.approx(0.92 - 0.02 * np.exp(-n * 10.0 / 5.0), abs=1e-9)
+        assert seen[4:] == pytest.approx(0.92 - 0.02 * np.exp(-n * 10.0 / 2.0), abs=1e-9)
+
+
 def test_deadbeat_loop_answers_a_load_step_in_one_cycle():
     # a = 2, b = 1 and α_s = α_t at r = 1: one cycle of error, then none
     error = model.linear_response(1.0, 0.25, 0.25, 2.0, 1.0, 12)
