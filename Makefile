@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings solver-test layout flow model datasheet clean
+.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings latency solver-test layout flow model datasheet clean
 
 all: build
 
@@ -86,6 +86,10 @@ crossings: build
 	    > $(CROSSING_OUT)/crossings.toml
 	signoff sim $(CROSSING_OUT)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    $(CROSSING_FLAGS) --out $(CROSSING_OUT)/sim
+
+# Run the block benches and the step for the latency table, and write it into doc/timing.rst
+latency: build
+	$(PYTHON) -m ldo.latency --run --write -j 2
 
 # Write the datasheet's rows and curves from the last sign-off runs
 datasheet: setup

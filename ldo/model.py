@@ -619,6 +619,103 @@ def search(count, seed="structure-search-4", keep=60, workers=3):
     return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
 
 
+# Corners at the latency targets
+
+NOMINAL_MV = (-64.0, -32.0, -16.0, -6.0, 6.0, 16.0, 32.0, 64.0)
+LAG_TARGET_NS = 1.0
+EN_TARGET_NS = 0.7
+
+
+def at_targets(supply, unit_ua, slope, words, lags_ns, update_ns, latch_ns, compare_ns, string_kohm, lag_scale):
+    """A corner with nominal thresholds, its lags scaled by lag_scale and the update given."""
+    return Corner(supply, unit_ua * 1e-6, update_ns, NOMINAL_MV, slope, words,
+                  tuple(lag * lag_scale for lag in lags_ns), latch_ns=latch_ns, compare_ns=compare_ns,
+                  string_ohm=string_kohm * 1e3)
+
+
+# Block figures of the current tree: signoff sim signoff/ldo.toml (and the crossings'
+# configuration of make crossings) unit_current ladder_lag strongarm_decision delay_line at
+# each corner and crossing, the delay line's plain corners from make build, and the routed STA.
+# The thresholds are at nominal, the lags are scaled so that the slow corner's worst is 1.0 ns,
+# and clk_upd to en is scaled by 0.7/1.469, its target over its routed figure at slow. The
+# update is the step bench's update_ns less that saving, or the blocks' sum less it where no
+# step was run, and 5.3 and 5.7 ns at slow and slow_cold, the targets themselves.
+LAG_SCALE = LAG_TARGET_NS / 5.212
+TARGETS = {
+    "typ": at_targets(1.20, 269.7, -2.27, {"fast": 371, "eco": 93}, (2.21, 4.36), 4.64 - 0.492, 0.38, 1.21, 19.96,
+                      LAG_SCALE),
+    "slow": at_targets(1.08, 119.7, -4.32, {"fast": 652, "eco": 163}, (2.51, 5.21), 5.3, 0.62, 1.59, 22.40, LAG_SCALE),
+    "fast": at_targets(1.32, 534.2, -1.46, {"fast": 253, "eco": 63}, (1.95, 3.65), 3.78 - 0.330, 0.24, 0.99, 17.80,
+                       LAG_SCALE),
+    "slow_cold": at_targets(1.08, 134.7, -4.14, {"fast": 652, "eco": 163}, (2.46, 5.09), 5.7, 0.80, 2.00, 21.75,
+                            LAG_SCALE),
+}
+
+
+def target_rows(structure, phases=16, corners=None):
+    """Settling, droop and steady ripple of the fast-mode step at each target corner."""
+    rows = []
+    for name in corners or TARGETS:
+        corner = TARGETS[name]
+        step = step_figures(structure, corner, "fast", *STEPS["fast"], phases)
+        ripple = max(steady_figures(structure, corner, "fast", current)["ripple_mv"] for current in LOADS["fast"])
+        light = max(steady_figures(structure, corner, "fast", current)["error_mv"] for current in (0.1e-3, 0.5e-3))
+        rows.append({"corner": name, "settle": step["settle"], "settle_mean": step["settle_mean"],
+                     "droop_mv": step["droop_mv"], "ripple_mv": ripple, "light_mv": light})
+    return rows
+
+
+def print_targets(rows, stream=sys.stdout):
+    print("| corner | settle worst (cycles) | settle mean | droop (mV) | ripple, worst of 0.5/2/4.5 mA (mV p-p) | "
+          "mean error 0.1/0.5 mA (mV) |", file=stream)
+    print("|---|---|---|---|---|---|", file=stream)
+    for row in rows:
+        print(f"| {row['corner']} | {row['settle']} | {row['settle_mean']:.2f} | {row['droop_mv']:.1f} | "
+              f"{row['ripple_mv']:.1f} | {row['light_mv']:.1f} |", file=stream)
+
+
+def target_score(mode, phases):
+    """Worst and mean settling over the target corners, with droop, ripple and light-load error."""
+    structure = replace(CHOSEN, fast=mode)
+    rows = []
+    for name in TARGETS:
+        rows += target_rows(structure, phases, [name])
+        if rows[-1]["settle"] > 8:
+            return {"settle": rows[-1]["settle"], "score": 100.0 + rows[-1]["settle"]}
+    settle = max(row["settle"] for row in rows)
+    mean = max(row["settle_mean"] for row in rows)
+    droop = max(row["droop_mv"] for row in rows)
+    ripple = max(row["ripple_mv"] for row in rows)
+    light = max(row["light_mv"] for row in rows)
+    score = settle + 0.5 * mean + 0.3 * max(0.0, ripple - 10) + max(0.0, droop - 90) + max(0.0, light - 8)
+    return {"settle": settle, "mean": mean, "droop": droop, "ripple": ripple, "light": light, "score": score}
+
+
+def drawn_target_mode(rng):
+    """A fast-mode set: levels in mV, b/a in eighths and a; α_s stays 1/3, whose weight the RTL shifts in."""
+    levels = (rng.choice(range(56, 124, 4)), rng.choice(range(20, 56, 4)), rng.choice(range(8, 26, 2)),
+              rng.choice((2, 4, 6, 8)))
+    b_eighths = (rng.randint(0, 8), rng.randint(0, 8), rng.randint(0, 7), rng.randint(2, 7))
+    return Mode(rng.choice((0.75, 0.875, 1.0, 1.125, 1.25)), 1 / 3, levels, b_eighths, start_step=6)
+
+
+def target_search(count, seed="target-search-1", keep=40, workers=2):
+    """Draw sets, screen them on four phases at the target corners and rank the best on sixteen."""
+    import random
+    from multiprocessing import Pool
+
+    rng = random.Random(seed)
+    modes = [CHOSEN.fast] + [drawn_target_mode(rng) for _ in range(count)]
+    print(f"model: screening {len(modes)} sets on 4 phases at {len(TARGETS)} target corners", file=sys.stderr)
+    with Pool(workers) as pool:
+        first = pool.starmap(target_score, [(mode, 4) for mode in modes], chunksize=8)
+    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
+    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
+    with Pool(workers) as pool:
+        second = pool.starmap(target_score, [(mode, 16) for _, mode in ranked], chunksize=4)
+    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode.")
     parser.add_argument("--structure", choices=["first", "chosen"], default="chosen")
@@ -627,8 +724,28 @@ def main(argv=None):
     parser.add_argument("--error", action="store_true", help="print the mean error over vref and load instead")
     parser.add_argument("--search", type=int, metavar="SETS", help="search this many fast-mode sets instead")
     parser.add_argument("--margin", action="store_true", help="print the large-signal margin at slow instead")
+    parser.add_argument("--targets", action="store_true", help="print the fast-mode step at the latency targets instead")
+    parser.add_argument("--search-targets", type=int, metavar="SETS", help="search this many sets at the latency targets")
+    parser.add_argument("--fast-set", help="fast-mode set for --targets as a, levels and b/a, e.g. 1.0:80,48,20,6:3,5,5,7")
     args = parser.parse_args(argv)
     structure = FIRST_CUT if args.structure == "first" else CHOSEN
+
+    if args.search_targets:
+        for figures, mode in target_search(args.search_targets)[:10]:
+            print(f"a {mode.a}, levels {mode.levels} mV, b/a {mode.b_eighths} eighths: settle {figures['settle']}, "
+                  f"mean {figures.get('mean', 0):.2f}, droop {figures.get('droop', 0):.1f} mV, "
+                  f"ripple {figures.get('ripple', 0):.1f} mV, light-load error {figures.get('light', 0):.1f} mV")
+        return 0
+    if args.targets:
+        if args.fast_set:
+            a, levels, eighths = args.fast_set.split(":")
+            fast = replace(CHOSEN.fast, a=float(a), levels=tuple(int(x) for x in levels.split(",")),
+                           b_eighths=tuple(int(x) for x in eighths.split(",")))
+            structure = replace(structure, fast=fast)
+        print(f"model: fast mode a {structure.fast.a}, levels {structure.fast.levels} mV, b/a {structure.fast.b_eighths} "
+              f"eighths, {args.phases} phases, no comparator noise or offsets", file=sys.stderr)
+        print_targets(target_rows(structure, args.phases))
+        return 0
 
     if args.search:
         for figures, mode in search(args.search)[:10]:
