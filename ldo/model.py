@@ -465,11 +465,11 @@ LOADS = {"fast": (0.5e-3, 2e-3, 4.5e-3), "eco": (0.1e-3, 0.5e-3, 1e-3)}
 STEPS = {"fast": (0.5e-3, 4.5e-3), "eco": (0.1e-3, 1e-3)}
 
 
-def report(structure, corners=("typ", "slow", "fast"), modes=("fast", "eco"), phases=16):
+def report(structure, corners=("typ", "slow", "fast"), modes=("fast", "eco"), phases=16, table=None):
     rows = []
     for mode_name in modes:
         for name in corners:
-            corner = CORNERS[name]
+            corner = (table or CORNERS)[name]
             row = {"mode": mode_name, "corner": name}
             row.update(step_figures(structure, corner, mode_name, *STEPS[mode_name], phases))
             for current in LOADS[mode_name]:
@@ -633,45 +633,34 @@ def at_targets(supply, unit_ua, slope, words, lags_ns, update_ns, latch_ns, comp
                   string_ohm=string_kohm * 1e3)
 
 
-# Block figures of the current tree: signoff sim signoff/ldo.toml (and the crossings'
-# configuration of make crossings) unit_current ladder_lag strongarm_decision delay_line at
-# each corner and crossing, the delay line's plain corners from make build, and the routed STA.
+# Block figures of the current tree (commit c40adb1): unit_current, ladder_lag and
+# strongarm_decision from the runs of the Latency note and from signoff sim
+# build/targets/crossings.toml unit_current ladder_lag strongarm_decision delay_line --corner
+# fast_hot_low,fast_wcs,slow_bcs -j 2 --out build/targets/sim (the crossings of make crossings).
 # The thresholds are at nominal, the lags are scaled so that the slow corner's worst is 1.0 ns,
-# and clk_upd to en is scaled by 0.7/1.469, its target over its routed figure at slow. The
-# update is the step bench's update_ns less that saving, or the blocks' sum less it where no
-# step was run, and 5.3 and 5.7 ns at slow and slow_cold, the targets themselves.
+# and clk_upd to en is scaled by 0.7/1.469, its target over its routed figure at slow. The update
+# is the step bench's update_ns (typ 4.52 and fast 3.77 ns, signoff sim signoff/ldo.toml step_fast
+# --corner typ,fast) less that saving; at slow and slow_cold it is the target itself (5.3 and
+# 5.7 ns). At the other crossings it is the blocks' sum (clock buffer, clk_upd, scaled en delay of
+# the STA corner of the same supply, driver) plus the 0.36 ns by which the step exceeds that sum at
+# slow (0.16 ns at fast for fast_wcs).
 LAG_SCALE = LAG_TARGET_NS / 5.212
+SLOW_WORDS = {"fast": 652, "eco": 163}
+FAST_WORDS = {"fast": 253, "eco": 63}
 TARGETS = {
-    "typ": at_targets(1.20, 269.7, -2.27, {"fast": 371, "eco": 93}, (2.21, 4.36), 4.64 - 0.492, 0.38, 1.21, 19.96,
-                      LAG_SCALE),
-    "slow": at_targets(1.08, 119.7, -4.32, {"fast": 652, "eco": 163}, (2.51, 5.21), 5.3, 0.62, 1.59, 22.40, LAG_SCALE),
-    "fast": at_targets(1.32, 534.2, -1.46, {"fast": 253, "eco": 63}, (1.95, 3.65), 3.78 - 0.330, 0.24, 0.99, 17.80,
-                       LAG_SCALE),
-    "slow_cold": at_targets(1.08, 134.7, -4.14, {"fast": 652, "eco": 163}, (2.46, 5.09), 5.7, 0.80, 2.00, 21.75,
-                            LAG_SCALE),
+    "typ": at_targets(1.20, 269.7, -2.27, {"fast": 371, "eco": 93}, (2.21, 4.36), 4.03, 0.38, 1.21, 19.96, LAG_SCALE),
+    "slow": at_targets(1.08, 119.7, -4.32, SLOW_WORDS, (2.51, 5.21), 5.3, 0.62, 1.59, 22.40, LAG_SCALE),
+    "fast": at_targets(1.32, 534.2, -1.46, FAST_WORDS, (1.95, 3.65), 3.44, 0.24, 0.99, 17.80, LAG_SCALE),
+    "slow_cold": at_targets(1.08, 134.7, -4.11, SLOW_WORDS, (2.46, 5.09), 5.7, 0.80, 2.00, 21.75, LAG_SCALE),
+    "fast_hot_low": at_targets(1.08, 185.6, -4.54, SLOW_WORDS, (1.99, 3.74), 4.60, 0.36, 1.15, 18.38, LAG_SCALE),
+    "fast_wcs": at_targets(1.32, 534.2, -1.46, FAST_WORDS, (2.48, 5.15), 4.10, 0.25, 1.18, 21.72, LAG_SCALE),
+    "slow_bcs": at_targets(1.08, 119.7, -4.32, SLOW_WORDS, (1.97, 3.69), 4.77, 0.62, 1.41, 18.35, LAG_SCALE),
 }
 
 
 def target_rows(structure, phases=16, corners=None):
-    """Settling, droop and steady ripple of the fast-mode step at each target corner."""
-    rows = []
-    for name in corners or TARGETS:
-        corner = TARGETS[name]
-        step = step_figures(structure, corner, "fast", *STEPS["fast"], phases)
-        ripple = max(steady_figures(structure, corner, "fast", current)["ripple_mv"] for current in LOADS["fast"])
-        light = max(steady_figures(structure, corner, "fast", current)["error_mv"] for current in (0.1e-3, 0.5e-3))
-        rows.append({"corner": name, "settle": step["settle"], "settle_mean": step["settle_mean"],
-                     "droop_mv": step["droop_mv"], "ripple_mv": ripple, "light_mv": light})
-    return rows
-
-
-def print_targets(rows, stream=sys.stdout):
-    print("| corner | settle worst (cycles) | settle mean | droop (mV) | ripple, worst of 0.5/2/4.5 mA (mV p-p) | "
-          "mean error 0.1/0.5 mA (mV) |", file=stream)
-    print("|---|---|---|---|---|---|", file=stream)
-    for row in rows:
-        print(f"| {row['corner']} | {row['settle']} | {row['settle_mean']:.2f} | {row['droop_mv']:.1f} | "
-              f"{row['ripple_mv']:.1f} | {row['light_mv']:.1f} |", file=stream)
+    """The calculation's table of the fast-mode step at the target corners."""
+    return report(structure, tuple(corners or TARGETS), ("fast",), phases, TARGETS)
 
 
 def target_score(mode, phases):
@@ -685,8 +674,8 @@ def target_score(mode, phases):
     settle = max(row["settle"] for row in rows)
     mean = max(row["settle_mean"] for row in rows)
     droop = max(row["droop_mv"] for row in rows)
-    ripple = max(row["ripple_mv"] for row in rows)
-    light = max(row["light_mv"] for row in rows)
+    ripple = max(value for row in rows for key, value in row.items() if key.startswith("ripple_"))
+    light = max(max(row["error_0.1"], row["error_0.5"]) for row in rows)
     score = settle + 0.5 * mean + 0.3 * max(0.0, ripple - 10) + max(0.0, droop - 90) + max(0.0, light - 8)
     return {"settle": settle, "mean": mean, "droop": droop, "ripple": ripple, "light": light, "score": score}
 
@@ -744,7 +733,7 @@ def main(argv=None):
             structure = replace(structure, fast=fast)
         print(f"model: fast mode a {structure.fast.a}, levels {structure.fast.levels} mV, b/a {structure.fast.b_eighths} "
               f"eighths, {args.phases} phases, no comparator noise or offsets", file=sys.stderr)
-        print_targets(target_rows(structure, args.phases))
+        print_rows(target_rows(structure, args.phases))
         return 0
 
     if args.search:

@@ -23,7 +23,7 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 ## Results
 
 The table holds every row of the sign-off with its worst figure at each corner, its kind and
-its verdict. It is written here and into the datasheet, `doc/datasheet.rst`, by `make datasheet`
+its verdict. It is written here and into the scribe-rail datasheet by `make datasheet`
 (`python3 -m ldo.datasheet`) from the last sign-off runs in `build/signoff/`. The corners are
 typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 125 C, worst-case passives) and fast (ff, 1.32 V,
 -40 C, best-case passives). The kind says where a figure comes from: the sampled-loop model,
