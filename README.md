@@ -71,6 +71,14 @@ share.
 What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
 prints after every sign-off run. The datasheet names the run behind the table.
 
+The fast-mode steps at the three corners (`make datasheet`, from the last sign-off run):
+
+![Fast-mode load steps](doc/plots/step_fast_corners.png)
+
+The drawn comparator bank (`make layout`, rendered with `layout/comparator_bank.py --png`):
+
+![Comparator bank layout](doc/plots/comparator_bank.png)
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -115,14 +123,6 @@ final bank.
 | mean | -62.2 | -30.2 | -16.1 | -3.7 | +7.3 | +15.5 | +31.5 | +63.2 |
 | sigma | 2.3 | 3.2 | 4.3 | 3.3 | 3.9 | 3.5 | 4.6 | 5.0 |
 
-The fast-mode steps at the three corners (`make datasheet`, from the last sign-off run):
-
-![Fast-mode load steps](doc/plots/step_fast_corners.png)
-
-The drawn comparator bank (`make layout`, rendered with `layout/comparator_bank.py --png`):
-
-![Comparator bank layout](doc/plots/comparator_bank.png)
-
 ## Getting started
 
 Two commands do all the set-up on a fresh machine. The first builds everything and runs the
@@ -166,12 +166,12 @@ signoff sim signoff/ldo.toml step_fast --corner typ
 | `ip/` | one hand-written SPICE subcircuit a block |
 | `rtl/` | the solver and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice decks, the co-simulation include and the generated G_S words |
-| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `logic` (solver bench commands), `flow` (the solver_flow bench's figures) |
+| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `model_bench` (the model bench), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `whole` (step table and ablation), `latency` (latency table), `datasheet` (datasheet and results table), `runs` (rows and results of signoff sim runs), `logic` (solver bench commands), `flow` (the solver_flow bench's figures) |
 | `layout/` | the KLayout script that draws the comparator bank from the kit's PCells |
 | `flow/` | synthesis, the stock OpenROAD flow's script and settings (`flow.sh`, `config.mk`, `flow.sdc`), pre-layout and routed STA, the delay-line windows from `signoff sim`, the solver's power from a replay of the routed netlist (`power.tcl`) and the shim build for the co-simulation library |
 | `tests/` | pytest and the Icarus solver testbench; `tests/cases` holds inputs written here |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, solver, start-up, mode-change and crossing notes, run times, design-failure notes and plots |
+| `doc/` | datasheet, design review, solver, latency, model, start-up, mode-change and crossing notes, run times, design-failure notes and plots |
 
 ## Tools and packages
 
