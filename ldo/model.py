@@ -715,12 +715,13 @@ def main(argv=None):
     parser.add_argument("--margin", action="store_true", help="print the large-signal margin at slow instead")
     parser.add_argument("--targets", action="store_true", help="print the fast-mode step at the latency targets instead")
     parser.add_argument("--search-targets", type=int, metavar="SETS", help="search this many sets at the latency targets")
+    parser.add_argument("--seed", default="target-search-1", help="seed name of --search-targets")
     parser.add_argument("--fast-set", help="fast-mode set for --targets as a, levels and b/a, e.g. 1.0:80,48,20,6:3,5,5,7")
     args = parser.parse_args(argv)
     structure = FIRST_CUT if args.structure == "first" else CHOSEN
 
     if args.search_targets:
-        for figures, mode in target_search(args.search_targets)[:10]:
+        for figures, mode in target_search(args.search_targets, args.seed)[:10]:
             print(f"a {mode.a}, levels {mode.levels} mV, b/a {mode.b_eighths} eighths: settle {figures['settle']}, "
                   f"mean {figures.get('mean', 0):.2f}, droop {figures.get('droop', 0):.1f} mV, "
                   f"ripple {figures.get('ripple', 0):.1f} mV, light-load error {figures.get('light', 0):.1f} mV")
