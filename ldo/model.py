@@ -602,21 +602,27 @@ def screen(mode, phases):
             "score": score}
 
 
+def rank(modes, score, keep, workers):
+    """Screen sets on four step phases and rank the best on sixteen, lowest score first."""
+    from multiprocessing import Pool
+
+    with Pool(workers) as pool:
+        first = pool.starmap(score, [(mode, 4) for mode in modes], chunksize=8)
+    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
+    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
+    with Pool(workers) as pool:
+        second = pool.starmap(score, [(mode, 16) for _, mode in ranked], chunksize=4)
+    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+
+
 def search(count, seed="structure-search-4", keep=60, workers=3):
     """Draw sets, screen them on four step phases and rank the best on sixteen."""
     import random
-    from multiprocessing import Pool
 
     rng = random.Random(seed)
     modes = [drawn_mode(rng) for _ in range(count)]
     print(f"model: screening {count} sets on 4 phases", file=sys.stderr)
-    with Pool(workers) as pool:
-        first = pool.starmap(screen, [(mode, 4) for mode in modes], chunksize=8)
-    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
-    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
-    with Pool(workers) as pool:
-        second = pool.starmap(screen, [(mode, 16) for _, mode in ranked], chunksize=4)
-    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+    return rank(modes, screen, keep, workers)
 
 
 # Corners at the latency targets
@@ -691,18 +697,11 @@ def drawn_target_mode(rng):
 def target_search(count, seed="target-search-1", keep=40, workers=2):
     """Draw sets, screen them on four phases at the target corners and rank the best on sixteen."""
     import random
-    from multiprocessing import Pool
 
     rng = random.Random(seed)
     modes = [CHOSEN.fast] + [drawn_target_mode(rng) for _ in range(count)]
     print(f"model: screening {len(modes)} sets on 4 phases at {len(TARGETS)} target corners", file=sys.stderr)
-    with Pool(workers) as pool:
-        first = pool.starmap(target_score, [(mode, 4) for mode in modes], chunksize=8)
-    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
-    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
-    with Pool(workers) as pool:
-        second = pool.starmap(target_score, [(mode, 16) for _, mode in ranked], chunksize=4)
-    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+    return rank(modes, target_score, keep, workers)
 
 
 def main(argv=None):
