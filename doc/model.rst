@@ -139,11 +139,37 @@ edge, each from a settled output, the first after a start 8 mV above vref) on th
 without offsets or noise, because the transistor run has neither, and compares the worst
 droop of the three.
 
-On the current tree the sign-off of commit 23a69f5 (``.ci/run`` on a fresh clone, the bank
-extracted and the routed solver's en delays) printed droop_error_pct 12.6, 13.0 and 6.59 %,
-mean_settle_cycles 14.6, 12.7 and 13.3 and ripple_mv 53.3, 62.2 and 55.4 mV at typ, slow and
-fast. The droop rows are met and the two stretch rows are missed. That run kept no other figure
-of the bench.
+On the current tree, ``signoff sim signoff/ldo.toml model --corner typ,slow,fast -j 2 --out
+build/model_runs`` on commit 015e230 (circuits of commit 23a69f5, the bank extracted and the
+routed solver's en delays) printed the figures below. Its three rows agree with the sign-off of
+commit 23a69f5 (``.ci/run``) to the last digit printed there.
+
+==========================================  ============  ============  ============
+Figure                                      typ           slow          fast
+==========================================  ============  ============  ============
+droop, model, steps 1 to 3 (mV)             61.5          69.0          56.6
+                                            45.2          52.7          42.2
+                                            62.8          46.3          59.2
+droop, transistors, steps 1 to 3 (mV)       61.4          70.0          55.5
+                                            51.7          79.2          38.1
+                                            71.9          60.4          54.1
+droop_error_pct (at most 15 %)              12.6          13.0          6.59
+settling, model and transistors (cycles)    5 and 4       8 and 8       8 and 7
+update, model and transistors (ns)          4.18 and 4.52 5.50 and 6.06 3.52 and 3.77
+noise estimate, rms (mV)                    11.75         10.99         9.44
+mean_settle_cycles (stretch, 3.5 cycles)    14.6, missed  12.7, missed  13.3, missed
+ripple_mv at 2 mA (stretch, 20 mV)          53.3, missed  62.2, missed  55.4, missed
+mean settling and ripple without noise      4.19, 15.9    5.25, 0.003   6.19, 16.6
+==========================================  ============  ============  ============
+
+The droop row is met at every corner, and the model's worst step droops 9 to 13 % less than the
+transistors' at typ and slow. The model's update is the blocks' sum and falls 0.25 to 0.56 ns
+short of the step bench's update_ns, which carries the load of the whole array. The stretch
+rows are missed because of the noise estimate, which is 9 to 12 mV rms at the current bias of
+the ``.noise`` run. The architecture's Margins section gives the reason: that referral is not
+the decision's noise, which a hand estimate puts near 0.2 mV rms for the input pair. Without
+the noise the mean settling is 4.2 to 6.2 cycles. The 0.003 mV at slow is a fixed point of the
+noiseless loop at 2 mA.
 
 The table and the figures after it are from the earlier tree recorded in commit 6810ef7, with
 the schematic bank and the pre-layout en delays, and have not been repeated on the current
