@@ -162,8 +162,8 @@ ripple_mv at 2 mA (stretch, 20 mV)          53.3, missed  62.2, missed  55.4, mi
 mean settling and ripple without noise      4.19, 15.9    5.25, 0.003   6.19, 16.6
 ==========================================  ============  ============  ============
 
-The droop row is met at every corner, and the model's worst step droops 9 to 13 % less than the
-transistors' at typ and slow. The model's update is the blocks' sum and falls 0.25 to 0.56 ns
+The droop row is met at every corner. The model's worst step droops 12.6 and 13.0 % less than
+the transistors' at typ and slow, and 6.6 % more at fast. The model's update is the blocks' sum and falls 0.25 to 0.56 ns
 short of the step bench's update_ns, which carries the load of the whole array. The stretch
 rows are missed because of the noise estimate, which is 9 to 12 mV rms at the current bias of
 the ``.noise`` run. The architecture's Margins section gives the reason: that referral is not
