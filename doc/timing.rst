@@ -63,7 +63,9 @@ The table is written by ``python3 -m ldo.latency --write`` (``make latency``) fr
 - The routed solver's STA from the build (``build/solver/timing_routed_CORNER.rpt``).
 - The step bench at typ and fast: ``signoff sim signoff/ldo.toml step_fast --corner typ,fast
   -j 2 --out build/latency/step``. At slow the update is the figure of ``.ci/run`` on a fresh
-  clone of commit 23a69f5, whose circuits are those of the table's commit.
+  clone of commit 23a69f5, whose circuits are those of the table's commit. The model bench's
+  own transistor step at slow (``signoff sim signoff/ldo.toml model --corner typ,slow,fast -j 2
+  --out build/model_runs`` on commit 015e230) gave the same 6.06 ns.
 
 What the table shows
 --------------------
