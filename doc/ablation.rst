@@ -9,11 +9,11 @@ ties it high.
 
 ``make ablate`` runs step_fast and step_eco at the three corners twice, once as they are and
 once with ld_en low (``signoff sim signoff/ldo.toml step_fast step_eco --at ld_level=0``), and
-writes the table below. Its figures and verdicts are those of signoff sim, read from the run's
-``spec/values.csv`` and ``spec/table.md``. The run's configuration repeats the rows droop_fast,
-settle_fast and droop_eco once for each corner, so that every corner gets a verdict of its own,
-and a figure that misses its row is marked with that verdict. The update is only measured,
-because its row holds the slow corner alone. Every run uses the comparator bank
+writes the table below. It runs signoff sim once for each corner, because signoff sim judges a
+row over every corner it is given, and takes the figures and verdicts of the rows droop_fast,
+settle_fast and droop_eco from each run's ``spec/values.csv`` and ``spec/table.md``. A figure
+that misses its row is marked with that verdict. The update column is unmarked, because its
+row holds the slow corner alone. Every run uses the comparator bank
 that the regulator configuration uses (see the README). A step that never settles inside its
 20-cycle hold reads as the hold plus one or two cycles (21 or 22).
 

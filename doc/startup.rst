@@ -81,10 +81,10 @@ No load and the highest reference
 ``make startup-sweep`` runs the same start with no load (the ladder's 40 kΩ only) and at
 vref_top, the highest reference that the specification allows at each corner, over the three
 corners. It runs each case for 1105 ns, since vref_top arrives later than 0.9 V, and records
-every case here, failures too. It is not part of CI. Each case holds the rows startup_overshoot
-and regulates, read from the regulator's configuration and repeated once for each corner, and
-its own bound of 100 cycles on the start. The Result column is signoff's verdict on those three
-rows, read from the run's ``spec/table.md``.
+every case here, failures too. It is not part of CI. Each case holds the bounds of the rows
+startup_overshoot and regulates, read from the regulator's configuration, and its own bound of
+100 cycles on the start. signoff sim runs once for each corner, and the Result column is its
+verdict on those three rows, read from that corner's ``spec/table.md``.
 
 .. sweep results begin
 

@@ -2,6 +2,7 @@
 
 import csv
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -33,17 +34,29 @@ def toml_value(value):
     return repr(value)
 
 
-def corner_row(name, source, corner, figure=None, stretch=False):
-    """A row that holds a source row's figure and bounds at one corner, so that each corner gets its own verdict.
-
-    The row's about is its name, which is how table.md names it.
-    """
+def copy_row(name, source, figure=None, stretch=False):
+    """A row that holds a source row's bounds on another figure; its about is its name, as table.md names it."""
     entries = {"name": name, "about": name, "figure": figure or source["figure"]}
     entries.update({key: source[key] for key in ("max", "min", "unit") if key in source})
-    entries.update({"corners": [corner], "reason": "one row a corner, so that each corner has its own verdict"})
     if stretch or source.get("stretch"):
         entries["stretch"] = True
     return ["[[spec]]"] + [f"{key} = {toml_value(value)}" for key, value in entries.items()] + [""]
+
+
+def sim_by_corner(config, benches, corners, out, cores, extra=(), env=None, log=None):
+    """One signoff sim a corner, so that table.md gives each corner its own verdict.
+
+    signoff sim judges every row at every corner it is given, whatever the row's corners say.
+    Returns the exit code of each corner's run, whose folder is out/CORNER. log, an open file,
+    takes the runs' output in place of the terminal.
+    """
+    exits = {}
+    for corner in corners:
+        command = ["signoff", "sim", str(config), *benches, "--corner", corner, "-j", str(cores),
+                   "--out", str((Path(out) / corner).relative_to(ROOT)), *extra]
+        print("runs: " + " ".join(command), file=log or sys.stdout, flush=True)
+        exits[corner] = subprocess.run(command, cwd=ROOT, env=env, stdout=log, stderr=log and subprocess.STDOUT).returncode
+    return exits
 
 
 def results(folder):

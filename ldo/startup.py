@@ -2,11 +2,10 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from ldo.runs import RunError, commit, corner_row, met, results, spec_rows
+from ldo.runs import RunError, commit, copy_row, met, results, sim_by_corner, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "startup.sp"
@@ -44,7 +43,7 @@ def write_decks(out):
 
 
 def write_config(out):
-    """The sweep's benches, each holding the startup bench's rows at every corner."""
+    """The sweep's benches, each holding the startup bench's rows."""
     rows = spec_rows("signoff/ldo.toml")
     lines = ['include = "signoff/ldo.toml"', ""]
     for name, _, _ in CASES:
@@ -52,17 +51,14 @@ def write_config(out):
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{(out / bench).relative_to(ROOT)}.sp"',
                   'post = "python3 -m ldo.measure startup --window-ns 100"', ""]
         for figure, source in FIGURES:
-            for corner in CORNERS.split(","):
-                lines += corner_row(f"{bench}_{figure}_{corner}", rows[source] if source else START_ROW, corner,
-                                    figure=f"{bench}.{figure}")
+            lines += copy_row(f"{bench}_{figure}", rows[source] if source else START_ROW, figure=f"{bench}.{figure}")
     config = out / "sweep.toml"
     config.write_text("\n".join(lines))
     return config
 
 
 def table(folder):
-    """Each case at each corner, with signoff's verdict on its three rows."""
-    values, status = results(folder)
+    """Each case at each corner, with signoff's verdict on its three rows in that corner's run."""
     lines = ["======================  =======  ==============  ============  ============  ======",
              "Case                    Corner   Overshoot (mV)  Error (mV)    Start         Result",
              "======================  =======  ==============  ============  ============  ======"]
@@ -70,7 +66,8 @@ def table(folder):
     failures = 0
     for name, _, _ in CASES:
         for corner in CORNERS.split(","):
-            names = [f"startup_{name}_{figure}_{corner}" for figure, _ in FIGURES]
+            values, status = results(folder / corner)
+            names = [f"startup_{name}_{figure}" for figure, _ in FIGURES]
             found = [values.get((row, corner)) for row in names]
             passed = all(met(status.get(row, "not measured")) for row in names)
             failures += not passed
@@ -108,28 +105,30 @@ def main(argv=None):
         print(f"startup sweep: error: {error}", file=sys.stderr)
         return 1
 
-    # Run every case at the three corners
+    # Run every case, one signoff sim a corner
     benches = [f"startup_{name}" for name, _, _ in CASES]
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", CORNERS,
-               "-j", str(args.cores), "--out", str((OUT / "sim").relative_to(ROOT))]
-    if args.schematic:
-        command.append("--schematic")
-    print(f"startup sweep: {' '.join(command)}", file=sys.stderr, flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / "sim.log").write_text(result.stdout + result.stderr)
+    extra = ["--schematic"] if args.schematic else []
+    log = OUT / "sim.log"
+    command = (f"signoff sim {config.relative_to(ROOT)} {' '.join(benches)} --corner CORNER -j {args.cores} "
+               f"--out {(OUT / 'sim').relative_to(ROOT)}/CORNER" + "".join(f" {flag}" for flag in extra))
+    print(f"startup sweep: {command}, for each of {CORNERS}; output in {log}", file=sys.stderr, flush=True)
+    with open(log, "w") as handle:
+        exits = sim_by_corner(config.relative_to(ROOT), benches, CORNERS.split(","), OUT / "sim", args.cores, extra,
+                              log=handle)
 
     # Record every case, failures too
+    codes = ", ".join(f"{corner} {code}" for corner, code in exits.items())
     try:
         lines, failures = table(OUT / "sim")
     except RunError as error:
-        print(f"startup sweep: error: {error} (exit {result.returncode}); see {OUT / 'sim.log'}", file=sys.stderr)
+        print(f"startup sweep: error: {error} (exit codes {codes}); see {log}", file=sys.stderr)
         return 1
     lines.append("")
-    lines.append(f"signoff sim ended with exit code {result.returncode}.")
+    lines.append(f"signoff sim exit codes by corner: {codes}.")
     print("\n".join(lines))
     try:
         invocation = " ".join(["python3 -m ldo.startup", *(sys.argv[1:] if argv is None else argv)])
-        record(lines, invocation, " ".join(command))
+        record(lines, invocation, command)
     except RuntimeError as error:
         print(f"startup sweep: error: {error}", file=sys.stderr)
         return 1

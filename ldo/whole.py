@@ -2,12 +2,11 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from ldo.datasheet import rst
-from ldo.runs import RunError, commit, corner_row, met, results, spec_rows
+from ldo.runs import RunError, commit, met, results, sim_by_corner, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ldo.toml"
@@ -19,60 +18,40 @@ HEAD = ["Corner", "Run", "Fast droop (mV)", "Fast settling (cycles)", "Update (n
 BEGIN = ".. ablation results begin"
 END = ".. ablation results end"
 
-# Columns: the configuration's row behind each, and whether the run judges it
+# Columns: the configuration's row behind each, and whether its verdict is marked
 COLUMNS = [("droop_fast", True), ("settle_fast", True), ("update_delay", False), ("droop_eco", True)]
 
 
-def write_config(out):
-    """The regulator's configuration with each column's row repeated at every corner.
-
-    The update row holds the slow corner alone, so its figure is only measured at each corner.
-    """
-    rows = spec_rows(CONFIG)
-    lines = [f'include = "{CONFIG}"', ""]
-    for source, judged in COLUMNS:
-        row = rows[source] if judged else {"figure": rows[source]["figure"], "unit": rows[source].get("unit", "")}
-        for corner in CORNERS:
-            lines += corner_row(f"{source}_{corner}", row, corner, stretch=not judged)
-    out.mkdir(parents=True, exist_ok=True)
-    config = out / "whole.toml"
-    config.write_text("\n".join(lines))
-    return config
-
-
 def simulate(out, cores, loop_delay):
-    """Run both step benches at every corner through signoff sim, and return its exit code."""
-    config = write_config(out)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", ",".join(CORNERS),
-               "-j", str(cores), "--out", str((out / "sim").relative_to(ROOT))]
-    if not loop_delay:
-        command += ["--at", "ld_level=0"]
-    print("whole: " + " ".join(command), flush=True)
+    """Run both step benches through signoff sim, one run a corner, and keep each run's exit code."""
     # Put this interpreter's folder first, so that the benches' measures find its packages
     env = dict(os.environ, PATH=os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")]))
-    result = subprocess.run(command, cwd=ROOT, env=env)
-    (out / "exit_code").write_text(f"{result.returncode}\n")
-    return result.returncode
+    extra = [] if loop_delay else ["--at", "ld_level=0"]
+    out.mkdir(parents=True, exist_ok=True)
+    exits = sim_by_corner(CONFIG, BENCHES, CORNERS, out / "sim", cores, extra, env)
+    (out / "exit_codes").write_text("".join(f"{corner} {code}\n" for corner, code in exits.items()))
 
 
 def collect(out):
-    """Each column's value and verdict at each corner, from the run's values.csv and table.md."""
-    values, status = results(out / "sim")
+    """Each column's value and verdict at each corner, from that corner's values.csv and table.md."""
+    rows = spec_rows(CONFIG)
     found = {}
-    for source, _ in COLUMNS:
-        for corner in CORNERS:
-            name = f"{source}_{corner}"
-            if (name, corner) not in values:
-                raise RunError(f"{out / 'sim'}: no value of {name} in spec/values.csv")
-            found[(source, corner)] = (values[(name, corner)], status.get(name, "not measured"))
-    exit_code = (out / "exit_code").read_text().strip() if (out / "exit_code").is_file() else "unknown"
+    for corner in CORNERS:
+        values, status = results(out / "sim" / corner)
+        for source, _ in COLUMNS:
+            if (source, corner) not in values:
+                raise RunError(f"{out / 'sim' / corner}: no value of {source} in spec/values.csv")
+            found[(source, corner)] = (values[(source, corner)], status.get(rows[source]["about"], "not measured"))
+    codes = out / "exit_codes"
+    exit_code = ", ".join(codes.read_text().split("\n")[:-1]) if codes.is_file() else "unknown"
     return found, exit_code
 
 
 def cell(found, source, corner, digits=1):
     value, status = found[(source, corner)]
     text = f"{value:.{digits}f}"
-    return text if met(status) or status.startswith("measured") else f"{text} ({status})"
+    marked = dict(COLUMNS)[source]
+    return text if met(status) or not marked else f"{text} ({status})"
 
 
 def rows(normal, ablated=None):
@@ -115,7 +94,7 @@ def main():
     try:
         # Run the normal benches
         normal_out = OUT / "normal"
-        if not (args.reuse and (normal_out / "sim" / "spec").is_dir()):
+        if not (args.reuse and (normal_out / "exit_codes").is_file()):
             simulate(normal_out, args.j, loop_delay=True)
         normal = collect(normal_out)
 
@@ -123,7 +102,7 @@ def main():
         ablated = None
         if args.ablate:
             ablated_out = OUT / "ld_en_low"
-            if not (args.reuse and (ablated_out / "sim" / "spec").is_dir()):
+            if not (args.reuse and (ablated_out / "exit_codes").is_file()):
                 simulate(ablated_out, args.j, loop_delay=False)
             ablated = collect(ablated_out)
 
@@ -133,8 +112,7 @@ def main():
         OUT.mkdir(parents=True, exist_ok=True)
         (OUT / ("ablation.md" if args.ablate else "table.md")).write_text(table)
         print(table, end="")
-        print(f"whole: signoff sim ended with exit code {normal[1]}"
-              + (f", and {ablated[1]} with ld_en low" if ablated else ""))
+        print(f"whole: signoff sim exit codes {normal[1]}" + (f", and {ablated[1]} with ld_en low" if ablated else ""))
         if args.ablate:
             write_doc(lines, (normal[1], ablated[1]))
             print(f"whole: wrote {DOC.relative_to(ROOT)}")

@@ -5,14 +5,15 @@ import tomllib
 from ldo import runs
 
 
-def test_corner_row_keeps_the_source_bounds_at_one_corner():
-    source = runs.spec_rows("signoff/ldo.toml")["droop_fast"]
-    row = tomllib.loads("\n".join(runs.corner_row("droop_fast_slow", source, "slow")))["spec"][0]
-    assert row["figure"] == "step_fast.droop_mv"
-    assert row["max"] == source["max"]
-    assert row["corners"] == ["slow"]
-    assert "stretch" not in row
-    measured = tomllib.loads("\n".join(runs.corner_row("seen", {"figure": "a.b"}, "typ", stretch=True)))["spec"][0]
+def test_copied_row_keeps_the_source_bounds_on_its_own_figure():
+    source = runs.spec_rows("signoff/ldo.toml")["startup_overshoot"]
+    row = tomllib.loads("\n".join(runs.copy_row("startup_no_load_overshoot_mv", source,
+                                                 figure="startup_no_load.overshoot_mv")))["spec"][0]
+    assert row["figure"] == "startup_no_load.overshoot_mv"
+    assert row["about"] == "startup_no_load_overshoot_mv"
+    assert row["max"] == source["max"] and row["unit"] == source["unit"]
+    assert "stretch" not in row and "corners" not in row
+    measured = tomllib.loads("\n".join(runs.copy_row("seen", {"figure": "a.b"}, stretch=True)))["spec"][0]
     assert measured["stretch"] is True and "max" not in measured
 
 
