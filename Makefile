@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode solver-test layout flow model datasheet clean
+.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode latency solver-test layout flow model datasheet clean
 
 all: build
 
@@ -112,11 +112,15 @@ common-mode: build
 	signoff sim $(TOP_OUT)/common_mode.toml thresholds --corner slow_115,slow_cold_115 \
 	    --at vref_v=1.0 -j 2 --out $(TOP_OUT)/thresholds_115
 
+# Run the block benches and the step for the latency table, and write it into doc/timing.rst
+latency: build
+	$(PYTHON) -m ldo.latency --run --write -j 2
+
 # Write the datasheet's rows and curves from the last sign-off runs
 datasheet: setup
 	$(PYTHON) -m ldo.datasheet
 
-# Print the model's calculation, then run its bench at typical (block runs, model, transistor step)
+# Print the model's calculation, then run its bench (python3 -m ldo.model_bench) at typical through signoff
 model: build
 	$(PYTHON) -m ldo.model
 	signoff sim signoff/ldo.toml model --corner typ

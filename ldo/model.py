@@ -55,7 +55,7 @@ class Corner:
 # current there (269.65, 153.30 and 395.82 uA), so r is 1.00, 0.78 and 1.35
 # lag_ns: signoff sim signoff/ldo.toml ladder_lag --corner CORNER, lag0_ns to lag7_ns, extracted bank
 # The offsets, noise, latch timing and string load keep their defaults here. The model bench
-# (ldo/model_bench.py) measures every figure at its own corner instead.
+# (python3 -m ldo.model_bench) measures every figure at its own corner instead.
 CORNERS = {
     "typ": Corner(1.20, 269.7e-6, 3.66, (-62.7, -30.7, -15.2, -5.2, 7.3, 17.8, 33.3, 63.8), -2.29,
                   {"fast": 371, "eco": 93}, (0.77, 0.66, 0.52, 0.40, 0.39, 0.51, 0.64, 0.74)),
@@ -267,6 +267,7 @@ class Run:
     time: np.ndarray
     vout: np.ndarray
     samples: list = field(default_factory=list)
+    seen: list = field(default_factory=list)
     units: list = field(default_factory=list)
     load: np.ndarray = None
 
@@ -293,7 +294,7 @@ def comparator_thresholds(corner, vref=VREF):
 
 def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k0=None, start=False,
              resistive=None, vref=VREF, word=None, reset_cycles=0, noise_seed="comparator-noise",
-             schedule=None, record=None):
+             schedule=None, record=None, taps0=None):
     """Run the loop for a number of cycles.
 
     load(t) gives the load current in A. resistive, if given, is a load resistance in ohm
@@ -301,6 +302,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
     held in reset for the first reset_cycles cycles. schedule, if given, lists for every
     cycle the clock's mode and the fast pin, for a change of mode. record, if given, gets the
     solver's inputs and k of every clocked cycle as (q, fast, ld_en, gs_fast, gs_eco, k).
+    taps0, if given, is what the lagging comparators see at the start in place of vout.
     """
     if schedule is None:
         schedule = [(mode_name, mode_name == "fast")] * cycles
@@ -341,7 +343,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
     time[0] = 0.0
     drawn[0] = load(0.0)
     vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
-    taps = np.full(8, vout[0])
+    taps = np.full(8, vout[0] if taps0 is None else taps0)
     lagging = np.array(corner.lag_ns) > 0
     q_before = 4
     index = 0
@@ -368,6 +370,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             if record is not None:
                 record.append((q, int(fast), 1, words["fast"], words["eco"], k))
         run.samples.append(sensed)
+        run.seen.append(seen)
         run.units.append(units_new)
 
         # Integrate the cycle, headers switching alpha_t into it
@@ -462,11 +465,11 @@ LOADS = {"fast": (0.5e-3, 2e-3, 4.5e-3), "eco": (0.1e-3, 0.5e-3, 1e-3)}
 STEPS = {"fast": (0.5e-3, 4.5e-3), "eco": (0.1e-3, 1e-3)}
 
 
-def report(structure, corners=("typ", "slow", "fast"), modes=("fast", "eco"), phases=16):
+def report(structure, corners=("typ", "slow", "fast"), modes=("fast", "eco"), phases=16, table=None):
     rows = []
     for mode_name in modes:
         for name in corners:
-            corner = CORNERS[name]
+            corner = (table or CORNERS)[name]
             row = {"mode": mode_name, "corner": name}
             row.update(step_figures(structure, corner, mode_name, *STEPS[mode_name], phases))
             for current in LOADS[mode_name]:
@@ -599,40 +602,143 @@ def screen(mode, phases):
             "score": score}
 
 
+def rank(modes, score, keep, workers):
+    """Screen sets on four step phases and rank the best on sixteen, lowest score first."""
+    from multiprocessing import Pool
+
+    with Pool(workers) as pool:
+        first = pool.starmap(score, [(mode, 4) for mode in modes], chunksize=8)
+    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
+    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
+    with Pool(workers) as pool:
+        second = pool.starmap(score, [(mode, 16) for _, mode in ranked], chunksize=4)
+    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+
+
 def search(count, seed="structure-search-4", keep=60, workers=3):
     """Draw sets, screen them on four step phases and rank the best on sixteen."""
     import random
-    from multiprocessing import Pool
 
     rng = random.Random(seed)
     modes = [drawn_mode(rng) for _ in range(count)]
     print(f"model: screening {count} sets on 4 phases", file=sys.stderr)
-    with Pool(workers) as pool:
-        first = pool.starmap(screen, [(mode, 4) for mode in modes], chunksize=8)
-    ranked = sorted(zip(first, modes), key=lambda pair: pair[0]["score"])[:keep]
-    print(f"model: ranking the best {len(ranked)} on 16 phases", file=sys.stderr)
-    with Pool(workers) as pool:
-        second = pool.starmap(screen, [(mode, 16) for _, mode in ranked], chunksize=4)
-    return sorted(zip(second, [mode for _, mode in ranked]), key=lambda pair: pair[0]["score"])
+    return rank(modes, screen, keep, workers)
+
+
+# Corners at the latency targets
+
+NOMINAL_MV = (-64.0, -32.0, -16.0, -6.0, 6.0, 16.0, 32.0, 64.0)
+LAG_TARGET_NS = 1.0
+EN_TARGET_NS = 0.7
+
+
+def at_targets(supply, unit_ua, slope, words, lags_ns, update_ns, latch_ns, compare_ns, string_kohm, lag_scale):
+    """A corner with nominal thresholds, its lags scaled by lag_scale and the update given.
+
+    lags_ns holds the earlier bank's two groups, the lower four comparators and the upper four.
+    """
+    lags = (lags_ns[0],) * 4 + (lags_ns[1],) * 4
+    return Corner(supply, unit_ua * 1e-6, update_ns, NOMINAL_MV, slope, words,
+                  tuple(lag * lag_scale for lag in lags), latch_ns=latch_ns, compare_ns=compare_ns,
+                  string_ohm=string_kohm * 1e3)
+
+
+# Block figures of the current tree (commit c40adb1): unit_current, ladder_lag and
+# strongarm_decision from the runs of the Latency note and from signoff sim
+# build/targets/crossings.toml unit_current ladder_lag strongarm_decision delay_line --corner
+# fast_hot_low,fast_wcs,slow_bcs -j 2 --out build/targets/sim (the crossings of make crossings).
+# The thresholds are at nominal, the lags are scaled so that the slow corner's worst is 1.0 ns,
+# and clk_upd to en is scaled by 0.7/1.469, its target over its routed figure at slow. The update
+# is the step bench's update_ns (typ 4.52 and fast 3.77 ns, signoff sim signoff/ldo.toml step_fast
+# --corner typ,fast) less that saving; at slow and slow_cold it is the target itself (5.3 and
+# 5.7 ns). At the other crossings it is the blocks' sum (clock buffer, clk_upd, scaled en delay of
+# the STA corner of the same supply, driver) plus the 0.36 ns by which the step exceeds that sum at
+# slow (0.16 ns at fast for fast_wcs).
+LAG_SCALE = LAG_TARGET_NS / 5.212
+SLOW_WORDS = {"fast": 652, "eco": 163}
+FAST_WORDS = {"fast": 253, "eco": 63}
+TARGETS = {
+    "typ": at_targets(1.20, 269.7, -2.27, {"fast": 371, "eco": 93}, (2.21, 4.36), 4.03, 0.38, 1.21, 19.96, LAG_SCALE),
+    "slow": at_targets(1.08, 119.7, -4.32, SLOW_WORDS, (2.51, 5.21), 5.3, 0.62, 1.59, 22.40, LAG_SCALE),
+    "fast": at_targets(1.32, 534.2, -1.46, FAST_WORDS, (1.95, 3.65), 3.44, 0.24, 0.99, 17.80, LAG_SCALE),
+    "slow_cold": at_targets(1.08, 134.7, -4.11, SLOW_WORDS, (2.46, 5.09), 5.7, 0.80, 2.00, 21.75, LAG_SCALE),
+    "fast_hot_low": at_targets(1.08, 185.6, -4.54, SLOW_WORDS, (1.99, 3.74), 4.60, 0.36, 1.15, 18.38, LAG_SCALE),
+    "fast_wcs": at_targets(1.32, 534.2, -1.46, FAST_WORDS, (2.48, 5.15), 4.10, 0.25, 1.18, 21.72, LAG_SCALE),
+    "slow_bcs": at_targets(1.08, 119.7, -4.32, SLOW_WORDS, (1.97, 3.69), 4.77, 0.62, 1.41, 18.35, LAG_SCALE),
+}
+
+
+def target_rows(structure, phases=16, corners=None):
+    """The calculation's table of the fast-mode step at the target corners."""
+    return report(structure, tuple(corners or TARGETS), ("fast",), phases, TARGETS)
+
+
+def target_score(mode, phases):
+    """Worst and mean settling over the target corners, with droop, ripple and light-load error."""
+    structure = replace(CHOSEN, fast=mode)
+    rows = []
+    for name in TARGETS:
+        rows += target_rows(structure, phases, [name])
+        if rows[-1]["settle"] > 8:
+            return {"settle": rows[-1]["settle"], "score": 100.0 + rows[-1]["settle"]}
+    settle = max(row["settle"] for row in rows)
+    mean = max(row["settle_mean"] for row in rows)
+    droop = max(row["droop_mv"] for row in rows)
+    ripple = max(value for row in rows for key, value in row.items() if key.startswith("ripple_"))
+    light = max(max(row["error_0.1"], row["error_0.5"]) for row in rows)
+    score = settle + 0.5 * mean + 0.3 * max(0.0, ripple - 10) + max(0.0, droop - 90) + max(0.0, light - 8)
+    return {"settle": settle, "mean": mean, "droop": droop, "ripple": ripple, "light": light, "score": score}
+
+
+def drawn_target_mode(rng):
+    """A fast-mode set: levels in mV, b/a in eighths and a; α_s stays 1/3, whose weight the RTL shifts in."""
+    levels = (rng.choice(range(56, 124, 4)), rng.choice(range(20, 56, 4)), rng.choice(range(8, 26, 2)),
+              rng.choice((2, 4, 6, 8)))
+    b_eighths = (rng.randint(0, 8), rng.randint(0, 8), rng.randint(0, 7), rng.randint(2, 7))
+    return Mode(rng.choice((0.75, 0.875, 1.0, 1.125, 1.25)), 1 / 3, levels, b_eighths, start_step=6)
+
+
+def target_search(count, seed="target-search-1", keep=40, workers=2):
+    """Draw sets, screen them on four phases at the target corners and rank the best on sixteen."""
+    import random
+
+    rng = random.Random(seed)
+    modes = [CHOSEN.fast] + [drawn_target_mode(rng) for _ in range(count)]
+    print(f"model: screening {len(modes)} sets on 4 phases at {len(TARGETS)} target corners", file=sys.stderr)
+    return rank(modes, target_score, keep, workers)
 
 
 def main(argv=None):
-    # Hand the bench its own arguments
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["bench"]:
-        from ldo import model_bench
-        return model_bench.main(argv[1:])
-
-    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode; "
-                                     "'bench' runs the model bench at the corner that signoff sets.")
+    parser = argparse.ArgumentParser(description="Sampled-loop figures at every corner and mode.")
     parser.add_argument("--structure", choices=["first", "chosen"], default="chosen")
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--startup", action="store_true", help="print the start from reset instead")
     parser.add_argument("--error", action="store_true", help="print the mean error over vref and load instead")
     parser.add_argument("--search", type=int, metavar="SETS", help="search this many fast-mode sets instead")
     parser.add_argument("--margin", action="store_true", help="print the large-signal margin at slow instead")
+    parser.add_argument("--targets", action="store_true", help="print the fast-mode step at the latency targets instead")
+    parser.add_argument("--search-targets", type=int, metavar="SETS", help="search this many sets at the latency targets")
+    parser.add_argument("--seed", default="target-search-1", help="seed name of --search-targets")
+    parser.add_argument("--fast-set", help="fast-mode set for --targets as a, levels and b/a, e.g. 1.0:80,48,20,6:3,5,5,7")
     args = parser.parse_args(argv)
     structure = FIRST_CUT if args.structure == "first" else CHOSEN
+
+    if args.search_targets:
+        for figures, mode in target_search(args.search_targets, args.seed)[:10]:
+            print(f"a {mode.a}, levels {mode.levels} mV, b/a {mode.b_eighths} eighths: settle {figures['settle']}, "
+                  f"mean {figures.get('mean', 0):.2f}, droop {figures.get('droop', 0):.1f} mV, "
+                  f"ripple {figures.get('ripple', 0):.1f} mV, light-load error {figures.get('light', 0):.1f} mV")
+        return 0
+    if args.targets:
+        if args.fast_set:
+            a, levels, eighths = args.fast_set.split(":")
+            fast = replace(CHOSEN.fast, a=float(a), levels=tuple(int(x) for x in levels.split(",")),
+                           b_eighths=tuple(int(x) for x in eighths.split(",")))
+            structure = replace(structure, fast=fast)
+        print(f"model: fast mode a {structure.fast.a}, levels {structure.fast.levels} mV, b/a {structure.fast.b_eighths} "
+              f"eighths, {args.phases} phases, no comparator noise or offsets", file=sys.stderr)
+        print_rows(target_rows(structure, args.phases))
+        return 0
 
     if args.search:
         for figures, mode in search(args.search)[:10]:

@@ -2,12 +2,11 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from ldo.datasheet import rst
+from ldo.runs import RunError, commit, met, results, sim_by_corner, spec_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ldo.toml"
@@ -15,60 +14,44 @@ CORNERS = ["typ", "slow", "fast"]
 BENCHES = ["step_fast", "step_eco"]
 OUT = ROOT / "build" / "whole"
 DOC = ROOT / "doc" / "ablation.rst"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 HEAD = ["Corner", "Run", "Fast droop (mV)", "Fast settling (cycles)", "Update (ns)", "Economy droop (mV)"]
 BEGIN = ".. ablation results begin"
 END = ".. ablation results end"
 
-# Limits of the rows that the step benches feed
-DROOP_FAST_MV = 95
-DROOP_ECO_MV = 80
-SETTLE_CYCLES = 6
-
-
-class WholeError(Exception):
-    pass
+# Columns: the configuration's row behind each, and whether its verdict is marked
+COLUMNS = [("droop_fast", True), ("settle_fast", True), ("update_delay", False), ("droop_eco", True)]
 
 
 def simulate(out, cores, loop_delay):
-    """Run both step benches at every corner through signoff sim."""
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", str(cores), "--out", str(out)]
-    if not loop_delay:
-        command += ["--at", "ld_level=0"]
-    print("whole: " + " ".join(command), flush=True)
+    """Run both step benches through signoff sim, one run a corner, and keep each run's exit code."""
     # Put this interpreter's folder first, so that the benches' measures find its packages
     env = dict(os.environ, PATH=os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")]))
-    result = subprocess.run(command, cwd=ROOT, env=env)
-
-    # A missed row ends signoff sim with 1 too, so a run counts by the figures it left
-    if result.returncode != 0:
-        print(f"whole: signoff sim ended with exit code {result.returncode}; reading what it measured", flush=True)
-
-
-def figures(out, bench, corner):
-    """Figures that the bench's measure printed, from its post log."""
-    logs = sorted((out / "spec" / bench).glob(f"{corner}*/post.log"))
-    if len(logs) != 1:
-        raise WholeError(f"{out}: expected one post log for {bench} at {corner}, found {len(logs)}")
-    values = {}
-    for line in logs[0].read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    wanted = ["droop_mv", "settle_cycles", "update_ns"] if bench == "step_fast" else ["droop_mv"]
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise WholeError(f"{logs[0]}: no {', '.join(missing)}")
-    return values
+    extra = [] if loop_delay else ["--at", "ld_level=0"]
+    out.mkdir(parents=True, exist_ok=True)
+    exits = sim_by_corner(CONFIG, BENCHES, CORNERS, out / "sim", cores, extra, env)
+    (out / "exit_codes").write_text("".join(f"{corner} {code}\n" for corner, code in exits.items()))
 
 
 def collect(out):
-    return {(bench, corner): figures(out, bench, corner) for bench in BENCHES for corner in CORNERS}
+    """Each column's value and verdict at each corner, from that corner's values.csv and table.md."""
+    rows = spec_rows(CONFIG)
+    found = {}
+    for corner in CORNERS:
+        values, status = results(out / "sim" / corner)
+        for source, _ in COLUMNS:
+            if (source, corner) not in values:
+                raise RunError(f"{out / 'sim' / corner}: no value of {source} in spec/values.csv")
+            found[(source, corner)] = (values[(source, corner)], status.get(rows[source]["about"], "not measured"))
+    codes = out / "exit_codes"
+    exit_code = ", ".join(codes.read_text().split("\n")[:-1]) if codes.is_file() else "unknown"
+    return found, exit_code
 
 
-def mark(value, limit, digits=1):
+def cell(found, source, corner, digits=1):
+    value, status = found[(source, corner)]
     text = f"{value:.{digits}f}"
-    return text if value <= limit else f"{text} (missed)"
+    marked = dict(COLUMNS)[source]
+    return text if met(status) or not marked else f"{text} ({status})"
 
 
 def rows(normal, ablated=None):
@@ -76,11 +59,9 @@ def rows(normal, ablated=None):
     lines = []
     for corner in CORNERS:
         sets = [("normal", normal)] + ([("ld_en low", ablated)] if ablated else [])
-        for label, results in sets:
-            fast = results[("step_fast", corner)]
-            eco = results[("step_eco", corner)]
-            lines.append([corner, label, mark(fast["droop_mv"], DROOP_FAST_MV), mark(fast["settle_cycles"], SETTLE_CYCLES, 0),
-                          f"{fast['update_ns']:.2f}", mark(eco["droop_mv"], DROOP_ECO_MV)])
+        for label, (found, _) in sets:
+            lines.append([corner, label, cell(found, "droop_fast", corner), cell(found, "settle_fast", corner, 0),
+                          cell(found, "update_delay", corner, 2), cell(found, "droop_eco", corner)])
     return lines
 
 
@@ -90,15 +71,16 @@ def markdown(lines):
     return "\n".join(out) + "\n"
 
 
-def write_doc(lines):
+def write_doc(lines, exits):
     """Replace the table between the markers of the ablation note."""
     text = DOC.read_text()
     if BEGIN not in text or END not in text:
-        raise WholeError(f"{DOC.relative_to(ROOT)} has lost its result markers")
+        raise RunError(f"{DOC.relative_to(ROOT)} has lost its result markers")
     before, rest = text.split(BEGIN, 1)
     _, after = rest.split(END, 1)
     body = ("\n.. Written by python3 -m ldo.whole --ablate (make ablate) from its signoff sim runs.\n\n"
-            + rst(HEAD, lines) + "\n\n")
+            + f"Made on {commit()} by ``make ablate``.\n\n" + rst(HEAD, lines) + "\n\n" + f"signoff sim ended with exit code {exits[0]} on the normal runs "
+            f"and {exits[1]} on the runs with ld_en low.\n\n")
     DOC.write_text(before + BEGIN + "\n" + body + END + after)
 
 
@@ -112,7 +94,7 @@ def main():
     try:
         # Run the normal benches
         normal_out = OUT / "normal"
-        if not (args.reuse and (normal_out / "spec").is_dir()):
+        if not (args.reuse and (normal_out / "exit_codes").is_file()):
             simulate(normal_out, args.j, loop_delay=True)
         normal = collect(normal_out)
 
@@ -120,7 +102,7 @@ def main():
         ablated = None
         if args.ablate:
             ablated_out = OUT / "ld_en_low"
-            if not (args.reuse and (ablated_out / "spec").is_dir()):
+            if not (args.reuse and (ablated_out / "exit_codes").is_file()):
                 simulate(ablated_out, args.j, loop_delay=False)
             ablated = collect(ablated_out)
 
@@ -130,10 +112,11 @@ def main():
         OUT.mkdir(parents=True, exist_ok=True)
         (OUT / ("ablation.md" if args.ablate else "table.md")).write_text(table)
         print(table, end="")
+        print(f"whole: signoff sim exit codes {normal[1]}" + (f", and {ablated[1]} with ld_en low" if ablated else ""))
         if args.ablate:
-            write_doc(lines)
+            write_doc(lines, (normal[1], ablated[1]))
             print(f"whole: wrote {DOC.relative_to(ROOT)}")
-    except WholeError as error:
+    except (RunError, KeyError) as error:
         print(f"whole: {error}", file=sys.stderr)
         return 1
     return 0
