@@ -216,9 +216,9 @@ and the pending row it names stands in ``signoff/pending``.
        0.95 V top of the comparator's common-mode budget and 0.15 V below vin.
      - Moderate
      - The budget is 0.74 to 1.0 V, up to 0.15 V below vin.
-     - The crossings table (strongarm_decision at vref_top on the crossings). Later:
-       strongarm_decision and thresholds at vref_top with vin 1.08 and 1.15 V at slow and
-       -40 C, recorded (pending row common_mode_top).
+     - strongarm_decision and thresholds at vref_top with vin 1.08 and 1.15 V at slow, at
+       125 C and -40 C (``make common-mode``), recorded in the crossing note: every decision
+       within 0.72 ns, every threshold within 8.5 mV of nominal (pending row thresholds_2mv).
    * - R25
      - A current-starved delay line biased from a self-biased MOS reference has a state with
        no current, in which clk_upd never toggles and every header stays off.
@@ -317,7 +317,7 @@ Found at sign-off
 -----------------
 
 The first sign-off of the tree with the drawn bank and the routed solver showed two faults
-that no review case had named.
+that no review case had named, and the sensing arrangement of the Margins section a third.
 
 .. list-table::
    :header-rows: 1
@@ -344,3 +344,15 @@ that no review case had named.
      - Not fixed. The comparators' output stage must recover before clk_cmp; a later clk_cmp
        would cost update time, which is already at its limit. The row is pending.
      - iq_eco on the drawn bank; the quiescent note.
+   * - M3
+     - With vout straight on the gates of the lower comparators against a vref tap behind
+       150 fF, every rising clock edge kicked that tap by about 0.1 V while vout, behind
+       1 nF, did not move, so the thresholds moved by tens of millivolts.
+     - Serious
+     - Each string has a twin with both ends on the other pin, so that each comparator
+       compares a string tap with a twin tap of the same network and kickback stays common
+       mode. The slowest input follows vout with 0.86 ns at slow (ladder-lag note). The
+       thresholds still sit 3.6 to 4.6 mV from nominal at the first latch set and 6.2 to
+       8.9 mV when held, against the 2 mV of the sensing budget (threshold-offset note).
+     - ladder_lag and thresholds at the three corners, at vref 0.8 V and vref_top; pending
+       row thresholds_2mv.
