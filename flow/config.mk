@@ -35,6 +35,7 @@ export USE_FILL   = 1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 200
 export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
+export PRE_CTS_TCL      = $(SOLVER_ROOT)/flow/pre_cts.tcl
 
 # Port budgets move to the tree's arrival once it is built, so timing is repaired after CTS here
 export SKIP_CTS_REPAIR_TIMING = 1
