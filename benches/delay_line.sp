@@ -16,9 +16,9 @@ Xbuf2 clk clk_mid vbuf vss sg13g2_buf_4
 
 Xdut clk clk_cmp clk_upd vin vss delay_line
 
-* load with the solver clock pins and wire
+* load with the solver clock pins and wire, as the analog top level does
 Ccmp clk_cmp vss 60f
-Cupd clk_upd vss 150f
+Cupd clk_upd vss 64f
 
 .option method=gear reltol=1e-4
 .control
