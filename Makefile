@@ -20,8 +20,8 @@ setup: $(VENV)/.done
 
 include flow/solver.mk
 
-# Build the co-simulation model, the synthesized and routed solver, the delay includes and the drawn bank
-build: setup build/solver/solver_cosim.so build/solver/solver_synth.spice \
+# Build the co-simulation model, the synthesized and routed solver, the delay includes, the solve-path deck and the drawn bank
+build: setup build/solver/solver_cosim.so build/solver/solver_synth.spice build/solver/solver_path.sp \
        $(foreach c,$(CORNERS),build/solver/timing_synth_$(c).rpt build/solver/delays_$(c).inc) \
        build/layout/comparator_bank.gds
 

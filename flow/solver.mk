@@ -10,12 +10,12 @@ SOLVER_SUPPLY_slow := 1.08
 SOLVER_SUPPLY_fast := 1.32
 SOLVER_FLOW    := $(SOLVER_BUILD)/flow
 SOLVER_RESULTS := $(SOLVER_FLOW)/results/ihp-sg13g2/solver/base
-SOLVER_FLOW_FILES := flow/flow.sh flow/config.mk flow/flow.sdc flow/solver.sdc flow/post_cts.tcl \
+SOLVER_FLOW_FILES := flow/flow.sh flow/config.mk flow/flow.sdc flow/solver.sdc flow/pre_cts.tcl flow/post_cts.tcl \
                      flow/tracks.tcl flow/fastroute.tcl flow/io.tcl
 
 .PHONY: solver solver-test solver-gate-test solver-cosim-check flow
 
-solver: $(SOLVER_BUILD)/solver_cosim.so $(SOLVER_BUILD)/solver_synth.spice \
+solver: $(SOLVER_BUILD)/solver_cosim.so $(SOLVER_BUILD)/solver_synth.spice $(SOLVER_BUILD)/solver_path.sp \
         $(foreach corner,$(SOLVER_CORNERS),$(SOLVER_BUILD)/timing_synth_$(corner).rpt $(SOLVER_BUILD)/delays_$(corner).inc)
 
 # vlnggen names its library after the first .v file and skips .sv files,
@@ -90,6 +90,10 @@ $(SOLVER_BUILD)/delays_%.inc: $(SOLVER_FLOW)/flow.done flow/sta.tcl flow/solver.
 	    sta -no_init -exit flow/sta.tcl > $(SOLVER_BUILD)/sta_routed_$*.log 2>&1 || \
 	    (tail -20 $(SOLVER_BUILD)/sta_routed_$*.log; false)
 	tail -1 $(SOLVER_BUILD)/sta_routed_$*.log
+
+# Transistor deck of the routed solver's worst solve path, for the crossings that the Liberty lacks
+$(SOLVER_BUILD)/solver_path.sp: $(SOLVER_FLOW)/flow.done flow/solver_path.py flow/solver.sdc build/delay_line/slow/figures.json
+	python3 flow/solver_path.py --out $@
 
 solver-test:
 	@echo "solver: reference model"
