@@ -37,3 +37,60 @@ comparators whose losing output has not yet recovered on the drawn bank, which t
 note blames for part of the economy-mode current. The delay line was left as it was, and the
 row stays pending at 6.05 ns. The cure is in the comparators, whose drawn outputs resolve a
 near-threshold decision up to 0.65 ns later than the schematic's.
+
+The en branch one gate deep
+---------------------------
+
+Two further attempts put the en clock gates straight on clk_upd, to bring clk_upd to en under
+0.7 ns at slow. Synthesis gave each byte of en its own gate (eight gates of eight registers,
+from a copy of hold for each byte) and k a gate of its own. The figures are from OpenSTA on the
+flow's post-CTS database with placement parasitics at slow, unless stated.
+
+- The en gates were moved off the tree onto the clk_upd pin after CTS, and the tree kept every
+  other register. clk_upd to en fell to 0.94 ns (0.08 ns of wire, 0.39 ns of gate with eight
+  registers, 0.46 ns of register into its pin). The history path, which runs from the tables,
+  k and the history registers through the carry-save trees and the candidates into en, then
+  lost the 0.6 to 1.2 ns by which the tree's registers (up to 1.49 ns after global routing)
+  trailed the en registers (0.30 ns). It takes about 9.7 ns of the 10 ns cycle at slow, so
+  the repair after global routing ended at -0.75 ns with 324 buffers, and global routing
+  stopped on congestion. Two runs failed this way, with the window less 15 % and less 10 %.
+- Every register on clk_upd was put behind one cell on the pin: gates of at most eight
+  registers (four for en), and buffers of eight for the ungated registers. clk_upd to en was
+  0.79 ns, the latencies ran from 0.24 to 0.70 ns and the history path still missed by 0.62 ns.
+  The pin's net grew to 0.42 pF, which the delay line would drive at about 50 uA at typical,
+  over its 40 uA.
+
+A first way to leave clk_cmp without a tree, CTS given clk_upd alone as its root
+(``-clk_nets``), built no tree under the clock gates, so every gate drove its whole group:
+clk_upd to en reached 3.15 ns at slow. ``set_cts_config -skip_nets clk_cmp`` in a hook ahead of
+CTS (``flow/pre_cts.tcl``) leaves the gates' trees as they were.
+
+Moving the en registers' clock earlier does not shorten the update either. The window must
+hold the solve path, which ends at those registers, so the update is at least
+
+    t_cmp + 1.1 (L_cmp + D + t_setup - L_en) + L_en + t_cq + t_driver
+
+where L_cmp and L_en are the clock latencies at the comparator and en registers, D the logic
+and t_cq the register's output delay. L_en enters with a weight of -0.1, and each 0.1 ns taken
+off the en branch returns 0.11 ns to the window. The update gains only from L_cmp, D and t_cq.
+The flow therefore keeps the en group behind its gate in the tree, and takes clk_cmp's tree out
+instead (the comparator registers sit on the pin, 0.03 ns, where the tree took 0.28 ns at slow).
+
+Where the update stands
+-----------------------
+
+With clk_cmp on its pin, the flow repairing the solve path to the window less 15 % and the
+delay line's window of minimum-length inverters (Delay line spread over the corners), the
+routed solve path at slow is 1.930 ns against a window of 2.298 ns, and clk_upd to en is
+1.478 ns, as before. step_fast at slow gave an update of 6.15 ns (``signoff sim
+signoff/ldo.toml step_fast --corner slow``), split into 4.56 ns to clk_upd, 1.55 ns of solver
+and 0.04 ns of driver, and 6.29 ns at -40 C (the same run, row update_delay_slow_cold), where
+it had been 6.76 ns. The new clk_cmp lands 0.08 ns later at slow than the old one, because its
+place at typical (1.23 ns) is kept for the comparators' late outputs and its spread over
+process is a little steeper, so the slow update lost 0.1 ns while the cold one gained 0.47 ns.
+Both rows stay pending. Under the bound above the update reaches 5.3 ns only with a solve path
+about 0.7 ns shorter at slow. Its worst part now runs from a comparator register through the
+count into the enable of the k and en clock gate (2.17 ns after clk_cmp, with the gate clocked
+0.32 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the
+clk_upd pin would lengthen it by the same 0.3 ns.
+
