@@ -242,13 +242,18 @@ the clock gates' setup and hold.
 ==============  =======================  ===========  =============  ==========  ==========
 Netlist, corner clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 ==============  =======================  ===========  =============  ==========  ==========
-pre-layout typ  1.212, 3.210             0.535 ns     4.058 ns       0.043 ns    0.226 ns
-pre-layout slow 1.585, 3.985             0.103 ns     0.791 ns       0.058 ns    0.335 ns
-pre-layout fast 0.987, 2.861             0.900 ns     6.004 ns       0.028 ns    0.157 ns
-routed typ      1.212, 3.210             0.582 ns     3.886 ns       0.132 ns    0.951 ns
-routed slow     1.585, 3.985             0.136 ns     0.340 ns       0.188 ns    1.493 ns
-routed fast     0.987, 2.861             0.929 ns     5.965 ns       0.090 ns    0.633 ns
+pre-layout typ  1.234, 2.643             -0.040 ns    4.042 ns       0.043 ns    0.226 ns
+pre-layout slow 1.666, 3.964             0.014 ns     0.805 ns       0.058 ns    0.335 ns
+pre-layout fast 0.969, 1.886             -0.049 ns    6.048 ns       0.028 ns    0.157 ns
+routed typ      1.234, 2.643             0.176 ns     3.858 ns       0.152 ns    0.947 ns
+routed slow     1.666, 3.964             0.368 ns     0.297 ns       0.226 ns    1.478 ns
+routed fast     0.969, 1.886             0.102 ns     5.932 ns       0.101 ns    0.637 ns
 ==============  =======================  ===========  =============  ==========  ==========
+
+The pre-layout netlist has ideal clocks, so its en registers lose the 0.9 ns at slow by which
+their gate and tree trail the comparator registers, and its solve slack at typ and fast is
+slightly negative. Only the routed figures count. The window is 1.14, 1.19 and 1.13 times the
+routed solve path (window less setup slack) at typ, slow and fast.
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at clk_upd). The
 solve path starts at comp_q and runs through the count and the select into en and k_q, and
@@ -265,8 +270,11 @@ Layout
 OpenROAD flow from the synthesized netlist (``SYNTH_NETLIST_FILES``) through routing, the
 final SPEF and the flow's KLayout DRC, in ``build/solver/flow``. ``flow/config.mk`` holds the
 settings below. The flow repairs timing at the slow and fast corners in one session, with
-the slow corner's delay-line window, which binds, in ``flow/flow.sdc``. Each corner is then
-timed on its own window by ``flow/sta.tcl``.
+the slow corner's delay-line window less 15 %, in ``flow/flow.sdc``, so that the window
+stays 1.1 times the path where the line shrinks a little more than the logic. Each corner is
+then timed on its own window by ``flow/sta.tcl``. clk_cmp gets no clock tree
+(``flow/pre_cts.tcl``). Its eight comparator registers sit on the pin, 0.03 ns after it at
+slow, where a tree took 0.28 ns off the window.
 
 =========================  =====================================================================
 Setting                    Value and reason
