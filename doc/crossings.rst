@@ -9,20 +9,27 @@ block's shortest testbench and the fast-mode load step run there.
 ==============  =======  ======  ======  ===================  ==================================
 Crossing        Process  Supply  Temp.   Passives             STA delay in the co-simulation
 ==============  =======  ======  ======  ===================  ==================================
-slow_cold       ss       1.08 V  -40 C   wcs                  slow (0.335 ns, 1.08 V, 125 C)
-fast_hot_low    ff       1.08 V  125 C   bcs                  slow (0.335 ns, 1.08 V, 125 C)
-fast_wcs        ff       1.32 V  -40 C   wcs                  fast (0.157 ns, 1.32 V, -40 C)
-slow_bcs        ss       1.08 V  125 C   bcs                  slow (0.335 ns, 1.08 V, 125 C)
+slow_cold       ss       1.08 V  -40 C   wcs                  slow (1.478 ns, 1.08 V, 125 C)
+fast_hot_low    ff       1.08 V  125 C   bcs                  slow (1.478 ns, 1.08 V, 125 C)
+fast_wcs        ff       1.32 V  -40 C   wcs                  fast (0.637 ns, 1.32 V, -40 C)
+slow_bcs        ss       1.08 V  125 C   bcs                  slow (1.478 ns, 1.08 V, 125 C)
 ==============  =======  ======  ======  ===================  ==================================
 
 The co-simulation picks the solver's clk_upd to en delay from the supply alone
-(``benches/solver_cosim.inc``), so every crossing at 1.08 V runs with the slow corner's STA
-delay, and fast_hot_low is timed more pessimistically than its transistors are. The solver's
-own timing (``make build``) covers only the three corners, since the kit's standard-cell
-library has no view at ss and -40 C or at ff and 1.08 V. Whether the solve path fits the
-window at a crossing is therefore judged against the slow corner's path of 2.25 ns (window
-2.40 ns less its 0.15 ns of setup slack in ``build/solver/timing_slow.rpt``), and at 1.32 V
-against the fast corner's 0.95 ns (1.87 ns less 0.93 ns).
+(``benches/solver_cosim.inc``), so every crossing at 1.08 V runs with the slow corner's routed
+STA delay, and fast_hot_low is timed more pessimistically than its transistors are. The delays
+are those of ``make build`` on the routed solver (``build/solver/delays_CORNER.inc``).
+
+The kit's standard-cell library has no view at ss and -40 C or at ff and 1.08 V, so OpenSTA
+cannot time the solve path there. ``make build`` therefore writes the routed solver's worst
+solve path at slow as a transistor deck (``build/solver/solver_path.sp``, from
+``flow/solver_path.py``): the launching comparator register, every cell of the path with its
+side inputs held so that the path passes, and each net as its routed capacitance. The
+solver_path bench runs it at any corner. At the three corners it gives 1.220, 1.949 and
+0.799 ns (typ, slow, fast) where OpenSTA's routed path, the window less its setup slack, is
+1.233, 1.930 and 0.815 ns. At a crossing the path is taken as the slow corner's routed path
+scaled by the deck's delay at the crossing over its delay at slow. The net capacitances stay
+those of the extraction, so the wires do not follow the passives' corner.
 
 Running them
 ------------
@@ -36,35 +43,38 @@ to simulate the comparator bank from its schematic.
 Results
 -------
 
-The block figures come from ``make crossings CROSSING_OUT=/tmp/runs/final_crossings``, on
-the final comparator (weak tail, 3.6 um2 input pair) and the 4 um vout string. The delay line
-is that of the Delay line slow at cold failure note. Times are in ns.
+The delay line and the solve path come from
+``make crossings CROSSING_BENCHES="delay_line solver_path" CROSSING_OUT=build/crossings``, and
+the three corners from ``make build`` and ``signoff sim signoff/ldo.toml solver_path --corner
+typ,slow,fast``. The configuration's row update_clock_slow_cold runs the delay line at -40 and
+125 C at every corner, and the table takes the run at each crossing's own temperature. The
+latch times are strongarm_decision's from the earlier crossing runs
+(``make crossings CROSSING_OUT=/tmp/runs/final_crossings``), since the comparators did not
+change. Times are in ns after clk.
 
-==============  =====  =======  =======  ======  =============  ================  =========
-Crossing        Latch  clk_cmp  clk_upd  Window  Unit at 0.15   Unit gate fall    Line (uA)
-                                                 V headroom
-==============  =====  =======  =======  ======  =============  ================  =========
-slow_cold       1.02   2.00     4.79     2.79    117 uA         0.048             32.2
-fast_hot_low    0.71   1.15     3.37     2.22    159 uA         0.041             36.2
-fast_wcs        0.42   1.18     3.51     2.34    239 uA         0.028             43.9
-slow_bcs        1.03   1.41     3.46     2.05    103 uA         0.052             32.9
-==============  =====  =======  =======  ======  =============  ================  =========
+==============  =====  =======  =======  ======  ==========  ============  =========
+Corner or       Latch  clk_cmp  clk_upd  Window  Solve path  Window over   Line (uA)
+crossing                                                     the path
+==============  =====  =======  =======  ======  ==========  ============  =========
+typ             0.38   1.234    2.643    1.409   1.233       1.14          33.2
+slow            0.62   1.666    3.964    2.298   1.930       1.19          28.6
+fast                   0.969    1.886    0.917   0.815       1.13          38.6
+slow_cold       1.02   1.863    4.141    2.278   1.948       1.17          28.5
+fast_hot_low    0.71   1.196    2.556    1.360   1.201       1.13          31.2
+fast_wcs        0.42   1.122    2.039    0.917   0.815       1.13          38.2
+slow_bcs        1.03   1.507    3.804    2.297   1.930       1.19          28.9
+==============  =====  =======  =======  ======  ==========  ============  =========
 
-The latch time is strongarm_decision's (1 mV of input, a static input and short output wires).
-clk_cmp comes 0.38 ns after it at slow_bcs and 0.44 ns at fast_hot_low. In the loop the
-outputs settle about 0.7 ns later than this figure at typical (the extracted-timing note), so
-these two crossings have the least margin. Each header unit
-still carries more than the 94 uA that 6.0 mA over 64 units needs. The window checks are:
+The solve paths at typ, slow and fast are OpenSTA's on the routed netlist. At slow_cold and
+fast_hot_low they are scaled by the deck (1.967 and 1.213 ns against 1.949 ns at slow). fast_wcs
+and slow_bcs have the transistors and supply of the fast and slow corners, and the deck gives
+the same delay there, so their paths are those corners' own.
 
-- slow_cold: 2.79 ns against the slow path of 2.25 ns. The row update_clock_slow_cold of the
-  project's own configuration keeps clk_upd within 5.0 ns at ss and 1.08 V at -40 C and 125 C
-  (4.79 and 3.99 ns), on the delay_line bench.
-- fast_hot_low: 2.22 ns, 0.03 ns short of the slow path. The logic at ff and 1.08 V is faster
-  than at the slow corner, so this is a shortfall of the pessimistic delay only.
-- fast_wcs: 2.34 ns against the fast path of 0.95 ns.
-- slow_bcs: 2.05 ns against the slow path of 2.25 ns. This crossing misses: the bias current
-  follows 1/R and the bcs resistors raise it by about 15 %, while the solver's logic stays at
-  slow speed. It is listed, not mended.
+The window is made of minimum-length inverters and no resistor (Delay line spread over the
+corners), so the bcs passives leave it unchanged at slow_bcs, where the resistor-biased line
+fell 0.2 ns short of the path. Every window is at least 1.12 times its path, which the fast
+corner and the crossings at ff bind. clk_cmp stays at least 0.47 ns after the latch at every
+crossing, and clk_upd at ss and 1.08 V moves by 0.18 ns from 125 C to -40 C.
 
 .. crossing results begin
 

@@ -293,15 +293,15 @@ OR_SEED                    7
 NUM_CORES                  3 (``NUM_CORES`` in the environment overrides it)
 =========================  =====================================================================
 
-The routed solver of ``make flow`` has 5,772 cells (249 registers, 5 clock gates, 64
-sg13g2_buf_4 in the clock trees) in 66,725 um2 of cells on a 400.8 um square die (50 %).
+The routed solver of ``make flow`` has 5,488 cells besides fill (251 registers, 5 clock gates
+and 84 clock-tree buffers and loads, all on clk_upd) in 63,470 um2 of cells (51 % of the core).
 The solver_flow bench (``signoff sim signoff/ldo.toml solver_flow``) gave 0 routing, antenna
-and DRC violations, a worst setup slack of 0.136 ns and hold slack of 0.090 ns over the slow
+and DRC violations, a worst setup slack of 0.102 ns and hold slack of 0.101 ns over the slow
 and fast corners with the 5 % derate. The flow's KLayout deck also reports 10 violations of
 the global density rules (Activ and Metal1 to Metal5 density, filler coverage of 800 um
 windows), which hold over the whole chip and which a 400 um block cannot meet alone. The
 bench prints them as density_violations and leaves them out of violations. The flow took
-747 s on three cores.
+973 s on two cores.
 
 Co-simulation
 -------------

@@ -62,4 +62,7 @@ the comparator bank in the loop, which the latch time of strongarm_decision (0.4
 typical, with 1 mV of input and no ladder) does not show. With ss transistors and bcs resistors
 the window from clk_cmp to clk_upd falls to about 2.0 ns, below the 2.25 ns that the solver's
 slow-corner path needs, because the bias current scales with 1/R while the logic does not. Both
-are listed in the crossings note.
+are listed in the crossings note. The window has since been rebuilt from minimum-length
+inverters, which takes the resistor out of it (Delay line spread over the corners). The mirrors
+and the reference above now set clk_cmp alone.
+
