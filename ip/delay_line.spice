@@ -45,8 +45,8 @@ XMNC4 clk_cmp cmp_3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p p
 * solve window from cmp_2 to clk_upd, eleven minimum-length inverters
 * The window sets the time the solver's logic gets, so it is made of the logic's own devices and
 * no resistor. Each inverter is minimum width and drives two inv_1 gate loads, which gives about
-* 0.18 ns a stage at slow for 0.8 uA, and spreads over process, supply and temperature within
-* 4 % of the routed solve path.
+* 0.18 ns a stage at slow for 0.8 uA at typical. Over the corners and crossings the window's
+* ratio to the routed solve path stays within 6 %.
 XMWP1 w1 cmp_2 vin vin sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 XMWN1 w1 cmp_2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMWLP1 vin w1 vin vin sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u
