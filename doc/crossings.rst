@@ -78,26 +78,27 @@ crossing, and clk_upd at ss and 1.08 V moves by 0.18 ns from 125 C to -40 C.
 
 .. crossing results begin
 
-The load step comes from
-``signoff sim /tmp/runs/final_crossings/crossings.toml step_fast --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out /tmp/runs/final_crossings_step``,
-with the comparator bank from its schematic, as the regulator configuration runs it. The post
-step was rerun by hand with the project's Python (``python3 -m ldo.measure step --mode fast
---steps 3`` in each run folder), because the runs started without ``.venv/bin`` on the path.
-Droop and settling are the worst of the three steps.
+The load step at slow_bcs, the crossing where the resistor-biased window fell short, was rerun
+with the inverter line and the routed delays
+(``signoff sim build/crossings/crossings.toml step_fast --corner slow_bcs -j 2 --out
+build/crossings/step``, which also runs it at -40 C for the row update_delay_slow_cold). The
+comparator bank is extracted, as the regulator configuration runs it. Droop and settling are
+the worst of the three steps.
 
-==============  ===========  ==============  =============  =====================================
-Crossing        Droop (mV)   Settling        Update (ns)    Rows of the specification
-==============  ===========  ==============  =============  =====================================
-slow_cold       63.7         8 cycles        5.54           droop and update met, settling missed
-fast_hot_low    60.7         5 cycles        4.08           droop, settling and update met
-fast_wcs        60.3         10 cycles       3.92           droop and update met, settling missed
-slow_bcs        62.0         6 cycles        4.26           droop, settling and update met
-==============  ===========  ==============  =============  =====================================
+======================  ===========  ==============  =============  ===============
+Crossing                Droop (mV)   Settling        Update (ns)    Path error (ns)
+======================  ===========  ==============  =============  ===============
+slow_bcs                75.1         9 cycles        6.00           0.076
+slow_bcs at -40 C       67.8         7 cycles        6.14           0.103
+======================  ===========  ==============  =============  ===============
 
-The update at slow_cold lands 0.46 ns inside the 6 ns of the specification, where the old
-delay line put it near 6.6 ns. Settling misses at slow_cold and fast_wcs, as it does at the
-slow and fast corners. An earlier run of fast_wcs, on an intermediate comparator and ladder,
-drooped 98.8 mV while the loop rang between -97 and +99 mV. The window at slow_bcs stays short
-of the slow path, which the co-simulation cannot show, because Verilator solves in zero time.
+At slow_bcs the output overshoots to about 920 mV after the second step and returns to its
+band only after 9 cycles. The update meets the 6 ns of the specification there and misses the
+5.7 ns of update_delay_slow_cold at -40 C. The path error at -40 C passes 0.1 ns, because the
+co-simulation keeps the STA delay of 125 C there. The other three crossings were last stepped with
+the resistor-biased line and the pre-layout STA delay of 0.335 ns (``signoff sim
+/tmp/runs/final_crossings/crossings.toml step_fast --corner
+slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out /tmp/runs/final_crossings_step``). They
+settled in 8, 5 and 10 cycles at slow_cold, fast_hot_low and fast_wcs, and they were not rerun.
 
 .. crossing results end
