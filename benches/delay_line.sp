@@ -17,7 +17,7 @@ Xbuf2 clk clk_mid vbuf vss sg13g2_buf_4
 Xdut clk clk_cmp clk_upd vin vss delay_line
 
 * load with the solver clock pins and wire, as the analog top level does
-Ccmp clk_cmp vss 60f
+Ccmp clk_cmp vss 85f
 Cupd clk_upd vss 64f
 
 .option method=gear reltol=1e-4

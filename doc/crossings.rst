@@ -9,10 +9,10 @@ block's shortest testbench and the fast-mode load step run there.
 ==============  =======  ======  ======  ===================  ==================================
 Crossing        Process  Supply  Temp.   Passives             STA delay in the co-simulation
 ==============  =======  ======  ======  ===================  ==================================
-slow_cold       ss       1.08 V  -40 C   wcs                  slow (1.478 ns, 1.08 V, 125 C)
-fast_hot_low    ff       1.08 V  125 C   bcs                  slow (1.478 ns, 1.08 V, 125 C)
-fast_wcs        ff       1.32 V  -40 C   wcs                  fast (0.637 ns, 1.32 V, -40 C)
-slow_bcs        ss       1.08 V  125 C   bcs                  slow (1.478 ns, 1.08 V, 125 C)
+slow_cold       ss       1.08 V  -40 C   wcs                  slow (1.555 ns, 1.08 V, 125 C)
+fast_hot_low    ff       1.08 V  125 C   bcs                  slow (1.555 ns, 1.08 V, 125 C)
+fast_wcs        ff       1.32 V  -40 C   wcs                  fast (0.669 ns, 1.32 V, -40 C)
+slow_bcs        ss       1.08 V  125 C   bcs                  slow (1.555 ns, 1.08 V, 125 C)
 ==============  =======  ======  ======  ===================  ==================================
 
 The co-simulation picks the solver's clk_upd to en delay from the supply alone
@@ -25,9 +25,9 @@ cannot time the solve path there. ``make build`` therefore writes the routed sol
 solve path at slow as a transistor deck (``build/solver/solver_path.sp``, from
 ``flow/solver_path.py``): the launching comparator register, every cell of the path with its
 side inputs held so that the path passes, and each net as its routed capacitance. The
-solver_path bench runs it at any corner. At the three corners it gives 1.220, 1.949 and
-0.799 ns (typ, slow, fast) where OpenSTA's routed path, the window less its setup slack, is
-1.233, 1.930 and 0.815 ns. At a crossing the path is taken as the slow corner's routed path
+solver_path bench runs it at any corner. At the three corners it gives 1.177, 1.878 and
+0.773 ns (typ, slow, fast) where OpenSTA's routed path, the window less its setup slack, is
+1.199, 1.892 and 0.797 ns. At a crossing the path is taken as the slow corner's routed path
 scaled by the deck's delay at the crossing over its delay at slow. The net capacitances stay
 those of the extraction, so the wires do not follow the passives' corner.
 
@@ -43,10 +43,12 @@ to simulate the comparator bank from its schematic.
 Results
 -------
 
-The delay line and the solve path come from
-``make crossings CROSSING_BENCHES="delay_line solver_path" CROSSING_OUT=build/crossings``, and
-the three corners from ``make build`` and ``signoff sim signoff/ldo.toml solver_path --corner
-typ,slow,fast``. The configuration's row update_clock_slow_cold runs the delay line at -40 and
+The delay line at the crossings comes from ``signoff sim build/crossings/crossings.toml
+delay_line --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out build/crossings/sim85``
+(the configuration that ``make crossings`` writes), the line at the three corners from ``make
+build``, and the solve path from ``signoff sim build/crossings/crossings.toml solver_path
+--corner typ,slow,fast,slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 1 --out
+build/crossings/path``. The configuration's row update_clock_slow_cold runs the delay line at -40 and
 125 C at every corner, and the table takes the run at each crossing's own temperature. The
 latch times are strongarm_decision's from the earlier crossing runs
 (``make crossings CROSSING_OUT=/tmp/runs/final_crossings``), since the comparators did not
@@ -56,30 +58,33 @@ change. Times are in ns after clk.
 Corner or       Latch  clk_cmp  clk_upd  Window  Solve path  Window over   Line (uA)
 crossing                                                     the path
 ==============  =====  =======  =======  ======  ==========  ============  =========
-typ             0.38   1.234    2.643    1.409   1.233       1.14          33.2
-slow            0.62   1.666    3.964    2.298   1.930       1.19          28.6
-fast                   0.969    1.886    0.917   0.815       1.13          38.6
-slow_cold       1.02   1.863    4.141    2.278   1.948       1.17          28.5
-fast_hot_low    0.71   1.196    2.556    1.360   1.201       1.13          31.2
-fast_wcs        0.42   1.122    2.039    0.917   0.815       1.13          38.2
-slow_bcs        1.03   1.507    3.804    2.297   1.930       1.19          28.9
+typ             0.38   1.269    2.643    1.374   1.199       1.15          36.2
+slow            0.62   1.722    3.964    2.243   1.892       1.19          31.3
+fast                   0.991    1.886    0.895   0.797       1.12          41.9
+slow_cold       1.02   1.915    4.141    2.226   1.903       1.17          31.2
+fast_hot_low    0.71   1.229    2.556    1.327   1.184       1.12          33.9
+fast_wcs        0.42   1.144    2.039    0.895   0.797       1.12          41.5
+slow_bcs        1.03   1.562    3.804    2.242   1.892       1.19          31.6
 ==============  =====  =======  =======  ======  ==========  ============  =========
 
 The solve paths at typ, slow and fast are OpenSTA's on the routed netlist. At slow_cold and
-fast_hot_low they are scaled by the deck (1.967 and 1.213 ns against 1.949 ns at slow). fast_wcs
+fast_hot_low they are scaled by the deck (1.889 and 1.175 ns against 1.878 ns at slow). fast_wcs
 and slow_bcs have the transistors and supply of the fast and slow corners, and the deck gives
 the same delay there, so their paths are those corners' own.
 
 The window is made of minimum-length inverters and no resistor (Delay line spread over the
 corners), so the bcs passives leave it unchanged at slow_bcs, where the resistor-biased line
 fell 0.2 ns short of the path. Every window is at least 1.12 times its path, which the fast
-corner and the crossings at ff bind. clk_cmp stays at least 0.47 ns after the latch at every
-crossing, and clk_upd at ss and 1.08 V moves by 0.18 ns from 125 C to -40 C.
+corner and the crossings at ff bind. clk_cmp stays at least 0.52 ns after the latch at every
+crossing, and clk_upd at ss and 1.08 V moves by 0.18 ns from 125 C to -40 C. The line draws
+41.9 uA at the fast corner and 41.5 uA at fast_wcs, over its 40 uA, with clk_cmp loaded by
+85 fF now that the solver's comparator registers sit on the pin without a tree.
 
 .. crossing results begin
 
 The load step at slow_bcs, the crossing where the resistor-biased window fell short, was rerun
-with the inverter line and the routed delays
+with the inverter line and the routed delays of the flow run before the last (1.478 ns at
+1.08 V), with clk_cmp still loaded by 58 fF at the top level
 (``signoff sim build/crossings/crossings.toml step_fast --corner slow_bcs -j 2 --out
 build/crossings/step``, which also runs it at -40 C for the row update_delay_slow_cold). The
 comparator bank is extracted, as the regulator configuration runs it. Droop and settling are

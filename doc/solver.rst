@@ -242,17 +242,17 @@ the clock gates' setup and hold.
 ==============  =======================  ===========  =============  ==========  ==========
 Netlist, corner clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 ==============  =======================  ===========  =============  ==========  ==========
-pre-layout typ  1.234, 2.643             -0.040 ns    4.042 ns       0.043 ns    0.226 ns
-pre-layout slow 1.666, 3.964             0.014 ns     0.805 ns       0.058 ns    0.335 ns
-pre-layout fast 0.969, 1.886             -0.049 ns    6.048 ns       0.028 ns    0.157 ns
-routed typ      1.234, 2.643             0.176 ns     3.858 ns       0.152 ns    0.947 ns
-routed slow     1.666, 3.964             0.368 ns     0.297 ns       0.226 ns    1.478 ns
-routed fast     0.969, 1.886             0.102 ns     5.932 ns       0.101 ns    0.637 ns
+pre-layout typ  1.269, 2.643             -0.075 ns    4.042 ns       0.043 ns    0.226 ns
+pre-layout slow 1.722, 3.964             -0.041 ns    0.805 ns       0.058 ns    0.335 ns
+pre-layout fast 0.991, 1.886             -0.071 ns    6.048 ns       0.028 ns    0.157 ns
+routed typ      1.269, 2.643             0.175 ns     3.823 ns       0.165 ns    0.997 ns
+routed slow     1.722, 3.964             0.351 ns     0.316 ns       0.247 ns    1.555 ns
+routed fast     0.991, 1.886             0.098 ns     5.945 ns       0.111 ns    0.669 ns
 ==============  =======================  ===========  =============  ==========  ==========
 
 The pre-layout netlist has ideal clocks, so its en registers lose the 0.9 ns at slow by which
 their gate and tree trail the comparator registers, and its solve slack at typ and fast is
-slightly negative. Only the routed figures count. The window is 1.14, 1.19 and 1.13 times the
+slightly negative. Only the routed figures count. The window is 1.15, 1.19 and 1.12 times the
 routed solve path (window less setup slack) at typ, slow and fast.
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at clk_upd). The
@@ -293,15 +293,15 @@ OR_SEED                    7
 NUM_CORES                  3 (``NUM_CORES`` in the environment overrides it)
 =========================  =====================================================================
 
-The routed solver of ``make flow`` has 5,488 cells besides fill (251 registers, 5 clock gates
-and 84 clock-tree buffers and loads, all on clk_upd) in 63,470 um2 of cells (51 % of the core).
+The routed solver of ``make flow`` has 5,383 cells besides fill (251 registers, 5 clock gates
+and 84 clock-tree buffers and loads, all on clk_upd) in 62,749 um2 of cells (50 % of the core).
 The solver_flow bench (``signoff sim signoff/ldo.toml solver_flow``) gave 0 routing, antenna
 and DRC violations, a worst setup slack of 0.102 ns and hold slack of 0.101 ns over the slow
 and fast corners with the 5 % derate. The flow's KLayout deck also reports 10 violations of
 the global density rules (Activ and Metal1 to Metal5 density, filler coverage of 800 um
 windows), which hold over the whole chip and which a 400 um block cannot meet alone. The
 bench prints them as density_violations and leaves them out of violations. The flow took
-973 s on two cores.
+891 s on two cores.
 
 Co-simulation
 -------------

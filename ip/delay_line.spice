@@ -29,7 +29,7 @@ XMP2 d2 d1 p2 vin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 XMN2 d2 d1 n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSN2 n2 nbias vss vss sg13_lv_nmos w=1.02u l=1u ng=3 as=0.3468p ad=0.3468p ps=2.72u pd=2.72u
 
-* drive clk_cmp (60 fF)
+* drive clk_cmp (85 fF)
 * The first two inverters take the slow ramp of stage 2 and are 0.3 um long. They slow down less
 * at -40 C than the starved stages, which keeps clk_cmp and clk_upd within 0.2 ns of their 125 C
 * values at ss and 1.08 V, and their weak drive keeps the crowbar current of that ramp low.

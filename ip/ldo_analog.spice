@@ -43,7 +43,7 @@ Cwire_comp7 comp7 vss 8f
 Cwire_cmp clk_cmp vss 20f
 Cwire_upd clk_upd vss 30f
 * Solver clock inputs, the tree root pins and their wire in the routed solver (SPEF of make flow)
-Csolver_cmp clk_cmp vss 38f
+Csolver_cmp clk_cmp vss 65f
 Csolver_upd clk_upd vss 34f
 * Control routes from the solver run along the array, about 150 um each
 Cwire_en0 en0 vss 15f

@@ -23,7 +23,7 @@ The figures of the tree that the flow now builds are in the solver note (Layout)
 
 With clk_cmp left without a tree (update-delay note), the clock network in the flow's own
 power report (``build/solver/flow/reports/ihp-sg13g2/solver/base/6_finish.rpt``, OpenSTA with
-the flow's default activity at the 10 ns period) fell from 0.399 to 0.383 mW at slow and from
-0.622 to 0.597 mW at fast. The registers' share (1.79 and 2.68 mW) did not change, because the
+the flow's default activity at the 10 ns period) fell from 0.399 to 0.394 mW at slow and from
+0.622 to 0.614 mW at fast. The registers' share (1.79 and 2.69 mW) did not change, because the
 five clock gates and their groups are as before. The quiescent rows' solver share comes from a
 replay of the loop instead, which was not rerun.

@@ -81,14 +81,15 @@ Where the update stands
 
 With clk_cmp on its pin, the flow repairing the solve path to the window less 15 % and the
 delay line's window of minimum-length inverters (Delay line spread over the corners), the
-routed solve path at slow is 1.930 ns against a window of 2.298 ns, and clk_upd to en is
-1.478 ns, as before. step_fast at slow gave an update of 6.15 ns (``signoff sim
-signoff/ldo.toml step_fast --corner slow``), split into 4.56 ns to clk_upd, 1.55 ns of solver
-and 0.04 ns of driver, and 6.29 ns at -40 C (the same run, row update_delay_slow_cold), where
-it had been 6.76 ns. The new clk_cmp lands 0.08 ns later at slow than the old one, because its
-place at typical (1.23 ns) is kept for the comparators' late outputs and its spread over
-process is a little steeper, so the slow update lost 0.1 ns while the cold one gained 0.47 ns.
-Both rows stay pending. Under the bound above the update reaches 5.3 ns only with a solve path
+routed solve path at slow is 1.892 ns against a window of 2.243 ns, and clk_upd to en is
+1.555 ns (1.478 ns in the flow run before, on the same netlist). step_fast at slow gave an
+update of 6.23 ns (``signoff sim signoff/ldo.toml step_fast --corner slow``), split into
+4.56 ns to clk_upd, 1.62 ns of solver and 0.04 ns of driver, and 6.38 ns at -40 C (the same
+run, row update_delay_slow_cold), where it had been 6.76 ns. clk_cmp lands 0.14 ns later at
+slow than the old line's, because its place at typical (1.27 ns) is kept for the comparators'
+late outputs, its spread over process is a little steeper, and the comparator registers now
+load it with 85 fF. The slow update therefore lost about 0.17 ns, while the cold one gained
+0.38 ns. Both rows stay pending. Under the bound above the update reaches 5.3 ns only with a solve path
 about 0.7 ns shorter at slow. Its worst part now runs from a comparator register through the
 count into the enable of the k and en clock gate (2.17 ns after clk_cmp, with the gate clocked
 0.32 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the

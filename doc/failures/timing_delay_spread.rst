@@ -41,16 +41,18 @@ stages, which are slower there. clk_upd at ss, 1.08 V moves by 0.18 ns from 125 
 where it moved by 0.79 ns.
 
 clk_upd loads the line with 64 fF, the top level's wire and the solver's tree root, instead of
-150 fF. The line then draws 33.2 uA at typical and 38.6 uA at the fast corner (it drew 37.5 and
-44.0 uA).
+150 fF. clk_cmp loads it with 85 fF, since the solver's comparator registers now sit on the pin
+without a tree (65 fF of pins and wire in the routed SPEF, and 20 fF of wire at the top level).
+The line draws 36.2 uA at typical and 41.9 uA at the fast corner (it drew 37.5 and 44.0 uA),
+so the fast corner stays above the 40 uA budget.
 
 ====================  =======  =======  =======  ========
 Corner                clk_cmp  clk_upd  Window   Current
 ====================  =======  =======  =======  ========
-typ                   1.23     2.64     1.41     33.2 uA
-slow                  1.67     3.96     2.30     28.6 uA
-fast                  0.97     1.89     0.92     38.6 uA
-ss, 1.08 V, -40 C     1.86     4.14     2.28     28.5 uA
+typ                   1.27     2.64     1.37     36.2 uA
+slow                  1.72     3.96     2.24     31.3 uA
+fast                  0.99     1.89     0.90     41.9 uA
+ss, 1.08 V, -40 C     1.92     4.14     2.23     31.2 uA
 ====================  =======  =======  =======  ========
 
 Times are in ns after clk, from the delay_line runs of ``make build``

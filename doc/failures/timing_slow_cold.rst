@@ -10,7 +10,7 @@ Fix
 
 The solve window is now a chain of minimum-length inverters, which moves with the logic and
 hardly with temperature, and the first two inverters of the clk_cmp driver are 0.3 um long,
-which are faster at cold and offset the starved stages. At ss and 1.08 V clk_cmp comes 1.86 ns
-and clk_upd 4.14 ns after clk at -40 C, against 1.67 and 3.96 ns at 125 C, so clk_upd moves by
+which are faster at cold and offset the starved stages. At ss and 1.08 V clk_cmp comes 1.92 ns
+and clk_upd 4.14 ns after clk at -40 C, against 1.72 and 3.96 ns at 125 C, so clk_upd moves by
 0.18 ns (delay_line runs of ``make build``). The update itself is in the update-delay note.
 
