@@ -42,7 +42,8 @@ Cwire_comp6 comp6 vss 8f
 Cwire_comp7 comp7 vss 8f
 Cwire_cmp clk_cmp vss 20f
 Cwire_upd clk_upd vss 30f
-* Solver clock inputs, the tree root pins and their wire in the routed solver (SPEF of make flow)
+* Solver clock inputs, the net on each clock pin of the routed solver (SPEF of make flow): the
+* comparator registers themselves on clk_cmp, and the tree root on clk_upd
 Csolver_cmp clk_cmp vss 65f
 Csolver_upd clk_upd vss 34f
 * Control routes from the solver run along the array, about 150 um each
