@@ -296,7 +296,7 @@ NUM_CORES                  3 (``NUM_CORES`` in the environment overrides it)
 The routed solver of ``make flow`` has 5,383 cells besides fill (251 registers, 5 clock gates
 and 84 clock-tree buffers and loads, all on clk_upd) in 62,749 um2 of cells (50 % of the core).
 The solver_flow bench (``signoff sim signoff/ldo.toml solver_flow``) gave 0 routing, antenna
-and DRC violations, a worst setup slack of 0.102 ns and hold slack of 0.101 ns over the slow
+and DRC violations, a worst setup slack of 0.098 ns and hold slack of 0.111 ns over the slow
 and fast corners with the 5 % derate. The flow's KLayout deck also reports 10 violations of
 the global density rules (Activ and Metal1 to Metal5 density, filler coverage of 800 um
 windows), which hold over the whole chip and which a 400 um block cannot meet alone. The
