@@ -89,7 +89,11 @@ run, row update_delay_slow_cold), where it had been 6.76 ns. clk_cmp lands 0.14 
 slow than the old line's, because its place at typical (1.27 ns) is kept for the comparators'
 late outputs, its spread over process is a little steeper, and the comparator registers now
 load it with 85 fF. The slow update therefore lost about 0.17 ns, while the cold one gained
-0.38 ns. Both rows stay pending. Under the bound above the update reaches 5.3 ns only with a solve path
+0.38 ns. At typical the update is 4.12 ns and at the fast corner 2.89 ns, and
+the path error stays under 0.08 ns at every corner. The loop settles in 5, 8 and 22 cycles at
+typ, slow and fast: at fast the second step leaves vout ringing by about 10 mV for 22 cycles,
+where the run before the clk_cmp load was raised to 85 fF settled in 5. Both update rows stay
+pending. Under the bound above the update reaches 5.3 ns only with a solve path
 about 0.7 ns shorter at slow. Its worst part now runs from a comparator register through the
 count into the enable of the k and en clock gate (2.17 ns after clk_cmp, with the gate clocked
 0.32 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the
