@@ -95,7 +95,7 @@ typ, slow and fast: at fast the second step leaves vout ringing by about 10 mV f
 where the run before the clk_cmp load was raised to 85 fF settled in 5. Both update rows stay
 pending. Under the bound above the update reaches 5.3 ns only with a solve path
 about 0.7 ns shorter at slow. Its worst part now runs from a comparator register through the
-count into the enable of the k and en clock gate (2.17 ns after clk_cmp, with the gate clocked
-0.32 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the
+count into the enable of the k and en clock gate (2.06 ns after clk_cmp, with the gate clocked
+0.33 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the
 clk_upd pin would lengthen it by the same 0.3 ns.
 
