@@ -9,20 +9,27 @@ block's shortest testbench and the fast-mode load step run there.
 ==============  =======  ======  ======  ===================  ==================================
 Crossing        Process  Supply  Temp.   Passives             STA delay in the co-simulation
 ==============  =======  ======  ======  ===================  ==================================
-slow_cold       ss       1.08 V  -40 C   wcs                  slow (0.335 ns, 1.08 V, 125 C)
-fast_hot_low    ff       1.08 V  125 C   bcs                  slow (0.335 ns, 1.08 V, 125 C)
-fast_wcs        ff       1.32 V  -40 C   wcs                  fast (0.157 ns, 1.32 V, -40 C)
-slow_bcs        ss       1.08 V  125 C   bcs                  slow (0.335 ns, 1.08 V, 125 C)
+slow_cold       ss       1.08 V  -40 C   wcs                  slow (1.555 ns, 1.08 V, 125 C)
+fast_hot_low    ff       1.08 V  125 C   bcs                  slow (1.555 ns, 1.08 V, 125 C)
+fast_wcs        ff       1.32 V  -40 C   wcs                  fast (0.669 ns, 1.32 V, -40 C)
+slow_bcs        ss       1.08 V  125 C   bcs                  slow (1.555 ns, 1.08 V, 125 C)
 ==============  =======  ======  ======  ===================  ==================================
 
 The co-simulation picks the solver's clk_upd to en delay from the supply alone
-(``benches/solver_cosim.inc``), so every crossing at 1.08 V runs with the slow corner's STA
-delay, and fast_hot_low is timed more pessimistically than its transistors are. The solver's
-own timing (``make build``) covers only the three corners, since the kit's standard-cell
-library has no view at ss and -40 C or at ff and 1.08 V. Whether the solve path fits the
-window at a crossing is therefore judged against the slow corner's path of 2.25 ns (window
-2.40 ns less its 0.15 ns of setup slack in ``build/solver/timing_slow.rpt``), and at 1.32 V
-against the fast corner's 0.95 ns (1.87 ns less 0.93 ns).
+(``benches/solver_cosim.inc``), so every crossing at 1.08 V runs with the slow corner's routed
+STA delay, and fast_hot_low is timed more pessimistically than its transistors are. The delays
+are those of ``make build`` on the routed solver (``build/solver/delays_CORNER.inc``).
+
+The kit's standard-cell library has no view at ss and -40 C or at ff and 1.08 V, so OpenSTA
+cannot time the solve path there. ``make build`` therefore writes the routed solver's worst
+solve path at slow as a transistor deck (``build/solver/solver_path.sp``, from
+``flow/solver_path.py``): the launching comparator register, every cell of the path with its
+side inputs held so that the path passes, and each net as its routed capacitance. The
+solver_path bench runs it at any corner. At the three corners it gives 1.177, 1.878 and
+0.773 ns (typ, slow, fast) where OpenSTA's routed path, the window less its setup slack, is
+1.199, 1.892 and 0.797 ns. At a crossing the path is taken as the slow corner's routed path
+scaled by the deck's delay at the crossing over its delay at slow. The net capacitances stay
+those of the extraction, so the wires do not follow the passives' corner.
 
 Running them
 ------------
@@ -36,59 +43,68 @@ to simulate the comparator bank from its schematic.
 Results
 -------
 
-The block figures come from ``make crossings CROSSING_OUT=/tmp/runs/final_crossings``, on
-the final comparator (weak tail, 3.6 um2 input pair) and the 4 um vout string. The delay line
-is that of the Delay line slow at cold failure note. Times are in ns.
+The delay line at the crossings comes from ``signoff sim build/crossings/crossings.toml
+delay_line --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out build/crossings/sim85``
+(the configuration that ``make crossings`` writes), the line at the three corners from ``make
+build``, and the solve path from ``signoff sim build/crossings/crossings.toml solver_path
+--corner typ,slow,fast,slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 1 --out
+build/crossings/path``. The configuration's row update_clock_slow_cold runs the delay line at -40 and
+125 C at every corner, and the table takes the run at each crossing's own temperature. The
+latch times are strongarm_decision's from the earlier crossing runs
+(``make crossings CROSSING_OUT=/tmp/runs/final_crossings``), since the comparators did not
+change. Times are in ns after clk.
 
-==============  =====  =======  =======  ======  =============  ================  =========
-Crossing        Latch  clk_cmp  clk_upd  Window  Unit at 0.15   Unit gate fall    Line (uA)
-                                                 V headroom
-==============  =====  =======  =======  ======  =============  ================  =========
-slow_cold       1.02   2.00     4.79     2.79    117 uA         0.048             32.2
-fast_hot_low    0.71   1.15     3.37     2.22    159 uA         0.041             36.2
-fast_wcs        0.42   1.18     3.51     2.34    239 uA         0.028             43.9
-slow_bcs        1.03   1.41     3.46     2.05    103 uA         0.052             32.9
-==============  =====  =======  =======  ======  =============  ================  =========
+==============  =====  =======  =======  ======  ==========  ============  =========
+Corner or       Latch  clk_cmp  clk_upd  Window  Solve path  Window over   Line (uA)
+crossing                                                     the path
+==============  =====  =======  =======  ======  ==========  ============  =========
+typ             0.38   1.269    2.643    1.374   1.199       1.15          36.2
+slow            0.62   1.722    3.964    2.243   1.892       1.19          31.3
+fast                   0.991    1.886    0.895   0.797       1.12          41.9
+slow_cold       1.02   1.915    4.141    2.226   1.903       1.17          31.2
+fast_hot_low    0.71   1.229    2.556    1.327   1.184       1.12          33.9
+fast_wcs        0.42   1.144    2.039    0.895   0.797       1.12          41.5
+slow_bcs        1.03   1.562    3.804    2.242   1.892       1.19          31.6
+==============  =====  =======  =======  ======  ==========  ============  =========
 
-The latch time is strongarm_decision's (1 mV of input, a static input and short output wires).
-clk_cmp comes 0.38 ns after it at slow_bcs and 0.44 ns at fast_hot_low. In the loop the
-outputs settle about 0.7 ns later than this figure at typical (the extracted-timing note), so
-these two crossings have the least margin. Each header unit
-still carries more than the 94 uA that 6.0 mA over 64 units needs. The window checks are:
+The solve paths at typ, slow and fast are OpenSTA's on the routed netlist. At slow_cold and
+fast_hot_low they are scaled by the deck (1.889 and 1.175 ns against 1.878 ns at slow). fast_wcs
+and slow_bcs have the transistors and supply of the fast and slow corners, and the deck gives
+the same delay there, so their paths are those corners' own.
 
-- slow_cold: 2.79 ns against the slow path of 2.25 ns. The row update_clock_slow_cold of the
-  project's own configuration keeps clk_upd within 5.0 ns at ss and 1.08 V at -40 C and 125 C
-  (4.79 and 3.99 ns), on the delay_line bench.
-- fast_hot_low: 2.22 ns, 0.03 ns short of the slow path. The logic at ff and 1.08 V is faster
-  than at the slow corner, so this is a shortfall of the pessimistic delay only.
-- fast_wcs: 2.34 ns against the fast path of 0.95 ns.
-- slow_bcs: 2.05 ns against the slow path of 2.25 ns. This crossing misses: the bias current
-  follows 1/R and the bcs resistors raise it by about 15 %, while the solver's logic stays at
-  slow speed. It is listed, not mended.
+The window is made of minimum-length inverters and no resistor (Delay line spread over the
+corners), so the bcs passives leave it unchanged at slow_bcs, where the resistor-biased line
+fell 0.2 ns short of the path. Every window is at least 1.12 times its path, which the fast
+corner and the crossings at ff bind. clk_cmp stays at least 0.52 ns after the latch at every
+crossing, and clk_upd at ss and 1.08 V moves by 0.18 ns from 125 C to -40 C. The line draws
+41.9 uA at the fast corner and 41.5 uA at fast_wcs, over its 40 uA, with clk_cmp loaded by
+85 fF now that the solver's comparator registers sit on the pin without a tree.
 
 .. crossing results begin
 
-The load step comes from
-``signoff sim /tmp/runs/final_crossings/crossings.toml step_fast --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out /tmp/runs/final_crossings_step``,
-with the comparator bank from its schematic, as the regulator configuration runs it. The post
-step was rerun by hand with the project's Python (``python3 -m ldo.measure step --mode fast
---steps 3`` in each run folder), because the runs started without ``.venv/bin`` on the path.
-Droop and settling are the worst of the three steps.
+The load step at slow_bcs, the crossing where the resistor-biased window fell short, was rerun
+with the inverter line and the routed delays of the flow run before the last (1.478 ns at
+1.08 V), with clk_cmp still loaded by 58 fF at the top level
+(``signoff sim build/crossings/crossings.toml step_fast --corner slow_bcs -j 2 --out
+build/crossings/step``, which also runs it at -40 C for the row update_delay_slow_cold). The
+comparator bank is extracted, as the regulator configuration runs it. Droop and settling are
+the worst of the three steps.
 
-==============  ===========  ==============  =============  =====================================
-Crossing        Droop (mV)   Settling        Update (ns)    Rows of the specification
-==============  ===========  ==============  =============  =====================================
-slow_cold       63.7         8 cycles        5.54           droop and update met, settling missed
-fast_hot_low    60.7         5 cycles        4.08           droop, settling and update met
-fast_wcs        60.3         10 cycles       3.92           droop and update met, settling missed
-slow_bcs        62.0         6 cycles        4.26           droop, settling and update met
-==============  ===========  ==============  =============  =====================================
+======================  ===========  ==============  =============  ===============
+Crossing                Droop (mV)   Settling        Update (ns)    Path error (ns)
+======================  ===========  ==============  =============  ===============
+slow_bcs                75.1         9 cycles        6.00           0.076
+slow_bcs at -40 C       67.8         7 cycles        6.14           0.103
+======================  ===========  ==============  =============  ===============
 
-The update at slow_cold lands 0.46 ns inside the 6 ns of the specification, where the old
-delay line put it near 6.6 ns. Settling misses at slow_cold and fast_wcs, as it does at the
-slow and fast corners. An earlier run of fast_wcs, on an intermediate comparator and ladder,
-drooped 98.8 mV while the loop rang between -97 and +99 mV. The window at slow_bcs stays short
-of the slow path, which the co-simulation cannot show, because Verilator solves in zero time.
+At slow_bcs the output overshoots to about 920 mV after the second step and returns to its
+band only after 9 cycles. The update meets the 6 ns of the specification there and misses the
+5.7 ns of update_delay_slow_cold at -40 C. The path error at -40 C passes 0.1 ns, because the
+co-simulation keeps the STA delay of 125 C there. The other three crossings were last stepped with
+the resistor-biased line and the pre-layout STA delay of 0.335 ns (``signoff sim
+/tmp/runs/final_crossings/crossings.toml step_fast --corner
+slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out /tmp/runs/final_crossings_step``). They
+settled in 8, 5 and 10 cycles at slow_cold, fast_hot_low and fast_wcs, and they were not rerun.
 
 .. crossing results end
 

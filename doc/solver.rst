@@ -242,13 +242,18 @@ the clock gates' setup and hold.
 ==============  =======================  ===========  =============  ==========  ==========
 Netlist, corner clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 ==============  =======================  ===========  =============  ==========  ==========
-pre-layout typ  1.212, 3.210             0.535 ns     4.058 ns       0.043 ns    0.226 ns
-pre-layout slow 1.585, 3.985             0.103 ns     0.791 ns       0.058 ns    0.335 ns
-pre-layout fast 0.987, 2.861             0.900 ns     6.004 ns       0.028 ns    0.157 ns
-routed typ      1.212, 3.210             0.582 ns     3.886 ns       0.132 ns    0.951 ns
-routed slow     1.585, 3.985             0.136 ns     0.340 ns       0.188 ns    1.493 ns
-routed fast     0.987, 2.861             0.929 ns     5.965 ns       0.090 ns    0.633 ns
+pre-layout typ  1.269, 2.643             -0.075 ns    4.042 ns       0.043 ns    0.226 ns
+pre-layout slow 1.722, 3.964             -0.041 ns    0.805 ns       0.058 ns    0.335 ns
+pre-layout fast 0.991, 1.886             -0.071 ns    6.048 ns       0.028 ns    0.157 ns
+routed typ      1.269, 2.643             0.175 ns     3.823 ns       0.165 ns    0.997 ns
+routed slow     1.722, 3.964             0.351 ns     0.316 ns       0.247 ns    1.555 ns
+routed fast     0.991, 1.886             0.098 ns     5.945 ns       0.111 ns    0.669 ns
 ==============  =======================  ===========  =============  ==========  ==========
+
+The pre-layout netlist has ideal clocks, so its en registers lose the 0.9 ns at slow by which
+their gate and tree trail the comparator registers, and its solve slack at typ and fast is
+slightly negative. Only the routed figures count. The window is 1.15, 1.19 and 1.12 times the
+routed solve path (window less setup slack) at typ, slow and fast.
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at clk_upd). The
 solve path starts at comp_q and runs through the count and the select into en and k_q, and
@@ -265,8 +270,11 @@ Layout
 OpenROAD flow from the synthesized netlist (``SYNTH_NETLIST_FILES``) through routing, the
 final SPEF and the flow's KLayout DRC, in ``build/solver/flow``. ``flow/config.mk`` holds the
 settings below. The flow repairs timing at the slow and fast corners in one session, with
-the slow corner's delay-line window, which binds, in ``flow/flow.sdc``. Each corner is then
-timed on its own window by ``flow/sta.tcl``.
+the slow corner's delay-line window less 15 %, in ``flow/flow.sdc``, so that the window
+stays 1.1 times the path where the line shrinks a little more than the logic. Each corner is
+then timed on its own window by ``flow/sta.tcl``. clk_cmp gets no clock tree
+(``flow/pre_cts.tcl``). Its eight comparator registers sit on the pin, 0.03 ns after it at
+slow, where a tree took 0.28 ns off the window.
 
 =========================  =====================================================================
 Setting                    Value and reason
@@ -285,15 +293,15 @@ OR_SEED                    7
 NUM_CORES                  3 (``NUM_CORES`` in the environment overrides it)
 =========================  =====================================================================
 
-The routed solver of ``make flow`` has 5,772 cells (249 registers, 5 clock gates, 64
-sg13g2_buf_4 in the clock trees) in 66,725 um2 of cells on a 400.8 um square die (50 %).
+The routed solver of ``make flow`` has 5,383 cells besides fill (251 registers, 5 clock gates
+and 84 clock-tree buffers and loads, all on clk_upd) in 62,749 um2 of cells (50 % of the core).
 The solver_flow bench (``signoff sim signoff/ldo.toml solver_flow``) gave 0 routing, antenna
-and DRC violations, a worst setup slack of 0.136 ns and hold slack of 0.090 ns over the slow
+and DRC violations, a worst setup slack of 0.098 ns and hold slack of 0.111 ns over the slow
 and fast corners with the 5 % derate. The flow's KLayout deck also reports 10 violations of
 the global density rules (Activ and Metal1 to Metal5 density, filler coverage of 800 um
 windows), which hold over the whole chip and which a 400 um block cannot meet alone. The
 bench prints them as density_violations and leaves them out of violations. The flow took
-747 s on three cores.
+891 s on two cores.
 
 Co-simulation
 -------------
