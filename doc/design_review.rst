@@ -185,9 +185,13 @@ and the pending row it names stands in ``signoff/pending``.
      - Serious
      - The en registers keep a clock gate, split into small gates straight on clk_upd (for
        example eight gates of eight registers), one gate deep.
-     - iq_fast and iq_eco on the routed solver. Later: clk_upd to en at most 0.7 ns at slow
-       in the latency table (Latency note) and update_delay at slow, both with the split
-       gates (pending row ldo:spec:update_delay).
+     - iq_fast and iq_eco on the routed solver. The split gates were built and did not
+       shorten the update: with eight en gates on the clk_upd pin clk_upd to en fell to 0.79
+       to 0.94 ns, but the history path, which takes about 9.7 ns of the cycle at slow, lost
+       0.6 to 1.0 ns to the new skew, and an earlier en clock returns its time to the window
+       that the solve path needs (update-delay note). The en group stays behind its gate in
+       the tree, and clk_upd to en is 1.56 ns at slow in the latency table (Latency note);
+       pending rows ldo:spec:update_delay and ldo:spec:update_delay_slow_cold.
    * - R22
      - Two of the three remedies for the economy step fail on their own numbers. 128 half-width
        units double the fast words to about 1,710, beyond 10 bits. A dead zone widened to the
@@ -208,8 +212,9 @@ and the pending row it names stands in ``signoff/pending``.
      - Moderate
      - The window is at least 1.1 times the routed path at every corner and crossing.
      - flow_setup_slack with each corner's own window; the solve window against the routed
-       path in the latency table (Latency note) and in the crossings table (pending row
-       crossings).
+       path in the latency table (Latency note) and in the crossing note. The window is now
+       eleven minimum-length inverters and holds at least 1.12 times the path at every corner
+       and crossing (solver_path deck at the crossings).
    * - R24
      - With the positive comparators comparing a vout tap against vref and the negative ones
        taking vout directly, the inputs sit at 1.0 V at vref_top with vin 1.15 V, above the
@@ -223,9 +228,10 @@ and the pending row it names stands in ``signoff/pending``.
      - A current-starved delay line biased from a self-biased MOS reference has a state with
        no current, in which clk_upd never toggles and every header stays off.
      - Moderate
-     - None needed as built. The line's reference is an rppd from vin into an NMOS diode,
-       which has no zero-current state. A self-biased reference would need its start-up
-       from a vin ramp shown at every corner.
+     - None needed as built. The window is a chain of kit-sized inverters, and clk_cmp's
+       stages take their bias from an rppd into an NMOS diode, which has no zero-current
+       state. A self-biased reference would need its start-up from a vin ramp shown at every
+       corner.
      - The delay_line bench at the three corners, whose line runs from its first clock edge.
        Later, if the reference changes: a start-up bench of the delay line with a row of the
        project's own at the three corners.

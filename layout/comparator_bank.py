@@ -385,6 +385,9 @@ for net, column in columns.items():
     place(bank, pcell('rppd', w=arm['w'], l=arm['l']), column - width / 2, arm_top - length)
     via1(bank, column, arm_top + 0.28)
     box(bank, 'm2', column - 0.15, arm_top + 0.28, column + 0.15, exit_y)
+
+    # Name the input in the extraction, for the benches that probe it
+    label(bank, net, column, exit_y - 0.5, 'm2')
     via1(bank, column, arm_top - length - 0.28)
     arm_feet[net] = (column, arm_top - length - 0.28, arm['nets'][0])
 

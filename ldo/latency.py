@@ -41,7 +41,7 @@ class LatencyError(Exception):
     pass
 
 
-def commands(cores):
+def commands(cores, steps=None):
     """The block runs at the three corners and at the cold crossing, and the step at typ and fast."""
     (OUT / "cold").mkdir(parents=True, exist_ok=True)
     (OUT / "cold" / "crossings.toml").write_text(COLD)
@@ -49,8 +49,7 @@ def commands(cores):
     return [
         f"signoff sim signoff/ldo.toml {blocks} --corner typ,slow,fast -j {cores} --out build/latency/corners",
         f"signoff sim build/latency/cold/crossings.toml {blocks} --corner slow_cold -j {cores} --out build/latency/cold/sim",
-        f"signoff sim signoff/ldo.toml step_fast --corner typ,fast -j {cores} --out build/latency/step",
-    ]
+    ] + ([] if steps else [f"signoff sim signoff/ldo.toml step_fast --corner typ,fast -j {cores} --out build/latency/step"])
 
 
 def printed(path):
@@ -91,9 +90,12 @@ def routed(corner):
     return figures
 
 
-def step(corner):
-    """update_ns of a step_fast run here, or of the last CI run."""
-    post = ROOT / "build" / "latency" / "step" / "spec" / "step_fast" / corner / "post.log"
+def step(corner, steps=None):
+    """update_ns of a step_fast run here or in a sign-off run folder, or of the last CI run."""
+    if steps:
+        post = Path(steps) / "spec" / "step_fast" / ("slow_temp_-40" if corner == "slow_cold" else corner) / "post.log"
+    else:
+        post = ROOT / "build" / "latency" / "step" / "spec" / "step_fast" / corner / "post.log"
     if post.is_file():
         figures = printed(post)
         return f"{figures['update_ns']:.2f}", "step"
@@ -102,7 +104,7 @@ def step(corner):
     return "not run", None
 
 
-def column(corner):
+def column(corner, steps=None):
     delay = block("delay_line", corner)
     decision = block("strongarm_decision", corner)
     lag = block("ladder_lag", corner)
@@ -111,7 +113,7 @@ def column(corner):
     window = delay["t_upd_ns"] - delay["t_cmp_ns"]
     path = sta["path_ns"]
     total = delay["t_buf_ns"] + delay["t_upd_ns"] + sta["en_delay_ns"] + unit["gate_delay_ns"]
-    update, source = step(corner)
+    update, source = step(corner, steps)
     return [
         f"{delay['t_buf_ns']:.2f}",
         f"{decision['decision_ns']:.2f}, {decision['latch_ns']:.2f}",
@@ -138,8 +140,8 @@ STAGES = [
 ]
 
 
-def table():
-    columns = [column(corner) for corner in CORNERS]
+def table(steps=None):
+    columns = [column(corner, steps) for corner in CORNERS]
     lines = [[stage, *(values[index] for values in columns), target] for index, (stage, target) in enumerate(STAGES)]
     return rst(["Stage", "typ", "slow", "fast", "ss, 1.08 V, -40 C", "Target"], lines)
 
@@ -160,18 +162,19 @@ def main(argv=None):
     parser.add_argument("--run", action="store_true", help="run the benches first (block benches and step_fast)")
     parser.add_argument("-j", type=int, default=2, help="simulations at once")
     parser.add_argument("--write", action="store_true", help="write the table into doc/timing.rst")
+    parser.add_argument("--steps", help="a sign-off run folder whose step_fast runs give the update (build/signoff/ldo)")
     args = parser.parse_args(argv)
     try:
         if args.run:
             (OUT / "commit").parent.mkdir(parents=True, exist_ok=True)
             (OUT / "commit").write_text(commit() + "\n")
             env = dict(os.environ, PATH=os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")]))
-            for command in commands(args.j):
+            for command in commands(args.j, args.steps):
                 print(f"latency: {command}", file=sys.stderr, flush=True)
                 result = subprocess.run(command.split(), cwd=ROOT, env=env)
                 if result.returncode not in (0, 1):
                     raise LatencyError(f"{command} ended with exit code {result.returncode}")
-        text = table()
+        text = table(args.steps)
         print(text)
         if args.write:
             ran = (OUT / "commit").read_text().strip() if (OUT / "commit").is_file() else "a commit not recorded"
