@@ -119,3 +119,13 @@ These were tried against the 4 um vout string.
   every level of the driven deck.
 - Larger input devices, for a lower offset, load the c tap further (the first row of the
   table has 6.4 um2 devices).
+
+Unnamed inputs in the extraction
+--------------------------------
+
+The redrawn bank first left the comparator inputs without labels, so the extraction named
+them by position and ladder_lag, which probes sp0 to sn7 inside the bank, found no vectors
+(``Error: RHS "v(xbank.sp0) - v(xbank.sn0)" invalid``). The model bench takes its lags from
+that bench and would have stopped with it. The layout script now labels each input on its
+Metal2 column, and the extracted lags at slow are those of the table above
+(``signoff sim signoff/ldo.toml ladder_lag --corner slow``: 0.856 ns for comparator 0).
