@@ -20,27 +20,26 @@ and the solve window is clk_upd less clk_cmp from the delay line at the same cor
 has no slow library at -40 C, so the cold column takes the slow corner's STA for the path and
 for clk_upd to en. The sum of the blocks is the clock buffer, clk_upd, clk_upd to en and the
 header driver. The headers-updated row is the step bench's update_ns, which also carries the
-load of the whole array and the real edges of the solver's outputs. A figure marked (CI) is
-from the last CI run, because step_fast at slow was not rerun here.
+load of the whole array and the real edges of the solver's outputs.
 
 .. latency table begin
 
 .. Written by python3 -m ldo.latency from the runs listed below.
 
-Made on commit c40adb1 (circuits of commit 23a69f5).
+Made on commit 6ea5e9c.
 
 =========================================== ================== ================== ================== ================== =============================
 Stage                                       typ                slow               fast               ss, 1.08 V, -40 C  Target
 =========================================== ================== ================== ================== ================== =============================
 clock buffer (kit cells), ns                0.13               0.20               0.10               0.20
-StrongARM decision, latch set (1 mV), ns    0.29, 0.38         0.49, 0.62         0.19, 0.24         0.66, 0.80         latch at most 0.9 at slow
-clk_cmp, ns                                 1.21               1.59               0.99               2.00
-solve window / routed path, ns              2.00 / 1.48 = 1.35 2.40 / 2.34 = 1.02 1.87 / 0.98 = 1.92 2.79 / 2.34 = 1.19 ratio at least 1.1
-clk_upd to en at the driver, ns             0.94               1.47               0.63               1.47               at most 0.7 at slow
+StrongARM decision, latch set (1 mV), ns    0.28, 0.37         0.47, 0.61         0.18, 0.23         0.67, 0.81         latch at most 0.9 at slow
+clk_cmp, ns                                 1.27               1.72               0.99               1.92
+solve window / routed path, ns              1.37 / 1.20 = 1.15 2.24 / 1.89 = 1.19 0.89 / 0.80 = 1.12 2.23 / 1.89 = 1.18 ratio at least 1.1
+clk_upd to en at the driver, ns             1.00               1.55               0.67               1.55               at most 0.7 at slow
 header driver                               32 ps              45 ps              26 ps              45 ps
-update, sum of the blocks, ns               4.32               5.70               3.61               6.50
-headers updated (update_ns), ns             4.52               6.06 (CI)          3.77               not run            at most 5.3 at slow, 5.7 cold
-sensing time constant, worst comparator, ns 4.36               5.21               3.65               5.09               at most 1.0 at slow
+update, sum of the blocks, ns               3.81               5.76               2.68               5.94
+headers updated (update_ns), ns             4.13               6.28               2.86               6.37               at most 5.3 at slow, 5.7 cold
+sensing time constant, worst comparator, ns 0.77               0.86               0.69               0.85               at most 1.0 at slow
 =========================================== ================== ================== ================== ================== =============================
 
 .. latency table end
@@ -49,33 +48,39 @@ Runs
 ----
 
 The table is written by ``python3 -m ldo.latency --write`` (``make latency``) from these runs.
-``make latency`` runs them first, two simulations at a time.
+The table above was made on commit 6ea5e9c with
+``python3 -m ldo.latency --run --steps build/signoff/ldo -j 1 --write``.
 
 - Block benches at the three corners: ``signoff sim signoff/ldo.toml delay_line
-  strongarm_decision ladder_lag unit_current --corner typ,slow,fast -j 2 --out
+  strongarm_decision ladder_lag unit_current --corner typ,slow,fast --out
   build/latency/corners``. The delay line's rows in this configuration hold it at -40 and
   125 C, so its plain corners come from the build's own run (``make build`` runs ``signoff
   sim build/delay_line/windows.toml delay_line --corner typ,slow,fast``).
 - The same four benches at the cold crossing: ``signoff sim build/latency/cold/crossings.toml
-  delay_line strongarm_decision ladder_lag unit_current --corner slow_cold -j 2 --out
+  delay_line strongarm_decision ladder_lag unit_current --corner slow_cold --out
   build/latency/cold/sim``, where the configuration holds the slow_cold corner of ``make
   crossings`` alone.
 - The routed solver's STA from the build (``build/solver/timing_routed_CORNER.rpt``).
-- The step bench at typ and fast: ``signoff sim signoff/ldo.toml step_fast --corner typ,fast
-  -j 2 --out build/latency/step``. At slow the update is the figure of ``.ci/run`` on a fresh
-  clone of commit 23a69f5, whose circuits are those of the table's commit. The model bench's
-  own transistor step at slow (``signoff sim signoff/ldo.toml model --corner typ,slow,fast -j 2
-  --out build/model_runs`` on commit 015e230) gave the same 6.06 ns.
+- The update: with ``--steps DIR`` the step_fast runs of a sign-off run folder, here
+  ``signoff run signoff/ldo.toml --only spec`` on commit 6ea5e9c, whose slow run at -40 C
+  (row update_delay_slow_cold) gives the cold column. Without it, ``make latency`` runs
+  ``signoff sim signoff/ldo.toml step_fast --corner typ,fast --out build/latency/step``.
 
 What the table shows
 --------------------
 
-The clock buffer, the decision and clk_cmp meet their targets with room. Four stages do not.
-The solve window is 1.02 times the routed path at slow, against at least 1.1. clk_upd to en
-takes 1.47 ns at slow, about twice its 0.7 ns, because the routed clock tree and the clock
-gate of the en group add about a nanosecond to the register's own delay. The headers switch
-6.06 ns after the edge at slow, against 5.3 ns. The comparators see vout through a time
-constant of 5.2 ns at slow, five times its 1.0 ns, set by the ladder's vout string and arms
-(ladder-lag note). The update at the cold crossing has not been run on the step bench, and
-its sum of the blocks alone is 6.5 ns against 5.7 ns. Refill the table with ``make latency``
-after any change to the threshold network, the comparators, the delay line or the solver.
+The sensing path meets its target. The twin-string ladder lets every comparator follow vout
+with at most 0.86 ns at slow (ladder-lag note), against 5.2 ns with the earlier ladder. The
+solve window now holds at least 1.12 times the routed path at every corner and at the
+crossings (crossing note), because it is a chain of minimum-length inverters that tracks the
+logic. clk_upd moves only 0.18 ns from 125 C to -40 C at slow.
+
+Two stages miss. clk_upd to en takes 1.55 ns at slow against 0.7 ns, because the en group
+stays behind its clock gate in the routed tree. Moving the en clock earlier would only return
+its time to the window that the solve path needs (update-delay note), so the headers switch
+6.28 ns after the edge at slow and 6.37 ns at the cold crossing, against 5.3 and 5.7 ns. The
+update now gains only from a shorter solve path, an earlier clk_cmp or a faster register
+output.
+
+Refill the table with ``make latency`` after any change to the threshold network, the
+comparators, the delay line or the solver.

@@ -27,6 +27,7 @@ README_END = "<!-- results end -->"
 MODEL_ROWS = {"model_droop", "settle_mean", "ripple"}
 FLOW_ROWS = {"flow_violations", "flow_setup_slack", "flow_hold_slack", "flow_derate"}
 LOGIC_ROWS = {"solver_bench", "solver_reset"}
+CODE_ROWS = {"measurement_tests"}
 KIND = {"layout": "extracted", "schematic": "schematic"}
 MIXED = "extracted bank, other blocks schematic"
 
@@ -95,6 +96,8 @@ def kind(row, netlist, with_bank=False):
         return "routed solver"
     if row in LOGIC_ROWS:
         return "RTL"
+    if row in CODE_ROWS:
+        return "measurement code"
     if netlist not in KIND:
         raise DatasheetError(f"row {row}: unknown netlist '{netlist}'")
     if netlist == "schematic" and with_bank:

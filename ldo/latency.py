@@ -99,7 +99,7 @@ def step(corner, steps=None):
     if post.is_file():
         figures = printed(post)
         return f"{figures['update_ns']:.2f}", "step"
-    if corner in CI_UPDATE:
+    if corner in CI_UPDATE and not steps:
         return f"{CI_UPDATE[corner][0]:.2f}", "ci"
     return "not run", None
 
