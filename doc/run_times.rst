@@ -88,3 +88,13 @@ the regulator's spec check 1,293 s and its four planted faults 1,461 s, and the 
 about 3 minutes. The model bench runs at three corners in the spec check and again in the
 fault that swaps the delay line's outputs, and it is the largest share of both checks. It
 ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS`` for the bank.
+
+The latency tree
+----------------
+
+``.ci/run`` on a fresh clone of commit 5ccb1b6, with an empty HOME, took 4,192 s (69.9 minutes)
+of wall time on the 8-core machine. The regulator's spec check took 1,333 s and its six
+planted faults 2,030 s, and it ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF PASS``
+for the bank. The fault check grew with the two measurement faults, which are short, and with
+the model bench that delay_line_outputs_swapped reruns at every corner. The spec check holds
+one step_fast run more than before, at slow and -40 C for the row update_delay_slow_cold.
