@@ -51,7 +51,7 @@ build``, and the solve path from ``signoff sim build/crossings/crossings.toml so
 build/crossings/path``. The configuration's row update_clock_slow_cold runs the delay line at -40 and
 125 C at every corner, and the table takes the run at each crossing's own temperature. The
 latch times are strongarm_decision's from the earlier crossing runs
-(``make crossings CROSSING_OUT=/tmp/runs/final_crossings``), since the comparators did not
+(``make crossings CROSSING_OUT=build/crossings``), since the comparators did not
 change. Times are in ns after clk.
 
 ==============  =====  =======  =======  ======  ==========  ============  =========
@@ -102,8 +102,8 @@ band only after 9 cycles. The update meets the 6 ns of the specification there a
 5.7 ns of update_delay_slow_cold at -40 C. The path error at -40 C passes 0.1 ns, because the
 co-simulation keeps the STA delay of 125 C there. The other three crossings were last stepped with
 the resistor-biased line and the pre-layout STA delay of 0.335 ns (``signoff sim
-/tmp/runs/final_crossings/crossings.toml step_fast --corner
-slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out /tmp/runs/final_crossings_step``). They
+build/crossings/crossings.toml step_fast --corner
+slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 2 --out build/crossings/step``). They
 settled in 8, 5 and 10 cycles at slow_cold, fast_hot_low and fast_wcs, and they were not rerun.
 
 .. crossing results end
