@@ -9,10 +9,13 @@ Vbuf vbuf 0 {vdd}
 Vss vss 0 0
 
 * buffer the clock as the top level does
+* The capacitor stands for the clock pins of the eight comparators.
 Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 Rclk clk_src clk_in 50
-Xbuf1 clk_mid clk_in vbuf vss sg13g2_buf_2
-Xbuf2 clk clk_mid vbuf vss sg13g2_buf_4
+Xbuf1 clk_mid clk_in vbuf vss sg13g2_inv_16
+Xbuf2 clk clk_mid vbuf vss sg13g2_inv_16
+Xbuf3 clk clk_mid vbuf vss sg13g2_inv_16
+Cbank clk vss 0.9p
 
 Xdut clk clk_cmp clk_upd vin vss delay_line
 

@@ -41,7 +41,7 @@ near-threshold decision up to 0.65 ns later than the schematic's.
 The en branch one gate deep
 ---------------------------
 
-Two further attempts put the en clock gates straight on clk_upd, to bring clk_upd to en under
+Three further attempts put the en clock gates straight on clk_upd, to bring clk_upd to en under
 0.7 ns at slow. Synthesis gave each byte of en its own gate (eight gates of eight registers,
 from a copy of hold for each byte) and k a gate of its own. The figures are from OpenSTA on the
 flow's post-CTS database with placement parasitics at slow, unless stated.
@@ -59,6 +59,18 @@ flow's post-CTS database with placement parasitics at slow, unless stated.
   0.79 ns, the latencies ran from 0.24 to 0.70 ns and the history path still missed by 0.62 ns.
   The pin's net grew to 0.42 pF, which the delay line would drive at about 50 uA at typical,
   over its 40 uA.
+
+A third attempt left synthesis and CTS as they were and rewired the tree after CTS, in the
+flow's post-CTS hook: the gate of k and en gave way to nineteen copies on the clk_upd pin, one
+for every four registers and placed among them, with its old subtree removed. In an OpenROAD
+session on the flow's CTS database (``4_1_cts.odb``) with the slow Liberty and placement
+parasitics, clk_upd to en came to 1.00 ns, not the 0.6 ns that the cells alone give: 0.51 ns in
+the gate, which drives 30 fF of registers and wire with the kit's only clock-gate size, and
+0.49 ns in the register, which drives 31 fF of wire to its pin. The pin's net grew to 0.23 pF
+for the delay line to drive, the hold signal's fanout to nineteen gates along the en edge
+took the gates' enable 0.5 ns later, and with the gates clocked at the pin the solve path
+missed the window less 15 % by 0.89 ns and the history path the cycle by 1.05 ns. The hook
+was not kept.
 
 A first way to leave clk_cmp without a tree, CTS given clk_upd alone as its root
 (``-clk_nets``), built no tree under the clock gates, so every gate drove its whole group:
@@ -94,7 +106,10 @@ the path error stays under 0.08 ns at every corner. The loop settles in 5, 8 and
 typ, slow and fast: at fast the second step leaves vout ringing by about 10 mV for 22 cycles,
 where the run before the clk_cmp load was raised to 85 fF settled in 5. Both update rows stay
 pending. Under the bound above the update reaches 5.3 ns only with a solve path
-about 0.7 ns shorter at slow. Its worst part now runs from a comparator register through the
+about 0.7 ns shorter at slow. The repair cannot find that in today's netlist. A flow run that
+repaired the solve path against the window less 45 % instead of 15 % (the same flow with that
+margin in ``flow/flow.sdc``, on the tree of commit 28b145c) gained 0.22 ns after CTS and stopped
+0.38 ns short, at about the path that the 15 % margin leaves. Its worst part now runs from a comparator register through the
 count into the enable of the k and en clock gate (2.06 ns after clk_cmp, with the gate clocked
 0.33 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the
 clk_upd pin would lengthen it by the same 0.3 ns.
