@@ -33,6 +33,11 @@ PORT_OHM = 2.9e3
 # Bench clock: the 80 ps edge crosses half swing 40 ps into each cycle
 CLOCK_EDGE_S = 40e-12
 
+# The threshold deck's 100 MHz ramp and its return end at 3400 ns, before the 25 MHz clock
+# starts, and its reads of the 25 MHz section begin at this comment line
+THRESHOLD_STOP_S = 3400e-9
+THRESHOLD_ECO_READS = "* Same for the 25 MHz section"
+
 # Block decks and the figures the model takes from each
 BLOCKS = {
     "unit_current": ("id_ua_0p85", "id_ua_0p90", "id_ua_0p95", "gate_delay_ns"),
@@ -66,13 +71,32 @@ def prepared(deck):
     return "\n".join([lines[0], *header, *body]) + "\n"
 
 
-def simulate_deck(name, out):
-    """Run benches/NAME.sp in a folder of its own and return its printed figures."""
+def stopped(text, stop):
+    """Deck text with its transient run ending at stop seconds."""
+    line = re.compile(r"^(\s*\.?tran\s+\S+\s+)(\S+)", re.I | re.M)
+    if len(line.findall(text)) != 1:
+        raise BenchError("a deck to be cut short needs exactly one tran line")
+    return line.sub(lambda match: f"{match.group(1)}{stop * 1e9:.6g}n", text)
+
+
+def fast_section(text):
+    """Threshold deck text cut to its 100 MHz section, without the 25 MHz reads."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(THRESHOLD_ECO_READS)]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise BenchError(f"the threshold deck has no line {THRESHOLD_ECO_READS!r}... ahead of its .endc")
+    return stopped("\n".join(lines[:starts[0]] + lines[ends[-1]:]) + "\n", THRESHOLD_STOP_S)
+
+
+def simulate_deck(name, out, edit=None):
+    """Run benches/NAME.sp, changed by edit where given, in a folder of its own and return its printed figures."""
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     try:
-        deck.write_text(quiescent.inline(prepared(ROOT / "benches" / f"{name}.sp")))
+        text = prepared(ROOT / "benches" / f"{name}.sp")
+        deck.write_text(quiescent.inline(edit(text) if edit else text))
     except quiescent.QuiescentError as error:
         raise BenchError(f"{name}: {error}") from error
     (folder / ".spiceinit").write_text(quiescent.spiceinit())
@@ -194,6 +218,17 @@ def step_stimulus(deck):
     return np.array(values[0::2]), np.array(values[1::2]), spice_number(stop.group(2))
 
 
+def first_hold_end(times, levels):
+    """Time at which the load starts to fall after the first rising step."""
+    rises = np.nonzero(np.diff(levels) > 0)[0]
+    if not len(rises):
+        raise BenchError("the Vstep pwl has no rising step")
+    falls = [index for index in range(rises[0] + 1, len(levels) - 1) if levels[index + 1] < levels[index]]
+    if not falls:
+        raise BenchError("the Vstep pwl holds its first step to the end")
+    return float(times[falls[0]])
+
+
 def replay(structure, corner, times, levels, stop, edge, vref=model.VREF):
     """The step deck's run on the model: start 8 mV above vref, one cycle in reset."""
     period = model.PERIOD["fast"]
@@ -236,16 +271,16 @@ def random_loads(structure, corner, cycles=600, seed=LOAD_SEED):
 
 # Bench
 
-def transistor_step(out, vdd):
-    """The step deck on transistors, in its own run, measured as its post script does."""
-    _, folder = simulate_deck("step_fast", out)
+def transistor_step(out, vdd, stop):
+    """The step deck on transistors up to stop, in its own run, measured as its post script does."""
+    _, folder = simulate_deck("step_fast", out, lambda text: stopped(text, stop))
     traces = measure.load(folder / "step.raw", ["v(vout)", "v(load)", "v(clk)"], prefix="v(xdut.xheaders.")
     gates = [wave for name, wave in traces.items() if name.lower().startswith("v(xdut.xheaders.")]
     if not gates:
         raise BenchError("the step run saved no header gate traces")
     figures = measure.step_figures(traces, model.PERIOD["fast"], vdd / 2, gates)
-    if figures["steps"] != 3:
-        raise BenchError(f"found {figures['steps']} rising load steps in the step run, the deck applies 3")
+    if figures["steps"] != 1:
+        raise BenchError(f"found {figures['steps']} rising load steps in the step run cut to its first step")
     return figures
 
 
@@ -254,10 +289,15 @@ def run_bench(out, step=True):
     temp = float(environment("SIGNOFF_TEMP"))
     words = quiescent.gain_words(vdd, model.VREF)
 
-    # Run the blocks
-    blocks, folders = {}, {}
+    times, levels, _ = step_stimulus(ROOT / "benches" / "step_fast.sp")
+    stop = first_hold_end(times, levels)
+
+    # Run the blocks and the transistor step
+    blocks, folders, transistor = {}, {}, None
     for name in BLOCKS:
-        blocks[name], folders[name] = simulate_deck(name, out)
+        blocks[name], folders[name] = simulate_deck(name, out, fast_section if name == "thresholds" else None)
+    if step:
+        transistor = transistor_step(out, vdd, stop)
     corner = measured_corner(blocks, vdd, words)
     noise, band = noise_sigma_mv(folders["comparator_noise"], blocks["strongarm_decision"]["decision_ns"], temp)
     full = replace(corner, offsets_mv=offsets_mv(), noise_mv=noise)
@@ -280,12 +320,8 @@ def run_bench(out, step=True):
     print(f"gs_fast_word = {corner.words['fast']}")
     print(f"unit_ratio = {corner.unit_current / words_current(corner):.4g}")
 
-    # Replay the step deck on the model, with the thresholds as the transistor run has them
-    deck = ROOT / "benches" / "step_fast.sp"
-    times, levels, stop = step_stimulus(deck)
+    # Replay the step deck's first step on the model, with the thresholds as the transistor run has them
     predicted = replay(structure, corner, times, levels, stop, edge)
-    for number in range(1, 4):
-        print(f"model_droop{number}_mv = {predicted[f'droop{number}_mv']:.4g}")
     print(f"model_droop_mv = {predicted['droop_mv']:.4g}")
     print(f"model_settle_cycles = {predicted['settle_cycles']}")
 
@@ -311,10 +347,7 @@ def run_bench(out, step=True):
     print(f"random_error_mean_mv = {loads['mean_mv']:.4g}")
 
     # Compare with the transistors
-    if step:
-        transistor = transistor_step(out, vdd)
-        for number in range(1, 4):
-            print(f"transistor_droop{number}_mv = {transistor[f'droop{number}_mv']:.4g}")
+    if transistor:
         print(f"transistor_droop_mv = {transistor['droop_mv']:.4g}")
         print(f"transistor_settle_cycles = {transistor['settle_cycles']}")
         print(f"transistor_update_ns = {transistor['update_ns']:.4g}")

@@ -18,6 +18,30 @@ def test_step_deck_stimulus_is_read_from_its_pwl():
     assert np.count_nonzero(np.diff(levels) > 0) == 3
 
 
+def test_first_step_hold_ends_where_the_load_starts_to_fall():
+    times, levels, _ = model_bench.step_stimulus(model_bench.ROOT / "benches" / "step_fast.sp")
+    assert model_bench.first_hold_end(times, levels) == pytest.approx(240.34e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.first_hold_end(np.array([0.0, 1e-9, 2e-9]), np.array([0.5, 4.5, 4.5]))
+
+
+def test_cut_decks_stop_early_and_keep_their_other_lines(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    step = model_bench.stopped(model_bench.prepared(model_bench.ROOT / "benches" / "step_fast.sp"), 240.34e-9)
+    assert ".tran 20p 240.34n 0 100p" in step
+    assert ".meas tran sta_en_ns" in step
+
+    thresholds = model_bench.fast_section(model_bench.prepared(model_bench.ROOT / "benches" / "thresholds.sp"))
+    assert "tran 100p 3400n 0 0.5n" in thresholds
+    assert "th{$i}_mv" in thresholds and "_eco_mv" not in thresholds
+    assert thresholds.rstrip().endswith(".end")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fast_section("Plain\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.stopped("Plain\n.tran 1n 10n\n.control\ntran 1n 10n\n.endc\n", 5e-9)
+
+
 def test_spice_numbers_take_their_suffix():
     assert model_bench.spice_number("40.34n") == pytest.approx(40.34e-9)
     assert model_bench.spice_number("2meg") == pytest.approx(2e6)
@@ -92,6 +116,12 @@ def test_replay_of_the_step_deck_finds_its_three_steps():
     figures = model_bench.replay(model.CHOSEN, model.CORNERS["typ"], times, levels, stop, 0.1e-9)
     assert figures["steps"] == 3
     assert 40 < figures["droop_mv"] < 95
+
+    # The first step alone gives the first of the three droops
+    first = model_bench.replay(model.CHOSEN, model.CORNERS["typ"], times, levels,
+                               model_bench.first_hold_end(times, levels), 0.1e-9)
+    assert first["steps"] == 1
+    assert first["droop_mv"] == pytest.approx(figures["droop1_mv"])
 
 
 def test_bench_runs_from_its_own_module_and_the_model_stands_alone():
