@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -292,12 +293,18 @@ def run_bench(out, step=True):
     times, levels, _ = step_stimulus(ROOT / "benches" / "step_fast.sp")
     stop = first_hold_end(times, levels)
 
-    # Run the blocks and the transistor step
+    # Run the threshold deck beside the other blocks and the transistor step
+    # The threshold deck takes about as long as the rest together, so two simulations at once
+    # halve the bench's wall time, which the planted fault pays at every corner in turn.
     blocks, folders, transistor = {}, {}, None
-    for name in BLOCKS:
-        blocks[name], folders[name] = simulate_deck(name, out, fast_section if name == "thresholds" else None)
-    if step:
-        transistor = transistor_step(out, vdd, stop)
+    with ThreadPoolExecutor(1) as pool:
+        thresholds = pool.submit(simulate_deck, "thresholds", out, fast_section)
+        for name in BLOCKS:
+            if name != "thresholds":
+                blocks[name], folders[name] = simulate_deck(name, out)
+        if step:
+            transistor = transistor_step(out, vdd, stop)
+        blocks["thresholds"], folders["thresholds"] = thresholds.result()
     corner = measured_corner(blocks, vdd, words)
     noise, band = noise_sigma_mv(folders["comparator_noise"], blocks["strongarm_decision"]["decision_ns"], temp)
     full = replace(corner, offsets_mv=offsets_mv(), noise_mv=noise)
