@@ -3,10 +3,10 @@ Model
 
 The model is the regulator's sampled loop in Python (``ldo/model.py``). It steps the
 loop one clock cycle at a time and integrates the load domain inside each cycle, so it
-runs a 16-phase step sweep in well under a second where the transistor step takes about
-four minutes. Its parameters come from block runs at the same corner, which the model
-bench makes itself, and it is held to the transistors on one figure: the droop of the
-fast-mode load step.
+runs a 16-phase step sweep in well under a second where the step bench on transistors
+takes about four minutes. Its parameters come from block runs at the same corner, which
+the model bench makes itself, and it is held to the transistors on one figure: the droop
+of the fast-mode load step.
 
 What the model contains
 -----------------------
@@ -121,10 +121,23 @@ bench alone is::
 
    signoff sim signoff/ldo.toml model --corner typ
 
-It runs the six block decks, prints the block figures, replays the step deck on the
-model, sweeps the model, runs the transistor step (``benches/step_fast.sp`` with the
-regulator and the co-simulated solver) in its own folder and prints the comparison. It
+It runs the six block decks and the transistor step, each in its own folder, prints the
+block figures, replays the step on the model, sweeps the model and prints the comparison. It
 exits non-zero if a simulation fails or a figure is missing.
+
+The bench runs only the parts of two decks that the model and the comparison read:
+
+- The threshold deck (``benches/thresholds.sp``) stops at 3400 ns, the end of its 100 MHz
+  ramp, and its 25 MHz reads are left out. The model takes only th0_mv to th7_mv, which
+  the 100 MHz section prints.
+- The transistor step is ``benches/step_fast.sp`` with the regulator and the co-simulated
+  solver, stopped at 240.34 ns, where the hold of the deck's first step ends (one step of
+  0.5 to 4.5 mA, 0.3 ns after a sampling edge, held 20 cycles).
+
+The threshold deck runs beside the other five decks and the transistor step, so the bench
+has two simulations going at once. The threshold deck alone takes about as long as the rest,
+so the bench takes about half the time of running them in turn. This matters most in the
+planted fault below, which sign-off runs on one core at the three corners in turn.
 
 ``python3 -m ldo.model`` prints the calculation with the figures typed into
 ``CORNERS`` (``--startup``, ``--error``, ``--margin`` and ``--search`` print the start
@@ -133,13 +146,26 @@ from reset, the mean error, the large-signal margin and the structure search).
 Results
 -------
 
-The bench replays the step deck's own load (three steps, 0.3, 3.5 and 6.8 ns after an
-edge, each from a settled output, the first after a start 8 mV above vref) on the model
-without offsets or noise, because the transistor run has neither, and compares the worst
-droop of the three.
+The bench replays the step deck's first step (0.3 ns after an edge, after a start 8 mV
+above vref) on the model without offsets or noise, because the transistor run has neither,
+and compares its droop with the transistor run's droop of the same step at the same corner.
+The replay and the transistor run both end where the step's hold ends, so both measure the
+step over the same 20 cycles.
 
-On the current tree, ``signoff sim signoff/ldo.toml model --corner typ,slow,fast -j 2 --out
-build/model_runs`` on commit 015e230 (circuits of commit 23a69f5, the bank extracted and the
+At typ the model droops 54.3 mV and the transistors 54.66 mV, so droop_error_pct is 0.66 %
+(``signoff sim signoff/ldo.toml model --corner typ --out build/runs/model_parallel`` on
+commit cc2e781). The bench with the whole three-step deck, on commit 28b145c, printed the same
+54.3 and 54.66 mV for the first step, and 4.26 % from the worst droop of each (54.71 and
+57.14 mV, both the third step), in the same command with ``--out build/runs/model_before``.
+In the ``.ci/run`` of commit 5ccb1b6, whose circuits are those of commit 28b145c, the first
+step drooped 66.49 mV on the model and 67.39 mV on transistors at slow, and 47.96 and 47.27 mV
+at fast, which would give 1.3 and 1.5 %.
+
+The tables below come from the bench before it was cut to the first step, and compare the
+worst droop of the three steps (0.3, 3.5 and 6.8 ns after an edge, each from a settled output).
+
+``signoff sim signoff/ldo.toml model --corner typ,slow,fast -j 2 --out build/model_runs``
+on commit 015e230 (circuits of commit 23a69f5, the bank extracted and the
 routed solver's en delays) printed the figures below. Its three rows agree with the sign-off of
 commit 23a69f5 (``.ci/run``) to the last digit printed there.
 
@@ -226,11 +252,26 @@ Planted fault
 
 A slip the model cannot track is one outside every block it measures. The fault
 ``delay_line_outputs_swapped`` swaps the delay line's two outputs where the analog top
-places it. The delay line's own bench still measures clk_cmp at 1.2 ns and clk_upd at
-3.2 ns, so the model still predicts a 69 mV droop at typical, but in the loop the solver
-registers k a cycle later. On a patched copy of the tree recorded in commit 98d044c the
-transistor step drooped 218.6 mV at typical and 195.8 mV at the fast corner, and droop_error_pct became 68.4 % and 70.7 %
-(``signoff sim signoff/ldo.toml model --corner typ``, then ``--corner fast``).
+places it. The delay line's own bench still measures clk_cmp at 1.27 ns and clk_upd at
+2.64 ns at typical, so the model still predicts its 54.3 mV droop, but in the loop the solver
+registers k a cycle later. The loop then rings after the step: at typical vout swings
+between about 0.81 and 1.03 V with a period of about 90 ns for the whole hold, and at slow it
+falls to 0.80 V and overshoots to 0.93 V before it settles. The fault check runs the row
+model_droop alone on a patched copy, on one core, which on a patched copy of commit cc2e781
+is ``signoff run signoff/ldo.toml --only =spec --items=model_droop -j 1``. It printed:
+
+=====================  ============  ============  ============
+Figure                 typ           slow          fast
+=====================  ============  ============  ============
+droop, model (mV)      54.3          66.49         47.96
+droop, transistors     88.97         94.6          85.41
+droop_error_pct        38.97         29.71         43.85
+=====================  ============  ============  ============
+
+The row fails at every corner, so the fault is caught. The fault check of the ``.ci/run`` of
+commit 5ccb1b6 ran the whole three-step deck, and its first step drooped 91.97 mV at typical,
+94.6 mV at slow and 92.72 mV at fast on transistors. The 3 mV between the two typical runs of
+a ringing loop has not been looked into. The run took 568 s, 175 to 203 s a corner.
 A slip inside a measured block, such as a narrower header unit, moves the model's
 parameters with it and leaves the comparison met, so it would not serve.
 

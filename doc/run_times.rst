@@ -13,7 +13,7 @@ bench now costs about 0.15 to 0.3 s a simulated nanosecond.
 ==================  =========  =========  =============  =================  =======
 Bench               Simulated  Runs a CI  Target, a run  Measured, a run    Made by
 ==================  =========  =========  =============  =================  =======
-step_fast           1047 ns    3          12 min         3.2 to 4.6 min     (1)
+step_fast           1047 ns    4          12 min         3.2 to 4.6 min     (1)
 step_eco            2187 ns    3          8 min          2.2 to 2.5 min     (5)
 regulation          170 ns     27         1.5 min        0.6 to 0.9 min     (5)
 startup             905 ns     3          12 min         2.5 to 4.9 min     (2)
@@ -22,7 +22,7 @@ comparator_offset   a sample   30 + 30    0.5 min        0.3 to 0.5 min     (5)
 delay_line          251 ns     2 (+9)     (build)        about 0.5 min      (4)
 strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
 unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
-model               (command)  3 (+3)     15 min         8.2 to 8.6 min     (6)
+model               (command)  3 (+3)     15 min         3.6 min            (7)
 ==================  =========  =========  =============  =================  =======
 
 mode_change runs at the three corners, because its rows name no corner, where the
@@ -51,6 +51,9 @@ The runs were made on the tree recorded in commit 55944fc, except where a run na
 6. ``signoff sim signoff/ldo.toml model --corner C`` at typ, slow and fast, two runs at once
    (8.6, 8.2 and 8.5 min), on the tree recorded in commit 98d044c. About 4 minutes of each is the transistor step and 2.7 minutes the
    threshold bench.
+7. ``signoff sim signoff/ldo.toml model --corner typ --out build/runs/model_parallel`` on
+   commit cc2e781, which runs the threshold deck's 100 MHz section and the step deck's first
+   step (3.6 min). The section on the model bench below compares it with the earlier bench.
 
 The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
 (18.7 minutes) of wall time on the 8-core machine, within the architecture's aim of 30
@@ -98,3 +101,49 @@ planted faults 2,030 s, and it ended ``SIGNOFF OPEN`` for the regulator and ``SI
 for the bank. The fault check grew with the two measurement faults, which are short, and with
 the model bench that delay_line_outputs_swapped reruns at every corner. The spec check holds
 one step_fast run more than before, at slow and -40 C for the row update_delay_slow_cold.
+
+The model bench
+---------------
+
+In the ``.ci/run`` of commit 5ccb1b6 above, the model bench set the length of both checks.
+Its three runs in the spec check took 655 to 746 s and were the last to end. The fault check
+was the fault delay_line_outputs_swapped alone. Its run of the row model_droop took 2,024 s,
+while bank_strings_swapped took 206 s, the two measurement faults 6 s each and the two solver
+faults 2 s or less. No fault has a build step, and each runs in a copy of the built tree, so
+no patch rebuilds the solver or its flow (the solver faults run Icarus only). Sign-off shares
+the cores among the six faults, which leaves one core each, so the model bench ran at typ,
+slow and fast in turn, about 11 minutes a corner. In those runs the threshold deck took 318
+to 339 s and the transistor step 212 to 285 s of each.
+
+The bench now runs the threshold deck's 100 MHz section only and the step deck's first step
+only (Model note, Running the model). It runs the threshold deck beside the other decks,
+which takes two simulations at once where sign-off counts one. Each column below is one
+``signoff sim signoff/ldo.toml model --corner typ --out build/runs/NAME`` on the commit named,
+with other simulations running on the machine at a load average of about four. The times of
+the decks run from the time each deck was written to the time its log was.
+
+=====================  ==============  ==============  ==============
+Part of the run        model_before    model_after     model_parallel
+=====================  ==============  ==============  ==============
+commit                 28b145c         88fea6c         cc2e781
+threshold deck         356 s           248 s           210 s
+transistor step        358 s           65 s            65 s
+other five decks       132 s           136 s           132 s
+whole bench            854 s           453 s           214 s
+model_droop at typ     4.26 %          0.66 %          0.66 %
+=====================  ==============  ==============  ==============
+
+The model_droop figures differ because the bench now compares the first step's droop, where it
+compared the worst of three (Model note, Results). The fault's own run, ``signoff run
+signoff/ldo.toml --only =spec --items=model_droop -j 1`` on a patched copy of commit cc2e781,
+took 568 s and failed model_droop at every corner, with 29.7 to 43.9 %.
+
+No ``.ci/run`` has been made with this bench. From the runs above, the fault check should
+shrink from 2,030 s to about 600 s and the spec check by about 200 s, to about 1,130 s, so
+that a ``.ci/run`` would take about 43 minutes.
+
+Note that ``signoff run signoff/ldo.toml --only faults`` alone also reruns the whole spec
+check without the faults, because the fault check compares with a clean run, and it gives that
+run one core (the machine's cores shared among the six faults). From the spec check's CPU
+time that would take over two hours, so check a single fault with the run above on a patched
+copy instead.
