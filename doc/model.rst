@@ -146,11 +146,13 @@ from reset, the mean error, the large-signal margin and the structure search).
 Results
 -------
 
-The bench replays the step deck's first step (0.3 ns after an edge, after a start 8 mV
-above vref) on the model without offsets or noise, because the transistor run has neither,
-and compares its droop with the transistor run's droop of the same step at the same corner.
-The replay and the transistor run both end where the step's hold ends, so both measure the
-step over the same 20 cycles.
+The bench replays the step deck's first step (0.3 ns after an edge, after a start 8 mV above
+vref) on the model without offsets or noise, because the transistor run has neither, and
+compares its droop with the transistor run's droop of the same step at the same corner. The
+replay and the transistor run both end where the step's hold ends, so both measure the step
+over the same 20 cycles. The architecture (Benches and rows) names this phase the worst. In
+the ``.ci/run`` of commit 5ccb1b6 it gave the transistors' largest droop at slow and fast,
+and at typ the third step drooped 2.5 mV more.
 
 At typ the model droops 54.3 mV and the transistors 54.66 mV, so droop_error_pct is 0.66 %
 (``signoff sim signoff/ldo.toml model --corner typ --out build/runs/model_parallel`` on

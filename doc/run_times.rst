@@ -136,7 +136,10 @@ model_droop at typ     4.26 %          0.66 %          0.66 %
 The model_droop figures differ because the bench now compares the first step's droop, where it
 compared the worst of three (Model note, Results). The fault's own run, ``signoff run
 signoff/ldo.toml --only =spec --items=model_droop -j 1`` on a patched copy of commit cc2e781,
-took 568 s and failed model_droop at every corner, with 29.7 to 43.9 %.
+took 568 s and failed model_droop at every corner, with 29.7 to 43.9 %. The other five
+faults, each run in the same way on its own row on a patched copy of commit 4eae98e, were
+caught as before: bank_strings_swapped failed regulates_typical in 246 s, and the two solver
+and two measurement faults failed their rows in 7 s or less.
 
 No ``.ci/run`` has been made with this bench. From the runs above, the fault check should
 shrink from 2,030 s to about 600 s and the spec check by about 200 s, to about 1,130 s, so
