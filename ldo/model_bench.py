@@ -290,6 +290,7 @@ def run_bench(out, step=True):
     temp = float(environment("SIGNOFF_TEMP"))
     words = quiescent.gain_words(vdd, model.VREF)
 
+    # Find where the step deck's first hold ends
     times, levels, _ = step_stimulus(ROOT / "benches" / "step_fast.sp")
     stop = first_hold_end(times, levels)
 
