@@ -185,13 +185,16 @@ and the pending row it names stands in ``signoff/pending``.
      - Serious
      - The en registers keep a clock gate, split into small gates straight on clk_upd (for
        example eight gates of eight registers), one gate deep.
-     - iq_fast and iq_eco on the routed solver. The split gates were built and did not
-       shorten the update: with eight en gates on the clk_upd pin clk_upd to en fell to 0.79
-       to 0.94 ns, but the history path, which takes about 9.7 ns of the cycle at slow, lost
-       0.6 to 1.0 ns to the new skew, and an earlier en clock returns its time to the window
-       that the solve path needs (update-delay note). The en group stays behind its gate in
-       the tree, and clk_upd to en is 1.56 ns at slow in the latency table (Latency note);
-       pending rows ldo:spec:update_delay and ldo:spec:update_delay_slow_cold.
+     - iq_fast and iq_eco on the routed solver. The split gates were built three times and
+       did not shorten the update: with eight en gates on the clk_upd pin clk_upd to en fell
+       to 0.79 to 0.94 ns, but the history path, which takes about 9.7 ns of the cycle at
+       slow, lost 0.6 to 1.0 ns to the new skew, and nineteen gates of four registers rewired
+       after CTS gave 1.00 ns with the solve path 0.89 ns short. An earlier en clock returns
+       its time to the window that the solve path needs (update-delay note). The en group
+       stays behind its gate in the tree, and clk_upd to en is 1.56 ns at slow in the latency
+       table (Latency note); the top level's faster clock buffer brings the update to 5.93 ns
+       at slow, within the specification's 6 ns (clock buffer note); pending rows
+       ldo:spec:update_delay_slow_cold and update_targets.
    * - R22
      - Two of the three remedies for the economy step fail on their own numbers. 128 half-width
        units double the fast words to about 1,710, beyond 10 bits. A dead zone widened to the
@@ -323,7 +326,8 @@ Found at sign-off
 -----------------
 
 The first sign-off of the tree with the drawn bank and the routed solver showed two faults
-that no review case had named, and the sensing arrangement of the Margins section a third.
+that no review case had named, the sensing arrangement of the Margins section a third, and
+the update in the loop a fourth.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +366,12 @@ that no review case had named, and the sensing arrangement of the Margins sectio
        8.9 mV when held, against the 2 mV of the sensing budget (threshold-offset note).
      - ladder_lag and thresholds at the three corners, at vref 0.8 V and vref_top; pending
        row thresholds_2mv.
+   * - M4
+     - The top level's clock buffer, a buf_2 into a buf_16, took 0.52 ns at slow into the
+       comparators' clock pins, where the delay-line bench's unloaded buffer took 0.20 ns, so
+       the update in the loop ran 0.4 ns past the blocks' sum (6.28 ns at slow).
+     - Moderate
+     - An inv_16 into two more in parallel (0.22 ns at slow), and the delay-line bench
+       buffers its clock with the same cells into 0.9 pF (clock buffer note).
+     - update_delay at slow (5.93 ns, within 6 ns) and the clock buffer row of the latency
+       table, now from the loaded bench.

@@ -163,6 +163,11 @@ In the ``.ci/run`` of commit 5ccb1b6, whose circuits are those of commit 28b145c
 step drooped 66.49 mV on the model and 67.39 mV on transistors at slow, and 47.96 and 47.27 mV
 at fast, which would give 1.3 and 1.5 %.
 
+With the top level's inv_16 clock buffer (clock buffer note) the sign-off run ``signoff run
+signoff/ldo.toml --only spec`` on commit 2a9b700 gave droops of 54.32, 66.52 and 47.96 mV on
+the model against 53.81, 66.09 and 46.97 mV on transistors at typ, slow and fast, so
+droop_error_pct is 0.96, 0.65 and 2.09 %.
+
 The tables below come from the bench before it was cut to the first step, and compare the
 worst droop of the three steps (0.3, 3.5 and 6.8 ns after an edge, each from a settled output).
 

@@ -26,19 +26,19 @@ load of the whole array and the real edges of the solver's outputs.
 
 .. Written by python3 -m ldo.latency from the runs listed below.
 
-Made on commit 6ea5e9c.
+Made on commit 2a9b700 with changes not committed.
 
 =========================================== ================== ================== ================== ================== =============================
 Stage                                       typ                slow               fast               ss, 1.08 V, -40 C  Target
 =========================================== ================== ================== ================== ================== =============================
-clock buffer (kit cells), ns                0.13               0.20               0.10               0.20
+clock buffer (kit cells), ns                0.14               0.20               0.10               0.20
 StrongARM decision, latch set (1 mV), ns    0.28, 0.37         0.47, 0.61         0.18, 0.23         0.67, 0.81         latch at most 0.9 at slow
-clk_cmp, ns                                 1.27               1.72               0.99               1.92
+clk_cmp, ns                                 1.27               1.74               0.99               1.93
 solve window / routed path, ns              1.37 / 1.20 = 1.15 2.24 / 1.89 = 1.19 0.89 / 0.80 = 1.12 2.23 / 1.89 = 1.18 ratio at least 1.1
 clk_upd to en at the driver, ns             1.00               1.55               0.67               1.55               at most 0.7 at slow
 header driver                               32 ps              45 ps              26 ps              45 ps
-update, sum of the blocks, ns               3.81               5.76               2.68               5.94
-headers updated (update_ns), ns             4.13               6.28               2.86               6.37               at most 5.3 at slow, 5.7 cold
+update, sum of the blocks, ns               3.82               5.79               2.68               5.96
+headers updated (update_ns), ns             3.93               5.93               2.76               6.04               at most 5.3 at slow, 5.7 cold
 sensing time constant, worst comparator, ns 0.77               0.86               0.69               0.85               at most 1.0 at slow
 =========================================== ================== ================== ================== ================== =============================
 
@@ -48,8 +48,8 @@ Runs
 ----
 
 The table is written by ``python3 -m ldo.latency --write`` (``make latency``) from these runs.
-The table above was made on commit 6ea5e9c with
-``python3 -m ldo.latency --run --steps build/signoff/ldo -j 1 --write``.
+The table above was made with ``python3 -m ldo.latency --run --steps build/signoff/ldo -j 3
+--write`` after the sign-off run named below.
 
 - Block benches at the three corners: ``signoff sim signoff/ldo.toml delay_line
   strongarm_decision ladder_lag unit_current --corner typ,slow,fast --out
@@ -62,7 +62,7 @@ The table above was made on commit 6ea5e9c with
   crossings`` alone.
 - The routed solver's STA from the build (``build/solver/timing_routed_CORNER.rpt``).
 - The update: with ``--steps DIR`` the step_fast runs of a sign-off run folder, here
-  ``signoff run signoff/ldo.toml --only spec`` on commit 6ea5e9c, whose slow run at -40 C
+  ``signoff run signoff/ldo.toml --only spec`` on commit 2a9b700, whose slow run at -40 C
   (row update_delay_slow_cold) gives the cold column. Without it, ``make latency`` runs
   ``signoff sim signoff/ldo.toml step_fast --corner typ,fast --out build/latency/step``.
 
@@ -73,12 +73,15 @@ The sensing path meets its target. The twin-string ladder lets every comparator 
 with at most 0.86 ns at slow (ladder-lag note), against 5.2 ns with the earlier ladder. The
 solve window now holds at least 1.12 times the routed path at every corner and at the
 crossings (crossing note), because it is a chain of minimum-length inverters that tracks the
-logic. clk_upd moves only 0.18 ns from 125 C to -40 C at slow.
+logic. clk_upd moves only 0.17 ns from 125 C to -40 C at slow. The clock buffer row comes
+from the delay-line bench, whose buffer is the top level's inv_16 cells loaded with the
+comparators' 0.9 pF, and the blocks' sum now lies within 0.15 ns of the update in the loop
+(clock buffer note).
 
 Two stages miss. clk_upd to en takes 1.55 ns at slow against 0.7 ns, because the en group
 stays behind its clock gate in the routed tree. Moving the en clock earlier would only return
 its time to the window that the solve path needs (update-delay note), so the headers switch
-6.28 ns after the edge at slow and 6.37 ns at the cold crossing, against 5.3 and 5.7 ns. The
+5.93 ns after the edge at slow and 6.04 ns at the cold crossing, against 5.3 and 5.7 ns. The
 update now gains only from a shorter solve path, an earlier clk_cmp or a faster register
 output.
 

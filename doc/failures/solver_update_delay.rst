@@ -109,8 +109,18 @@ pending. Under the bound above the update reaches 5.3 ns only with a solve path
 about 0.7 ns shorter at slow. The repair cannot find that in today's netlist. A flow run that
 repaired the solve path against the window less 45 % instead of 15 % (the same flow with that
 margin in ``flow/flow.sdc``, on the tree of commit 28b145c) gained 0.22 ns after CTS and stopped
-0.38 ns short, at about the path that the 15 % margin leaves. Its worst part now runs from a comparator register through the
-count into the enable of the k and en clock gate (2.06 ns after clk_cmp, with the gate clocked
-0.33 ns after clk_upd, ``build/solver/timing_routed_slow.rpt``), so putting that gate on the
-clk_upd pin would lengthen it by the same 0.3 ns.
+0.38 ns short, at about the path that the 15 % margin leaves. Its worst part now runs from a
+comparator register through the count into the enable of the k and en clock gate (2.06 ns
+after clk_cmp, with the gate clocked 0.33 ns after clk_upd,
+``build/solver/timing_routed_slow.rpt``), so putting that gate on the clk_upd pin would
+lengthen it by the same 0.3 ns.
+
+The loop then gave 0.4 ns more from the bench clock to clk_upd than the delay-line bench, and
+the top level's clock buffer was the cause (clock buffer note). With the inv_16 buffer
+step_fast updates in 5.93 ns at slow, 4.24 ns of it to clk_upd, and in 6.04 ns at slow and
+-40 C, 3.93 ns at typical and 2.76 ns at the fast corner (``signoff sim signoff/ldo.toml
+step_fast --corner slow,fast -j 2 --out build/work/step_clkbuf`` and the same at typ). The
+specification's 6 ns is now met at slow. The architecture's 5.3 ns at slow and the project's
+5.7 ns at ss, 1.08 V and -40 C are still missed by about 0.6 and 0.35 ns, which only a shorter
+solve path can give back.
 

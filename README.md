@@ -38,34 +38,34 @@ share.
 
 | Row | Limit | typ | slow | fast | Kind | Status | Configuration |
 |---|---|---|---|---|---|---|---|
-| droop_fast | at most 95 mV | 57.4 | 67.4 | 47.3 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| droop_eco | at most 80 mV | 52.3 | 48.7 | 50.6 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| settle_fast | at most 6 cycles | 6 | 5 | 7 | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| update_delay | at most 6 ns |  | 6.28 |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| regulates_typical | at most 15 mV | 2.8 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| regulates | at most 15 mV | 2.8 | 5.79 | 5.49 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| mean_error | at most 15 mV | 5.43 | 10.2 | 10.7 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| comparator_offset | at most 5 mV | 4.94 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| iq_fast | at most 1 mA | 0.865 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| iq_eco | at most 0.3 mA | 0.329 |  |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| model_droop | at most 15 % | 4.7 | 1.34 | 1.4 | model | met on the schematic | regulator |
+| droop_fast | at most 95 mV | 56.6 | 66.1 | 56.7 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| droop_eco | at most 80 mV | 51.3 | 62.9 | 64.2 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| settle_fast | at most 6 cycles | 8 | 5 | 8 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| update_delay | at most 6 ns |  | 5.93 |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| regulates_typical | at most 15 mV | 2.42 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| regulates | at most 15 mV | 2.42 | 5.05 | 6.66 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mean_error | at most 15 mV | 5.58 | 9.97 | 8.67 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| comparator_offset | at most 5 mV | 4.91 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_fast | at most 1 mA | 0.905 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_eco | at most 0.3 mA | 0.298 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| model_droop | at most 15 % | 0.956 | 0.654 | 2.09 | model | met on the schematic | regulator |
 | settle_mean | at most 3.5 cycles | 8 | 4.81 | 16.5 | model | missed on the schematic (stretch) | regulator |
-| ripple | at most 20 mV | 21.0 | 8.93 | 24.1 | model | missed on the schematic (stretch) | regulator |
+| ripple | at most 20 mV | 21.0 | 8.9 | 24.1 | model | missed on the schematic (stretch) | regulator |
 | solver_bench | at most 0 | 0 |  |  | RTL | met | regulator |
 | solver_reset | at most 0 | 0 |  |  | RTL | met | regulator |
 | flow_violations | at most 0 | 0 |  |  | routed solver | met | regulator |
 | flow_setup_slack | at least 0 ns | 0.098 |  |  | routed solver | met | regulator |
 | flow_hold_slack | at least 0 ns | 0.111 |  |  | routed solver | met | regulator |
 | flow_derate | at least 5 % | 5 |  |  | routed solver | met | regulator |
-| startup_overshoot | at most 60 mV | 41.7 | 19.8 | 53.5 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| mode_change_droop | at most 80 mV | 12.1 | 4.04 | 18.1 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| mode_change_settle_eco | at most 6 cycles | 23.0 | 0 | 23.0 | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| mode_change_settle_fast | at most 6 cycles | 0 | 2 | 0 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| release_error | at most 15 mV | 6.32 | 2.75 | 5.08 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| update_path_error | at most 0.1 ns | 0.0782 | 0.102 | 0.0372 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| startup_overshoot | at most 60 mV | 45.1 | 22.6 | 57.7 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mode_change_droop | at most 80 mV | 12.9 | 7.97 | 15.4 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mode_change_settle_eco | at most 6 cycles | 0 | 0 | 23.0 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| mode_change_settle_fast | at most 6 cycles | 9 | 0 | 7 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| release_error | at most 15 mV | 5.66 | 5.74 | 4.12 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| update_path_error | at most 0.1 ns | 0.0783 | 0.0926 | 0.0573 | extracted bank, other blocks schematic | met on the schematic | regulator |
 | measurement_tests | at most 0 tests | 0 |  |  | measurement code | met | regulator |
-| update_clock_slow_cold | at most 5 ns |  | 4.14 |  | schematic | met on the schematic | regulator |
-| update_delay_slow_cold | at most 5.7 ns |  | 6.37 |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| update_clock_slow_cold | at most 5 ns |  | 4.16 |  | schematic | met on the schematic | regulator |
+| update_delay_slow_cold | at most 5.7 ns |  | 6.04 |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
 | comparator_offset | at most 5 mV | 4.91 |  |  | extracted | met | bank |
 
 <!-- results end -->
@@ -183,8 +183,13 @@ failed is on the pending list, `signoff/pending`, with its reason and best figur
 While you design, run one bench at one corner:
 
 ```
+export PATH=$PWD/.venv/bin:$PATH
 signoff sim signoff/ldo.toml step_fast --corner typ
 ```
+
+The benches' post scripts and the command benches read raw files with the packages in
+`.venv`, so put `.venv/bin` first on PATH (make does this for its own targets). With the
+system Python a bench fails only after its last simulation.
 
 ## Layout of the project
 
