@@ -49,7 +49,8 @@ Runs
 
 The table is written by ``python3 -m ldo.latency --write`` (``make latency``) from these runs.
 The table above was made with ``python3 -m ldo.latency --run --steps build/signoff/ldo -j 3
---write`` after the sign-off run named below.
+--write`` after the sign-off run named below. The changes not yet committed then were to
+documents only.
 
 - Block benches at the three corners: ``signoff sim signoff/ldo.toml delay_line
   strongarm_decision ladder_lag unit_current --corner typ,slow,fast --out
