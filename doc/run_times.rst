@@ -141,9 +141,11 @@ faults, each run in the same way on its own row on a patched copy of commit 4eae
 caught as before: bank_strings_swapped failed regulates_typical in 246 s, and the two solver
 and two measurement faults failed their rows in 7 s or less.
 
-No ``.ci/run`` has been made with this bench. From the runs above, the fault check should
-shrink from 2,030 s to about 600 s and the spec check by about 200 s, to about 1,130 s, so
-that a ``.ci/run`` would take about 43 minutes.
+``.ci/run`` on a fresh clone of commit 0b6f539, with this bench and the inv_16 clock buffer,
+with an empty HOME, took 2,867 s (47.8 minutes) of wall time on the 8-core machine. The
+solver's flow took 538 s, the regulator's spec check 1,268 s and its six planted faults 674 s,
+and the bank's spec check 183 s. It ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF
+PASS`` for the bank. That is within 55 minutes and still over the 40 minutes allowed.
 
 Note that ``signoff run signoff/ldo.toml --only faults`` alone also reruns the whole spec
 check without the faults, because the fault check compares with a clean run, and it gives that
