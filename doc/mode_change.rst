@@ -50,24 +50,30 @@ Results
 
 .. mode change results begin
 
-The sign-off of commit 23a69f5 (``.ci/run`` on a fresh clone, the drawn comparator bank from its
-extraction and the routed solver's en delays) printed these rows. The droop is the worse of the
-two changes.
+The sign-off of commit 0b6f539 (``.ci/run`` on a fresh clone, the drawn comparator bank from its
+extraction, the routed solver's en delays and the inv_16 clock buffer) printed these rows. The
+droop is the worse of the two changes.
 
 =======  ===============  ======================  ======================  =======
 Corner   Droop (mV)       To economy, settling    To fast, settling       Result
 =======  ===============  ======================  ======================  =======
-typ      14.2             0 cycles                0 cycles                pass
-slow     12.2             1 cycle                 0 cycles                pass
-fast     14.5             23 cycles               0 cycles                fail
+typ      12.9             0 cycles                9 cycles                fail
+slow     8.0              0 cycles                0 cycles                pass
+fast     15.4             23 cycles               7 cycles                fail
 =======  ===============  ======================  ======================  =======
 
-mode_change_settle_eco misses at the fast corner and stands on the pending list. The schematic
-bank with the same comparator sizes gives the same 23 cycles (``signoff sim signoff/ldo.toml
-mode_change --corner fast``, with and without ``--schematic``). In economy mode at 1 mA one
-header unit at the fast corner moves vout by more than the dead zone in a 40 ns cycle (finding
-R15 of the design review), so whether a change settles at once depends on where in that walk
-it lands.
+Both settling rows stand on the pending list. In economy mode at 1 mA one header unit at the
+fast corner moves vout by about 21 mV in a 40 ns cycle, more than the dead zone (finding R22 of
+the design review), so the output rides a sawtooth from about -7 to +13 mV and never holds
+within 10 mV of its final mean. At typical the sawtooth runs from +1 to +9 mV and counts as
+settled. After the change back to fast mode the output sits in the dead zone, and the misses
+there are a drift inside it. At typical vout holds at +7 to +9 mV for eight cycles and then
+moves to -1 to -6 mV, and at the fast corner it moves from -4 to +14 mV. That is a move of 12 to
+18 mV, which the settling band of ±10 mV around the final mean does not hold. The held
+thresholds sit 4 to 9 mV off nominal (Comparator thresholds in the README), which widens the
+dead zone beyond its nominal 12 mV. The sign-off of commit 23a69f5, with the buf_16 clock
+buffer and the earlier bank, gave 0, 1 and 23 cycles to economy mode and 0 cycles to fast mode
+at every corner, so the drift came within the band there.
 
 An earlier tree, the one recorded in commit ce30d80 (schematic comparator bank, solver with the
 80 mV outer level, pre-layout solver delays), gave 4.6, -0.1 and -0.2 mV of droop and no

@@ -47,10 +47,12 @@ Results
 
 .. startup results begin
 
-The sign-off of commit 23a69f5 (``.ci/run`` on a fresh clone, the drawn comparator bank from its
-extraction and the routed solver's en delays) printed an overshoot of 31.9, 12.4 and 54.7 mV
-and an error of 4.33, 1.69 and 2.52 mV at typ, slow and fast, so every row is met there. That
-run prints no start time.
+The sign-off of commit 0b6f539 (``.ci/run`` on a fresh clone, the drawn twin-string comparator
+bank from its extraction, the routed solver's en delays and the inv_16 clock buffer) printed an
+overshoot of 45.1, 22.6 and 57.7 mV and an error of 2.42, 5.05 and 6.66 mV at typ, slow and
+fast, so every row is met there, with 2.3 mV of margin at the fast corner against the 60 mV
+row. That run prints no start time. The sign-off of commit 23a69f5, with the earlier bank and
+clock buffer, printed 31.9, 12.4 and 54.7 mV of overshoot.
 
 The table below is from the earlier tree recorded in commit ce30d80 (schematic comparator
 bank, with the delay line of the Delay line slow at cold failure note), from ``signoff run
