@@ -5,24 +5,26 @@ Every loop bench simulates each analog block at transistor level with the solver
 co-simulated, so its cost is set by the simulated time at 100 MHz. The targets below are the
 architecture's CPU budget a run. The measured times are wall minutes of single runs on the
 8-core machine, from the time each run's deck was written to the time its raw file was, with
-three to eight simulations going at once. They were taken on earlier trees, each named with its
-runs below, and the circuits have changed since, so a run on the current tree can differ by a
-minute or so. With the regulator include's trapezoidal KLU options a loop
+three to eight simulations going at once. Those marked (8) come from the last CI run on the
+current tree, where eight simulations ran at once, and the others from earlier trees, each
+named with its runs below. With the regulator include's trapezoidal KLU options a loop
 bench now costs about 0.15 to 0.3 s a simulated nanosecond.
 
 ==================  =========  =========  =============  =================  =======
 Bench               Simulated  Runs a CI  Target, a run  Measured, a run    Made by
 ==================  =========  =========  =============  =================  =======
-step_fast           1047 ns    4          12 min         3.2 to 4.6 min     (1)
-step_eco            2187 ns    3          8 min          2.2 to 2.5 min     (5)
-regulation          170 ns     27         1.5 min        0.6 to 0.9 min     (5)
-startup             905 ns     3          12 min         2.5 to 4.9 min     (2)
-mode_change         1351 ns    3          10 min         2.9 to 3.9 min     (3)
-comparator_offset   a sample   30 + 30    0.5 min        0.3 to 0.5 min     (5)
-delay_line          251 ns     2 (+9)     (build)        about 0.5 min      (4)
+step_fast           1047 ns    4          12 min         4.1 to 5.4 min     (8)
+step_eco            2187 ns    3          8 min          3.2 to 3.7 min     (8)
+regulation          170 ns     27         1.5 min        0.6 to 0.9 min     (8)
+startup             905 ns     3          12 min         3.6 to 4.3 min     (8)
+mode_change         1351 ns    3          10 min         5.5 to 6.4 min     (8)
+release             1100 ns    3                         4.4 to 5.5 min     (8)
+comparator_offset   a sample   30 + 30    0.5 min        0.7 to 0.9 min     (8)
+delay_line          251 ns     2 (+9)     (build)        about 0.9 min      (8)
 strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
 unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
-model               (command)  3 (+3)     15 min         3.6 min            (7)
+model               (command)  3 (+3)     15 min         5.2 to 5.6 min     (8)
+quiescent           (command)  2                         5.2 and 7.3 min    (8)
 ==================  =========  =========  =============  =================  =======
 
 mode_change runs at the three corners, because its rows name no corner, where the
@@ -54,6 +56,10 @@ The runs were made on the tree recorded in commit 55944fc, except where a run na
 7. ``signoff sim signoff/ldo.toml model --corner typ --out build/runs/model_parallel`` on
    commit cc2e781, which runs the threshold deck's 100 MHz section and the step deck's first
    step (3.6 min). The section on the model bench below compares it with the earlier bench.
+8. ``.ci/run`` on a fresh clone of commit 0b6f539, from the times at which each run's first
+   and last files were written in its sign-off folder (``build/signoff/ldo/spec``). The
+   release bench and the quiescent command had no measured figure before, and the
+   architecture's CPU budget names no target for them.
 
 The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
 (18.7 minutes) of wall time on the 8-core machine, within the architecture's aim of 30

@@ -3,8 +3,9 @@
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47 en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 en63
 
 * clock buffer
-* An inv_16 into two more in parallel drives the 0.8 pF of the eight comparators and the delay
-* line in 0.22 ns at slow. A buf_2 into a buf_16 took 0.52 ns there, which the update carried.
+* An inv_16 into two more in parallel drives the clock pins of the eight comparators (about
+* 0.9 pF) and the delay line in 0.22 ns at slow. A buf_2 into a buf_16 took 0.52 ns there,
+* which the update carried.
 Xclock0 clk_mid clk vin vss sg13g2_inv_16
 Xclock1 clk_buf clk_mid vin vss sg13g2_inv_16
 Xclock2 clk_buf clk_mid vin vss sg13g2_inv_16

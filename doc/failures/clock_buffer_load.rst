@@ -27,4 +27,4 @@ slow, and clk to clk_upd falls from 4.59 to 4.26 ns. The delay-line bench now bu
 clock with the same cells and loads the buffer with 0.9 pF for the comparators, so its t_buf
 (0.20 ns at slow) stands for the top level's buffer. step_fast at slow now updates in 5.93 ns,
 4.24 ns of it to clk_upd (``signoff sim signoff/ldo.toml step_fast --corner slow,fast -j 2
---out build/work/step_clkbuf``).
+--out build/runs/step_clkbuf``).

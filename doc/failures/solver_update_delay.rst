@@ -119,7 +119,7 @@ The loop then gave 0.4 ns more from the bench clock to clk_upd than the delay-li
 the top level's clock buffer was the cause (clock buffer note). With the inv_16 buffer
 step_fast updates in 5.93 ns at slow, 4.24 ns of it to clk_upd, and in 6.04 ns at slow and
 -40 C, 3.93 ns at typical and 2.76 ns at the fast corner (``signoff sim signoff/ldo.toml
-step_fast --corner slow,fast -j 2 --out build/work/step_clkbuf`` and the same at typ). The
+step_fast --corner slow,fast -j 2 --out build/runs/step_clkbuf`` and the same at typ). The
 specification's 6 ns is now met at slow. The architecture's 5.3 ns at slow and the project's
 5.7 ns at ss, 1.08 V and -40 C are still missed by about 0.6 and 0.35 ns, which only a shorter
 solve path can give back.
