@@ -74,8 +74,8 @@ the same delay there, so their paths are those corners' own.
 The window is made of minimum-length inverters and no resistor (Delay line spread over the
 corners), so the bcs passives leave it unchanged at slow_bcs, where the resistor-biased line
 fell 0.2 ns short of the path. Every window is at least 1.12 times its path, which the fast
-corner and the crossings at ff bind. clk_cmp stays at least 0.52 ns after the latch at every
-crossing, and clk_upd at ss and 1.08 V moves by 0.18 ns from 125 C to -40 C. The line draws
+corner and the crossings at ff bind. clk_cmp stays at least 0.89 ns after the latch at every
+crossing, and clk_upd at ss and 1.08 V moves by 0.17 ns from 125 C to -40 C. The line draws
 41.9 uA at the fast corner and 41.5 uA at fast_wcs, over its 40 uA, with clk_cmp loaded by
 85 fF now that the solver's comparator registers sit on the pin without a tree.
 
