@@ -151,7 +151,10 @@ and two measurement faults failed their rows in 7 s or less.
 with an empty HOME, took 2,867 s (47.8 minutes) of wall time on the 8-core machine. The
 solver's flow took 538 s, the regulator's spec check 1,268 s and its six planted faults 674 s,
 and the bank's spec check 183 s. It ended ``SIGNOFF OPEN`` for the regulator and ``SIGNOFF
-PASS`` for the bank. That is within 55 minutes and still over the 40 minutes allowed.
+PASS`` for the bank. A second run on a fresh clone of commit 11a8e9a, which changed the
+configuration's cell list and text only, printed the same figures in 3,139 s (52.3 minutes):
+flow 629 s, spec check 1,356 s, faults 703 s and the bank's spec check 209 s. Both are within
+55 minutes and still over the 40 minutes allowed.
 
 Note that ``signoff run signoff/ldo.toml --only faults`` alone also reruns the whole spec
 check without the faults, because the fault check compares with a clean run, and it gives that
