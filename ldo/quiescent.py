@@ -29,7 +29,7 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-SOLVER_INPUTS = ["clk_cmp", "clk_upd"] + [f"comp{i}" for i in range(8)]
+SOLVER_INPUTS = ["clk_cmp", "clk_upd", "rst_n"] + [f"comp{i}" for i in range(8)]
 ROUTED = ROOT / "build" / "solver" / "flow" / "results" / "ihp-sg13g2" / "solver" / "base"
 
 
@@ -204,28 +204,24 @@ def logic_edges(time, wave, vdd):
 
 
 def replay_bench(traces, words, fast_mode, period, vdd):
-    """Icarus bench that holds reset over one cycle, then dumps the replayed window."""
+    """Icarus bench that replays the whole analog run, reset included, and dumps the measured window.
+
+    The solver then enters the window in the state that the co-simulated one had, so its
+    tables, soft start and history are as they were and no load after reset is counted.
+    """
     time = traces["time"]
     stop = float(time[-1])
     start = stop - MEASURE_CYCLES[fast_mode] * period
-    first = start - period
-    keep = time >= first
-    shifted = time[keep] - first
 
     initial = {}
     events = []
     for node in SOLVER_INPUTS:
-        level, edges = logic_edges(shifted, traces[f"v({node})"][keep], vdd)
+        level, edges = logic_edges(time, traces[f"v({node})"], vdd)
         target = f"comp[{node[4:]}]" if node.startswith("comp") else node
         initial[target] = level
         events += [(round(t * 1e12), target, value) for t, value in edges]
-
-    # Release reset midway between the two clock edges around the end of the first cycle
-    clock_edges = sorted(t for t, target, _ in events if target.startswith("clk"))
-    boundary = round(period * 1e12)
-    before = max((t for t in clock_edges if t <= boundary), default=0)
-    after = min((t for t in clock_edges if t > boundary), default=boundary + 1000)
-    events.append(((before + after) // 2, "rst_n", 1))
+    if initial["rst_n"] or not any(target == "rst_n" for _, target, _ in events):
+        raise QuiescentError("the analog run records no release of rst_n to replay")
     events.sort()
 
     lines = [
@@ -238,7 +234,6 @@ def replay_bench(traces, words, fast_mode, period, vdd):
         f"        .comp(comp), .gs_fast(10'd{words['gs_fast_word']}), .gs_eco(10'd{words['gs_eco_word']}), .en(en));",
         "",
         "    initial begin",
-        "        rst_n = 1'b0;",
     ]
     lines += [f"        {target} = 1'b{level};" for target, level in initial.items()]
     now = 0
@@ -251,7 +246,7 @@ def replay_bench(traces, words, fast_mode, period, vdd):
         "    end",
         "",
         "    initial begin",
-        f"        #{round(period * 1e12)};",
+        f"        #{round(start * 1e12)};",
         '        $dumpfile("solver.vcd");',
         "        $dumpvars(0, dut);",
         f"        #{round(MEASURE_CYCLES[fast_mode] * period * 1e12)};",
