@@ -41,17 +41,30 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) solver-test
 
-# Run the tests, then the whole sign-off, then print what stays open
-check: test signoff
+# Sign-off of the drawn bank, which runs beside the regulator's
+# It needs only the bank's layout, so it fills the cores that the solver's flow and the
+# regulator's last runs leave idle. Six jobs leave two cores for the flow's serial steps.
+BANK_JOBS ?= 6
+BANK_LOG := build/signoff_bank.log
+BANK_START = mkdir -p build; echo "signoff: bank sign-off started, output in $(BANK_LOG)"; \
+	signoff run signoff/comparator_bank.toml -j $(BANK_JOBS) > $(BANK_LOG) 2>&1 & bank=$$$$!
+BANK_END = wait $$$$bank || status=1; \
+	echo "Bank sign-off ($(BANK_LOG)):"; cat $(BANK_LOG); \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$$$status
 
-# Both configurations run even when the first fails, so that every verdict is printed
+# Run the tests and the whole sign-off, with the bank's sign-off started as soon as its layout exists
+# The regulator's sign-off runs only when the tests pass, and either failure fails the target.
+check: layout
+	@$(BANK_START); status=0; \
+	if $(MAKE) test; then signoff run signoff/ldo.toml || status=1; else status=1; fi; \
+	$(BANK_END)
+
+# Both configurations run even when one fails, so that every verdict is printed
 signoff: build layout
-	@status=0; \
+	@$(BANK_START); status=0; \
 	signoff run signoff/ldo.toml || status=1; \
-	signoff run signoff/comparator_bank.toml || status=1; \
-	echo "Open items (signoff/pending):"; \
-	cat signoff/pending; \
-	exit $$status
+	$(BANK_END)
 
 # Run the step benches at every corner and print their table
 whole: build
