@@ -173,12 +173,15 @@ make check
 The project needs the `signoff` command of the machine. `make check` runs
 `signoff run signoff/ldo.toml`, which simulates every bench of `signoff/ldo.toml` at the
 typical, slow and fast corners of the locked limits (`signoff/ldo.limits.toml`, a copy that
-is never edited) and holds each figure to the specification, and then
+is never edited) and holds each figure to the specification. Beside it runs
 `signoff run signoff/comparator_bank.toml`, which checks the drawn comparator bank
 (`make layout` writes `build/layout/comparator_bank.gds`) for DRC, LVS and its offset on the
-extracted netlist, against its own locked limits. The last line of its output is
-the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, `signoff/pending`, with its reason and best figure.
+extracted netlist, against its own locked limits. The bank's run starts as soon as its layout
+is drawn, while the solver is built, and its output is printed from `build/signoff_bank.log`
+after the regulator's. `make signoff` runs the two side by side in the same way. The last line
+of each output is its verdict, and the target fails if either run fails. Only `SIGNOFF PASS`
+means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
+`signoff/pending`, with its reason and best figure.
 
 While you design, run one bench at one corner:
 
