@@ -257,30 +257,32 @@ testbench, so rerun the script after any change to the model's solver.
 Planted fault
 -------------
 
-A slip the model cannot track is one outside every block it measures. The fault
-``delay_line_outputs_swapped`` swaps the delay line's two outputs where the analog top
-places it. The delay line's own bench still measures clk_cmp at 1.27 ns and clk_upd at
-2.64 ns at typical, so the model still predicts its 54.3 mV droop, but in the loop the solver
-registers k a cycle later. The loop then rings after the step: at typical vout swings
-between about 0.81 and 1.03 V with a period of about 90 ns for the whole hold, and at slow it
-falls to 0.80 V and overshoots to 0.93 V before it settles. The fault check runs the row
-model_droop alone on a patched copy, on one core, which on a patched copy of commit cc2e781
-is ``signoff run signoff/ldo.toml --only =spec --items=model_droop -j 1``. It printed:
+The model takes its update time from the delay line's own run (t_upd_ns of
+``benches/delay_line.sp`` plus the routed en delay and the header driver), so a slip inside
+the delay line moves a figure of the model. The fault ``delay_line_window_length`` draws one
+PMOS of the solve window (XMWP6) 1.3 um long instead of 0.13 um, a slip of the decimal point.
+That stage then pulls up about ten times more weakly, and clk_upd rises later. The row
+update_clock_slow_cold (clk_upd at most 5.0 ns after clk at slow, 1.08 V, -40 and 125 C)
+catches it. ``signoff run signoff/ldo.toml --only =spec --items=update_clock_slow_cold -j 1``
+on a patched copy of the tree of this note gave:
 
-=====================  ============  ============  ============
-Figure                 typ           slow          fast
-=====================  ============  ============  ============
-droop, model (mV)      54.3          66.49         47.96
-droop, transistors     88.97         94.6          85.41
-droop_error_pct        38.97         29.71         43.85
-=====================  ============  ============  ============
+=====================  ============  ============
+Figure at slow         -40 C         125 C
+=====================  ============  ============
+t_upd_ns, clean        4.160         3.985
+t_upd_ns, with fault   5.318         5.597
+=====================  ============  ============
 
-The row fails at every corner, so the fault is caught. The fault check of the ``.ci/run`` of
-commit 5ccb1b6 ran the whole three-step deck, and its first step drooped 91.97 mV at typical,
-94.6 mV at slow and 92.72 mV at fast on transistors. The 3 mV between the two typical runs of
-a ringing loop has not been looked into. The run took 568 s, 175 to 203 s a corner.
-A slip inside a measured block, such as a narrower header unit, moves the model's
-parameters with it and leaves the comparison met, so it would not serve.
+The clean figures are the build's delay-line runs (``build/delay_line/sim``). The row fails at
+both temperatures, and the model's update time at the slow corner (125 C) moves by the same
+1.61 ns. The fault's run took 80 s on one core.
+
+The fault it replaces swapped the delay line's two outputs where the analog top places it.
+The model's block runs could not see that slip, so only the comparison with the transistor
+step caught it (model_droop of 29.7 to 43.9 % at the three corners), and its rerun of the
+whole model bench at every corner took 568 s of the fault check. A slip inside a measured
+block moves the model's parameters with it and leaves model_droop met, so that row has no
+planted fault of its own.
 
 Limits
 ------
