@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ldo import measure
-
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"error|simulation interrupted|no simulations run|timestep too small|failed to load|cannot open", re.I)
@@ -30,6 +28,8 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 SOLVER_INPUTS = ["clk_cmp", "clk_upd", "rst_n"] + [f"comp{i}" for i in range(8)]
+# Digital nodes of the co-simulated solver, inside the regulator include's Xsolver
+COSIM_PREFIX = "xsolver.d_"
 ROUTED = ROOT / "build" / "solver" / "flow" / "results" / "ihp-sg13g2" / "solver" / "base"
 
 
@@ -135,7 +135,7 @@ def analog_deck(header, leaves, fast_mode, period):
     stop = (SETTLE_CYCLES[fast_mode] + MEASURE_CYCLES[fast_mode]) * period
     replay = stop - MEASURE_CYCLES[fast_mode] * period
     width = period / 2 - 80e-12
-    saves = " ".join(f"v({node})" for node in SOLVER_INPUTS)
+    events = " ".join(COSIM_PREFIX + node for node in SOLVER_INPUTS + [f"en{i}" for i in range(64)])
     return "\n".join([
         "Quiescent current of the analog blocks",
         *header, *leaves,
@@ -146,7 +146,7 @@ def analog_deck(header, leaves, fast_mode, period):
         f"Vclock clk_source 0 pulse(0 {{vdd}} 0 80p 80p {width:.4g} {period:.4g})",
         "Rclock clk_source clk 50",
         ".ic v(vout)=0.9 v(domain)=0.9",
-        f".save i(Vsupply) i(Vreference) v(domain) {saves}",
+        ".save i(Vsupply) i(Vreference) v(domain)",
         ".options interp",
         f".tran 20p {stop:.4g}",
         ".control",
@@ -159,7 +159,7 @@ def analog_deck(header, leaves, fast_mode, period):
         "let analog_ua = -(supply_avg + reference_avg) * 1e6 - decap_ua",
         'echo "analog_ua = $&analog_ua"',
         'echo "decap_ua = $&decap_ua"',
-        "write replay.raw",
+        f"eprvcd {events} > cosim.vcd",
         ".endc",
         f"* replay window starts at {replay:.4g}",
         ".end",
@@ -185,47 +185,86 @@ def gain_words(vdd, vref):
     return words
 
 
-def logic_edges(time, wave, vdd):
-    """Initial level and edge times of a recorded wave, with hysteresis at 30 and 70 % of vdd."""
-    low, high = 0.3 * vdd, 0.7 * vdd
-    initial = level = int(wave[0] > vdd / 2)
-    edges = []
-    for index in range(1, len(wave)):
-        if level and wave[index] < low:
-            level = 0
-        elif not level and wave[index] > high:
-            level = 1
-        else:
+def read_vcd(path):
+    """{name: (initial level, [(time in fs, level)])} of the one-bit signals of an ngspice eprvcd dump."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise QuiescentError(f"cannot read {path} ({error})") from error
+    scale = re.search(r"\$timescale\s+1\s*fs\s+\$end", text)
+    names = dict(re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text))
+    if not scale or not names or "$enddefinitions" not in text:
+        raise QuiescentError(f"{path} is no eprvcd dump in femtoseconds")
+    signals = {name: [None, []] for name in names.values()}
+    now, started = None, False
+    for line in text.split("$enddefinitions", 1)[1].splitlines()[1:]:
+        line = line.strip()
+        if not line or line in ("$dumpvars", "$end"):
             continue
-        t0, t1 = time[index - 1], time[index]
-        v0, v1 = wave[index - 1], wave[index]
-        edges.append((t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1, level))
-    return initial, edges
+        if line.startswith("#"):
+            now, started = int(line[1:]), True
+            continue
+        value, code = line[0], line[1:]
+        if code not in names or value not in "01":
+            raise QuiescentError(f"{path}: unexpected line {line!r}")
+        signal = signals[names[code]]
+        if not started:
+            signal[0] = int(value)
+        else:
+            signal[1].append((now, int(value)))
+    missing = [name for name, (initial, _) in signals.items() if initial is None]
+    if missing:
+        raise QuiescentError(f"{path} gives no initial level for {', '.join(missing[:3])}")
+    return {name: (initial, changes) for name, (initial, changes) in signals.items()}
 
 
-def replay_bench(traces, words, fast_mode, period, vdd):
-    """Icarus bench that replays the whole analog run, reset included, and dumps the measured window.
+def cosim_words(signals):
+    """[(time in fs, en word)] of the co-simulated solver, one entry for each change of the word."""
+    bits = [signals.get(f"{COSIM_PREFIX}en{i}") for i in range(64)]
+    if None in bits:
+        raise QuiescentError("the co-simulation's dump lacks en bits")
+    word = sum(initial << i for i, (initial, _) in enumerate(bits))
+    changes = sorted((time, i, level) for i, (_, edges) in enumerate(bits) for time, level in edges)
+    words = [(0, word)]
+    for time, i, level in changes:
+        word = word | (1 << i) if level else word & ~(1 << i)
+        if time == words[-1][0]:
+            words[-1] = (time, word)
+        else:
+            words.append((time, word))
+    return [entry for index, entry in enumerate(words) if index == 0 or entry[1] != words[index - 1][1]]
 
-    The solver then enters the window in the state that the co-simulated one had, so its
-    tables, soft start and history are as they were and no load after reset is counted.
+
+def replay_bench(signals, words, fast_mode, period, stop):
+    """Icarus bench that replays the co-simulated solver's inputs over the whole run and dumps the measured window.
+
+    The inputs are the events that the co-simulation's bridges delivered, so the gate-level
+    solver enters the window in the state that the co-simulated one had, and a latch output
+    that crosses half supply within picoseconds of clk_cmp is registered as it was there.
     """
-    time = traces["time"]
-    stop = float(time[-1])
     start = stop - MEASURE_CYCLES[fast_mode] * period
-
     initial = {}
     events = []
     for node in SOLVER_INPUTS:
-        level, edges = logic_edges(time, traces[f"v({node})"], vdd)
+        if COSIM_PREFIX + node not in signals:
+            raise QuiescentError(f"the co-simulation's dump lacks {node}")
+        level, edges = signals[COSIM_PREFIX + node]
         target = f"comp[{node[4:]}]" if node.startswith("comp") else node
         initial[target] = level
-        events += [(round(t * 1e12), target, value) for t, value in edges]
+        events += [(time, target, value) for time, value in edges]
     if initial["rst_n"] or not any(target == "rst_n" for _, target, _ in events):
-        raise QuiescentError("the analog run records no release of rst_n to replay")
-    events.sort()
+        raise QuiescentError("the co-simulation's dump shows no release of rst_n")
+
+    # Move a clock edge that shares its femtosecond with an input change 1 fs later
+    # The co-simulated solver takes every input of a time step before it evaluates, so a latch
+    # output that falls exactly at clk_cmp is registered low. The netlist's input buffers would
+    # otherwise let the old level through.
+    changed = {time for time, target, _ in events if not target.startswith("clk")}
+    events = sorted((time + (target.startswith("clk") and time in changed), target, value)
+                    for time, target, value in events)
 
     lines = [
-        "`timescale 1ps/1ps",
+        "`timescale 1fs/1fs",
         "module replay;",
         "    reg clk_cmp, clk_upd, rst_n;",
         "    reg [7:0] comp;",
@@ -237,26 +276,54 @@ def replay_bench(traces, words, fast_mode, period, vdd):
     ]
     lines += [f"        {target} = 1'b{level};" for target, level in initial.items()]
     now = 0
-    for t, target, value in events:
-        if t > now:
-            lines.append(f"        #{t - now};")
-            now = t
+    for time, target, value in events:
+        if time > now:
+            lines.append(f"        #{time - now};")
+            now = time
         lines.append(f"        {target} = 1'b{value};")
     lines += [
         "    end",
         "",
+        '    always @(en) $display("en %0d %h", $time, en);',
+        "",
         "    initial begin",
-        f"        #{round(start * 1e12)};",
+        f"        #{round(start * 1e15)};",
         '        $dumpfile("solver.vcd");',
         "        $dumpvars(0, dut);",
-        f"        #{round(MEASURE_CYCLES[fast_mode] * period * 1e12)};",
+        f"        #{round(MEASURE_CYCLES[fast_mode] * period * 1e15)};",
         "        $dumpall;",
-        '        $display("replay: %0d ps simulated, en %h", $time, en);',
+        '        $display("replay: %0d fs simulated, en %h", $time, en);',
         "        $finish;",
         "    end",
         "endmodule",
     ]
     return "\n".join(lines) + "\n"
+
+
+def replayed_words(log):
+    """[(time in fs, en word)] that the gate-level replay printed, one entry for each change."""
+    last = {}
+    for time, word in re.findall(r"^en (\d+) ([0-9a-fA-FxXzZ]+)$", log, re.M):
+        last[int(time)] = word
+    words = []
+    for time, word in sorted(last.items()):
+        if re.search(r"[xXzZ]", word):
+            continue
+        if not words or int(word, 16) != words[-1][1]:
+            words.append((time, int(word, 16)))
+    return words
+
+
+def check_replay(cosim, replayed, stop_fs):
+    """The gate-level replay must give the co-simulated solver's sequence of en words over the run."""
+    cosim = [word for time, word in cosim if time <= stop_fs]
+    replayed = [word for _, word in replayed]
+    for index, (ours, theirs) in enumerate(zip(replayed, cosim)):
+        if ours != theirs:
+            raise QuiescentError(f"en word {index} of the replay is {ours:016x}, the co-simulation's {theirs:016x}")
+    if len(replayed) != len(cosim):
+        raise QuiescentError(f"the replay changed en {len(replayed)} times and the co-simulation {len(cosim)} times")
+    return len(cosim)
 
 
 def groups(text):
@@ -327,12 +394,12 @@ def command(arguments, out, name, env=None):
     return log
 
 
-def solver_liberty(traces, corner, fast_mode, period, out):
+def solver_liberty(signals, corner, fast_mode, period, stop, out):
     if not os.environ.get("SIGNOFF_VDD"):
         raise QuiescentError("no corner supply; run this bench through signoff sim, which sets SIGNOFF_VDD")
     vdd = float(os.environ["SIGNOFF_VDD"])
     words = gain_words(vdd, VREF_V)
-    (out / "replay.v").write_text(replay_bench(traces, words, fast_mode, period, vdd))
+    (out / "replay.v").write_text(replay_bench(signals, words, fast_mode, period, stop))
 
     # Simulate the routed netlist, with its clock tree and hold buffers, on the kit's cell models
     netlist = ROUTED / "6_final.v"
@@ -348,6 +415,10 @@ def solver_liberty(traces, corner, fast_mode, period, out):
     log = command(["vvp", "-n", "replay.vvp"], out, "vvp")
     if "replay:" not in log or not vcd.is_file() or vcd.stat().st_size == 0:
         raise QuiescentError(f"the replay did not finish or wrote no {vcd.name}; see {out / 'vvp.log'}")
+
+    # Hold the replay to the co-simulated solver's en, word for word
+    changes = check_replay(cosim_words(signals), replayed_words(log), round(stop * 1e15))
+    print(f"quiescent: the replay gives the co-simulation's {changes} en words", file=sys.stderr)
 
     # Read the activity into OpenSTA at the corner's Liberty
     liberty = out / "solver_power.lib"
@@ -393,9 +464,10 @@ def main(argv=None):
         for name in ("analog_ua", "decap_ua"):
             if name not in analog:
                 raise QuiescentError(f"the analog run printed no {name}; see {out / 'analog.log'}")
-        traces = measure.load(out / "replay.raw", [f"v({node})" for node in SOLVER_INPUTS])
-        solver = solver_liberty(traces, args.corner, args.fast_mode, period, out)
-    except (QuiescentError, measure.MeasureError) as error:
+        signals = read_vcd(out / "cosim.vcd")
+        stop = (SETTLE_CYCLES[args.fast_mode] + MEASURE_CYCLES[args.fast_mode]) * period
+        solver = solver_liberty(signals, args.corner, args.fast_mode, period, stop, out)
+    except QuiescentError as error:
         print(f"quiescent: error: {error}", file=sys.stderr)
         return 1
 
