@@ -66,6 +66,16 @@ module solver (
     logic fast_pin_q;
     logic ld_pin_q;
 
+    always_ff @(posedge clk_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            fast_pin_q <= 1'b0;
+            ld_pin_q   <= 1'b0;
+        end else begin
+            fast_pin_q <= fast;
+            ld_pin_q   <= ld_en;
+        end
+    end
+
     // Table for the registered pins' mode, and the b share of each level
     logic [9:0]  gain_word;
     logic [9:0]  gain_scale;
@@ -308,44 +318,25 @@ module solver (
         history_load = history_d != history_q;
     end
 
-    // Update registers
+    // Update registers, with the mode taken for the next cycle. mode_changed_q marks the
+    // first cycle of a new mode or ld_en, which runs with the history cleared.
     always_ff @(posedge clk_upd or negedge rst_n) begin
         if (!rst_n) begin
             clamped_q       <= 1'b0;
             starting_q      <= 1'b1;
             at_least_last_q <= 8'h0f;
+            b_pending_q     <= 1'b0;
+            mode_q          <= 1'b0;
+            ld_q            <= 1'b0;
+            mode_changed_q  <= 1'b0;
         end else begin
             clamped_q       <= clamp_next;
             starting_q      <= starting_q & !at_least[4];
             at_least_last_q <= at_least;
-        end
-    end
-
-    // Mode pins and the mode of the next cycle, loaded only when one of them would change
-    // mode_changed_q marks the first cycle of a new mode or ld_en, which runs with the
-    // history cleared. The enable starts at pins and registers only, never at comp_q, so
-    // its gate stays off the timed path.
-    logic mode_load;
-
-    always_comb
-        mode_load = (fast != fast_pin_q) | (ld_en != ld_pin_q) | (fast_pin_q != mode_q) | (ld_pin_q != ld_q)
-                  | mode_changed_q | table_load | b_pending_q;
-
-    always_ff @(posedge clk_upd or negedge rst_n) begin
-        if (!rst_n) begin
-            fast_pin_q     <= 1'b0;
-            ld_pin_q       <= 1'b0;
-            b_pending_q    <= 1'b0;
-            mode_q         <= 1'b0;
-            ld_q           <= 1'b0;
-            mode_changed_q <= 1'b0;
-        end else if (mode_load) begin
-            fast_pin_q     <= fast;
-            ld_pin_q       <= ld_en;
-            b_pending_q    <= table_load;
-            mode_q         <= fast_pin_q;
-            ld_q           <= ld_pin_q;
-            mode_changed_q <= (fast_pin_q != mode_q) | (ld_pin_q != ld_q);
+            b_pending_q     <= table_load;
+            mode_q          <= fast_pin_q;
+            ld_q            <= ld_pin_q;
+            mode_changed_q  <= (fast_pin_q != mode_q) | (ld_pin_q != ld_q);
         end
     end
 
