@@ -43,21 +43,26 @@ test: build
 
 # Sign-off of the drawn bank, which runs beside the regulator's
 # It needs only the bank's layout, so it fills the cores that the solver's flow and the
-# regulator's last runs leave idle. Six jobs leave two cores for the flow's serial steps.
+# regulator's last runs leave idle. It runs at a lower priority, so that it never holds up
+# the build's own steps, which the flow waits for.
 BANK_JOBS ?= 6
 BANK_LOG := build/signoff_bank.log
 BANK_START = mkdir -p build; echo "signoff: bank sign-off started, output in $(BANK_LOG)"; \
-	signoff run signoff/comparator_bank.toml -j $(BANK_JOBS) > $(BANK_LOG) 2>&1 & bank=$$$$!
+	nice -n 10 signoff run signoff/comparator_bank.toml -j $(BANK_JOBS) > $(BANK_LOG) 2>&1 & bank=$$$$!
 BANK_END = wait $$$$bank || status=1; \
 	echo "Bank sign-off ($(BANK_LOG)):"; cat $(BANK_LOG); \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$$$status
 
 # Run the tests and the whole sign-off, with the bank's sign-off started as soon as its layout exists
-# The regulator's sign-off runs only when the tests pass, and either failure fails the target.
+# The build runs its independent steps side by side (the environment, the Verilator model,
+# synthesis and the delay-line runs). The regulator's sign-off runs only when the tests pass,
+# and either failure fails the target.
+BUILD_JOBS ?= 4
+
 check: layout
 	@$(BANK_START); status=0; \
-	if $(MAKE) test; then signoff run signoff/ldo.toml || status=1; else status=1; fi; \
+	if $(MAKE) -j $(BUILD_JOBS) build && $(MAKE) test; then signoff run signoff/ldo.toml || status=1; else status=1; fi; \
 	$(BANK_END)
 
 # Both configurations run even when one fails, so that every verdict is printed

@@ -62,8 +62,11 @@ $(SOLVER_BUILD)/solver_synth.spice: $(SOLVER_BUILD)/solver_synth.v flow/netlist_
 DELAY_WINDOWS := $(foreach corner,$(SOLVER_CORNERS),build/delay_line/$(corner)/figures.json)
 .PRECIOUS: $(DELAY_WINDOWS)
 
+# The flow waits for these runs, so CI gives them a core each (DELAY_JOBS)
+DELAY_JOBS ?= 3
+
 $(DELAY_WINDOWS) &: benches/delay_line.sp ip/delay_line.spice flow/delay_windows.py signoff/ldo.toml signoff/ldo.limits.toml
-	python3 flow/delay_windows.py --corners $(subst $(eval) ,$(comma),$(SOLVER_CORNERS)) --out build/delay_line
+	python3 flow/delay_windows.py --corners $(subst $(eval) ,$(comma),$(SOLVER_CORNERS)) --out build/delay_line -j $(DELAY_JOBS)
 
 # Pre-layout STA of the synthesized netlist with ideal clocks
 $(SOLVER_BUILD)/timing_synth_%.rpt: $(SOLVER_BUILD)/solver_synth.v flow/sta.tcl flow/solver.sdc build/delay_line/%/figures.json
