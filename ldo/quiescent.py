@@ -159,6 +159,7 @@ def analog_deck(header, leaves, fast_mode, period):
         "let analog_ua = -(supply_avg + reference_avg) * 1e6 - decap_ua",
         'echo "analog_ua = $&analog_ua"',
         'echo "decap_ua = $&decap_ua"',
+        "write analog.raw",
         f"eprvcd {events} > cosim.vcd",
         ".endc",
         f"* replay window starts at {replay:.4g}",
