@@ -20,17 +20,17 @@ startup             905 ns     3          12 min         3.6 to 4.3 min     (8)
 mode_change         1351 ns    3          10 min         5.5 to 6.4 min     (8)
 release             1100 ns    3                         4.4 to 5.5 min     (8)
 comparator_offset   a sample   30 + 30    0.5 min        0.7 to 0.9 min     (8)
-delay_line          251 ns     2 (+9)     (build)        about 0.9 min      (8)
+delay_line          251 ns     2 (+11)    (build)        about 0.9 min      (8)
 strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
 unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
-model               (command)  3 (+3)     15 min         5.2 to 5.6 min     (8)
+model               (command)  3          15 min         5.2 to 5.6 min     (8)
 quiescent           (command)  2                         5.2 and 7.3 min    (8)
 ==================  =========  =========  =============  =================  =======
 
 mode_change runs at the three corners, because its rows name no corner, where the
 architecture's table counted one run. The sign-off runs the delay line twice, at the slow
-corner at -40 C and 125 C for the row update_clock_slow_cold, and the build runs it nine times,
-at each corner plain and at both temperatures.
+corner at -40 C and 125 C for the row update_clock_slow_cold, its planted fault twice more,
+and the build nine times, at each corner plain and at both temperatures.
 
 The runs were made on the tree recorded in commit 55944fc, except where a run names another:
 
@@ -161,3 +161,66 @@ check without the faults, because the fault check compares with a clean run, and
 run one core (the machine's cores shared among the six faults). From the spec check's CPU
 time that would take over two hours, so check a single fault with the run above on a patched
 copy instead.
+
+Where the CI time goes
+----------------------
+
+``.ci/run`` runs ``make check``. The last run on a fresh clone (commit 11a8e9a, 3,139 s) spent
+629 s in the build, 1,356 s in the regulator's spec check, 703 s in its six planted faults and
+209 s in the bank's sign-off, one after the other. Three things set those times.
+
+- The flow leaves most cores idle. Its detailed routing took 1,204 s of CPU in 320 s of wall
+  time on eight cores, 3.8 cores on average, and its other steps use one or two
+  (``build/solver/flow/logs``, ``make build`` with ``NUM_CORES`` of 8), so about 2,100
+  core-seconds lie idle during a flow of about 460 s.
+- The fault check lasts as long as its longest fault, and sign-off gives each fault one core.
+  delay_line_outputs_swapped reran the model bench at three corners in turn (568 s), while
+  bank_strings_swapped reruns one startup run (246 s) and the other four take seconds.
+- Sign-off starts its runs in the order of the rows, the locked ones first. In the sign-off
+  run of the main tree before this change (``signoff run signoff/ldo.toml`` with five jobs,
+  from the times each run's first and last files were written), the runs of the spec check
+  took 9,000 CPU-seconds, and the last to start was step_fast at slow and -40 C, at 1,680 s,
+  which ended the check at 1,985 s.
+
+The following changes cut the time without easing any row, bench, corner, sample or fault.
+
+==========================================  =====================================================
+Change                                      Measured
+==========================================  =====================================================
+the bank's sign-off starts when its         its 30 offset samples and its DRC, LVS and extraction
+layout is drawn and runs beside the build   take about 1,400 CPU-seconds with six jobs, less
+and the regulator's sign-off (``make        than the cores that the flow leaves idle
+check``, ``make signoff``)
+the delay-line fault is a slip in the       ``signoff run signoff/ldo.toml --only =spec
+line, caught by its own run at slow and     --items=update_clock_slow_cold -j 1`` on a patched
+cold (Model note, Planted fault)            copy: 80 s, against 568 s for the model bench
+the project's own rows with the longest     a list schedule of the recorded runs on eight
+runs come first in ``signoff/ldo.toml``     cores ends about 25 s earlier
+the build's nine delay-line runs go in one  three rounds took 120 s in ``make build`` (08:50:57
+round in CI (``DELAY_JOBS``), and ``make    to 08:52:59 by the run logs of
+check`` builds with four jobs, so the       ``build/delay_line/sim``), one round of nine on eight
+environment, the Verilator model and        cores about 50 s, not measured
+synthesis run beside those runs
+==========================================  =====================================================
+
+The bank's sign-off runs at a lower priority (``nice``), so that the delay-line runs and the
+flow's serial steps, which hold up everything after them, keep their cores. The parallel
+build was checked with ``make -n -j 4 build`` only, and the next ``.ci/run`` is its first
+whole run.
+
+KLU in the offset deck was tried and not adopted: two samples of ``signoff sim
+signoff/ldo.toml comparator_offset --corner typ --samples 2`` took 68 and 34 s with it and 75
+and 37 s without, with the same offsets (11.125 and 6.625 mV), which is within the spread
+of runs that share the machine.
+
+The expected time of the next ``.ci/run`` is an estimate until that run is made. Of the last
+run's 3,139 s, about 240 s went to the steps around the flow (the environment, the Verilator
+model, synthesis, the delay-line runs, the layout, STA and the tests), which the parallel
+build cuts to about 120 s. The bank's 209 s leave the critical path, and the fault check falls
+from 703 s to about 300 s, bank_strings_swapped's startup run with the copy of the tree. The
+spec check grows by the regulation bench at about 300 ns (27 runs) and a ripple bench (3 runs
+of about 450 ns), about 1,600 CPU-seconds or 200 s on eight cores, less about 25 s for the
+order of the rows, to about 1,530 s. That gives about 2,580 s (43 minutes), over the 40
+minutes allowed and the aim of 30. The spec check is then 60 % of the run, and its largest
+shares are the regulation bench, the 30 offset samples, step_fast and the release bench
+(Bench run times above).

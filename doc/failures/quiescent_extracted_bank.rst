@@ -76,3 +76,63 @@ and the solver's share rose by 25 uA against its 178.9 uA, so k moves more often
 The cause of that is not established. The comparators' held thresholds, which now sit 2 to
 6.5 mV above their first sets (see the note on the threshold offset of the twin-string bank),
 change the no-load cycle and are the first suspect.
+
+Split at typical in economy mode
+--------------------------------
+
+The analog share was split with a copy of the quiescent bench's analog deck (the run of
+``signoff run signoff/ldo.toml`` on commit 2a9b700) with zero-volt sources on the supply
+pins of the clock buffer, the bank, the latches, the delay line and the header array, on the
+bank's clock pin and on the array's vout pin, averaged over the same 12 cycles. It gave the
+same 141.1 uA as the bench. The solver's share was split by cell from OpenSTA's power report
+of each instance (``report_power -instances``) with the bench's replay of the co-simulation's
+events (Solver replay of the quiescent bench) on the routed netlist of commit 554c8d6.
+
+=============================================  ============  ============
+Analog share                                   uA            Budget
+=============================================  ============  ============
+bank supply (eight StrongARMs and the wiring)  50.9
+bank clock pin, charged by the clock buffer    29.7
+vref string, from the vref pin                 22.4
+vout string, through the headers               22.3
+delay line                                     11.3
+clock buffer, its own                          4.1
+latches                                        0.3
+header drivers                                 0.0
+total                                          141.1         120
+=============================================  ============  ============
+
+The header array drew 45.2 uA from vin and passed 45.2 uA to vout. The 22.8 uA that charged
+the decap over the window are left out of the share, as the bench leaves them out.
+
+==========================================  ============  ============
+Solver share, cells                         uA            Budget
+==========================================  ============  ============
+clk_upd tree up to the gates                22.4
+registers on the bare clk_upd               8.1
+comparator registers (clk_cmp)              4.0
+k and en: registers, gated tree             25.9, 20.9
+b-share clamp limits: registers, tree       19.7, 11.4
+history: registers, tree                    10.4, 6.2
+level and b-share tables                    0.0
+clock gates                                 2.9
+logic and buffers                           67.9
+total                                       199.8         150
+==========================================  ============  ============
+
+The economy budget is missed by the switching of the loop itself. At no load k moves in 8 of
+the 12 cycles and en in 4, so the k and en group, the clamp limits and the history load in
+most cycles, and the candidates' logic recomputes with them. Their gates already open only in
+those cycles. A gate on the six mode registers took 5.8 uA but moved the solve path (Gated
+mode registers and the solve path). The count's own registers (at_least_last_q, clamped_q)
+stay on the bare clock, because their enable would start at comp_q, and the enable of the k
+and en gate from comp_q is already the worst path of the routed solver (0.098 ns at fast).
+For the same reason the en registers share the k gate, although en changes in fewer cycles
+than k.
+
+``signoff sim signoff/ldo.toml quiescent --corner typ --at fast_mode=0`` on commit 4439873
+gives iq_eco 0.341 mA (analog 141.1 uA, solver 199.9 uA), over the specification's 0.3
+mA, and ``fast_mode=1`` gives iq_fast 0.950 mA (analog 422.8 uA, solver 527.3 uA). The
+economy row stands in signoff/pending. What is left to cut is the loop's activity at no load:
+every comparator word that the late outputs of the drawn bank turn into a pass or a miss
+moves k, and the economy output and its levels, not the gating, set how often.
