@@ -65,35 +65,52 @@ save vin q4
 * spans 32 mV either side of the +6 mV threshold, and a sample whose trip lies outside
 * prints no figure.
 * The search bounds are shell variables, because every tran opens a new plot.
-set lo = -26
-set hi = 38
-set inside = 1
-foreach side 0 1
-  let probe = $lo + $side * ($hi - $lo)
+set lo_bound = -26
+set hi_bound = 38
+set lo = $lo_bound
+set hi = $hi_bound
+set lo_moved = 0
+set hi_moved = 0
+repeat 8
+  let probe = ($lo + $hi) / 2
   let probe_v = probe / 1000
   alterparam dv = $&probe_v
   reset
   tran 100p 39.5n
   meas tran q_end find v(q4) at=39.4n
-  let above = q_end gt v(vin)[0] / 2
-  if above ne $side
-    set inside = 0
+  if q_end gt v(vin)[0] / 2
+    set hi = "$&probe"
+    set hi_moved = 1
+  else
+    set lo = "$&probe"
+    set lo_moved = 1
   end
 end
-if $inside
-  repeat 8
-    let probe = ($lo + $hi) / 2
+
+* Probe a bound only if the search never left it
+* A probe that moved a bound has already shown the trip on its inner side, so two runs are
+* saved on every sample whose trip lies inside.
+set inside = 1
+foreach side 0 1
+  if $side eq 0
+    let moved = $lo_moved
+  else
+    let moved = $hi_moved
+  end
+  if moved eq 0
+    let probe = $lo_bound + $side * ($hi_bound - $lo_bound)
     let probe_v = probe / 1000
     alterparam dv = $&probe_v
     reset
     tran 100p 39.5n
     meas tran q_end find v(q4) at=39.4n
-    if q_end gt v(vin)[0] / 2
-      set hi = "$&probe"
-    else
-      set lo = "$&probe"
+    let above = q_end gt v(vin)[0] / 2
+    if above ne $side
+      set inside = 0
     end
   end
+end
+if $inside
   let offset = ($lo + $hi) / 2 - 6
   echo "offset_mv = $&offset"
 else

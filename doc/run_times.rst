@@ -196,6 +196,11 @@ line, caught by its own run at slow and     --items=update_clock_slow_cold -j 1`
 cold (Model note, Planted fault)            copy: 80 s, against 568 s for the model bench
 the project's own rows with the longest     a list schedule of the recorded runs on eight
 runs come first in ``signoff/ldo.toml``     cores ends about 25 s earlier
+the offset deck probes the search bounds   8 transients a sample instead of 10, the same
+only when the bisection never left them     offsets (11.125 and 6.625 mV, ``signoff sim
+                                            signoff/ldo.toml comparator_offset --corner typ
+                                            --samples 2``), 32 s a sample with two at once, and
+                                            the same message when the trip lies outside
 the build's nine delay-line runs go in one  three rounds took 120 s in ``make build`` (08:50:57
 round in CI (``DELAY_JOBS``), and ``make    to 08:52:59 by the run logs of
 check`` builds with four jobs, so the       ``build/delay_line/sim``), one round of nine on eight
@@ -220,7 +225,8 @@ build cuts to about 120 s. The bank's 209 s leave the critical path, and the fau
 from 703 s to about 300 s, bank_strings_swapped's startup run with the copy of the tree. The
 spec check grows by the regulation bench at about 300 ns (27 runs) and a ripple bench (3 runs
 of about 450 ns), about 1,600 CPU-seconds or 200 s on eight cores, less about 25 s for the
-order of the rows, to about 1,530 s. That gives about 2,580 s (43 minutes), over the 40
-minutes allowed and the aim of 30. The spec check is then 60 % of the run, and its largest
+order of the rows and about 35 s for the offset deck (a fifth of its 1,490 CPU-seconds), to
+about 1,500 s. That gives about 2,540 s (42 minutes), over the 40 minutes allowed and the aim
+of 30. The spec check is then 60 % of the run, and its largest
 shares are the regulation bench, the 30 offset samples, step_fast and the release bench
 (Bench run times above).
