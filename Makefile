@@ -48,11 +48,11 @@ test: build
 BANK_JOBS ?= 6
 BANK_LOG := build/signoff_bank.log
 BANK_START = mkdir -p build; echo "signoff: bank sign-off started, output in $(BANK_LOG)"; \
-	nice -n 10 signoff run signoff/comparator_bank.toml -j $(BANK_JOBS) > $(BANK_LOG) 2>&1 & bank=$$$$!
-BANK_END = wait $$$$bank || status=1; \
+	nice -n 10 signoff run signoff/comparator_bank.toml -j $(BANK_JOBS) > $(BANK_LOG) 2>&1 & bank=$$!
+BANK_END = wait $$bank || status=1; \
 	echo "Bank sign-off ($(BANK_LOG)):"; cat $(BANK_LOG); \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
-	exit $$$$status
+	exit $$status
 
 # Run the tests and the whole sign-off, with the bank's sign-off started as soon as its layout exists
 # The build runs its independent steps side by side (the environment, the Verilator model,
