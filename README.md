@@ -30,8 +30,9 @@ typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 125 C, worst-case passives) and fas
 the schematic, the extracted bank alone, the extracted bank with every other block from its
 schematic and the solver co-simulated from its RTL with the routed netlist's en delay, the
 routed solver, or the solver's RTL. The quiescent rows add the routed solver's Liberty power,
-from a replay of its recorded inputs with the flow's SPEF, to the transistor-level analog
-share.
+from a replay of the co-simulated solver's own input events with the flow's SPEF, to the
+transistor-level analog share. The two iq rows are from the quiescent bench on commit 4439873
+(datasheet, Performance).
 
 <!-- results begin -->
 <!-- Written by make datasheet from the last sign-off runs. -->
@@ -46,8 +47,8 @@ share.
 | regulates | at most 15 mV | 2.42 | 5.05 | 6.66 | extracted bank, other blocks schematic | met on the schematic | regulator |
 | mean_error | at most 15 mV | 5.58 | 9.97 | 8.67 | extracted bank, other blocks schematic | met on the schematic | regulator |
 | comparator_offset | at most 5 mV | 4.91 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| iq_fast | at most 1 mA | 0.905 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| iq_eco | at most 0.3 mA | 0.298 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_fast | at most 1 mA | 0.950 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_eco | at most 0.3 mA | 0.341 |  |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
 | model_droop | at most 15 % | 0.956 | 0.654 | 2.09 | model | met on the schematic | regulator |
 | settle_mean | at most 3.5 cycles | 8 | 4.81 | 16.5 | model | missed on the schematic (stretch) | regulator |
 | ripple | at most 20 mV | 21.0 | 8.9 | 24.1 | model | missed on the schematic (stretch) | regulator |
