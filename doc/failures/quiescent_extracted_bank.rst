@@ -136,3 +136,10 @@ mA, and ``fast_mode=1`` gives iq_fast 0.950 mA (analog 422.8 uA, solver 527.3 uA
 economy row stands in signoff/pending. What is left to cut is the loop's activity at no load:
 every comparator word that the late outputs of the drawn bank turn into a pass or a miss
 moves k, and the economy output and its levels, not the gating, set how often.
+
+Fast mode is different. At no load vout rests just above the dead zone (905 to 911 mV), and
+with k clamped at 0 the k and en gate opens in 14 of the 20 cycles while k changes in 4, so
+about 130 uA of the k and en group's 186 uA (registers and tree) clock values that do not
+change. A hold for a request that stays clamped at 0 would take it back, but that enable comes
+from the candidates, whose path already sets the history slack (0.316 ns at slow), and from
+the count, whose path to the same gate is the worst of the routed solver.
