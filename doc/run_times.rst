@@ -176,16 +176,16 @@ Where the CI time goes
 - The fault check lasts as long as its longest fault, and sign-off gives each fault one core.
   delay_line_outputs_swapped reran the model bench at three corners in turn (568 s), while
   bank_strings_swapped reruns one startup run (246 s) and the other four take seconds.
-- Sign-off starts its runs in the order of the rows, the locked ones first. In the sign-off
-  run of the main tree before this change (``signoff run signoff/ldo.toml`` with five jobs,
-  from the times each run's first and last files were written), the runs of the spec check
+- Sign-off starts its runs in the order of the rows, the locked ones first. In a sign-off run
+  of the circuits of commit 554c8d6 (``signoff run signoff/ldo.toml`` with five jobs, from the
+  times each run's first and last files were written), the runs of the spec check
   took 9,000 CPU-seconds, and the last to start was step_fast at slow and -40 C, at 1,680 s,
   which ended the check at 1,985 s.
 
 The following changes cut the time without easing any row, bench, corner, sample or fault.
 
 ==========================================  =====================================================
-Change                                      Measured
+Change                                      Effect
 ==========================================  =====================================================
 the bank's sign-off starts when its         its 30 offset samples and its DRC, LVS and extraction
 layout is drawn and runs beside the build   take about 1,400 CPU-seconds with six jobs, less
@@ -196,7 +196,7 @@ line, caught by its own run at slow and     --items=update_clock_slow_cold -j 1`
 cold (Model note, Planted fault)            copy: 80 s, against 568 s for the model bench
 the project's own rows with the longest     a list schedule of the recorded runs on eight
 runs come first in ``signoff/ldo.toml``     cores ends about 25 s earlier
-the offset deck probes the search bounds   8 transients a sample instead of 10, the same
+the offset deck probes the search bounds    8 transients a sample instead of 10, the same
 only when the bisection never left them     offsets (11.125 and 6.625 mV, ``signoff sim
                                             signoff/ldo.toml comparator_offset --corner typ
                                             --samples 2``), 32 s a sample with two at once, and
@@ -227,6 +227,5 @@ spec check grows by the regulation bench at about 300 ns (27 runs) and a ripple 
 of about 450 ns), about 1,600 CPU-seconds or 200 s on eight cores, less about 25 s for the
 order of the rows and about 35 s for the offset deck (a fifth of its 1,490 CPU-seconds), to
 about 1,500 s. That gives about 2,540 s (42 minutes), over the 40 minutes allowed and the aim
-of 30. The spec check is then 60 % of the run, and its largest
-shares are the regulation bench, the 30 offset samples, step_fast and the release bench
-(Bench run times above).
+of 30. The spec check is then 60 % of the run, and its largest shares are the regulation
+bench, the 30 offset samples, step_fast and the release bench (Bench run times above).
