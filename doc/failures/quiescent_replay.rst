@@ -9,16 +9,16 @@ driven with the inputs that the co-simulated solver saw in the analog run. The r
 reproduce that solver. It started from its own reset one cycle before the measured window,
 and it read the latch outputs from the raw file with a hysteresis at 30 and 70 % of vdd. With
 ``en`` saved in a copy of the fast-mode analog deck, the co-simulated solver switched header
-units on or off six times in the 40 cycles. A replay of the same run from its own reset never
-did.
+units on or off six times in the 40 cycles. A replay of the whole run from the recorded reset,
+with the same hysteresis, never did.
 
 Cause
 -----
 
 Two things differ from the co-simulation. A replay that starts from reset inside the run
 counts the load of the level tables and the soft start, which never happen at no load, and it
-enters the window with a different k. More important, the drawn bank's late outputs (see the
-note on the economy quiescent current on the drawn bank) make a latch output cross half supply
+enters the window with a different k. More important, the drawn bank's late outputs (Economy quiescent current on the
+drawn bank) make a latch output cross half supply
 within picoseconds of clk_cmp, and in some cycles at the same femtosecond. The co-simulation's
 bridges switch at half supply and the solver takes every input of a time step before it
 evaluates, so it registers such a latch as low. The hysteresis and the 20 ps grid of the raw
