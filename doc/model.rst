@@ -278,7 +278,8 @@ both temperatures, and the fault's run took 80 s on one core. The model bench at
 the patched copy (``signoff sim signoff/ldo.toml model --corner typ``) took t_upd of 3.598 ns
 from the line's run, against 2.648 ns, and its figures moved with it: update_ns from 3.677 to
 4.627 ns, alpha_t from 0.368 to 0.463 and the model's droop from 54.32 to 58.54 mV. The
-transistor step moved alike (53.81 to 57.79 mV), so model_droop stays met (1.30 %).
+transistor step moved alike (53.81 to 57.79 mV), so model_droop stays met (1.30 %). The
+clean figures are the model bench's in a sign-off run of the circuits of commit 554c8d6.
 
 The fault it replaces swapped the delay line's two outputs where the analog top places it.
 The model's block runs could not see that slip, so only the comparison with the transistor
