@@ -258,10 +258,10 @@ def replay_bench(signals, words, fast_mode, period, stop):
 
     # Move a clock edge that shares its femtosecond with an input change 1 fs later
     # The co-simulated solver takes every input of a time step before it evaluates, so a latch
-    # output that falls exactly at clk_cmp is registered low. The netlist's input buffers would
-    # otherwise let the old level through.
+    # output that falls exactly at clk_cmp is registered low. The gate-level netlist would
+    # otherwise keep the old level through the edge.
     changed = {time for time, target, _ in events if not target.startswith("clk")}
-    events = sorted((time + (target.startswith("clk") and time in changed), target, value)
+    events = sorted((time + 1 if target.startswith("clk") and time in changed else time, target, value)
                     for time, target, value in events)
 
     lines = [
