@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode latency solver-test layout flow model datasheet clean
+.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode latency solver-test layout flow model margins datasheet clean
 
 all: build
 
@@ -124,6 +124,11 @@ datasheet: setup
 model: build
 	$(PYTHON) -m ldo.model
 	signoff sim signoff/ldo.toml model --corner typ
+
+# Print the calculation's settling and ripple under comparator offsets, then over vref and the decoupling
+margins: setup
+	$(PYTHON) -m ldo.margins
+	$(PYTHON) -m ldo.margins --range
 
 # Draw the comparator bank
 layout: build/layout/comparator_bank.gds

@@ -29,7 +29,8 @@ class Corner:
     offsets_mv are added to the thresholds one comparator each, and every decision draws a
     fresh noise of noise_mv rms per comparator. A comparator whose latch sets later than
     clk_cmp (latch_ns after the edge, compare_ns for clk_cmp) hands the solver the word of
-    the cycle before. string_ohm is the ladder's vout string, which loads vout.
+    the cycle before. string_ohm is the ladder's vout string, which loads vout, and decap the
+    load domain's decoupling.
     """
 
     supply: float
@@ -44,6 +45,7 @@ class Corner:
     latch_ns: float = 0.0
     compare_ns: float = 1.2
     string_ohm: float = R_LADDER
+    decap: float = C_LOAD
 
 
 # unit_current: signoff sim signoff/ldo.toml unit_current --corner CORNER (vout 0.9 V)
@@ -379,7 +381,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             before = min(max(alpha_t * substeps - i, 0.0), 1.0)
             count = before * units + (1 - before) * units_new
             current = count * unit_current(corner, domain) - load_at(t0 + dt / 2, domain)
-            domain += current * dt / C_LOAD
+            domain += current * dt / corner.decap
             index += 1
             time[index] = t0 + dt
             drawn[index] = load(t0 + dt)
