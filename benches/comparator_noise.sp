@@ -2,13 +2,13 @@
 
 .include $ROOT/ip/strongarm.spice
 
-* Supply, and clk held at half swing
-* The comparator starts to integrate while the clock edge passes half swing. With clk fully
-* high the operating point is the end of the decision, where the tail has pulled dn and dp
-* to 40 mV and the input pair has no gain. Both halves are identical, so the point is
-* balanced.
+* Supply, and clk held where the integration starts
+* At 0.45 vdd the precharge devices are releasing and the tail conducts, with dn and dp
+* 0.1 to 0.2 V below vin and the input pair in saturation. At half swing the tail had
+* already pulled dn and dp to 0.37 V at typical, with the pair in triode and a gain to the
+* nodes of 0.06, and clk fully high is the end of the decision.
 Vvin vin 0 {vdd}
-Vclk clk 0 {vdd / 2}
+Vclk clk 0 {0.45 * vdd}
 
 * Inputs at vref, each behind a ladder port
 * A port is 2.9 kOhm of rppd (129 ohm/um at 2 um plus 35 ohm of heads) with its arm
@@ -26,16 +26,25 @@ XL outn outp q qb vin 0 sr_latch
 Cq q 0 10f
 Cqb qb 0 10f
 
-* Noise at the integrating nodes, referred to the input
-* The sparse solver is kept, because KLU breaks .noise.
+* Noise and transfer at the integrating nodes
+* The sparse solver is kept, because KLU breaks .noise. The model bench refers the nodes'
+* noise over the integration time to the input through the transfer of the .ac run.
 .control
-noise v(xdut.dn, xdut.dp) vinp dec 20 1meg 20g
-setplot noise1
-wrdata comparator_noise.txt inoise_spectrum
+op
+let node = v(xdut.dn)
+echo "node_v = $&node"
 
-* Print the density at 10 MHz, the 21st point
-let density = inoise_spectrum[20] * 1e9
+noise v(xdut.dn, xdut.dp) vinp dec 50 1meg 20g
+setplot noise1
+wrdata comparator_noise.txt inoise_spectrum onoise_spectrum
+
+* Print the input density at 10 MHz, the 51st point
+let density = inoise_spectrum[50] * 1e9
 echo "inoise_10meg_nv = $&density"
+
+ac dec 50 1meg 20g
+let transfer = v(xdut.dn) - v(xdut.dp)
+wrdata comparator_transfer.txt transfer
 .endc
 
 .end

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ldo import measure, model, quiescent
+from ldo import margins, measure, model, quiescent
 
 ROOT = quiescent.ROOT
 LEAVES = quiescent.LEAVES
@@ -21,9 +21,6 @@ FAILURE = re.compile(r"^\s*error\b|\berror:|simulation interrupted|no simulation
                      r"failed to load|cannot open|out of interval", re.I)
 BOLTZMANN = 1.380649e-23
 
-# Sigma of the comparator offset on the extracted bank, 30 fixed-seed samples of
-# signoff run signoff/comparator_bank.toml
-OFFSET_SIGMA_MV = 3.93
 OFFSET_SEED = "comparator-offsets"
 NOISE_SEED = "comparator-noise"
 LOAD_SEED = "random-loads"
@@ -45,7 +42,7 @@ BLOCKS = {
     "delay_line": ("t_buf_ns", "t_cmp_ns", "t_upd_ns"),
     "strongarm_decision": ("decision_ns", "latch_ns"),
     "ladder_lag": tuple(f"lag{i}_ns" for i in range(8)) + ("string_kohm",),
-    "comparator_noise": ("inoise_10meg_nv",),
+    "comparator_noise": ("node_v", "inoise_10meg_nv"),
     "thresholds": tuple(f"th{i}_mv" for i in range(8)),
 }
 
@@ -137,37 +134,67 @@ def en_delay_ns(vdd):
     return float(match.group(1)) * 1e9
 
 
-def noise_sigma_mv(folder, decision_ns, temp):
-    """Input-referred rms noise of one decision, an estimate from .noise.
-
-    The input-referred density is integrated up to 1/(2 t_d), the noise bandwidth of an
-    integration over the decision time t_d.
-    """
-    path = folder / "comparator_noise.txt"
+def spectrum(path, columns):
+    """Columns of a wrdata file, checked for length and sense."""
     try:
-        data = np.loadtxt(path)
+        data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: unreadable noise spectrum ({error})") from error
-    if data.ndim != 2 or data.shape[0] < 20 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: the noise spectrum is short or garbled")
-    frequency, density = data[:, 0], data[:, 1]
-    if np.any(density <= 0):
-        raise BenchError(f"{path}: a negative or zero noise density, which a fully-on switch can give")
+        raise BenchError(f"{path}: unreadable spectrum ({error})") from error
+    if data.shape[1] != columns or data.shape[0] < 20 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: the spectrum is short or garbled")
+    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise BenchError(f"{path}: the frequencies do not rise")
+    return data
+
+
+def decision_noise(frequency, output, transfer, integration_s, points=200000):
+    """Input-referred rms noise of one decision, V.
+
+    The nodes integrate for integration_s from rest, so the noise they carry at the decision
+    is the change of their output noise over that time, and the signal they carry is the step
+    response of the transfer at that time. Both are read from the log-spaced spectra, the
+    densities interpolated on a log scale and the transfer's real part linearly.
+    """
+    fine = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), points)
+    density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(output ** 2)))
+    change = np.trapezoid(density * 4 * np.sin(np.pi * fine * integration_s) ** 2, fine)
+
+    # Step response of a causal transfer from its real part, with the part below the first
+    # frequency taken as flat
+    omega = 2 * np.pi * fine
+    real = np.interp(np.log(fine), np.log(frequency), transfer.real)
+    step = np.trapezoid(real * np.sin(omega * integration_s) / omega, omega)
+    step += real[0] * omega[0] * integration_s
+    step *= 2 / np.pi
+    if abs(step) < 1e-12:
+        raise BenchError("the transfer to the integrating nodes is zero")
+    return math.sqrt(change) / abs(step)
+
+
+def noise_sigma_mv(folder, integration_ns, temp):
+    """Input-referred rms noise of one decision, an estimate from .noise, in mV."""
+    noise = spectrum(folder / "comparator_noise.txt", 4)
+    response = spectrum(folder / "comparator_transfer.txt", 3)
+    frequency, density, output = noise[:, 0], noise[:, 1], noise[:, 3]
+    # The .ac sweep ends on its stop frequency and the .noise sweep a step short of it
+    reach = response[:, 0]
+    if not np.allclose(noise[:, 2], frequency) or not (0.99 < reach[0] / frequency[0] < 1.01
+                                                       and 0.99 < reach[-1] / frequency[-1] < 1.01):
+        raise BenchError(f"{folder}: the noise and transfer spectra do not span the same frequencies")
+    if np.any(density <= 0) or np.any(output <= 0):
+        raise BenchError(f"{folder}: a negative or zero noise density, which a fully-on switch can give")
 
     # The two rppd ports alone set a floor, so a spectrum below it means the resistors are silent
     floor = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * 2 * PORT_OHM)
     if density[0] < 0.9 * floor:
         raise BenchError(f"input noise {density[0] * 1e9:.1f} nV/rtHz at {frequency[0]:.3g} Hz is under the "
                          f"ports' own {floor * 1e9:.1f} nV/rtHz; the rppd resistors make no noise")
-    band = 1 / (2 * decision_ns * 1e-9)
-    keep = frequency <= band
-    if frequency[0] >= band or np.count_nonzero(keep) < 2:
-        raise BenchError(f"the noise spectrum does not reach down to the {band:.3g} Hz band")
-    power = np.trapezoid(density[keep] ** 2, frequency[keep])
-    return math.sqrt(power) * 1e3, band
+    logs = np.log(np.clip(frequency, reach[0], reach[-1]))
+    transfer = np.interp(logs, np.log(reach), response[:, 1]) + 1j * np.interp(logs, np.log(reach), response[:, 2])
+    return decision_noise(frequency, output, transfer, integration_ns * 1e-9) * 1e3
 
 
-def offsets_mv(sigma=OFFSET_SIGMA_MV, seed=OFFSET_SEED):
+def offsets_mv(sigma=margins.OFFSET_SIGMA_MV, seed=OFFSET_SEED):
     """One fixed draw of the eight comparator offsets."""
     return tuple(float(x) for x in np.random.default_rng(model.seed_number(seed)).normal(0.0, sigma, 8))
 
@@ -307,7 +334,7 @@ def run_bench(out, step=True):
             transistor = transistor_step(out, vdd, stop)
         blocks["thresholds"], folders["thresholds"] = thresholds.result()
     corner = measured_corner(blocks, vdd, words)
-    noise, band = noise_sigma_mv(folders["comparator_noise"], blocks["strongarm_decision"]["decision_ns"], temp)
+    noise = noise_sigma_mv(folders["comparator_noise"], blocks["strongarm_decision"]["decision_ns"], temp)
     full = replace(corner, offsets_mv=offsets_mv(), noise_mv=noise)
     structure = model.CHOSEN
     edge = CLOCK_EDGE_S + blocks["delay_line"]["t_buf_ns"] * 1e-9
@@ -322,9 +349,9 @@ def run_bench(out, step=True):
     print(f"lag_lower_ns = {max(corner.lag_ns[:4]):.4g}")
     print(f"lag_upper_ns = {max(corner.lag_ns[4:]):.4g}")
     print(f"string_kohm = {corner.string_ohm * 1e-3:.4g}")
-    print(f"noise_band_ghz = {band * 1e-9:.4g}")
+    print(f"noise_node_v = {blocks['comparator_noise']['node_v']:.4g}")
     print(f"noise_mv = {noise:.4g}")
-    print(f"offset_sigma_mv = {OFFSET_SIGMA_MV:.4g}")
+    print(f"offset_sigma_mv = {margins.OFFSET_SIGMA_MV:.4g}")
     print(f"gs_fast_word = {corner.words['fast']}")
     print(f"unit_ratio = {corner.unit_current / words_current(corner):.4g}")
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from ldo import model, model_bench
+from ldo import margins, model, model_bench
 
 
 def test_step_deck_stimulus_is_read_from_its_pwl():
@@ -57,34 +57,70 @@ def test_deck_without_a_pwl_load_fails(tmp_path):
         model_bench.step_stimulus(deck)
 
 
-def write_spectrum(path, density, start=1e6, stop=20e9):
-    frequency = np.logspace(math.log10(start), math.log10(stop), 200)
-    np.savetxt(path / "comparator_noise.txt", np.column_stack([frequency, density(frequency)]))
+def write_node_spectra(path, output_nv=50.0, gain=2.0, pole=100e6, start=1e6, stop=20e9):
+    """A node with white current noise behind one pole: output density and transfer."""
+    frequency = np.logspace(math.log10(start), math.log10(stop), 500)
+    transfer = -gain / (1 + 1j * frequency / pole)
+    output = output_nv * 1e-9 / np.sqrt(1 + (frequency / pole) ** 2)
+    np.savetxt(path / "comparator_noise.txt",
+               np.column_stack([frequency, output / np.abs(transfer), frequency, output]))
+    np.savetxt(path / "comparator_transfer.txt", np.column_stack([frequency, transfer.real, transfer.imag]))
 
 
-def test_flat_noise_integrates_over_its_band(tmp_path):
-    # 30 nV/rtHz flat, a 0.5 ns decision: band 1 GHz, sigma 30e-9 * sqrt(1e9 - 1e6)
-    write_spectrum(tmp_path, lambda f: np.full_like(f, 30e-9))
-    sigma, band = model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
-    assert band == pytest.approx(1e9)
-    assert sigma == pytest.approx(30e-9 * math.sqrt(1e9 - 1e6) * 1e3, rel=0.02)
+def single_pole_sigma_mv(output_nv, gain, pole, integration_s):
+    # The node's noise is Lorentzian with variance S pi f_p / 2 and correlation time 1/(2 pi f_p)
+    variance = (output_nv * 1e-9) ** 2 * math.pi * pole / 2
+    settled = 1 - math.exp(-2 * math.pi * pole * integration_s)
+    return math.sqrt(2 * variance * settled) / (gain * settled) * 1e3
 
-    # Twice the decision time halves the band
-    sigma_long, _ = model_bench.noise_sigma_mv(tmp_path, 1.0, 25.0)
-    assert sigma_long == pytest.approx(sigma / math.sqrt(2), rel=0.03)
+
+def test_node_noise_over_the_integration_is_referred_through_the_step_response(tmp_path):
+    write_node_spectra(tmp_path)
+    sigma = model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    assert sigma == pytest.approx(single_pole_sigma_mv(50.0, 2.0, 100e6, 0.5e-9), rel=0.03)
+
+    # Twice the output noise doubles it, twice the gain halves it
+    write_node_spectra(tmp_path, output_nv=100.0)
+    assert model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0) == pytest.approx(2 * sigma, rel=0.01)
+    write_node_spectra(tmp_path, gain=4.0)
+    assert model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0) == pytest.approx(sigma / 2, rel=0.01)
+
+    # A longer integration averages more, as the closed form says
+    write_node_spectra(tmp_path)
+    longer = model_bench.noise_sigma_mv(tmp_path, 2.0, 25.0)
+    assert longer == pytest.approx(single_pole_sigma_mv(50.0, 2.0, 100e6, 2e-9), rel=0.03)
+    assert longer < sigma
 
 
 def test_silent_resistors_negative_noise_and_a_missing_spectrum_fail(tmp_path):
-    write_spectrum(tmp_path, lambda f: np.full_like(f, 3e-9))
+    write_node_spectra(tmp_path, output_nv=6.0, gain=2.0)
     with pytest.raises(model_bench.BenchError, match="no noise"):
         model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
-    write_spectrum(tmp_path, lambda f: np.where(f > 1e8, -30e-9, 30e-9))
+    write_node_spectra(tmp_path)
+    data = np.loadtxt(tmp_path / "comparator_noise.txt")
+    data[100:, 3] *= -1
+    np.savetxt(tmp_path / "comparator_noise.txt", data)
     with pytest.raises(model_bench.BenchError, match="negative"):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    np.savetxt(tmp_path / "comparator_noise.txt", data[:, :2])
+    with pytest.raises(model_bench.BenchError, match="garbled"):
         model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
     (tmp_path / "comparator_noise.txt").write_text("garbled\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
     (tmp_path / "comparator_noise.txt").unlink()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+
+
+def test_a_missing_or_shifted_transfer_fails(tmp_path):
+    write_node_spectra(tmp_path)
+    data = np.loadtxt(tmp_path / "comparator_transfer.txt")
+    data[:, 0] *= 1.1
+    np.savetxt(tmp_path / "comparator_transfer.txt", data)
+    with pytest.raises(model_bench.BenchError, match="same frequencies"):
+        model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
+    (tmp_path / "comparator_transfer.txt").unlink()
     with pytest.raises(model_bench.BenchError):
         model_bench.noise_sigma_mv(tmp_path, 0.5, 25.0)
 
@@ -107,7 +143,7 @@ def test_offsets_are_one_fixed_draw_of_their_sigma():
     first = model_bench.offsets_mv()
     assert first == model_bench.offsets_mv()
     assert len(first) == 8
-    wide = model_bench.offsets_mv(sigma=2 * model_bench.OFFSET_SIGMA_MV)
+    wide = model_bench.offsets_mv(sigma=2 * margins.OFFSET_SIGMA_MV)
     assert wide == pytest.approx(tuple(2 * x for x in first))
 
 
