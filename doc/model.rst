@@ -59,12 +59,14 @@ sampling edge           the bench clock's half swing plus the clock buffer   t_b
 thresholds              ``benches/thresholds.sp``, 100 MHz section           th0_mv ... th7_mv
 ladder lag, string      ``benches/ladder_lag.sp``                            lag0_ns ... lag7_ns,
                                                                              string_kohm
-comparator noise        ``benches/comparator_noise.sp``                      comparator_noise.txt
-comparator offsets      sigma 3.93 mV, typed in                              (see below)
+comparator noise        ``benches/comparator_noise.sp``, with the            comparator_noise.txt,
+                        integration time from ``strongarm_decision.sp``      comparator_transfer.txt
+comparator offsets      sigma 4.91 mV, typed in                              (see below)
 ======================  ===================================================  ==========================
 
 The offset sigma is the extracted bank's, 30 fixed-seed samples of ``signoff run
-signoff/comparator_bank.toml``. The eight offsets are one draw from it with the seed
+signoff/comparator_bank.toml`` on commit 554c8d6 (4.91 mV, 4.94 mV in the regulator's own
+run). It is typed in once, as ``OFFSET_SIGMA_MV`` of ``ldo/margins.py``. The eight offsets are one draw from it with the seed
 ``comparator-offsets``. The G_S word at each corner is the one ``benches/gs_words.inc``
 gives for that corner's vin at vref 0.9 V, as in the loop benches.
 
@@ -103,15 +105,56 @@ Comparator noise
 ----------------
 
 ngspice has no periodic noise analysis, so the comparator noise is an estimate from a
-``.noise`` run of one comparator, not a simulation of the clocked circuit. The deck
-holds clk at half swing, where the comparator starts to integrate, with both inputs at
-0.9 V behind a 2.9 kΩ rppd ladder port and its 30 fF MIM capacitor. It refers the
-noise at the integrating nodes (dn, dp) to the input. The bench integrates that
-density from 1 MHz up to 1/(2 t_d), the noise bandwidth of an integration over the
-decision time t_d of the decision bench (0.53, 0.87 and 0.35 ns). The input density at
-10 MHz is 19, 30 and 14 nV/√Hz at typ, slow and fast, above the 12.8 nV/√Hz of the two
-ports alone at 25 C, so the rppd resistors do make noise. The bench stops with an error
-if the density falls under that floor or goes negative.
+``.noise`` run of one comparator, not a simulation of the clocked circuit. The deck holds
+clk at 0.45 vdd, where the precharge devices release and the tail conducts, with both
+inputs at 0.9 V behind a 2.9 kΩ rppd ladder port and its 30 fF MIM capacitor. There the
+integrating nodes (dn, dp) sit 0.1 to 0.2 V below vin (1.069, 0.969 and 1.109 V at typ, slow
+and fast, printed as node_v) and the input pair is in saturation. At half swing, the bias of
+the earlier deck, the tail had already pulled the nodes to 0.37 V at typical, the pair was in
+triode and the gain to the nodes was 0.06, so the input-referred density rose steeply with
+frequency and its integral (3.9 mV at typical) described no decision.
+
+The deck writes the output noise density at the nodes and, from an ``.ac`` run of the same
+circuit, the transfer from the input to the nodes. The bench takes the integration time T
+as the decision time of ``benches/strongarm_decision.sp`` and refers the nodes' noise over
+that time to the input:
+
+- The noise the nodes carry at the decision is the change of their noise over T, whose
+  variance is the output density weighted by 4 sin²(πfT).
+- The signal they carry is the step response of the transfer at T, computed from the
+  transfer's real part.
+- The estimate is the ratio of the two.
+
+For a node behind one pole with white noise, this gives the closed form that
+``tests/test_model_bench.py`` checks, and for an ideal integrator it gives the
+input-referred density over the noise bandwidth 1/(2T). The bench stops with an error if a
+spectrum is missing, short, garbled or negative, if the two spectra do not span the same
+frequencies, or if the input density falls under the ports' own floor (12.8 nV/√Hz at 25 C),
+which would mean the rppd resistors make no noise.
+
+A hand estimate at the same bias, from the deck's operating point at typical (input devices
+at 10.2 µA with a gm of 0.247 mS, the nodes loaded by 60 µS of precharge device and output
+conductance, which with the measured gain of 4.1 and its pole near 400 MHz gives about 24 fF
+a node) and T = 0.279 ns:
+
+=====================================  ==================  ====================
+Source                                 Input density       rms over 1/(2T)
+=====================================  ==================  ====================
+input pair, 2 · 4kT/gm                 11.6 nV/√Hz         0.49 mV
+ports, 4kT · 5.8 kΩ                    9.8 nV/√Hz          0.41 mV
+kT/C of both nodes over gm T/C = 2.9                       0.20 mV
+sum                                    15.2 nV/√Hz         0.67 mV
+=====================================  ==================  ====================
+
+The deck's input density at 10 MHz is 16.9 nV/√Hz, within 11 % of the hand sum. The pair
+alone scales as 1/√gm and would reach 0.2 mV at a gm of about 1.5 mS. The estimate from
+``.noise`` is 1.75 mV at typical (``signoff sim signoff/ldo.toml comparator_noise --corner
+typ,slow,fast -j 1 --out build/runs/noise_corners`` on commit 53f7b8e, referred with the
+decision times of the last sign-off run), 2.6 times the hand sum, because at this bias the
+precharge devices still load the nodes. Their pole lies near 1/T, so in 0.279 ns the signal
+builds only 1.16 of the transfer's low-frequency 4.1 while the nodes' noise over the same
+time keeps its wideband part. The estimate is therefore pessimistic, and the model takes it
+as it is.
 
 Running the model
 -----------------

@@ -243,11 +243,9 @@ def plot_phases(path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from ldo import model
+    from ldo import margins, measure, model
 
-    from ldo import measure
-
-    # Step 0.5 to 4.5 mA at 16 phases, the corners' typed-in block figures
+    # Step 0.5 to 4.5 mA at 16 phases, the corners' block figures of the current tree
     period = model.PERIOD["fast"]
     low, high = model.STEPS["fast"]
     figure, axis = plt.subplots(figsize=(7, 3.5))
@@ -255,7 +253,7 @@ def plot_phases(path):
         phases, droops = [], []
         for index in range(16):
             phase = (0.3e-9 + index * period / 16) % period
-            run, step, stop = model.step_run(model.CHOSEN, model.CORNERS[corner], "fast", low, high, phase)
+            run, step, stop = model.step_run(model.CHOSEN, margins.MEASURED[corner], "fast", low, high, phase)
             phases.append(phase)
             droops.append(measure.droop(run.time, run.vout, step, period, stop))
         order = np.argsort(phases)

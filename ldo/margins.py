@@ -22,9 +22,10 @@ SETTLE_LIMIT = 6
 RIPPLE_LIMIT_MV = 20.0
 
 # Block figures of the current tree, each corner from the model bench's own block runs
-# (signoff run signoff/ldo.toml --only spec on commit 554c8d6, bench model): unit current and
-# slope, latch, clk_cmp, lags, string and the 100 MHz thresholds. The update is the step
-# bench's update_ns of the same run, which carries the whole array's load.
+# (signoff sim signoff/ldo.toml model --corner CORNER --out build/runs/model_CORNER on commit
+# 53f7b8e): unit current and slope, latch, clk_cmp, lags, string and the 100 MHz thresholds.
+# The update is the transistor step's update_ns of the same runs, which carries the whole
+# array's load.
 MEASURED = {
     "typ": model.Corner(1.20, 269.7e-6, 3.927, (-59.46, -31.46, -15.46, -4.46, 7.54, 16.54, 31.54, 61.54),
                         -2.269, {"fast": 371, "eco": 93},
