@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNERS := typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode latency solver-test layout flow model margins datasheet clean
+.PHONY: all setup build main test check signoff whole ablate words startup-sweep crossings common-mode latency solver-test layout flow model margins mismatch-step datasheet clean
 
 all: build
 
@@ -129,6 +129,22 @@ model: build
 margins: setup
 	$(PYTHON) -m ldo.margins
 	$(PYTHON) -m ldo.margins --range
+
+# Run the fast-mode step with three fixed-seed mismatch samples at typical and slow, outside CI
+# A row with samples in a configuration under build/ draws the mismatch, and its corners never
+# join the sign-off rows. signoff sim runs the step's other rows too, without mismatch.
+MISMATCH_OUT ?= build/margins
+
+mismatch-step: build
+	mkdir -p $(MISMATCH_OUT)
+	printf '%s\n' 'include = "signoff/ldo.toml"' '' \
+	    '[[spec]]' 'name = "settle_fast_mismatch"' \
+	    'about = "Fast-mode settling with the mismatch of three fixed seeds"' \
+	    'figure = "step_fast.settle_cycles"' 'max = 6' 'unit = "cycles"' 'corners = ["typ", "slow"]' \
+	    'samples = 3' 'reason = "three mismatch samples outside CI"' \
+	    > $(MISMATCH_OUT)/mismatch.toml
+	signoff sim $(MISMATCH_OUT)/mismatch.toml step_fast --corner typ --samples 3 -j 3 --out build/runs/step_mismatch_typ
+	signoff sim $(MISMATCH_OUT)/mismatch.toml step_fast --corner slow --samples 3 -j 3 --out build/runs/step_mismatch_slow
 
 # Draw the comparator bank
 layout: build/layout/comparator_bank.gds

@@ -102,3 +102,160 @@ tables serve both modes, so economy mode would change with them unless the table
 and the outer level of 100 mV is the one that attempt 3 lowered against a limit cycle at slow
 and vref 0.8 V. The limit cycle of the inner levels, not the constants, is the next thing to
 mend at these targets.
+
+Offsets and the output range
+----------------------------
+
+The calculation in ``ldo/margins.py`` (``make margins``, or ``python3 -m ldo.margins`` and
+``python3 -m ldo.margins --range``) runs the fast-mode step with the comparator offsets of the
+drawn bank. Each of 20 named draws (``bank-draw-01`` to ``bank-draw-20``) gives the eight
+comparators offsets from a normal distribution of 4.91 mV sigma, the extracted bank's figure
+(``signoff run signoff/comparator_bank.toml``, 30 fixed-seed samples, commit 554c8d6). The
+offsets add to the thresholds that the threshold bench measures without mismatch. The corners
+are the current tree's, from the model bench's block runs and the transistor step's update
+(``signoff sim signoff/ldo.toml model --corner CORNER --out build/runs/model_CORNER`` on commit
+53f7b8e). The four crossings take their unit current, latch, clk_cmp and update from the
+crossing runs and scale the lags and string of the corner with the same transistors.
+
+Settling is the bench's measure, each step held 20 cycles, the worst over 16 phases or over the
+bench's three (0.3, 3.5 and 6.8 ns after an edge). Ripple is the worst peak to peak of the last
+100 of 160 cycles at 0.5, 2 and 4.5 mA. A count of 21 cycles is a step that never settles.
+Today's thresholds and levels (±6, ±16, ±32 and ±64 mV, levels 80, 48, 20 and 6 mV, b shares 3,
+5, 5 and 7 eighths), from ``python3 -m ldo.margins`` on commit 1a71cb4:
+
+============  ==========  ================  ================  ========  ===========  ================
+Corner        Without     16 phases,        3 phases,         Draws     Ripple       Ripple, median
+              offsets,    median / worst    median / worst    over 6    without      / worst (mV)
+              16 / 3                                          cycles    offsets
+============  ==========  ================  ================  ========  ===========  ================
+typ           8 / 7       9.5 / 21          7.5 / 21          18        14.6         16.9 / 38.7
+slow          6 / 6       6 / 21            6 / 21            9         13.3         12.4 / 21.9
+fast          10 / 7      21 / 21           21 / 21           20        17.5         22.2 / 108.9
+slow_cold     5 / 5       8 / 21            5.5 / 21          11        13.4         6.4 / 30.5
+fast_hot_low  5 / 5       7 / 21            7 / 21            14        7.5          12.0 / 48.6
+fast_wcs      9 / 6       21 / 21           9.5 / 21          20        17.0         20.6 / 106.1
+slow_bcs      6 / 6       6 / 21            6 / 21            9         13.3         12.6 / 23.4
+============  ==========  ================  ================  ========  ===========  ================
+
+The median draw misses 6 cycles at typ, fast and the fast crossings, and draws at every corner
+leave a ripple above 20 mV. The worst cases are the fast corners, where one unit moves vout by
+about 5 mV a cycle: offsets that widen the dead zone let vout wander across it, and offsets that
+bunch the inner comparators make the loop hunt through the outer levels (108.9 mV peak to peak
+for ``bank-draw-05``, whose comparators 3 to 5 trip at +0.8, +5.1 and +3.3 mV, so the dead zone
+closes and the +16 mV comparator trips inside it).
+
+``python3 -m ldo.margins --search SETS --seed NAME`` draws thresholds (inner ±6 to ±10 mV, the
+others non-uniform up to ±72 mV) with levels and b shares, screens each set on 8 or 12 draws at
+typ, slow and fast on the bench's three phases, and ranks the best 16 on all 20 draws and seven
+corners. Three searches (600, 1500 and 1200 sets, seeds ``margin-search-1`` to
+``margin-search-3``) found no set whose median draw settles within 6 cycles at every corner with
+no ripple above 20 mV. The two ends of the trade-off, from ``python3 -m ldo.margins --set
+THRESHOLDS:LEVELS:B`` on commit 1a71cb4:
+
+=========================================  ==============================  ==============================
+Figure                                     ±7, ±20, ±32, ±64 mV;           ±6, ±18, ±26, ±72 mV;
+                                           levels 112, 56, 18, 6;          levels 120, 56, 8, 3;
+                                           b 5, 4, 5, 7 eighths            b 5, 4, 5, 7 eighths
+=========================================  ==============================  ==============================
+median settling, 3 phases, worst corner    8 (fast)                        10 (typ)
+median settling, 16 phases, worst corner   21 (fast, fast_wcs)             21 (typ)
+corners with a median over 6, 3 phases     typ, fast, slow_cold, fast_wcs  typ, slow_cold
+worst ripple of any draw                   53.8 mV (fast)                  25.8 mV (fast_wcs)
+draws over 20 mV, all corners              40 of 140                       20 of 140
+=========================================  ==============================  ==============================
+
+The first set shortens the median settling at the fast corners and doubles the ripple, the
+second halves the ripple and loses typical. Neither meets both criteria, and each would need the
+bank redrawn and the solver rebuilt, so the thresholds and levels stay as they are. A dead zone
+wide enough to hold four sigma of two offsets (about ±20 mV) lets vout wander over more than the
+20 mV allowed, and a narrow one is closed or bunched by the offsets of a typical die. The
+remaining way is a per-comparator offset trim, which the architecture places beyond the
+specification.
+
+Output range and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m ldo.margins --range`` runs the same figures over vref at each corner, with the word
+that ``benches/gs_words.inc`` gives for the corner's vin and vref, and over the decoupling at
+vref 0.9 V, with both words scaled with it (at most 1023). The offsets come from the first five
+draws. The mean offset is the worst |mean(vout) - vref| over the three loads without offsets.
+From commit 1a71cb4:
+
+=====  ====  ============  ==============  =============  ===========  ============
+Corner vref  Without       3 phases with   Ripple         Ripple with  Mean offset
+       (V)   offsets,      offsets,        without        offsets,     (mV)
+             16 / 3        median / worst  offsets (mV)   worst (mV)
+=====  ====  ============  ==============  =============  ===========  ============
+typ    0.80  6 / 5         7 / 10          14.7           42.6         2.8
+typ    0.90  8 / 7         6 / 21          14.6           38.7         6.0
+typ    1.00  5 / 6         5 / 21          15.3           23.8         4.6
+slow   0.80  9 / 9         7 / 8           12.0           27.7         4.7
+slow   0.90  6 / 6         5 / 21          13.3           19.2         2.7
+slow   0.93  5 / 5         5 / 21          1.9            24.9         6.1
+fast   0.80  9 / 9         8 / 21          16.5           106.4        2.0
+fast   0.90  10 / 7        9 / 21          17.5           108.9        5.1
+fast   1.00  21 / 21       21 / 21         26.0           75.9         5.9
+=====  ====  ============  ==============  =============  ===========  ============
+
+The run also prints 0.85 V and the crossings. The loop holds its mean within 6.1 mV of vref
+over the whole range at every corner and crossing, and without offsets its ripple stays within
+20 mV everywhere except at vref_top at the fast corner and fast_wcs (26.0 and 25.6 mV), where
+the larger unit current moves vout by about 6 mV a cycle. Without offsets the step settles in 5
+to 10 cycles over 16 phases, except at those two points and at the fast corner at 0.85 V, where
+some phase never settles.
+
+=========  ============  ==============  =============  ===========
+Decap      Without       3 phases with   Ripple         Ripple with
+(nF)       offsets,      offsets,        without        offsets,
+           16 / 3,       median, worst   offsets,       worst of
+           worst corner  corner          worst corner   all (mV)
+=========  ============  ==============  =============  ===========
+0.50       21 / 21       21              26.3           102.2
+0.75       9 / 8         10              18.2           105.1
+1.00       10 / 7        9               17.5           108.9
+1.25       10 / 8        8               17.5           65.6
+1.35       9 / 7         7               16.7           64.5
+=========  ============  ==============  =============  ===========
+
+From 0.75 to 1.35 nF the scaled words keep the loop's figures close to those at 1 nF: settling
+within 3 cycles of them (the slow corners take 2 to 3 cycles more at 0.75 nF) and a ripple
+within 18.2 mV without offsets at every corner and crossing. At 0.5 nF one unit moves vout by twice as much, the fast corner and fast_wcs never
+settle and the ripple reaches 26.3 mV. Above 1.35 nF the largest word of
+``benches/gs_words.inc`` (755 at vin 1.08 V and vref 0.93 V) leaves the 10-bit range.
+
+Transistor runs
+~~~~~~~~~~~~~~~
+
+The step bench ran with three fixed-seed mismatch samples at typical and slow (``make
+mismatch-step``, which writes a configuration under ``build/margins/`` with a row of three
+samples on step_fast and runs ``signoff sim build/margins/mismatch.toml step_fast --corner
+CORNER --samples 3 --out build/runs/step_mismatch_CORNER``, here with -j 1), and at vref 0.8 V and
+vref_top at slow and fast (``signoff sim signoff/ldo.toml step_fast --corner slow,fast --at
+vref_v=0.8 -j 2 --out build/runs/step_vref_0p8``, and ``--corner slow --at vref_v=0.93`` and
+``--corner fast --at vref_v=1.0``), all on commit 53f7b8e, whose circuits and solver are those
+of commit 554c8d6. signoff sim also ran each case at -40 C for the row update_delay_slow_cold.
+Each waveform was read at the sampling edges.
+
+=========================  ==========  ==========  ==============================================
+Run                        Droop (mV)  Settling    Waveform
+=========================  ==========  ==========  ==============================================
+typ, no mismatch           56.6        8           first step rests at -12 mV for six cycles
+typ, sample 1              67.5        4           rests 10 to 16 mV below vref through each hold
+typ, sample 2              68.8        6           rests about 5 mV below vref
+typ, sample 3              54.1        10          swings about ±5 mV from sample to sample
+                                                   through the holds, about 19 mV peak to peak
+slow, no mismatch          66.1        5
+SLOW_SAMPLES
+slow, vref 0.8 V           65.9        7           overshoots to +46 mV, then rests at -2 mV
+slow, vref 0.93 V          64.9        6           recovers from -59 mV to -4 mV in 6 cycles
+slow, -40 C, vref 0.8 V    61.9        7
+slow, -40 C, vref 0.93 V   60.6        5           second step creeps from +4 to +11 mV
+fast, vref 0.8 V           44.7        never (22)  first step overshoots +51 mV, then wanders
+                                                   from -3 to +14 mV through the hold
+fast, vref 1.0 V           55.7        8           rings ±10 mV from sample to sample, decaying
+=========================  ==========  ==========  ==============================================
+
+The transistors agree with the calculation's picture. Mismatch moves settling at typical from 4
+to 10 cycles and leaves the output resting up to 16 mV from vref, and the fast corner fails to
+settle at the low end of the output range. The misses stand in ``signoff/pending`` (settle_fast,
+loop_offsets and loop_output_range).
