@@ -70,15 +70,10 @@ run). It is typed in once, as ``OFFSET_SIGMA_MV`` of ``ldo/margins.py``. The eig
 ``comparator-offsets``. The G_S word at each corner is the one ``benches/gs_words.inc``
 gives for that corner's vin at vref 0.9 V, as in the loop benches.
 
-The block figures of the current tree are below. They come from the same block decks, run
-on commit c40adb1 (whose circuits are those of commit 23a69f5) by ``signoff sim
-signoff/ldo.toml strongarm_decision ladder_lag unit_current --corner typ,slow,fast -j 2 --out
-build/latency/corners``, with the delay line from the build's own run (``make build``, which
-runs ``signoff sim build/delay_line/windows.toml delay_line --corner typ,slow,fast``) and the
-en delay from the build's routed STA (``build/solver/delays_CORNER.inc``). The Latency note
-lists the same runs. The comparator noise was not rerun, and its figures are from the tree
-recorded in commit 98d044c (``signoff sim signoff/ldo.toml model --corner CORNER``, schematic
-bank).
+The block figures of the current tree are below, from the bench's own block runs
+(``signoff sim signoff/ldo.toml model --corner CORNER --out build/runs/model_CORNER`` on
+commit 53f7b8e, whose circuits are those of commit 554c8d6), with the en delay from the
+build's routed STA (``build/solver/delays_CORNER.inc``).
 
 ==============================  ===============  ===============  ===============
 Figure                          typ              slow             fast
@@ -86,20 +81,18 @@ Figure                          typ              slow             fast
 unit current at 0.9 V           269.7 µA         119.7 µA         534.2 µA
 unit current slope              -2.27 /V         -4.32 /V         -1.46 /V
 r (unit over the word's unit)   1.00             0.78             1.35
-update after the buffered clk   4.18 ns          5.50 ns          3.52 ns
-clk_cmp                         1.21 ns          1.59 ns          0.99 ns
-latch set                       0.38 ns          0.62 ns          0.24 ns
-clock buffer                    0.13 ns          0.20 ns          0.10 ns
-ladder lag, lower and upper     2.21, 4.36 ns    2.51, 5.21 ns    1.95, 3.65 ns
-vout string                     20.0 kΩ          22.4 kΩ          17.8 kΩ
-comparator noise, rms           1.33 mV          1.56 mV          1.30 mV
+update after the buffered clk   3.68 ns          5.59 ns          2.58 ns
+clk_cmp                         1.27 ns          1.74 ns          0.99 ns
+latch set                       0.37 ns          0.61 ns          0.23 ns
+clock buffer                    0.14 ns          0.20 ns          0.10 ns
+ladder lag, lower and upper     0.77, 0.74 ns    0.86, 0.84 ns    0.69, 0.66 ns
+vout string                     40.0 kΩ          45.0 kΩ          35.7 kΩ
+integration time (decision)     0.279 ns         0.473 ns         0.180 ns
+comparator noise, rms           1.75 mV          2.07 mV          1.47 mV
 ==============================  ===============  ===============  ===============
 
-The update time is clk_upd (3.21, 3.99 and 2.86 ns) plus the routed STA delay to en (0.939,
-1.469 and 0.630 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns). On the tree of commit
-98d044c, with the pre-layout STA delay to en (0.226, 0.335 and 0.157 ns), it was 3.47, 4.37
-and 3.04 ns, the latch set 0.63, 1.04 and 0.42 ns and the ladder lag 2.02 and 3.85, 2.30 and
-4.60, and 1.78 and 3.22 ns.
+The update time is clk_upd (2.65, 3.99 and 1.89 ns) plus the routed STA delay to en (0.997,
+1.555 and 0.669 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns).
 
 Comparator noise
 ----------------
@@ -211,6 +204,33 @@ signoff/ldo.toml --only spec`` on commit 2a9b700 gave droops of 54.32, 66.52 and
 the model against 53.81, 66.09 and 46.97 mV on transistors at typ, slow and fast, so
 droop_error_pct is 0.96, 0.65 and 2.09 %.
 
+With the noise referred over the integration time and the bank's 4.91 mV offset sigma, the bench
+(``signoff sim signoff/ldo.toml model --corner CORNER --out build/runs/model_CORNER`` on commit
+53f7b8e, three runs in turn) printed:
+
+==========================================  ============  ============  ============
+Figure                                      typ           slow          fast
+==========================================  ============  ============  ============
+droop, model and transistors (mV)           54.32, 53.81  66.52, 66.09  47.96, 46.97
+droop_error_pct (at most 15 %)              0.96          0.65          2.09
+settling, model and transistors (cycles)    8 and 8       5 and 5       5 and 8
+noise estimate, rms (mV)                    1.75          2.07          1.47
+mean_settle_cycles (stretch, 3.5 cycles)    4.75, missed  4.88, missed  13.4, missed
+ripple_mv at 2 mA (stretch, 20 mV)          21.5, missed  0.008, met    25.7, missed
+no noise or offsets: mean settling, ripple  5.31, 13.5    4.81, 0.008   6.81, 17.4
+16-phase droop and worst settling           67.3, 8       70.6, 6       63.2, 21
+random loads, worst and mean error (mV)     46.2, 7.2     45.5, 7.9     44.5, 7.8
+==========================================  ============  ============  ============
+
+The droop rows are those of the last sign-off, because the circuits are. The stretch rows moved
+with the noise, which fell from 2.8 to 3.9 mV at the half-swing bias to 1.5 to 2.1 mV. At slow
+the loop rests on a fixed point at 2 mA, where the headers' current, falling with vout, meets
+the load inside a zone, and neither the offsets nor 2 mV of noise move it off, so the ripple is
+8 µV. signoff takes so small a figure in mV for a missing prefix unless the bench lists it in
+as_printed, which the model bench in ``signoff/ldo.toml`` does. At typ and fast the offset draw
+leaves a limit cycle just over the 20 mV of the ripple row. The Fast-mode settling note
+(Offsets and the output range) gives the spread over 20 offset draws.
+
 The tables below come from the bench before it was cut to the first step, and compare the
 worst droop of the three steps (0.3, 3.5 and 6.8 ns after an edge, each from a settled output).
 
@@ -230,7 +250,7 @@ droop, transistors, steps 1 to 3 (mV)       61.4          70.0          55.5
                                             71.9          60.4          54.1
 droop_error_pct (at most 15 %)              12.6          13.0          6.59
 settling, model and transistors (cycles)    5 and 4       8 and 8       8 and 7
-update, model and transistors (ns)          4.18 and 4.52 5.50 and 6.06 3.52 and 3.77
+update, model and transistors (ns)          4.18, 4.52    5.50, 6.06    3.52, 3.77
 noise estimate, rms (mV)                    11.75         10.99         9.44
 mean_settle_cycles (stretch, 3.5 cycles)    14.6, missed  12.7, missed  13.3, missed
 ripple_mv at 2 mA (stretch, 20 mV)          53.3, missed  62.2, missed  55.4, missed
@@ -283,7 +303,7 @@ The sweeps print, at each corner:
   and 64.7 mV at half the word, and some phase fails to settle at both ends at every
   corner except slow at 1.5 times;
 - 600 cycles of random loads (seed ``random-loads``, 30 levels from 0.1 to 4.5 mA, each
-  held 5 to 40 cycles): the worst |vout - vref| is 48.5, 47.4 and 39.6 mV and the mean
+  held 5 to 40 cycles): the worst distance of vout from vref is 48.5, 47.4 and 39.6 mV and the mean
   7.2, 7.6 and 7.2 mV.
 
 Solver vectors
@@ -331,6 +351,7 @@ Limits
 - The comparators sample at the edge through first-order lags. Their aperture, kickback
   and the residue of the last decision are in the thresholds and lags only as far as the
   block runs contain them.
-- The offsets are one draw, and the rows judge that draw alone.
+- The offsets are one draw, and the rows judge that draw alone. The margins calculation
+  (``ldo/margins.py``) runs 20 draws.
 - The noise is an estimate from ``.noise`` at one operating point.
 - The model keeps no supply droop, no header gate slew and no clock jitter.

@@ -178,24 +178,25 @@ Output range and decoupling
 ``python3 -m ldo.margins --range`` runs the same figures over vref at each corner, with the word
 that ``benches/gs_words.inc`` gives for the corner's vin and vref, and over the decoupling at
 vref 0.9 V, with both words scaled with it (at most 1023). The offsets come from the first five
-draws. The mean offset is the worst |mean(vout) - vref| over the three loads without offsets.
+draws. The mean offset is the largest distance of the mean of vout from vref over the three
+loads, without offsets.
 From commit 1a71cb4:
 
-=====  ====  ============  ==============  =============  ===========  ============
-Corner vref  Without       3 phases with   Ripple         Ripple with  Mean offset
-       (V)   offsets,      offsets,        without        offsets,     (mV)
-             16 / 3        median / worst  offsets (mV)   worst (mV)
-=====  ====  ============  ==============  =============  ===========  ============
-typ    0.80  6 / 5         7 / 10          14.7           42.6         2.8
-typ    0.90  8 / 7         6 / 21          14.6           38.7         6.0
-typ    1.00  5 / 6         5 / 21          15.3           23.8         4.6
-slow   0.80  9 / 9         7 / 8           12.0           27.7         4.7
-slow   0.90  6 / 6         5 / 21          13.3           19.2         2.7
-slow   0.93  5 / 5         5 / 21          1.9            24.9         6.1
-fast   0.80  9 / 9         8 / 21          16.5           106.4        2.0
-fast   0.90  10 / 7        9 / 21          17.5           108.9        5.1
-fast   1.00  21 / 21       21 / 21         26.0           75.9         5.9
-=====  ====  ============  ==============  =============  ===========  ============
+======  ====  ============  ==============  =============  ===========  ============
+Corner  vref  Without       3 phases with   Ripple         Ripple with  Mean offset
+        (V)   offsets,      offsets,        without        offsets,     (mV)
+              16 / 3        median / worst  offsets (mV)   worst (mV)
+======  ====  ============  ==============  =============  ===========  ============
+typ     0.80  6 / 5         7 / 10          14.7           42.6         2.8
+typ     0.90  8 / 7         6 / 21          14.6           38.7         6.0
+typ     1.00  5 / 6         5 / 21          15.3           23.8         4.6
+slow    0.80  9 / 9         7 / 8           12.0           27.7         4.7
+slow    0.90  6 / 6         5 / 21          13.3           19.2         2.7
+slow    0.93  5 / 5         5 / 21          1.9            24.9         6.1
+fast    0.80  9 / 9         8 / 21          16.5           106.4        2.0
+fast    0.90  10 / 7        9 / 21          17.5           108.9        5.1
+fast    1.00  21 / 21       21 / 21         26.0           75.9         5.9
+======  ====  ============  ==============  =============  ===========  ============
 
 The run also prints 0.85 V and the crossings. The loop holds its mean within 6.1 mV of vref
 over the whole range at every corner and crossing, and without offsets its ripple stays within
