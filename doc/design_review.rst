@@ -120,7 +120,11 @@ and the pending row it names stands in ``signoff/pending``.
        ladder's lag added found the comparators' view of vout, not the spread of r and
        α_t, to be the larger limit (see the ladder-lag note).
      - The solver note's tables (2,500 sets with the lag, seed ``structure-search-4``);
-       settle_fast at the three corners; the attempts in the settling note.
+       settle_fast at the three corners; the attempts in the settling note. The margins
+       calculation (``python3 -m ldo.margins``) over 20 offset draws at the three corners and
+       four crossings, and 3,300 drawn sets of thresholds and levels (seeds
+       ``margin-search-1`` to ``-3``), found no set whose median draw settles within 6 cycles
+       at every corner (settling note, Offsets and the output range).
    * - R12
      - At 0.5 and 1 mA the output rested 10 to 15 mV below vref at typical.
      - Serious
@@ -327,7 +331,8 @@ Found at sign-off
 
 The first sign-off of the tree with the drawn bank and the routed solver showed two faults
 that no review case had named, the sensing arrangement of the Margins section a third, and
-the update in the loop a fourth.
+the update in the loop a fourth. The loop's margins under offsets and over the output range (M5 and M6) were
+found by the runs that the architecture's Margins section asks for.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +380,25 @@ the update in the loop a fourth.
        buffers its clock with the same cells into 0.9 pF (clock buffer note).
      - update_delay at slow (5.93 ns, within 6 ns) and the clock buffer row of the latency
        table, now from the loaded bench.
+   * - M5
+     - With the extracted bank's offsets (4.91 mV sigma) the ±6 mV inner thresholds lie
+       inside about one sigma of the difference of two offsets, so the dead zone's width and
+       place change from die to die. Three fixed-seed samples of step_fast at typical settled
+       in 4, 6 and 10 cycles against 8 without mismatch, one resting 10 to 16 mV below vref
+       and one riding a limit cycle of about 19 mV peak to peak.
+     - Serious
+     - Not fixed. Over 20 offset draws the calculation puts the median draw at 7.5 cycles
+       at typical and 21 at the fast corner, with ripple up to 109 mV, and no set of
+       thresholds and levels searched keeps the median within 6 cycles and every draw's
+       ripple within 20 mV. A per-comparator offset trim is the remaining way, beyond the
+       specification. Pending row loop_offsets.
+     - The offset table of ``python3 -m ldo.margins``; step_fast with three mismatch samples
+       at typical and slow (``make mismatch-step``); the settling note.
+   * - M6
+     - At the fast corner and vref 0.8 V the first step overshoots to +51 mV and the output
+       then wanders from -3 to +14 mV through the 20-cycle hold, so it never settles, and at
+       vref 1.0 V the calculation leaves a ripple of 26 mV without offsets.
+     - Serious
+     - Not fixed; the same inner structure as M5 sets it. Pending row loop_output_range.
+     - step_fast at vref 0.8 V and vref_top at slow and fast; the calculation's output-range
+       table (``python3 -m ldo.margins --range``).
