@@ -191,6 +191,11 @@ The benches' post scripts and the command benches read raw files with the packag
 `.venv`, so put `.venv/bin` first on PATH (make does this for its own targets). With the
 system Python a bench fails only after its last simulation.
 
+The loop's margins are two more make targets, both outside CI. `make margins` prints the
+sampled-loop calculation's settling and ripple over 20 drawn sets of comparator offsets, then
+over vref and the decoupling. `make mismatch-step` runs the fast-mode step with three fixed-seed
+mismatch samples at typical and slow.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -198,7 +203,7 @@ system Python a bench fails only after its last simulation.
 | `ip/` | one hand-written SPICE subcircuit a block |
 | `rtl/` | the solver and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice decks, the co-simulation include and the generated G_S words |
-| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `model_bench` (the model bench), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `whole` (step table and ablation), `latency` (latency table), `datasheet` (datasheet and results table), `runs` (rows and results of signoff sim runs), `logic` (solver bench commands), `flow` (the solver_flow bench's figures) |
+| `ldo/` | Python: `measure` (waveform figures), `model` (the sampled loop), `model_bench` (the model bench), `margins` (the loop under comparator offsets and over the output range), `words` (G_S table), `quiescent` (quiescent-current bench), `startup` (start-up sweep), `whole` (step table and ablation), `latency` (latency table), `datasheet` (datasheet and results table), `runs` (rows and results of signoff sim runs), `logic` (solver bench commands), `flow` (the solver_flow bench's figures) |
 | `layout/` | the KLayout script that draws the comparator bank from the kit's PCells |
 | `flow/` | synthesis, the stock OpenROAD flow's script and settings (`flow.sh`, `config.mk`, `flow.sdc`), pre-layout and routed STA, the delay-line windows from `signoff sim`, the solver's power from a replay of the routed netlist (`power.tcl`) and the shim build for the co-simulation library |
 | `tests/` | pytest and the Icarus solver testbench; `tests/cases` holds inputs written here |
