@@ -145,14 +145,7 @@ def offset_table(structure, nominal_mv=NOMINAL_MV, corners=CORNERS, draws=DRAWS,
     for name, corner in corners.items():
         moved = with_thresholds(corner, nominal_mv)
         cases += [(structure, moved, draw, model.VREF, PHASES) for draw in (None, *draws)]
-    with Pool(workers) as pool:
-        results = pool.map(draw_case, cases, chunksize=2)
-    rows, size = [], len(draws) + 1
-    for index, name in enumerate(corners):
-        block = results[index * size:(index + 1) * size]
-        rows.append(summary(name, block[0], block[1:]))
-        print(f"margins: {name} done", file=sys.stderr, flush=True)
-    return rows
+    return tabulated(cases, [(name, model.VREF) for name in corners], len(draws) + 1, workers)
 
 
 def print_offsets(rows, stream=sys.stdout):
@@ -194,6 +187,8 @@ def decap_table(structure, nominal_mv=NOMINAL_MV, corners=CORNERS, decaps_nf=(0.
 
 
 def tabulated(cases, keys, size, workers):
+    """Summaries of consecutive blocks of cases, the first of each block without offsets."""
+    print(f"margins: {len(cases)} cases on {workers} workers", file=sys.stderr, flush=True)
     with Pool(workers) as pool:
         results = pool.map(draw_case, cases, chunksize=2)
     rows = []
