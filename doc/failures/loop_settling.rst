@@ -152,22 +152,26 @@ corners. Three searches (600, 1500 and 1200 sets, seeds ``margin-search-1`` to
 no ripple above 20 mV. The two ends of the trade-off, from ``python3 -m ldo.margins --set
 THRESHOLDS:LEVELS:B`` on commit 1a71cb4:
 
-=========================================  ==============================  ==============================
-Figure                                     ±7, ±20, ±32, ±64 mV;           ±6, ±18, ±26, ±72 mV;
-                                           levels 112, 56, 18, 6;          levels 120, 56, 8, 3;
-                                           b 5, 4, 5, 7 eighths            b 5, 4, 5, 7 eighths
-=========================================  ==============================  ==============================
-median settling, 3 phases, worst corner    8 (fast)                        10 (typ)
-median settling, 16 phases, worst corner   21 (fast, fast_wcs)             21 (typ)
-corners with a median over 6, 3 phases     typ, fast, slow_cold, fast_wcs  typ, slow_cold
-worst ripple of any draw                   53.8 mV (fast)                  25.8 mV (fast_wcs)
-draws over 20 mV, all corners              40 of 140                       20 of 140
-=========================================  ==============================  ==============================
+========================================  ====================  ====================  ====================
+Figure                                    Today's set           ±7, ±20, ±32, ±64 mV  ±6, ±18, ±26, ±72 mV
+                                                                levels 112, 56, 18,   levels 120, 56, 8, 3
+                                                                6; b 5, 4, 5, 7       b 5, 4, 5, 7
+========================================  ====================  ====================  ====================
+median settling, 3 phases, worst corner   21 (fast)             8 (fast)              10 (typ)
+median settling, 16 phases, worst corner  21 (fast, fast_wcs)   21 (fast, fast_wcs)   21 (typ)
+corners with a median over 6, 3 phases    typ, fast,            typ, fast,            typ, slow_cold
+                                          fast_hot_low,         slow_cold, fast_wcs
+                                          fast_wcs
+worst ripple of any draw                  108.9 mV (fast)       53.8 mV (fast)        25.8 mV (fast_wcs)
+draws over 20 mV, all corners             43 of 140             40 of 140             20 of 140
+========================================  ====================  ====================  ====================
 
-The first set shortens the median settling at the fast corners and doubles the ripple, the
-second halves the ripple and loses typical. Neither meets both criteria, and each would need the
-bank redrawn and the solver rebuilt, so the thresholds and levels stay as they are. A dead zone
-wide enough to hold four sigma of two offsets (about ±20 mV) lets vout wander over more than the
+The first set brings the median at the fast corner and fast_wcs down to 8 and 7 cycles, still
+over 6, and halves the worst ripple, but its median at typ and slow_cold is 7.5 cycles and it
+leaves as many draws over 20 mV as today's set. The second holds every draw within 25.8 mV and halves the number over 20 mV, but its
+median at typ rises to 10 cycles. Neither meets both criteria, and each would need the bank
+redrawn and the solver rebuilt, so the thresholds and levels stay as they are. A dead zone wide
+enough to hold four sigma of two offsets (about ±20 mV) lets vout wander over more than the
 20 mV allowed, and a narrow one is closed or bunched by the offsets of a typical die. The
 remaining way is a per-comparator offset trim, which the architecture places beyond the
 specification.
@@ -179,8 +183,7 @@ Output range and decoupling
 that ``benches/gs_words.inc`` gives for the corner's vin and vref, and over the decoupling at
 vref 0.9 V, with both words scaled with it (at most 1023). The offsets come from the first five
 draws. The mean offset is the largest distance of the mean of vout from vref over the three
-loads, without offsets.
-From commit 1a71cb4:
+loads, without offsets. From commit 1a71cb4:
 
 ======  ====  ============  ==============  =============  ===========  ============
 Corner  vref  Without       3 phases with   Ripple         Ripple with  Mean offset
