@@ -385,7 +385,8 @@ found by the runs that the architecture's Margins section asks for.
        inside about one sigma of the difference of two offsets, so the dead zone's width and
        place change from die to die. Three fixed-seed samples of step_fast at typical settled
        in 4, 6 and 10 cycles against 8 without mismatch, one resting 10 to 16 mV below vref
-       and one riding a limit cycle of about 19 mV peak to peak.
+       and one riding a limit cycle of about 19 mV peak to peak. At the fast corner they
+       settled in 10, 9 and never, and at slow in 5, 5 and 6.
      - Serious
      - Not fixed. Over 20 offset draws the calculation puts the median draw at 7.5 cycles
        at typical and 21 at the fast corner, with ripple up to 109 mV, and no set of

@@ -231,7 +231,8 @@ Transistor runs
 ~~~~~~~~~~~~~~~
 
 The step bench ran with three fixed-seed mismatch samples at typical and slow (``make
-mismatch-step``, which writes a configuration under ``build/margins/`` with a row of three
+mismatch-step``, and the same at the fast corner with ``--corner fast -j 2 --out
+build/runs/step_mismatch_fast``, which writes a configuration under ``build/margins/`` with a row of three
 samples on step_fast and runs ``signoff sim build/margins/mismatch.toml step_fast --corner
 CORNER --samples 3 --out build/runs/step_mismatch_CORNER``, here with -j 1), and at vref 0.8 V and
 vref_top at slow and fast (``signoff sim signoff/ldo.toml step_fast --corner slow,fast --at
@@ -249,17 +250,27 @@ typ, sample 2              68.8        6           rests about 5 mV below vref
 typ, sample 3              54.1        10          swings about ±5 mV from sample to sample
                                                    through the holds, about 19 mV peak to peak
 slow, no mismatch          66.1        5
-SLOW_SAMPLES
+slow, sample 1             77.2        5           rests at +4, -18 and +3 mV in the three holds
+slow, sample 2             68.8        5           rests at +8, -10 and +5 mV in the three holds
+slow, sample 3             66.3        6           rests 3 to 8 mV below vref
 slow, vref 0.8 V           65.9        7           overshoots to +46 mV, then rests at -2 mV
 slow, vref 0.93 V          64.9        6           recovers from -59 mV to -4 mV in 6 cycles
 slow, -40 C, vref 0.8 V    61.9        7
 slow, -40 C, vref 0.93 V   60.6        5           second step creeps from +4 to +11 mV
+fast, no mismatch          56.7        8           output drifts from +4 to +14 mV in the first hold
+fast, sample 1             50.5        10          rings about ±7 mV from sample to sample, then
+                                                   rests 9 to 14 mV away from vref
+fast, sample 2             55.2        9           creeps inside ±10 mV for most of each hold
+fast, sample 3             47.0        never (22)  limit cycle from -6 to +8 mV every two cycles,
+                                                   about 14 mV at the samples
 fast, vref 0.8 V           44.7        never (22)  first step overshoots +51 mV, then wanders
                                                    from -3 to +14 mV through the hold
 fast, vref 1.0 V           55.7        8           rings ±10 mV from sample to sample, decaying
 =========================  ==========  ==========  ==============================================
 
-The transistors agree with the calculation's picture. Mismatch moves settling at typical from 4
-to 10 cycles and leaves the output resting up to 16 mV from vref, and the fast corner fails to
-settle at the low end of the output range. The misses stand in ``signoff/pending`` (settle_fast,
-loop_offsets and loop_output_range).
+The transistors agree with the calculation's picture. Against 8 cycles without mismatch, the
+three samples settle in 4, 6 and 10 cycles at typical and in 10, 9 and never at the fast corner,
+while the slow corner keeps 5 to 6 cycles. Mismatch also leaves the output resting up to 18 mV
+from vref, which the mean-error row, judged without mismatch, does not see. The fast corner
+fails to settle at the low end of the output range. The misses stand in ``signoff/pending``
+(settle_fast, loop_offsets and loop_output_range).
