@@ -59,24 +59,21 @@ sampling edge           the bench clock's half swing plus the clock buffer   t_b
 thresholds              ``benches/thresholds.sp``, 100 MHz section           th0_mv ... th7_mv
 ladder lag, string      ``benches/ladder_lag.sp``                            lag0_ns ... lag7_ns,
                                                                              string_kohm
-comparator noise        ``benches/comparator_noise.sp``                      comparator_noise.txt
-comparator offsets      sigma 3.93 mV, typed in                              (see below)
+comparator noise        ``benches/comparator_noise.sp``, with the            comparator_noise.txt,
+                        integration time from ``strongarm_decision.sp``      comparator_transfer.txt
+comparator offsets      sigma 4.91 mV, typed in                              (see below)
 ======================  ===================================================  ==========================
 
 The offset sigma is the extracted bank's, 30 fixed-seed samples of ``signoff run
-signoff/comparator_bank.toml``. The eight offsets are one draw from it with the seed
+signoff/comparator_bank.toml`` on commit 554c8d6 (4.91 mV, 4.94 mV in the regulator's own
+run). It is typed in once, as ``OFFSET_SIGMA_MV`` of ``ldo/margins.py``. The eight offsets are one draw from it with the seed
 ``comparator-offsets``. The G_S word at each corner is the one ``benches/gs_words.inc``
 gives for that corner's vin at vref 0.9 V, as in the loop benches.
 
-The block figures of the current tree are below. They come from the same block decks, run
-on commit c40adb1 (whose circuits are those of commit 23a69f5) by ``signoff sim
-signoff/ldo.toml strongarm_decision ladder_lag unit_current --corner typ,slow,fast -j 2 --out
-build/latency/corners``, with the delay line from the build's own run (``make build``, which
-runs ``signoff sim build/delay_line/windows.toml delay_line --corner typ,slow,fast``) and the
-en delay from the build's routed STA (``build/solver/delays_CORNER.inc``). The Latency note
-lists the same runs. The comparator noise was not rerun, and its figures are from the tree
-recorded in commit 98d044c (``signoff sim signoff/ldo.toml model --corner CORNER``, schematic
-bank).
+The block figures of the current tree are below, from the bench's own block runs
+(``signoff sim signoff/ldo.toml model --corner CORNER --out build/runs/model_CORNER`` on
+commit 53f7b8e, whose circuits are those of commit 554c8d6), with the en delay from the
+build's routed STA (``build/solver/delays_CORNER.inc``).
 
 ==============================  ===============  ===============  ===============
 Figure                          typ              slow             fast
@@ -84,34 +81,73 @@ Figure                          typ              slow             fast
 unit current at 0.9 V           269.7 µA         119.7 µA         534.2 µA
 unit current slope              -2.27 /V         -4.32 /V         -1.46 /V
 r (unit over the word's unit)   1.00             0.78             1.35
-update after the buffered clk   4.18 ns          5.50 ns          3.52 ns
-clk_cmp                         1.21 ns          1.59 ns          0.99 ns
-latch set                       0.38 ns          0.62 ns          0.24 ns
-clock buffer                    0.13 ns          0.20 ns          0.10 ns
-ladder lag, lower and upper     2.21, 4.36 ns    2.51, 5.21 ns    1.95, 3.65 ns
-vout string                     20.0 kΩ          22.4 kΩ          17.8 kΩ
-comparator noise, rms           1.33 mV          1.56 mV          1.30 mV
+update after the buffered clk   3.68 ns          5.59 ns          2.58 ns
+clk_cmp                         1.27 ns          1.74 ns          0.99 ns
+latch set                       0.37 ns          0.61 ns          0.23 ns
+clock buffer                    0.14 ns          0.20 ns          0.10 ns
+ladder lag, lower and upper     0.77, 0.74 ns    0.86, 0.84 ns    0.69, 0.66 ns
+vout string                     40.0 kΩ          45.0 kΩ          35.7 kΩ
+integration time (decision)     0.279 ns         0.473 ns         0.180 ns
+comparator noise, rms           1.75 mV          2.07 mV          1.47 mV
 ==============================  ===============  ===============  ===============
 
-The update time is clk_upd (3.21, 3.99 and 2.86 ns) plus the routed STA delay to en (0.939,
-1.469 and 0.630 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns). On the tree of commit
-98d044c, with the pre-layout STA delay to en (0.226, 0.335 and 0.157 ns), it was 3.47, 4.37
-and 3.04 ns, the latch set 0.63, 1.04 and 0.42 ns and the ladder lag 2.02 and 3.85, 2.30 and
-4.60, and 1.78 and 3.22 ns.
+The update time is clk_upd (2.65, 3.99 and 1.89 ns) plus the routed STA delay to en (0.997,
+1.555 and 0.669 ns) plus the unit's driver (0.032, 0.045 and 0.026 ns).
 
 Comparator noise
 ----------------
 
 ngspice has no periodic noise analysis, so the comparator noise is an estimate from a
-``.noise`` run of one comparator, not a simulation of the clocked circuit. The deck
-holds clk at half swing, where the comparator starts to integrate, with both inputs at
-0.9 V behind a 2.9 kΩ rppd ladder port and its 30 fF MIM capacitor. It refers the
-noise at the integrating nodes (dn, dp) to the input. The bench integrates that
-density from 1 MHz up to 1/(2 t_d), the noise bandwidth of an integration over the
-decision time t_d of the decision bench (0.53, 0.87 and 0.35 ns). The input density at
-10 MHz is 19, 30 and 14 nV/√Hz at typ, slow and fast, above the 12.8 nV/√Hz of the two
-ports alone at 25 C, so the rppd resistors do make noise. The bench stops with an error
-if the density falls under that floor or goes negative.
+``.noise`` run of one comparator, not a simulation of the clocked circuit. The deck holds
+clk at 0.45 vdd, where the precharge devices release and the tail conducts, with both
+inputs at 0.9 V behind a 2.9 kΩ rppd ladder port and its 30 fF MIM capacitor. There the
+integrating nodes (dn, dp) sit 0.1 to 0.2 V below vin (1.069, 0.969 and 1.109 V at typ, slow
+and fast, printed as node_v) and the input pair is in saturation. At half swing, the bias of
+the earlier deck, the tail had already pulled the nodes to 0.37 V at typical, the pair was in
+triode and the gain to the nodes was 0.06, so the input-referred density rose steeply with
+frequency and its integral (3.9 mV at typical) described no decision.
+
+The deck writes the output noise density at the nodes and, from an ``.ac`` run of the same
+circuit, the transfer from the input to the nodes. The bench takes the integration time T
+as the decision time of ``benches/strongarm_decision.sp`` and refers the nodes' noise over
+that time to the input:
+
+- The noise the nodes carry at the decision is the change of their noise over T, whose
+  variance is the output density weighted by 4 sin²(πfT).
+- The signal they carry is the step response of the transfer at T, computed from the
+  transfer's real part.
+- The estimate is the ratio of the two.
+
+For a node behind one pole with white noise, this gives the closed form that
+``tests/test_model_bench.py`` checks, and for an ideal integrator it gives the
+input-referred density over the noise bandwidth 1/(2T). The bench stops with an error if a
+spectrum is missing, short, garbled or negative, if the two spectra do not span the same
+frequencies, or if the input density falls under the ports' own floor (12.8 nV/√Hz at 25 C),
+which would mean the rppd resistors make no noise.
+
+A hand estimate at the same bias, from the deck's operating point at typical (input devices
+at 10.2 µA with a gm of 0.247 mS, the nodes loaded by 60 µS of precharge device and output
+conductance, which with the measured gain of 4.1 and its pole near 400 MHz gives about 24 fF
+a node) and T = 0.279 ns:
+
+=====================================  ==================  ====================
+Source                                 Input density       rms over 1/(2T)
+=====================================  ==================  ====================
+input pair, 2 · 4kT/gm                 11.6 nV/√Hz         0.49 mV
+ports, 4kT · 5.8 kΩ                    9.8 nV/√Hz          0.41 mV
+kT/C of both nodes over gm T/C = 2.9                       0.20 mV
+sum                                    15.2 nV/√Hz         0.67 mV
+=====================================  ==================  ====================
+
+The deck's input density at 10 MHz is 16.9 nV/√Hz, within 11 % of the hand sum. The pair
+alone scales as 1/√gm and would reach 0.2 mV at a gm of about 1.5 mS. The estimate from
+``.noise`` is 1.75 mV at typical (``signoff sim signoff/ldo.toml comparator_noise --corner
+typ,slow,fast -j 1 --out build/runs/noise_corners`` on commit 53f7b8e, referred with the
+decision times of the last sign-off run), 2.6 times the hand sum, because at this bias the
+precharge devices still load the nodes. Their pole lies near 1/T, so in 0.279 ns the signal
+builds only 1.16 of the transfer's low-frequency 4.1 while the nodes' noise over the same
+time keeps its wideband part. The estimate is therefore pessimistic, and the model takes it
+as it is.
 
 Running the model
 -----------------
@@ -168,6 +204,33 @@ signoff/ldo.toml --only spec`` on commit 2a9b700 gave droops of 54.32, 66.52 and
 the model against 53.81, 66.09 and 46.97 mV on transistors at typ, slow and fast, so
 droop_error_pct is 0.96, 0.65 and 2.09 %.
 
+With the noise referred over the integration time and the bank's 4.91 mV offset sigma, the bench
+(``signoff sim signoff/ldo.toml model --corner CORNER --out build/runs/model_CORNER`` on commit
+53f7b8e, three runs in turn) printed:
+
+==========================================  ============  ============  ============
+Figure                                      typ           slow          fast
+==========================================  ============  ============  ============
+droop, model and transistors (mV)           54.32, 53.81  66.52, 66.09  47.96, 46.97
+droop_error_pct (at most 15 %)              0.96          0.65          2.09
+settling, model and transistors (cycles)    8 and 8       5 and 5       5 and 8
+noise estimate, rms (mV)                    1.75          2.07          1.47
+mean_settle_cycles (stretch, 3.5 cycles)    4.75, missed  4.88, missed  13.4, missed
+ripple_mv at 2 mA (stretch, 20 mV)          21.5, missed  0.008, met    25.7, missed
+no noise or offsets: mean settling, ripple  5.31, 13.5    4.81, 0.008   6.81, 17.4
+16-phase droop and worst settling           67.3, 8       70.6, 6       63.2, 21
+random loads, worst and mean error (mV)     46.2, 7.2     45.5, 7.9     44.5, 7.8
+==========================================  ============  ============  ============
+
+The droop rows are those of the last sign-off, because the circuits are. The stretch rows moved
+with the noise, which fell from 2.8 to 3.9 mV at the half-swing bias to 1.5 to 2.1 mV. At slow
+the loop rests on a fixed point at 2 mA, where the headers' current, falling with vout, meets
+the load inside a zone, and neither the offsets nor 2 mV of noise move it off, so the ripple is
+8 µV. signoff takes so small a figure in mV for a missing prefix unless the bench lists it in
+as_printed, which the model bench in ``signoff/ldo.toml`` does. At typ and fast the offset draw
+leaves a limit cycle just over the 20 mV of the ripple row. The Fast-mode settling note
+(Offsets and the output range) gives the spread over 20 offset draws.
+
 The tables below come from the bench before it was cut to the first step, and compare the
 worst droop of the three steps (0.3, 3.5 and 6.8 ns after an edge, each from a settled output).
 
@@ -187,7 +250,7 @@ droop, transistors, steps 1 to 3 (mV)       61.4          70.0          55.5
                                             71.9          60.4          54.1
 droop_error_pct (at most 15 %)              12.6          13.0          6.59
 settling, model and transistors (cycles)    5 and 4       8 and 8       8 and 7
-update, model and transistors (ns)          4.18 and 4.52 5.50 and 6.06 3.52 and 3.77
+update, model and transistors (ns)          4.18, 4.52    5.50, 6.06    3.52, 3.77
 noise estimate, rms (mV)                    11.75         10.99         9.44
 mean_settle_cycles (stretch, 3.5 cycles)    14.6, missed  12.7, missed  13.3, missed
 ripple_mv at 2 mA (stretch, 20 mV)          53.3, missed  62.2, missed  55.4, missed
@@ -240,7 +303,7 @@ The sweeps print, at each corner:
   and 64.7 mV at half the word, and some phase fails to settle at both ends at every
   corner except slow at 1.5 times;
 - 600 cycles of random loads (seed ``random-loads``, 30 levels from 0.1 to 4.5 mA, each
-  held 5 to 40 cycles): the worst |vout - vref| is 48.5, 47.4 and 39.6 mV and the mean
+  held 5 to 40 cycles): the worst distance of vout from vref is 48.5, 47.4 and 39.6 mV and the mean
   7.2, 7.6 and 7.2 mV.
 
 Solver vectors
@@ -294,6 +357,7 @@ Limits
 - The comparators sample at the edge through first-order lags. Their aperture, kickback
   and the residue of the last decision are in the thresholds and lags only as far as the
   block runs contain them.
-- The offsets are one draw, and the rows judge that draw alone.
+- The offsets are one draw, and the rows judge that draw alone. The margins calculation
+  (``ldo/margins.py``) runs 20 draws.
 - The noise is an estimate from ``.noise`` at one operating point.
 - The model keeps no supply droop, no header gate slew and no clock jitter.
