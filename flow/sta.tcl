@@ -55,9 +55,20 @@ set input_hold [clock_slack clk_cmp clk_cmp min]
 set setup_slack [format %.3f [worst_slack -max]]
 set hold_slack [format %.3f [worst_slack -min]]
 
-# Clock-to-output of en, worst of rise and fall with the late derate
-set outputs [find_timing_paths -to [get_ports {en[*]}] -path_delay max]
+# Clock-to-output of en[62:0], worst of rise and fall with the late derate
+# en[63] is reported on its own. In economy mode it is gated by clk_upd itself, so k and the
+# mode reach it through that gate with half a cycle to settle, and the fall of clk_upd starts
+# the pulse. In fast mode it turns on only at full scale.
+set whole_units {}
+for {set unit 0} {$unit < 63} {incr unit} {
+    lappend whole_units "en\[$unit\]"
+}
+set outputs [find_timing_paths -to [get_ports $whole_units] -path_delay max]
 set en_delay [expr {$period - [get_property [lindex $outputs 0] slack]}]
+set top_register [find_timing_paths -from [all_registers -clock_pins] -to [get_ports {en[63]}] -path_delay max]
+set top_delay [expr {$period - [get_property [lindex $top_register 0] slack]}]
+set top_pulse [find_timing_paths -from [get_ports clk_upd] -to [get_ports {en[63]}] -path_delay max]
+set pulse_delay [expr {[llength $top_pulse] > 0 ? $period / 2.0 - [get_property [lindex $top_pulse 0] slack] : 0.0}]
 
 set file [open $report w]
 puts $file "$stage netlist, corner $corner, $liberty"
@@ -71,13 +82,19 @@ puts $file "input_hold_ns = $input_hold"
 puts $file "setup_slack_ns = $setup_slack"
 puts $file "hold_slack_ns = $hold_slack"
 puts $file [format "en_delay_ns = %.3f" $en_delay]
+puts $file [format "top_unit_delay_ns = %.3f" $top_delay]
+puts $file [format "top_pulse_delay_ns = %.3f" $pulse_delay]
 close $file
 report_checks -from [get_clocks clk_cmp] -to [get_clocks clk_upd] -path_delay max \
     -fields {slew cap fanout} -digits 3 >> $report
 report_checks -from [get_clocks clk_upd] -to [get_clocks clk_upd] -path_delay max -digits 3 >> $report
 report_checks -path_delay min -digits 3 >> $report
 report_checks -path_delay max -digits 3 >> $report
-report_checks -to [get_ports {en[*]}] -path_delay max -digits 3 >> $report
+report_checks -to [get_ports $whole_units] -path_delay max -digits 3 >> $report
+report_checks -from [all_registers -clock_pins] -to [get_ports {en[63]}] -path_delay max -digits 3 >> $report
+if {[llength $top_pulse] > 0} {
+    report_checks -from [get_ports clk_upd] -to [get_ports {en[63]}] -path_delay max -digits 3 >> $report
+}
 
 # Write the output delay for co-simulation from the routed netlist
 if {$stage eq "routed"} {

@@ -73,6 +73,9 @@ class Mode:
     levels are the error magnitudes for q = 0 (and 8), 1 (7), 2 (6) and 3 (5), in steps of
     step_mv. b_eighths is b/a per level in eighths. alpha_weight is α_s/(1-α_s) with ten
     fractional bits, and scale is a/(1-α_s) times one step times 16 with 14 fractional bits.
+    half_step applies k's first fractional bit as half a unit: "second_edge" turns the top
+    unit on from the fall of clk_upd to its next rise, "half_units" is an array of half-width
+    units that switch with the others.
     """
 
     a: float
@@ -83,6 +86,7 @@ class Mode:
     step_mv: int = 1
     start_step: int = 4
     start_slow_step: int = 2
+    half_step: str = ""
 
     def scale(self, ld_en=True):
         divisor = (1 - self.alpha_s) if ld_en else 1.0
@@ -112,10 +116,12 @@ FIRST_CUT = Structure(
 )
 
 
-# Solver chosen by the calculation: the same levels and b shares in both modes
+# Solver chosen by the calculation: the same levels and b shares in both modes, and the
+# economy step halved by the top unit on the second edge
 CHOSEN = Structure(
     fast=Mode(1.0, 1 / 3, (80, 48, 20, 6), (3, 5, 5, 7), start_step=6),
-    eco=Mode(1.0, 0.05, (80, 48, 20, 6), (3, 5, 5, 7), start_step=2, start_slow_step=1),
+    eco=Mode(1.0, 0.05, (80, 48, 20, 6), (3, 5, 5, 7), start_step=2, start_slow_step=1,
+             half_step="second_edge"),
     clamp="low",
 )
 
@@ -145,7 +151,8 @@ class Solver:
     """Integer model of rtl/solver.sv, k in sixteenths of a unit.
 
     step() takes the count q sampled at clk_cmp and the pins sampled at clk_upd, which
-    rule the cycle after next, and returns k and the number of units turned on.
+    rule the cycle after next, and returns k and the number of units turned on. half is
+    k's first fractional bit where the mode that follows the edge applies it as half a unit.
     """
 
     def __init__(self, structure, start=True):
@@ -166,6 +173,7 @@ class Solver:
         self.q_last = 4
         self.fraction = 0
         self.carry = 0
+        self.half = 0
         self.starting = self.soft_start
 
     def mode_constants(self, mode):
@@ -209,8 +217,9 @@ class Solver:
         self.k = min(max(request, 0), K_MAX)
         self.q_last = q
 
-        # First-order accumulator on the fraction of k[n-1]
         units = self.k >> 4
+
+        # First-order accumulator on the fraction of k[n-1]
         if self.mode_constants(self.mode).accumulator:
             units = min(units + self.carry, UNITS)
             total = self.fraction + (self.k_last & 15)
@@ -224,6 +233,9 @@ class Solver:
         constants = self.mode_constants(self.mode)
         self.b_terms = b_shares(constants, self.levels)
         self.levels = table(constants, gs_fast if self.mode[0] else gs_eco, self.mode[1])
+
+        # Half unit, under the mode that takes over at this edge
+        self.half = (self.k >> 3) & 1 if constants.half_step else 0
         return self.k, units
 
 
@@ -322,7 +334,10 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         solver.b_terms = b_shares(solver.mode_constants(solver.mode), solver.levels)
         solver.b_limits = tuple(min(k0, share) for share in solver.b_terms)
         solver.starting = False
+        solver.half = (k0 >> 3) & 1 if solver.mode_constants(solver.mode).half_step else 0
     units = units0
+    half = solver.half
+    half_step = structure.eco.half_step
     domain = vout0
     points = sum(SUBSTEPS[clock] for clock, _ in schedule[:cycles]) + 1
     time = np.empty(points)
@@ -337,9 +352,29 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             current += v / resistive
         return current
 
+    # Count the half unit's share of a stretch of the cycle, given as fractions of it. On the
+    # second edge the top unit conducts from the fall of clk_upd to its next rise, which puts
+    # the old bit ahead of the update and the new bit in the cycle's second half.
+    def half_share(start, stop, alpha_t, old, new):
+        if half_step == "half_units":
+            before = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
+            return 0.5 * (before * old + (1 - before) * new)
+        if half_step == "second_edge":
+            early = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
+            late = min(max((stop - 0.5 - alpha_t) / (stop - start), 0.0), 1.0)
+            return early * old + late * new
+        return 0.0
+
+    def half_at(moment, alpha_t, old, new):
+        if half_step == "half_units":
+            return 0.5 * (old if moment <= alpha_t else new)
+        if half_step == "second_edge":
+            return old if moment <= alpha_t else (new if moment > 0.5 + alpha_t else 0)
+        return 0.0
+
     # The comparators see vout through the ladder's vout string, its twin and the arms, each
     # with its own lag
-    header = units * unit_current(corner, domain)
+    header = (units + half_at(0.0, 1.0, half, half)) * unit_current(corner, domain)
     time[0] = 0.0
     drawn[0] = load(0.0)
     vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
@@ -356,7 +391,8 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns])
 
         # Sample at the edge
-        sensed = domain + R_GRID * (units * unit_current(corner, domain) - load_at(start_time, domain))
+        present = units + half_at(0.0, alpha_t, half, half)
+        sensed = domain + R_GRID * (present * unit_current(corner, domain) - load_at(start_time, domain))
         seen = np.where(lagging, taps, sensed)
         if corner.noise_mv > 0:
             seen = seen + noise.normal(0.0, corner.noise_mv * 1e-3, 8)
@@ -364,9 +400,10 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         q = q_before if late else q_now
         q_before = q_now
         if n < reset_cycles:
-            units_new = units
+            units_new, half_new = units, half
         else:
             k, units_new = solver.step(q, fast, True, words["fast"], words["eco"])
+            half_new = solver.half
             if record is not None:
                 record.append((q, int(fast), 1, words["fast"], words["eco"], k))
         run.samples.append(sensed)
@@ -377,16 +414,18 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         for i in range(substeps):
             t0 = start_time + i * dt
             before = min(max(alpha_t * substeps - i, 0.0), 1.0)
-            count = before * units + (1 - before) * units_new
+            count = before * units + (1 - before) * units_new + half_share(i / substeps, (i + 1) / substeps,
+                                                                          alpha_t, half, half_new)
             current = count * unit_current(corner, domain) - load_at(t0 + dt / 2, domain)
             domain += current * dt / C_LOAD
             index += 1
             time[index] = t0 + dt
             drawn[index] = load(t0 + dt)
             after = units if alpha_t * substeps > i + 1 else units_new
+            after += half_at((i + 1) / substeps, alpha_t, half, half_new)
             vout[index] = domain + R_GRID * (after * unit_current(corner, domain) - load_at(t0 + dt, domain))
             taps += (vout[index] - taps) * follow
-        units = units_new
+        units, half = units_new, half_new
         start_time += period
     return run
 
@@ -520,6 +559,63 @@ def error_sweep(structure, stream=sys.stdout):
     print(f"worst mean error {worst:.1f} mV at {where[0]}, vref {where[1]:.2f} V, {where[2] * 1e3:g} mA",
           file=stream)
     return worst
+
+
+# Economy step
+
+def at_vref(corner, vref):
+    """The corner with both words scaled from vout 0.9 V to vref by the unit current's slope."""
+    scale = 1 + corner.slope * (vref - 0.9)
+    return replace(corner, words={mode: round(word / scale) for mode, word in corner.words.items()})
+
+
+def change_to_economy(structure, corner, vref=VREF, current=1e-3):
+    """Settling after the change to economy mode at a constant load, with the bench's order.
+
+    fast is cleared two fast cycles before the clock slows, and the economy clock runs 21
+    cycles, as in the mode-change bench.
+    """
+    schedule = [("fast", True)] * 30 + [("fast", False)] * 2 + [("eco", False)] * 21
+    k0 = steady_units(corner, current) * 16
+    run = simulate(structure, corner, "fast", lambda t: current, len(schedule), k0=k0, units0=k0 >> 4,
+                   vout0=vref, vref=vref, schedule=schedule)
+    change = 30 * PERIOD["fast"]
+    stop = float(run.time[-1])
+    period = PERIOD["eco"]
+    return {"settle": measure.settle_cycles(run.time, run.vout, change, period, stop),
+            "droop_mv": measure.droop(run.time, run.vout, change, PERIOD["fast"], stop) * 1e3}
+
+
+def economy_rows(structure, corners=("typ", "slow", "fast")):
+    """Ripple, mean error and the change to economy mode over vref, economy mode."""
+    rows = []
+    for name in corners:
+        top = 0.93 if name == "slow" else 1.0
+        for vref in (0.8, 0.9, top):
+            corner = at_vref(CORNERS[name], vref)
+            steady = [steady_figures(structure, corner, "eco", current, vref=vref) for current in LOADS["eco"]]
+            change = change_to_economy(structure, corner, vref)
+            rows.append({"corner": name, "vref": vref, "ripple_mv": max(row["ripple_mv"] for row in steady),
+                         "error_mv": max(row["error_mv"] for row in steady), **change})
+    return rows
+
+
+def economy_table(structures, corners=("typ", "slow", "fast"), stream=sys.stdout):
+    """Worst economy-mode ripple and mean error at 0.1 to 1 mA, and the settling after a change to economy mode."""
+    print("| remedy | corner | vref (V) | ripple (mV p-p) | mean error (mV) | settle after the change (cycles) |",
+          file=stream)
+    print("|---|---|---|---|---|---|", file=stream)
+    for label, structure in structures:
+        for row in economy_rows(structure, corners):
+            print(f"| {label} | {row['corner']} | {row['vref']:.2f} | {row['ripple_mv']:.1f} | {row['error_mv']:.1f} | "
+                  f"{row['settle']} |", file=stream)
+
+
+REMEDIES = [
+    ("none", replace(CHOSEN, eco=replace(CHOSEN.eco, half_step=""))),
+    ("second edge", CHOSEN),
+    ("half-width units", replace(CHOSEN, eco=replace(CHOSEN.eco, half_step="half_units"))),
+]
 
 
 # Large-signal margin
@@ -714,6 +810,7 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--startup", action="store_true", help="print the start from reset instead")
     parser.add_argument("--error", action="store_true", help="print the mean error over vref and load instead")
+    parser.add_argument("--economy", action="store_true", help="print the economy step's remedies over vref instead")
     parser.add_argument("--search", type=int, metavar="SETS", help="search this many fast-mode sets instead")
     parser.add_argument("--margin", action="store_true", help="print the large-signal margin at slow instead")
     parser.add_argument("--targets", action="store_true", help="print the fast-mode step at the latency targets instead")
@@ -753,6 +850,9 @@ def main(argv=None):
         margin_table([("chosen", CHOSEN), ("outer level 96 mV, b 2/8", wider)])
         print(file=sys.stdout)
         window_table([("chosen", CHOSEN), ("b 4/8 on the 20 mV level", inner)])
+        return 0
+    if args.economy:
+        economy_table(REMEDIES)
         return 0
     if args.error:
         error_sweep(structure)

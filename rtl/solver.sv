@@ -341,15 +341,23 @@ module solver (
     end
 
     // k and the header enables, which hold in a quiet cycle with four comparators above threshold
+    logic [63:0] en_q;
+
     always_ff @(posedge clk_upd or negedge rst_n) begin
         if (!rst_n) begin
-            k_q <= '0;
-            en  <= '0;
+            k_q  <= '0;
+            en_q <= '0;
         end else if (!hold) begin
-            k_q <= k_next;
-            en  <= en_next;
+            k_q  <= k_next;
+            en_q <= en_next;
         end
     end
+
+    // Half unit of economy mode on the top header
+    // In economy mode k's first fractional bit turns unit 63 on from the fall of clk_upd to its
+    // next rise, half a unit on average. k_q and mode_q change only while clk_upd is high, so
+    // the pulse cannot glitch. Economy mode never needs unit 63 as a whole unit at 1 mA.
+    assign en = {en_q[63] | (k_q[3] & !mode_q & !clk_upd), en_q[62:0]};
 
     // History
     always_ff @(posedge clk_upd or negedge rst_n) begin

@@ -18,6 +18,11 @@ module solver_tb;
     int failed = 0;
     int turn = 0;
 
+    // The pin and mode registers as the solver holds them, for the half unit of economy mode
+    logic pin_fast = 0;
+    logic mode_fast = 0;
+    logic top_while_high;
+
     solver dut (.*);
 
     function automatic logic [63:0] thermometer(int k);
@@ -37,7 +42,8 @@ module solver_tb;
     endtask
 
     // Run one cycle, comparators first, then clk_cmp and clk_upd 2 ns apart.
-    // Rotate the word every cycle, so that the count is taken from scattered bits.
+    // Rotate the word every cycle, so that the count is taken from scattered bits. The cycle
+    // ends 0.5 ns after the fall of clk_upd, which the top unit follows in economy mode.
     task automatic cycle(int q, int mode, int loop_delay);
         logic [15:0] word;
         word  = 16'((1 << q) - 1) << turn;
@@ -47,12 +53,20 @@ module solver_tb;
         ld_en = loop_delay[0];
         #3 clk_cmp = 1;
         #2 clk_upd = 1;
-        #3 clk_cmp = 0;
+        if (rst_n) begin
+            mode_fast = pin_fast;
+            pin_fast  = fast;
+        end
+        #1 top_while_high = en[63];
+        #2 clk_cmp = 0;
         #2 clk_upd = 0;
+        #0.5;
     endtask
 
     task automatic reset_solver();
         #1 rst_n = 0;
+        pin_fast  = 0;
+        mode_fast = 0;
         #2 rst_n = 1;
     endtask
 
@@ -61,14 +75,20 @@ module solver_tb;
         reset_solver();
     endtask
 
-    // Check k in sixteenths of a unit and its thermometer code
+    // Check k in sixteenths of a unit and its thermometer code, with unit 63 on while clk_upd
+    // is low for k's first fractional bit in economy mode
     task automatic step(string name, int q, int mode, int loop_delay, int k);
+        logic [63:0] expected;
         cycle(q, mode, loop_delay);
+        expected = thermometer(k);
+        check(name, top_while_high === expected[63],
+              $sformatf("q %0d: en[63] %b while clk_upd is high, expected %b", q, top_while_high, expected[63]));
+        expected[63] = expected[63] | (k[3] & !mode_fast);
         check(name, !$isunknown(en), "en has unknown bits");
 `ifndef GATE_LEVEL
         check(name, dut.k_q == k, $sformatf("q %0d: k %0d, expected %0d", q, dut.k_q, k));
 `endif
-        check(name, en == thermometer(k), $sformatf("q %0d: en %h, expected %h", q, en, thermometer(k)));
+        check(name, en == expected, $sformatf("q %0d: en %h, expected %h", q, en, expected));
     endtask
 
     initial begin
@@ -87,6 +107,8 @@ module solver_tb;
 
         // Assert reset between clocks, which must clear en at once
         #1 rst_n = 0;
+        pin_fast  = 0;
+        mode_fast = 0;
 `ifdef GATE_LEVEL
         #1 check("reset", en === '0, $sformatf("en %h after an asynchronous reset", en));
 `else
