@@ -56,19 +56,26 @@ set setup_slack [format %.3f [worst_slack -max]]
 set hold_slack [format %.3f [worst_slack -min]]
 
 # Clock-to-output of en[62:0], worst of rise and fall with the late derate
-# en[63] is reported on its own. In economy mode it is gated by clk_upd itself, so k and the
-# mode reach it through that gate with half a cycle to settle, and the fall of clk_upd starts
-# the pulse. In fast mode it turns on only at full scale.
+# en[63] is reported on its own. In economy mode its half-unit pulse starts from a register on
+# the fall of clk_upd and ends at the rise through the gate on clk_upd itself, and either edge
+# would count as a launch into the next rise. In fast mode it turns on only at full scale.
 set whole_units {}
 for {set unit 0} {$unit < 63} {incr unit} {
     lappend whole_units "en\[$unit\]"
 }
 set outputs [find_timing_paths -to [get_ports $whole_units] -path_delay max]
 set en_delay [expr {$period - [get_property [lindex $outputs 0] slack]}]
-set top_register [find_timing_paths -from [all_registers -clock_pins] -to [get_ports {en[63]}] -path_delay max]
-set top_delay [expr {$period - [get_property [lindex $top_register 0] slack]}]
-set top_pulse [find_timing_paths -from [get_ports clk_upd] -to [get_ports {en[63]}] -path_delay max]
-set pulse_delay [expr {[llength $top_pulse] > 0 ? $period / 2.0 - [get_property [lindex $top_pulse 0] slack] : 0.0}]
+
+proc delay_to_top {launch interval} {
+    set paths [find_timing_paths {*}$launch -to [get_ports {en[63]}] -path_delay max]
+    if {[llength $paths] == 0} {
+        return 0.0
+    }
+    return [expr {$interval - [get_property [lindex $paths 0] slack]}]
+}
+set top_delay [delay_to_top [list -rise_from [get_clocks clk_upd]] $period]
+set pulse_start [delay_to_top [list -fall_from [get_clocks clk_upd]] [expr {$period / 2.0}]]
+set pulse_end [delay_to_top [list -rise_from [get_ports clk_upd]] $period]
 
 set file [open $report w]
 puts $file "$stage netlist, corner $corner, $liberty"
@@ -83,7 +90,8 @@ puts $file "setup_slack_ns = $setup_slack"
 puts $file "hold_slack_ns = $hold_slack"
 puts $file [format "en_delay_ns = %.3f" $en_delay]
 puts $file [format "top_unit_delay_ns = %.3f" $top_delay]
-puts $file [format "top_pulse_delay_ns = %.3f" $pulse_delay]
+puts $file [format "half_start_delay_ns = %.3f" $pulse_start]
+puts $file [format "half_end_delay_ns = %.3f" $pulse_end]
 close $file
 report_checks -from [get_clocks clk_cmp] -to [get_clocks clk_upd] -path_delay max \
     -fields {slew cap fanout} -digits 3 >> $report
@@ -91,10 +99,7 @@ report_checks -from [get_clocks clk_upd] -to [get_clocks clk_upd] -path_delay ma
 report_checks -path_delay min -digits 3 >> $report
 report_checks -path_delay max -digits 3 >> $report
 report_checks -to [get_ports $whole_units] -path_delay max -digits 3 >> $report
-report_checks -from [all_registers -clock_pins] -to [get_ports {en[63]}] -path_delay max -digits 3 >> $report
-if {[llength $top_pulse] > 0} {
-    report_checks -from [get_ports clk_upd] -to [get_ports {en[63]}] -path_delay max -digits 3 >> $report
-}
+report_checks -to [get_ports {en[63]}] -group_path_count 3 -path_delay max -digits 3 >> $report
 
 # Write the output delay for co-simulation from the routed netlist
 if {$stage eq "routed"} {

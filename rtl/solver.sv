@@ -355,9 +355,19 @@ module solver (
 
     // Half unit of economy mode on the top header
     // In economy mode k's first fractional bit turns unit 63 on from the fall of clk_upd to its
-    // next rise, half a unit on average. k_q and mode_q change only while clk_upd is high, so
-    // the pulse cannot glitch. Economy mode never needs unit 63 as a whole unit at 1 mA.
-    assign en = {en_q[63] | (k_q[3] & !mode_q & !clk_upd), en_q[62:0]};
+    // next rise, half a unit on average. The bit is taken at the fall, while k_q and mode_q hold,
+    // and clk_upd itself ends the pulse, so it cannot glitch. Economy mode never needs unit 63
+    // as a whole unit at 1 mA.
+    logic half_q;
+
+    always_ff @(negedge clk_upd or negedge rst_n) begin
+        if (!rst_n)
+            half_q <= 1'b0;
+        else
+            half_q <= k_q[3] & !mode_q;
+    end
+
+    assign en = {en_q[63] | (half_q & !clk_upd), en_q[62:0]};
 
     // History
     always_ff @(posedge clk_upd or negedge rst_n) begin
