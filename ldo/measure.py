@@ -210,6 +210,31 @@ def error_figure(traces, window_s):
     return {"error_mv": mean_over(time, error, stop - window_s, stop) * 1e3}
 
 
+def settled_window(traces, window_s, period, cycles):
+    """Check that the last window starts at least cycles periods after the load last moved.
+
+    The run's start counts as a move, so a load present from time zero is measured from
+    cycles periods on.
+    """
+    time, load = traces["time"], traces["v(load)"]
+    final = float(load[-1])
+    moving = np.nonzero(np.abs(load - final) > 0.01 * max(abs(final), 1e-3))[0]
+    last = float(time[moving[-1]]) if len(moving) else float(time[0])
+    start = float(time[-1]) - window_s
+    if start - last < cycles * period - 1e-12:
+        raise MeasureError(f"the window starts {(start - last) * 1e9:.1f} ns after the load last moved at "
+                           f"{last * 1e9:.1f} ns, under the {cycles} cycles of {period * 1e9:g} ns it needs")
+
+
+def ripple_figure(traces, window_s):
+    """Peak-to-peak vout over the last window of the run, with the mean error over it."""
+    figures = error_figure(traces, window_s)
+    stop = float(traces["time"][-1])
+    _, wave = window(traces["time"], traces["v(vout)"], stop - window_s, stop)
+    figures["ripple_mv"] = float(np.ptp(wave)) * 1e3
+    return figures
+
+
 def startup_figures(traces, window_s, period):
     """Error at the end of a start from reset, its peak above vref and the cycles it took.
 
@@ -337,7 +362,7 @@ def path_figures(raw, traces, gates, period, vhalf, prefix):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a regulator bench's raw file.")
-    parser.add_argument("bench", choices=["step", "startup", "regulation", "mode_change"])
+    parser.add_argument("bench", choices=["step", "startup", "regulation", "ripple", "mode_change"])
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--mode", choices=sorted(PERIOD_S), default="fast")
     parser.add_argument("--vdd", type=float, help="supply for the half-swing level (default $SIGNOFF_VDD or 1.2)")
@@ -345,6 +370,8 @@ def main(argv=None):
     parser.add_argument("--window-ns", type=float, default=200.0)
     parser.add_argument("--steps", type=int, help="number of rising load steps the bench applies")
     parser.add_argument("--changes", type=int, help="number of mode changes the bench makes")
+    parser.add_argument("--after-cycles", type=int,
+                        help="cycles that must pass from the load's last move to the window (regulation, ripple)")
     parser.add_argument("--settle", action=argparse.BooleanOptionalAction, default=True,
                         help="count settling cycles (each step must be held 20 cycles)")
     parser.add_argument("--path", action="store_true",
@@ -377,7 +404,12 @@ def main(argv=None):
             figures = startup_figures(traces, args.window_ns * 1e-9, period)
         else:
             traces = load(raw, ["v(vout)", "v(vref)", "v(load)"])
-            figures = error_figure(traces, args.window_ns * 1e-9)
+            if args.after_cycles is not None:
+                settled_window(traces, args.window_ns * 1e-9, period, args.after_cycles)
+            if args.bench == "ripple":
+                figures = ripple_figure(traces, args.window_ns * 1e-9)
+            else:
+                figures = error_figure(traces, args.window_ns * 1e-9)
         if args.png:
             plot_vout(traces, args.png, f"{args.bench}, {args.mode} mode")
     except MeasureError as error:

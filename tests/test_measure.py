@@ -278,6 +278,35 @@ def test_regulation_error(tmp_path, offset):
     assert figures_of(result.stdout)["error_mv"] == pytest.approx(expected, abs=0.05)
 
 
+def test_window_after_the_load_settles(tmp_path):
+    # Load present from time zero, window from 210 ns of a 290 ns run
+    raw = cases.write_raw(tmp_path / "regulation.raw", cases.regulation_case(0.003, ripple=0.0, stop=290e-9))
+    result = run_cli("regulation", "--raw", str(raw), "--window-ns", "80", "--after-cycles", "20")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_window_inside_the_recovery_fails(tmp_path):
+    # The load arrives at 40 ns, so a window from 210 ns is only 17 cycles later
+    traces = cases.regulation_case(0.003, ripple=0.0, stop=290e-9)
+    traces["v(load)"] = 2.0 * np.clip((traces["time"] - 10e-9) / 30e-9, 0, 1)
+    raw = cases.write_raw(tmp_path / "regulation.raw", traces)
+    result = run_cli("regulation", "--raw", str(raw), "--window-ns", "80", "--after-cycles", "20")
+    assert result.returncode != 0
+    assert "under the 20 cycles" in result.stderr
+
+
+@pytest.mark.parametrize("ripple", [0.002, 0.0085])
+def test_ripple_is_peak_to_peak_over_the_window(tmp_path, ripple):
+    traces = cases.regulation_case(0.001, ripple=ripple, stop=420e-9)
+    # A spike before the window must not count
+    traces["v(vout)"] = np.where(np.abs(traces["time"] - 100e-9) < 1e-9, cases.VREF + 0.05, traces["v(vout)"])
+    raw = cases.write_raw(tmp_path / "ripple.raw", traces)
+    result = run_cli("ripple", "--raw", str(raw), "--window-ns", "200", "--after-cycles", "20")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["ripple_mv"] == pytest.approx(2 * ripple * 1e3, abs=0.01)
+
+
 # Broken inputs
 
 def test_truncated_raw_file_fails(tmp_path):
