@@ -28,7 +28,7 @@ ld_en         input      1 turns the loop-delay term on (normal use)
 comp[7:0]     input      comp[i] = 1 when vout is above threshold i
 gs_fast[9:0]  input      G_S for fast mode, LSB 1 unit per volt
 gs_eco[9:0]   input      G_S for economy mode, LSB 1 unit per volt
-en[63:0]      output     thermometer code of k, en[i] = 1 turns header unit i on
+en[63:0]      output     thermometer code of k, en[i] = 1 turns header unit i on, and in economy mode the half unit on en[63]
 ============  =========  ==========================================================
 
 The co-simulation wrapper has one input vector
@@ -75,7 +75,9 @@ the history path. The loop-delay term is ``((k[n-1] - k[n-2]) w + 512) >>> 10``
 with the alpha weight w.
 
 en is the thermometer code of the integer part of k, so k = 23.5 turns on
-en[0] to en[22].
+en[0] to en[22]. In economy mode k's first fractional bit also turns en[63] on from the
+fall of clk_upd to its next rise, half a unit on average, so k = 23.5 adds that pulse
+(economy step note).
 
 Anti-windup
 -----------
@@ -182,7 +184,8 @@ at_least_last_q      clk_upd   every edge  sorted comparator word of the last cy
 mode_q, ld_q         clk_upd   every edge  mode of the coming cycle
 mode_changed_q       clk_upd   every edge  the coming cycle is the first of a new mode or ld_en
 b_pending_q          clk_upd   every edge  the b shares follow a new level table
-k_q, en              clk_upd   gated       k[n-1] (applied value) and its thermometer code
+k_q, en_q            clk_upd   gated       k[n-1] (applied value) and its thermometer code
+half_q               clk_upd   every fall  k's first fractional bit in economy mode, for the pulse on en[63]
 history_q            clk_upd   gated       k[n-2] times the alpha weight of the coming cycle
 level_q, gain_word_q clk_upd   gated       level table T_j of the coming cycle, and the word it came from
 b_level_q            clk_upd   gated       b shares B_j
@@ -197,7 +200,7 @@ false only in a cycle in which the group would load the value it already holds.
 =====================  =====  ===========================================================
 Gated group            Flops  Loaded unless
 =====================  =====  ===========================================================
-k_q, en                75     q = 4 in a quiet cycle (below)
+k_q, en_q              75     q = 4 in a quiet cycle (below)
 level_q, gain_word_q   49     the selected gain word, fast and ld_en match the stored ones
 b_level_q              42     neither this cycle nor the last loaded the level table
 b_limit_q              42     every clamp limit keeps its value

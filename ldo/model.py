@@ -73,9 +73,13 @@ class Mode:
     levels are the error magnitudes for q = 0 (and 8), 1 (7), 2 (6) and 3 (5), in steps of
     step_mv. b_eighths is b/a per level in eighths. alpha_weight is α_s/(1-α_s) with ten
     fractional bits, and scale is a/(1-α_s) times one step times 16 with 14 fractional bits.
-    half_step applies k's first fractional bit as half a unit: "second_edge" turns the top
-    unit on from the fall of clk_upd to its next rise, "half_units" is an array of half-width
-    units that switch with the others.
+    half_step applies k's fraction below one unit. "second_edge" turns the top unit on from the
+    fall of clk_upd to its next rise for k's first fractional bit, half a unit on average.
+    "half_units" stands for an array of half-width units that switch with the others. Three
+    more forms were only calculated: "quarter" adds a half-width unit 62 on the second edge for
+    the second fractional bit, "dither" adds a second whole unit on the second edge for the
+    carry of an accumulator on the lower three bits of k[n-1], and "exact" applies the whole
+    fraction on the second edge.
     """
 
     a: float
@@ -147,6 +151,22 @@ def signed(values, q):
     return magnitude if q < 4 else -magnitude
 
 
+def half_units(form, k, k_last, state):
+    """Units on the second edge for a form of the economy step, each conducting half a cycle."""
+    if not form:
+        return 0
+    half = (k >> 3) & 1
+    if form == "quarter":
+        return half + 0.5 * ((k >> 2) & 1)
+    if form == "dither":
+        total = state.remainder + (k_last & 7)
+        state.remainder = total & 7
+        return half + (total >> 3)
+    if form == "exact":
+        return (k & 15) / 8
+    return half
+
+
 class Solver:
     """Integer model of rtl/solver.sv, k in sixteenths of a unit.
 
@@ -174,6 +194,7 @@ class Solver:
         self.fraction = 0
         self.carry = 0
         self.half = 0
+        self.remainder = 0
         self.starting = self.soft_start
 
     def mode_constants(self, mode):
@@ -235,7 +256,7 @@ class Solver:
         self.levels = table(constants, gs_fast if self.mode[0] else gs_eco, self.mode[1])
 
         # Half unit, under the mode that takes over at this edge
-        self.half = (self.k >> 3) & 1 if constants.half_step else 0
+        self.half = half_units(constants.half_step, self.k, self.k_last, self)
         return self.k, units
 
 
@@ -334,7 +355,7 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         solver.b_terms = b_shares(solver.mode_constants(solver.mode), solver.levels)
         solver.b_limits = tuple(min(k0, share) for share in solver.b_terms)
         solver.starting = False
-        solver.half = (k0 >> 3) & 1 if solver.mode_constants(solver.mode).half_step else 0
+        solver.half = half_units(solver.mode_constants(solver.mode).half_step, k0, k0, solver)
     units = units0
     half = solver.half
     half_step = structure.eco.half_step
@@ -359,18 +380,14 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         if half_step == "half_units":
             before = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
             return 0.5 * (before * old + (1 - before) * new)
-        if half_step == "second_edge":
-            early = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
-            late = min(max((stop - 0.5 - alpha_t) / (stop - start), 0.0), 1.0)
-            return early * old + late * new
-        return 0.0
+        early = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
+        late = min(max((stop - 0.5 - alpha_t) / (stop - start), 0.0), 1.0)
+        return early * old + late * new
 
     def half_at(moment, alpha_t, old, new):
         if half_step == "half_units":
             return 0.5 * (old if moment <= alpha_t else new)
-        if half_step == "second_edge":
-            return old if moment <= alpha_t else (new if moment > 0.5 + alpha_t else 0)
-        return 0.0
+        return old if moment <= alpha_t else (new if moment > 0.5 + alpha_t else 0)
 
     # The comparators see vout through the ladder's vout string, its twin and the arms, each
     # with its own lag
@@ -586,35 +603,61 @@ def change_to_economy(structure, corner, vref=VREF, current=1e-3):
             "droop_mv": measure.droop(run.time, run.vout, change, PERIOD["fast"], stop) * 1e3}
 
 
-def economy_rows(structure, corners=("typ", "slow", "fast")):
-    """Ripple, mean error and the change to economy mode over vref, economy mode."""
-    rows = []
-    for name in corners:
-        top = 0.93 if name == "slow" else 1.0
-        for vref in (0.8, 0.9, top):
+ECONOMY_LOADS = tuple(np.linspace(0.1e-3, 1e-3, 10))
+CHANGE_LOADS = tuple(np.linspace(0.9e-3, 1.1e-3, 9))
+
+
+def economy_row(structure, name, vref):
+    """Worst ripple and mean error over 0.1 to 1 mA, and the settling after changes to economy
+    mode at nine loads from 0.9 to 1.1 mA, which place the load differently between two steps."""
+    corner = at_vref(CORNERS[name], vref)
+    steady = [steady_figures(structure, corner, "eco", current, vref=vref) for current in ECONOMY_LOADS]
+    settles = [change_to_economy(structure, corner, vref, current)["settle"] for current in CHANGE_LOADS]
+    return {"corner": name, "vref": vref, "ripple_mv": max(row["ripple_mv"] for row in steady),
+            "ripple_median_mv": float(np.median([row["ripple_mv"] for row in steady])),
+            "error_mv": max(row["error_mv"] for row in steady), "settle": max(settles),
+            "settled": sum(settle <= 6 for settle in settles), "at_1ma": settles[len(settles) // 2]}
+
+
+def economy_table(structures, workers=3, stream=sys.stdout):
+    """The economy-mode figures of each remedy at every corner and at vref 0.8, 0.9 V and vref_top."""
+    from multiprocessing import Pool
+
+    cases = [(label, structure, name, vref) for label, structure in structures for name in ("typ", "slow", "fast")
+             for vref in (0.8, 0.9, 0.93 if name == "slow" else 1.0)]
+    with Pool(workers) as pool:
+        rows = pool.starmap(economy_row, [case[1:] for case in cases])
+    print("| remedy | corner | vref (V) | ripple, worst / median (mV p-p) | mean error (mV) | "
+          "settling at 1 mA (cycles) | worst of nine loads | loads within 6 cycles |", file=stream)
+    print("|---|---|---|---|---|---|---|---|", file=stream)
+    for (label, *_), row in zip(cases, rows):
+        print(f"| {label} | {row['corner']} | {row['vref']:.2f} | {row['ripple_mv']:.1f} / {row['ripple_median_mv']:.1f} | "
+              f"{row['error_mv']:.1f} | {row['at_1ma']} | {row['settle']} | {row['settled']} of 9 |", file=stream)
+
+
+def fast_ripple_table(structure, stream=sys.stdout):
+    """Fast-mode ripple at 0.1 to 4.5 mA over vref, which the economy step leaves as it was."""
+    currents = (0.1e-3, 0.5e-3, 1e-3, 2e-3, 3e-3, 4.5e-3)
+    print("| corner | vref (V) | " + " | ".join(f"{current * 1e3:g} mA" for current in currents) + " |", file=stream)
+    print("|---" * (len(currents) + 2) + "|", file=stream)
+    for name in ("typ", "slow", "fast"):
+        for vref in (0.8, 0.9, 0.93 if name == "slow" else 1.0):
             corner = at_vref(CORNERS[name], vref)
-            steady = [steady_figures(structure, corner, "eco", current, vref=vref) for current in LOADS["eco"]]
-            change = change_to_economy(structure, corner, vref)
-            rows.append({"corner": name, "vref": vref, "ripple_mv": max(row["ripple_mv"] for row in steady),
-                         "error_mv": max(row["error_mv"] for row in steady), **change})
-    return rows
+            ripples = [steady_figures(structure, corner, "fast", current, vref=vref)["ripple_mv"] for current in currents]
+            print(f"| {name} | {vref:.2f} | " + " | ".join(f"{ripple:.1f}" for ripple in ripples) + " |", file=stream)
 
 
-def economy_table(structures, corners=("typ", "slow", "fast"), stream=sys.stdout):
-    """Worst economy-mode ripple and mean error at 0.1 to 1 mA, and the settling after a change to economy mode."""
-    print("| remedy | corner | vref (V) | ripple (mV p-p) | mean error (mV) | settle after the change (cycles) |",
-          file=stream)
-    print("|---|---|---|---|---|---|", file=stream)
-    for label, structure in structures:
-        for row in economy_rows(structure, corners):
-            print(f"| {label} | {row['corner']} | {row['vref']:.2f} | {row['ripple_mv']:.1f} | {row['error_mv']:.1f} | "
-                  f"{row['settle']} |", file=stream)
+def economy_form(form):
+    return replace(CHOSEN, eco=replace(CHOSEN.eco, half_step=form))
 
 
 REMEDIES = [
-    ("none", replace(CHOSEN, eco=replace(CHOSEN.eco, half_step=""))),
+    ("none", economy_form("")),
     ("second edge", CHOSEN),
-    ("half-width units", replace(CHOSEN, eco=replace(CHOSEN.eco, half_step="half_units"))),
+    ("half-width units", economy_form("half_units")),
+    ("second edge, half-width unit 62", economy_form("quarter")),
+    ("second edge, dithered second unit", economy_form("dither")),
+    ("second edge, whole fraction", economy_form("exact")),
 ]
 
 
@@ -629,16 +672,17 @@ def ramp_tail(structure, corner, vref, current, word, cycles=50):
 
 
 def ramp_error(structure, corner, vref, current, word):
-    """Mean |vout - vref| from 90 to 170 ns after a start 8 mV high, as the regulation bench."""
+    """Mean |vout - vref| from 210 to 290 ns with the load present from the start, as the
+    regulation bench, which starts high by the decap's drop before its first sample and 8 mV."""
     moved = replace(corner, words={"fast": word, "eco": corner.words["eco"]})
-    run = simulate(structure, moved, "fast", lambda t: current * min(max((t - 10e-9) / 30e-9, 0.0), 1.0),
-                   17, vout0=vref + 0.008, start=True, vref=vref)
-    keep = run.time >= 90e-9
+    run = simulate(structure, moved, "fast", lambda t: current, 29, vout0=vref + 0.008 + 10.0 * current,
+                   start=True, vref=vref, reset_cycles=1)
+    keep = run.time >= 210e-9
     return float(np.mean(np.abs(run.vout[keep] - vref))) * 1e3
 
 
 def window_table(structures, stream=sys.stdout):
-    """The regulation bench's window at the slow corner, where the inner band crawls."""
+    """The regulation bench's window at the slow corner."""
     slow = CORNERS["slow"]
     cases = [(0.8, 4.5e-3, 476), (0.93, 1e-3, 756), (0.93, 0.1e-3, 756)]
     print("| structure | " + " | ".join(f"{vref:.2f} V, {current * 1e3:g} mA" for vref, current, _ in cases)
@@ -852,7 +896,10 @@ def main(argv=None):
         window_table([("chosen", CHOSEN), ("b 4/8 on the 20 mV level", inner)])
         return 0
     if args.economy:
+        print("model: economy-mode figures of each form of the economy step, then fast-mode ripple", file=sys.stderr)
         economy_table(REMEDIES)
+        print(file=sys.stdout)
+        fast_ripple_table(structure)
         return 0
     if args.error:
         error_sweep(structure)

@@ -179,3 +179,32 @@ def test_reset_cycles_hold_the_soft_start_back():
         return run.units.index(1)
 
     assert first_unit(2) == first_unit(0) + 2
+
+
+def test_economy_half_unit_delivers_half_a_unit_a_cycle():
+    # k = 10.5 units held in economy mode: the top unit conducts from the fall of clk_upd to its
+    # next rise, so over whole cycles the array delivers 10.5 units
+    def load(t):
+        return -model.VREF / model.R_LADDER
+
+    run = model.simulate(model.CHOSEN, FLAT, "eco", load, 4, vout0=0.9, units0=10, k0=168)
+    period = model.PERIOD["eco"]
+    substeps = model.SUBSTEPS["eco"]
+    unit_step = FLAT.unit_current * period / model.C_LOAD
+    # The comparators see vout rise through the run, which moves k, so take the first two cycles,
+    # whose count is set before the first decision reaches the headers
+    rise = run.vout[substeps] - run.vout[0]
+    assert rise == pytest.approx(10.5 * unit_step, rel=2e-2)
+    assert run.units[0] == 10
+
+
+def test_half_unit_follows_the_mode_after_the_edge():
+    solver = model.Solver(model.CHOSEN, start=False)
+    solver.k = solver.k_last = 168
+    solver.step(4, fast=False, gs_fast=667)
+    solver.step(4, fast=False, gs_fast=667)
+    solver.step(4, fast=False, gs_fast=667)
+    assert solver.half == 1
+    solver.step(4, fast=True, gs_fast=667)
+    solver.step(4, fast=True, gs_fast=667)
+    assert solver.half == 0
