@@ -202,12 +202,18 @@ and the pending row it names stands in ``signoff/pending``.
        pair ignored) against the 20 mV ripple criterion. A second update edge halves the step
        to about 12 mV at vref 0.8 V, where the dead zone shrinks to 10.7 mV.
      - Serious
-     - The widened dead zone is dropped. 128 half units, driven in pairs in fast mode (words
-       unchanged) and singly in economy mode, and the second update edge are to be decided at
-       vref 0.8 V.
-     - mode_change_settle_eco at the three corners. Later: the calculation's ripple in both
-       modes at vref 0.8 V, 0.9 V and vref_top at every corner (pending row
-       ldo:spec:mode_change_settle_eco).
+     - The widened dead zone is dropped. In economy mode k's first fractional bit turns header
+       unit 63 on from the fall of clk_upd to its next rise, half a unit a cycle, from a
+       register on the fall of clk_upd and a gate on en[63]. 128 half-width units were
+       calculated too and are not built: a little better at the fast corner, at the cost of a
+       new array, 64 more en registers and a 128-bit output vector (economy step note). At the
+       fast corner no form of the step, not even the whole fraction of k, brings the
+       calculated ripple within 20 mV or settles the change to economy mode at every load.
+     - The calculation's economy-mode ripple, mean error and settling at every corner and at
+       vref 0.8 V, 0.9 V and vref_top, and its fast-mode ripple (``python3 -m ldo.model
+       --economy``); the solver bench's check of en[63] in both halves of the cycle;
+       mode_change_settle_eco at the three corners; the row transistor_ripple at 2 mA in
+       fast mode.
    * - R23
      - A window that tracks the logic cannot keep a fixed 0.2 ns margin. The routed path is
        2.26 ns at slow and 0.95 ns at fast, so a window scaled to 2.475 ns at slow (the most

@@ -15,7 +15,8 @@ Bench               Simulated  Runs a CI  Target, a run  Measured, a run    Made
 ==================  =========  =========  =============  =================  =======
 step_fast           1047 ns    4          12 min         4.1 to 5.4 min     (8)
 step_eco            2187 ns    3          8 min          3.2 to 3.7 min     (8)
-regulation          170 ns     27         1.5 min        0.6 to 0.9 min     (8)
+regulation          290 ns     27         1.5 min        0.9 to 1.3 min     (9)
+ripple              420 ns     3                         1.4 to 2.0 min     (9)
 startup             905 ns     3          12 min         3.6 to 4.3 min     (8)
 mode_change         1351 ns    3          10 min         5.5 to 6.4 min     (8)
 release             1100 ns    3                         4.4 to 5.5 min     (8)
@@ -60,6 +61,11 @@ The runs were made on the tree recorded in commit 55944fc, except where a run na
    and last files were written in its sign-off folder (``build/signoff/ldo/spec``). The
    release bench and the quiescent command had no measured figure before, and the
    architecture's CPU budget names no target for them.
+9. ``signoff sim signoff/ldo.toml regulation --corner C --at vref_pos=0 --at iload_ma=I`` at
+   slow and fast for 0.1 and 4.5 mA and at slow for 1 mA, and ``signoff sim signoff/ldo.toml
+   ripple --corner C`` at the three corners, with three simulations going at once, on the
+   benches that start with the load present (commit 36d747a). The regulation bench took 0.6
+   to 0.9 min with 170 ns before.
 
 The whole ``.ci/run`` on a fresh clone of commit 55944fc, with an empty HOME, took 1,119 s
 (18.7 minutes) of wall time on the 8-core machine, within the architecture's aim of 30

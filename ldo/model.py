@@ -672,17 +672,18 @@ def ramp_tail(structure, corner, vref, current, word, cycles=50):
 
 
 def ramp_error(structure, corner, vref, current, word):
-    """Mean |vout - vref| from 210 to 290 ns with the load present from the start, as the
-    regulation bench, which starts high by the decap's drop before its first sample and 8 mV."""
+    """Mean |vout - vref| from 90 to 170 ns after a start 8 mV high into a load ramped in from
+    10 to 40 ns, the regulation bench's window when the b shares were chosen. That window held
+    part of the recovery from the load's arrival, which the bench now leaves out."""
     moved = replace(corner, words={"fast": word, "eco": corner.words["eco"]})
-    run = simulate(structure, moved, "fast", lambda t: current, 29, vout0=vref + 0.008 + 10.0 * current,
-                   start=True, vref=vref, reset_cycles=1)
-    keep = run.time >= 210e-9
+    run = simulate(structure, moved, "fast", lambda t: current * min(max((t - 10e-9) / 30e-9, 0.0), 1.0),
+                   17, vout0=vref + 0.008, start=True, vref=vref)
+    keep = run.time >= 90e-9
     return float(np.mean(np.abs(run.vout[keep] - vref))) * 1e3
 
 
 def window_table(structures, stream=sys.stdout):
-    """The regulation bench's window at the slow corner."""
+    """The regulation bench's earlier window at the slow corner, where the inner band crawls."""
     slow = CORNERS["slow"]
     cases = [(0.8, 4.5e-3, 476), (0.93, 1e-3, 756), (0.93, 0.1e-3, 756)]
     print("| structure | " + " | ".join(f"{vref:.2f} V, {current * 1e3:g} mA" for vref, current, _ in cases)
