@@ -16,14 +16,14 @@ half unit is added on top:
 
 .. code-block:: systemverilog
 
-   always_ff @(negedge clk_upd or negedge rst_n)
+   always_ff @(negedge clk_cmp or negedge rst_n)
        half_q <= k_q[3] & !mode_q;
 
    assign en = {en_q[63] | (half_q & !clk_upd), en_q[62:0]};
 
-half_q is loaded at the fall of clk_upd, half a cycle after k_q and mode_q, which change only
-at the rise. The pulse on en[63] starts when half_q is loaded and ends at the next rise of
-clk_upd through the gate, before k_q moves, so it cannot glitch. In fast mode mode_q is set,
+half_q is loaded at the fall of clk_cmp, which comes while clk_upd is high and after k_q and
+mode_q have settled from its rise. The gate on clk_upd alone starts the pulse at its fall and
+ends it at its next rise, before k_q moves, so it cannot glitch. In fast mode mode_q is set,
 half_q stays low and en[63] is the thermometer bit alone. Economy mode at 1 mA needs at most
 about 9 whole units (the slow corner), so unit 63 is never needed as a whole unit there. If k
 reaches full scale in economy mode, en_q[63] still turns the unit on for the whole cycle.
@@ -121,7 +121,13 @@ and turns on only when k reaches full scale.
 
 .. economy step timing begins
 
-The routed figures are filled in from ``make build`` on this source.
+``make build`` on commit 3b0f0c2 (routed STA) gives an en delay of 1.542, 0.982 and 0.654 ns at
+slow, typ and fast, against 1.555, 0.997 and 0.669 ns before the half unit, so the update does
+not grow. The worst setup and hold slacks are 0.119 and 0.087 ns (fast). en[63]'s own delays
+are in the solver note (Timing). A first form that took the bit on the fall of clk_upd routed
+with 0.038 ns of setup slack at fast and a window only 1.04 times the solve path there, and a
+form with the gate fed from k_q and mode_q directly failed global routing (failure note on the
+half unit).
 
 .. economy step timing ends
 
@@ -130,6 +136,28 @@ Transistor runs
 
 .. economy step results begin
 
-The transistor runs are filled in below.
+The runs below were made on the first built form, with the bit taken on the fall of clk_upd
+(commit cdc3b93, its routed en delays 1.510, 0.971 and 0.656 ns). The form now in the tree
+takes the same bit at the fall of clk_cmp and has not been run on transistors yet.
+
+======================================================  ======  ======  ======
+Figure                                                  typ     slow    fast
+======================================================  ======  ======  ======
+mode_change_settle_eco (cycles, at most 6)              0       0       12
+mode_change_settle_fast (cycles, at most 6)             8       0       0
+mode_change_droop (mV, at most 80)                      9.1     5.9     14.8
+droop_eco (mV, at most 80)                                              50.4
+======================================================  ======  ======  ======
+
+The commands were ``signoff sim signoff/ldo.toml mode_change --corner C --out
+build/runs/eco/mode_change_C`` and ``signoff sim signoff/ldo.toml step_eco --corner fast
+--out build/runs/eco/step_eco_fast``. At slow the half unit holds vout within -0.3 to +1.1 mV
+of vref through the economy hold, a small triangle a cycle. At typical vout rides a sawtooth
+from -5.3 to +11.1 mV, which stays in the band. At the fast corner vout rises to +23.6 mV in
+the first two economy cycles, then rides a sawtooth from -6.6 to +12.5 mV around a final mean
+of +3.4 mV: k sits at two whole units, vout climbs about 1.3 mV a cycle to the upper threshold,
+and one correction to one and a half units drops it by about 19 mV. Its lowest point lies just
+outside the band, so the row reads 12 cycles against 23 before, as the calculation foresaw
+(2 to 3 of 9 loads settled at the fast corner).
 
 .. economy step results end

@@ -185,7 +185,7 @@ mode_q, ld_q         clk_upd   every edge  mode of the coming cycle
 mode_changed_q       clk_upd   every edge  the coming cycle is the first of a new mode or ld_en
 b_pending_q          clk_upd   every edge  the b shares follow a new level table
 k_q, en_q            clk_upd   gated       k[n-1] (applied value) and its thermometer code
-half_q               clk_upd   every fall  k's first fractional bit in economy mode, for the pulse on en[63]
+half_q               clk_cmp   every fall  k's first fractional bit in economy mode, for the pulse on en[63]
 history_q            clk_upd   gated       k[n-2] times the alpha weight of the coming cycle
 level_q, gain_word_q clk_upd   gated       level table T_j of the coming cycle, and the word it came from
 b_level_q            clk_upd   gated       b shares B_j
@@ -245,18 +245,32 @@ the clock gates' setup and hold.
 ==============  =======================  ===========  =============  ==========  ==========
 Netlist, corner clk_cmp, clk_upd (ns)    Solve setup  History setup  Least hold  en delay
 ==============  =======================  ===========  =============  ==========  ==========
-pre-layout typ  1.269, 2.643             -0.075 ns    4.042 ns       0.043 ns    0.226 ns
-pre-layout slow 1.722, 3.964             -0.041 ns    0.805 ns       0.058 ns    0.335 ns
-pre-layout fast 0.991, 1.886             -0.071 ns    6.048 ns       0.028 ns    0.157 ns
-routed typ      1.269, 2.643             0.175 ns     3.823 ns       0.165 ns    0.997 ns
-routed slow     1.722, 3.964             0.351 ns     0.316 ns       0.247 ns    1.555 ns
-routed fast     0.991, 1.886             0.098 ns     5.945 ns       0.111 ns    0.669 ns
+pre-layout typ  1.274, 2.648             -0.077 ns    4.117 ns       0.043 ns    0.226 ns
+pre-layout slow 1.742, 3.985             -0.033 ns    0.902 ns       0.058 ns    0.335 ns
+pre-layout fast 0.993, 1.888             -0.071 ns    4.907 ns       0.028 ns    0.157 ns
+routed typ      1.274, 2.648             0.209 ns     3.803 ns       0.128 ns    0.982 ns
+routed slow     1.742, 3.985             0.408 ns     0.187 ns       0.182 ns    1.542 ns
+routed fast     0.993, 1.888             0.119 ns     4.464 ns       0.087 ns    0.654 ns
 ==============  =======================  ===========  =============  ==========  ==========
 
 The pre-layout netlist has ideal clocks, so its en registers lose the 0.9 ns at slow by which
 their gate and tree trail the comparator registers, and its solve slack at typ and fast is
-slightly negative. Only the routed figures count. The window is 1.15, 1.19 and 1.12 times the
+slightly negative. Only the routed figures count. The window is 1.18, 1.22 and 1.15 times the
 routed solve path (window less setup slack) at typ, slow and fast.
+
+The en delay is that of en[62:0]. en[63] passes one more gate, the one that adds the
+economy-mode half unit (economy step note), and is reported on its own:
+
+=======  ====================  ======================  ====================
+Corner   en[63] in fast mode   Half unit, from the     Half unit, from the
+                               fall of clk_upd (on)    rise of clk_upd (off)
+=======  ====================  ======================  ====================
+typ      1.063 ns              0.796 ns                0.901 ns
+slow     1.678 ns              1.248 ns                1.439 ns
+fast     0.711 ns              0.536 ns                0.608 ns
+=======  ====================  ======================  ====================
+
+In fast mode en[63] turns on only at full scale, 0.14 ns after the others at slow.
 
 The least hold slack is on the input ports (comp at clk_cmp, the mode pins at clk_upd). The
 solve path starts at comp_q and runs through the count and the select into en and k_q, and
@@ -438,8 +452,10 @@ chosen                      6.2 mV           6.0 mV          2.8 mV
 b 4/8 on the 20 mV level    7.0 mV           13.6 mV         2.8 mV
 ==========================  ===============  ==============  ===============
 
-The figure is the regulation bench's mean |vout - vref| from 90 to 170 ns at the slow
-corner.
+The figure is the mean |vout - vref| from 90 to 170 ns at the slow corner, the regulation
+bench's window when these shares were chosen, with the load ramped in from 10 to 40 ns. That
+window held part of the recovery from the load's arrival. The bench now starts with the load
+present and measures from 210 ns.
 
 Both tables were made with the 40 kΩ string load. With 20 kΩ, ``--margin`` gives 3, 7 and
 7 mV for the chosen set and 4, 72 and 75 mV for the wider outer level, and 5.9, 2.9 and

@@ -355,12 +355,12 @@ module solver (
 
     // Half unit of economy mode on the top header
     // In economy mode k's first fractional bit turns unit 63 on from the fall of clk_upd to its
-    // next rise, half a unit on average. The bit is taken at the fall, while k_q and mode_q hold,
-    // and clk_upd itself ends the pulse, so it cannot glitch. Economy mode never needs unit 63
-    // as a whole unit at 1 mA.
+    // next rise, half a unit on average. The bit is taken at the fall of clk_cmp, which comes
+    // while clk_upd is high and k_q and mode_q hold, and clk_upd alone starts and ends the
+    // pulse, so it cannot glitch. Economy mode never needs unit 63 as a whole unit at 1 mA.
     logic half_q;
 
-    always_ff @(negedge clk_upd or negedge rst_n) begin
+    always_ff @(negedge clk_cmp or negedge rst_n) begin
         if (!rst_n)
             half_q <= 1'b0;
         else
