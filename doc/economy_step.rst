@@ -121,7 +121,7 @@ and turns on only when k reaches full scale.
 
 .. economy step timing begins
 
-``make build`` on commit 3b0f0c2 (routed STA) gives an en delay of 1.542, 0.982 and 0.654 ns at
+``make build`` on commit 228e36a (routed STA) gives an en delay of 1.542, 0.982 and 0.654 ns at
 slow, typ and fast, against 1.555, 0.997 and 0.669 ns before the half unit, so the update does
 not grow. The worst setup and hold slacks are 0.119 and 0.087 ns (fast). en[63]'s own delays
 are in the solver note (Timing). A first form that took the bit on the fall of clk_upd routed
