@@ -55,9 +55,27 @@ set input_hold [clock_slack clk_cmp clk_cmp min]
 set setup_slack [format %.3f [worst_slack -max]]
 set hold_slack [format %.3f [worst_slack -min]]
 
-# Clock-to-output of en, worst of rise and fall with the late derate
-set outputs [find_timing_paths -to [get_ports {en[*]}] -path_delay max]
+# Clock-to-output of en[62:0], worst of rise and fall with the late derate
+# en[63] is reported on its own. In economy mode its half-unit pulse starts from a register on
+# the fall of clk_upd and ends at the rise through the gate on clk_upd itself, and either edge
+# would count as a launch into the next rise. In fast mode it turns on only at full scale.
+set whole_units {}
+for {set unit 0} {$unit < 63} {incr unit} {
+    lappend whole_units "en\[$unit\]"
+}
+set outputs [find_timing_paths -to [get_ports $whole_units] -path_delay max]
 set en_delay [expr {$period - [get_property [lindex $outputs 0] slack]}]
+
+proc delay_to_top {launch interval} {
+    set paths [find_timing_paths {*}$launch -to [get_ports {en[63]}] -path_delay max]
+    if {[llength $paths] == 0} {
+        return 0.0
+    }
+    return [expr {$interval - [get_property [lindex $paths 0] slack]}]
+}
+set top_delay [delay_to_top [list -rise_from [get_clocks clk_upd]] $period]
+set pulse_start [delay_to_top [list -fall_from [get_clocks clk_upd]] [expr {$period / 2.0}]]
+set pulse_end [delay_to_top [list -rise_from [get_ports clk_upd]] $period]
 
 set file [open $report w]
 puts $file "$stage netlist, corner $corner, $liberty"
@@ -71,13 +89,17 @@ puts $file "input_hold_ns = $input_hold"
 puts $file "setup_slack_ns = $setup_slack"
 puts $file "hold_slack_ns = $hold_slack"
 puts $file [format "en_delay_ns = %.3f" $en_delay]
+puts $file [format "top_unit_delay_ns = %.3f" $top_delay]
+puts $file [format "half_start_delay_ns = %.3f" $pulse_start]
+puts $file [format "half_end_delay_ns = %.3f" $pulse_end]
 close $file
 report_checks -from [get_clocks clk_cmp] -to [get_clocks clk_upd] -path_delay max \
     -fields {slew cap fanout} -digits 3 >> $report
 report_checks -from [get_clocks clk_upd] -to [get_clocks clk_upd] -path_delay max -digits 3 >> $report
 report_checks -path_delay min -digits 3 >> $report
 report_checks -path_delay max -digits 3 >> $report
-report_checks -to [get_ports {en[*]}] -path_delay max -digits 3 >> $report
+report_checks -to [get_ports $whole_units] -path_delay max -digits 3 >> $report
+report_checks -to [get_ports {en[63]}] -group_path_count 3 -path_delay max -digits 3 >> $report
 
 # Write the output delay for co-simulation from the routed netlist
 if {$stage eq "routed"} {

@@ -75,6 +75,13 @@ class Mode:
     levels are the error magnitudes for q = 0 (and 8), 1 (7), 2 (6) and 3 (5), in steps of
     step_mv. b_eighths is b/a per level in eighths. alpha_weight is α_s/(1-α_s) with ten
     fractional bits, and scale is a/(1-α_s) times one step times 16 with 14 fractional bits.
+    half_step applies k's fraction below one unit. "second_edge" turns the top unit on from the
+    fall of clk_upd to its next rise for k's first fractional bit, half a unit on average.
+    "half_units" stands for an array of half-width units that switch with the others. Three
+    more forms were only calculated: "quarter" adds a half-width unit 62 on the second edge for
+    the second fractional bit, "dither" adds a second whole unit on the second edge for the
+    carry of an accumulator on the lower three bits of k[n-1], and "exact" applies the whole
+    fraction on the second edge.
     """
 
     a: float
@@ -85,6 +92,7 @@ class Mode:
     step_mv: int = 1
     start_step: int = 4
     start_slow_step: int = 2
+    half_step: str = ""
 
     def scale(self, ld_en=True):
         divisor = (1 - self.alpha_s) if ld_en else 1.0
@@ -114,10 +122,12 @@ FIRST_CUT = Structure(
 )
 
 
-# Solver chosen by the calculation: the same levels and b shares in both modes
+# Solver chosen by the calculation: the same levels and b shares in both modes, and the
+# economy step halved by the top unit on the second edge
 CHOSEN = Structure(
     fast=Mode(1.0, 1 / 3, (80, 48, 20, 6), (3, 5, 5, 7), start_step=6),
-    eco=Mode(1.0, 0.05, (80, 48, 20, 6), (3, 5, 5, 7), start_step=2, start_slow_step=1),
+    eco=Mode(1.0, 0.05, (80, 48, 20, 6), (3, 5, 5, 7), start_step=2, start_slow_step=1,
+             half_step="second_edge"),
     clamp="low",
 )
 
@@ -143,11 +153,28 @@ def signed(values, q):
     return magnitude if q < 4 else -magnitude
 
 
+def half_units(form, k, k_last, state):
+    """Units on the second edge for a form of the economy step, each conducting half a cycle."""
+    if not form:
+        return 0
+    half = (k >> 3) & 1
+    if form == "quarter":
+        return half + 0.5 * ((k >> 2) & 1)
+    if form == "dither":
+        total = state.remainder + (k_last & 7)
+        state.remainder = total & 7
+        return half + (total >> 3)
+    if form == "exact":
+        return (k & 15) / 8
+    return half
+
+
 class Solver:
     """Integer model of rtl/solver.sv, k in sixteenths of a unit.
 
     step() takes the count q sampled at clk_cmp and the pins sampled at clk_upd, which
-    rule the cycle after next, and returns k and the number of units turned on.
+    rule the cycle after next, and returns k and the number of units turned on. half is
+    k's first fractional bit where the mode that follows the edge applies it as half a unit.
     """
 
     def __init__(self, structure, start=True):
@@ -168,6 +195,8 @@ class Solver:
         self.q_last = 4
         self.fraction = 0
         self.carry = 0
+        self.half = 0
+        self.remainder = 0
         self.starting = self.soft_start
 
     def mode_constants(self, mode):
@@ -211,8 +240,9 @@ class Solver:
         self.k = min(max(request, 0), K_MAX)
         self.q_last = q
 
-        # First-order accumulator on the fraction of k[n-1]
         units = self.k >> 4
+
+        # First-order accumulator on the fraction of k[n-1]
         if self.mode_constants(self.mode).accumulator:
             units = min(units + self.carry, UNITS)
             total = self.fraction + (self.k_last & 15)
@@ -226,6 +256,9 @@ class Solver:
         constants = self.mode_constants(self.mode)
         self.b_terms = b_shares(constants, self.levels)
         self.levels = table(constants, gs_fast if self.mode[0] else gs_eco, self.mode[1])
+
+        # Half unit, under the mode that takes over at this edge
+        self.half = half_units(constants.half_step, self.k, self.k_last, self)
         return self.k, units
 
 
@@ -324,7 +357,10 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         solver.b_terms = b_shares(solver.mode_constants(solver.mode), solver.levels)
         solver.b_limits = tuple(min(k0, share) for share in solver.b_terms)
         solver.starting = False
+        solver.half = half_units(solver.mode_constants(solver.mode).half_step, k0, k0, solver)
     units = units0
+    half = solver.half
+    half_step = structure.eco.half_step
     domain = vout0
     points = sum(SUBSTEPS[clock] for clock, _ in schedule[:cycles]) + 1
     time = np.empty(points)
@@ -339,9 +375,25 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
             current += v / resistive
         return current
 
+    # Count the half unit's share of a stretch of the cycle, given as fractions of it. On the
+    # second edge the top unit conducts from the fall of clk_upd to its next rise, which puts
+    # the old bit ahead of the update and the new bit in the cycle's second half.
+    def half_share(start, stop, alpha_t, old, new):
+        if half_step == "half_units":
+            before = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
+            return 0.5 * (before * old + (1 - before) * new)
+        early = min(max((alpha_t - start) / (stop - start), 0.0), 1.0)
+        late = min(max((stop - 0.5 - alpha_t) / (stop - start), 0.0), 1.0)
+        return early * old + late * new
+
+    def half_at(moment, alpha_t, old, new):
+        if half_step == "half_units":
+            return 0.5 * (old if moment <= alpha_t else new)
+        return old if moment <= alpha_t else (new if moment > 0.5 + alpha_t else 0)
+
     # The comparators see vout through the ladder's vout string, its twin and the arms, each
     # with its own lag
-    header = units * unit_current(corner, domain)
+    header = (units + half_at(0.0, 1.0, half, half)) * unit_current(corner, domain)
     time[0] = 0.0
     drawn[0] = load(0.0)
     vout[0] = domain + R_GRID * (header - load_at(0.0, domain))
@@ -358,7 +410,8 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         follow = np.array([1 - np.exp(-dt / (lag * 1e-9)) if lag > 0 else 1.0 for lag in corner.lag_ns])
 
         # Sample at the edge
-        sensed = domain + R_GRID * (units * unit_current(corner, domain) - load_at(start_time, domain))
+        present = units + half_at(0.0, alpha_t, half, half)
+        sensed = domain + R_GRID * (present * unit_current(corner, domain) - load_at(start_time, domain))
         seen = np.where(lagging, taps, sensed)
         if corner.noise_mv > 0:
             seen = seen + noise.normal(0.0, corner.noise_mv * 1e-3, 8)
@@ -366,9 +419,10 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         q = q_before if late else q_now
         q_before = q_now
         if n < reset_cycles:
-            units_new = units
+            units_new, half_new = units, half
         else:
             k, units_new = solver.step(q, fast, True, words["fast"], words["eco"])
+            half_new = solver.half
             if record is not None:
                 record.append((q, int(fast), 1, words["fast"], words["eco"], k))
         run.samples.append(sensed)
@@ -379,16 +433,18 @@ def simulate(structure, corner, mode_name, load, cycles, vout0=VREF, units0=0, k
         for i in range(substeps):
             t0 = start_time + i * dt
             before = min(max(alpha_t * substeps - i, 0.0), 1.0)
-            count = before * units + (1 - before) * units_new
+            count = before * units + (1 - before) * units_new + half_share(i / substeps, (i + 1) / substeps,
+                                                                          alpha_t, half, half_new)
             current = count * unit_current(corner, domain) - load_at(t0 + dt / 2, domain)
             domain += current * dt / corner.decap
             index += 1
             time[index] = t0 + dt
             drawn[index] = load(t0 + dt)
             after = units if alpha_t * substeps > i + 1 else units_new
+            after += half_at((i + 1) / substeps, alpha_t, half, half_new)
             vout[index] = domain + R_GRID * (after * unit_current(corner, domain) - load_at(t0 + dt, domain))
             taps += (vout[index] - taps) * follow
-        units = units_new
+        units, half = units_new, half_new
         start_time += period
     return run
 
@@ -524,6 +580,89 @@ def error_sweep(structure, stream=sys.stdout):
     return worst
 
 
+# Economy step
+
+def at_vref(corner, vref):
+    """The corner with both words scaled from vout 0.9 V to vref by the unit current's slope."""
+    scale = 1 + corner.slope * (vref - 0.9)
+    return replace(corner, words={mode: round(word / scale) for mode, word in corner.words.items()})
+
+
+def change_to_economy(structure, corner, vref=VREF, current=1e-3):
+    """Settling after the change to economy mode at a constant load, with the bench's order.
+
+    fast is cleared two fast cycles before the clock slows, and the economy clock runs 21
+    cycles, as in the mode-change bench.
+    """
+    schedule = [("fast", True)] * 30 + [("fast", False)] * 2 + [("eco", False)] * 21
+    k0 = steady_units(corner, current) * 16
+    run = simulate(structure, corner, "fast", lambda t: current, len(schedule), k0=k0, units0=k0 >> 4,
+                   vout0=vref, vref=vref, schedule=schedule)
+    change = 30 * PERIOD["fast"]
+    stop = float(run.time[-1])
+    period = PERIOD["eco"]
+    return {"settle": measure.settle_cycles(run.time, run.vout, change, period, stop),
+            "droop_mv": measure.droop(run.time, run.vout, change, PERIOD["fast"], stop) * 1e3}
+
+
+ECONOMY_LOADS = tuple(np.linspace(0.1e-3, 1e-3, 10))
+CHANGE_LOADS = tuple(np.linspace(0.9e-3, 1.1e-3, 9))
+
+
+def economy_row(structure, name, vref):
+    """Worst ripple and mean error over 0.1 to 1 mA, and the settling after changes to economy
+    mode at nine loads from 0.9 to 1.1 mA, which place the load differently between two steps."""
+    corner = at_vref(CORNERS[name], vref)
+    steady = [steady_figures(structure, corner, "eco", current, vref=vref) for current in ECONOMY_LOADS]
+    settles = [change_to_economy(structure, corner, vref, current)["settle"] for current in CHANGE_LOADS]
+    return {"corner": name, "vref": vref, "ripple_mv": max(row["ripple_mv"] for row in steady),
+            "ripple_median_mv": float(np.median([row["ripple_mv"] for row in steady])),
+            "error_mv": max(row["error_mv"] for row in steady), "settle": max(settles),
+            "settled": sum(settle <= 6 for settle in settles), "at_1ma": settles[len(settles) // 2]}
+
+
+def economy_table(structures, workers=3, stream=sys.stdout):
+    """The economy-mode figures of each remedy at every corner and at vref 0.8, 0.9 V and vref_top."""
+    from multiprocessing import Pool
+
+    cases = [(label, structure, name, vref) for label, structure in structures for name in ("typ", "slow", "fast")
+             for vref in (0.8, 0.9, 0.93 if name == "slow" else 1.0)]
+    with Pool(workers) as pool:
+        rows = pool.starmap(economy_row, [case[1:] for case in cases])
+    print("| remedy | corner | vref (V) | ripple, worst / median (mV p-p) | mean error (mV) | "
+          "settling at 1 mA (cycles) | worst of nine loads | loads within 6 cycles |", file=stream)
+    print("|---|---|---|---|---|---|---|---|", file=stream)
+    for (label, *_), row in zip(cases, rows):
+        print(f"| {label} | {row['corner']} | {row['vref']:.2f} | {row['ripple_mv']:.1f} / {row['ripple_median_mv']:.1f} | "
+              f"{row['error_mv']:.1f} | {row['at_1ma']} | {row['settle']} | {row['settled']} of 9 |", file=stream)
+
+
+def fast_ripple_table(structure, stream=sys.stdout):
+    """Fast-mode ripple at 0.1 to 4.5 mA over vref, which the economy step leaves as it was."""
+    currents = (0.1e-3, 0.5e-3, 1e-3, 2e-3, 3e-3, 4.5e-3)
+    print("| corner | vref (V) | " + " | ".join(f"{current * 1e3:g} mA" for current in currents) + " |", file=stream)
+    print("|---" * (len(currents) + 2) + "|", file=stream)
+    for name in ("typ", "slow", "fast"):
+        for vref in (0.8, 0.9, 0.93 if name == "slow" else 1.0):
+            corner = at_vref(CORNERS[name], vref)
+            ripples = [steady_figures(structure, corner, "fast", current, vref=vref)["ripple_mv"] for current in currents]
+            print(f"| {name} | {vref:.2f} | " + " | ".join(f"{ripple:.1f}" for ripple in ripples) + " |", file=stream)
+
+
+def economy_form(form):
+    return replace(CHOSEN, eco=replace(CHOSEN.eco, half_step=form))
+
+
+REMEDIES = [
+    ("none", economy_form("")),
+    ("second edge", CHOSEN),
+    ("half-width units", economy_form("half_units")),
+    ("second edge, half-width unit 62", economy_form("quarter")),
+    ("second edge, dithered second unit", economy_form("dither")),
+    ("second edge, whole fraction", economy_form("exact")),
+]
+
+
 # Large-signal margin
 
 def ramp_tail(structure, corner, vref, current, word, cycles=50):
@@ -535,7 +674,9 @@ def ramp_tail(structure, corner, vref, current, word, cycles=50):
 
 
 def ramp_error(structure, corner, vref, current, word):
-    """Mean |vout - vref| from 90 to 170 ns after a start 8 mV high, as the regulation bench."""
+    """Mean |vout - vref| from 90 to 170 ns after a start 8 mV high into a load ramped in from
+    10 to 40 ns, the regulation bench's window when the b shares were chosen. That window held
+    part of the recovery from the load's arrival, which the bench now leaves out."""
     moved = replace(corner, words={"fast": word, "eco": corner.words["eco"]})
     run = simulate(structure, moved, "fast", lambda t: current * min(max((t - 10e-9) / 30e-9, 0.0), 1.0),
                    17, vout0=vref + 0.008, start=True, vref=vref)
@@ -544,7 +685,7 @@ def ramp_error(structure, corner, vref, current, word):
 
 
 def window_table(structures, stream=sys.stdout):
-    """The regulation bench's window at the slow corner, where the inner band crawls."""
+    """The regulation bench's earlier window at the slow corner, where the inner band crawls."""
     slow = CORNERS["slow"]
     cases = [(0.8, 4.5e-3, 476), (0.93, 1e-3, 756), (0.93, 0.1e-3, 756)]
     print("| structure | " + " | ".join(f"{vref:.2f} V, {current * 1e3:g} mA" for vref, current, _ in cases)
@@ -716,6 +857,7 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--startup", action="store_true", help="print the start from reset instead")
     parser.add_argument("--error", action="store_true", help="print the mean error over vref and load instead")
+    parser.add_argument("--economy", action="store_true", help="print the economy step's remedies over vref instead")
     parser.add_argument("--search", type=int, metavar="SETS", help="search this many fast-mode sets instead")
     parser.add_argument("--margin", action="store_true", help="print the large-signal margin at slow instead")
     parser.add_argument("--targets", action="store_true", help="print the fast-mode step at the latency targets instead")
@@ -755,6 +897,12 @@ def main(argv=None):
         margin_table([("chosen", CHOSEN), ("outer level 96 mV, b 2/8", wider)])
         print(file=sys.stdout)
         window_table([("chosen", CHOSEN), ("b 4/8 on the 20 mV level", inner)])
+        return 0
+    if args.economy:
+        print("model: economy-mode figures of each form of the economy step, then fast-mode ripple", file=sys.stderr)
+        economy_table(REMEDIES)
+        print(file=sys.stdout)
+        fast_ripple_table(structure)
         return 0
     if args.error:
         error_sweep(structure)
