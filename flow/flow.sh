@@ -18,6 +18,9 @@ echo "flow: clk_cmp $SOLVER_T_CMP ns, clk_upd $SOLVER_T_UPD ns, $cores cores, in
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 
 # Run the flow to the final netlist and SPEF, then the kit's DRC
+# The stock flow's make is run serially, its tools threaded by NUM_CORES, because its goals
+# race under a parallel make, and a parent make -j would otherwise hand it its job server.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 start=$(date +%s)
 cd "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" finish drc \
