@@ -208,7 +208,7 @@ and the pending row it names stands in ``signoff/pending``.
      - Serious
      - The widened dead zone is dropped. In economy mode k's first fractional bit turns header
        unit 63 on from the fall of clk_upd to its next rise, half a unit a cycle, from a
-       register on the fall of clk_upd and a gate on en[63]. 128 half-width units were
+       register on the fall of clk_cmp and a gate on en[63]. 128 half-width units were
        calculated too and are not built: a little better at the fast corner, at the cost of a
        new array, 64 more en registers and a 128-bit output vector (economy step note). At the
        fast corner no form of the step, not even the whole fraction of k, brings the

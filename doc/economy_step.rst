@@ -115,7 +115,7 @@ co-simulation than through the gate, by the same amount on both edges, and its w
 charge are kept.
 
 The STA (``flow/sta.tcl``) times en[62:0] as before and reports en[63] on its own, because its
-pulse starts from a register on the fall of clk_upd and ends through the gate on clk_upd, and
+pulse starts through the gate on the fall of clk_upd and ends through it on the rise, and
 either edge would count as a launch into the next rise. In fast mode en[63] passes the gate
 and turns on only when k reaches full scale.
 

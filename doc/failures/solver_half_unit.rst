@@ -27,6 +27,7 @@ Fix
 
 1. ``flow/sta.tcl`` takes the en delay from en[62:0] alone and prints en[63]'s own delays
    (top_unit_delay_ns, half_start_delay_ns and half_end_delay_ns).
-2. A register clocked on the fall of clk_upd takes the bit (``half_q``), so k_q and mode_q
-   load one more flop input only and reach en[63] through that register. The flow then
-   completed (economy step note).
+2. A register takes the bit (``half_q``), so k_q and mode_q load one more flop input only and
+   reach en[63] through that register. The flow then completed. On the fall of clk_upd it
+   left 0.038 ns of setup slack at fast, so the built form clocks it on the fall of clk_cmp,
+   which comes while clk_upd is still high (economy step note).
