@@ -409,3 +409,27 @@ found by the runs that the architecture's Margins section asks for.
      - Not fixed; the same inner structure as M5 sets it. Pending row loop_output_range.
      - step_fast at vref 0.8 V and vref_top at slow and fast; the calculation's output-range
        table (``python3 -m ldo.margins --range``).
+   * - M7
+     - The quiescent bench's replay of the solver started from reset just before its window
+       and read the drawn bank's late latch outputs with a hysteresis, so it never switched
+       the headers that the co-simulated solver switched (6 times in 40 fast-mode cycles).
+       It reported iq_eco 0.2976 mA where the corrected replay gives 0.341 mA on the same
+       solver.
+     - Serious
+     - The analog run dumps the co-simulation's own digital events, the replay applies them
+       over the whole run, and the bench fails unless the replay's en matches the
+       co-simulation's word for word (solver replay note). With the half unit of economy mode
+       k moves less often at no load, and iq_eco reads 0.2768 mA in ``.ci/run`` on commit
+       419a0db.
+     - iq_eco and iq_fast; the replay tests in tests/test_quiescent.py.
+   * - M8
+     - The planted fault that had to move a figure of the model (the delay line's outputs
+       swapped at the analog top) reran the model bench at every corner, 568 s of the CI
+       time.
+     - Moderate
+     - The fault is now one PMOS of the delay line's solve window drawn 1.3 um long. The row
+       update_clock_slow_cold catches it in the line's own run (80 s), and the model moves
+       with it (update 3.68 to 4.63 ns and model droop 54.3 to 58.5 mV at typical). A swap of
+       the delay line's outputs at the analog top is no longer a planted fault, and
+       model_droop has no planted fault of its own.
+     - The fault check of ``signoff run signoff/ldo.toml`` (delay_line_window_length).

@@ -136,17 +136,20 @@ Transistor runs
 
 .. economy step results begin
 
-The runs below were made on the first built form, with the bit taken on the fall of clk_upd
-(commit cdc3b93, its routed en delays 1.510, 0.971 and 0.656 ns). The form now in the tree
-takes the same bit at the fall of clk_cmp and has not been run on transistors yet.
+The sign-off in ``.ci/run`` on a fresh clone of commit 419a0db, with the bit taken at the fall of
+clk_cmp, printed these rows. The earlier runs of the first built form, with the bit taken at the
+fall of clk_upd (commit cdc3b93), gave the same settling after the change to economy mode,
+droops within 0.4 mV, and 8, 0 and 0 cycles after the change back to fast mode. Those runs are
+described below.
 
 ======================================================  ======  ======  ======
 Figure                                                  typ     slow    fast
 ======================================================  ======  ======  ======
 mode_change_settle_eco (cycles, at most 6)              0       0       12
-mode_change_settle_fast (cycles, at most 6)             8       0       0
-mode_change_droop (mV, at most 80)                      9.1     5.9     14.8
-droop_eco (mV, at most 80)                                              50.4
+mode_change_settle_fast (cycles, at most 6)             8       0       5
+mode_change_droop (mV, at most 80)                      9.2     6.2     14.8
+droop_eco (mV, at most 80)                              49.4    63.0    50.4
+iq_eco (mA, at most 0.3)                                0.277
 ======================================================  ======  ======  ======
 
 The commands were ``signoff sim signoff/ldo.toml mode_change --corner C --out

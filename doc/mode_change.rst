@@ -50,30 +50,33 @@ Results
 
 .. mode change results begin
 
-The sign-off of commit 0b6f539 (``.ci/run`` on a fresh clone, the drawn comparator bank from its
-extraction, the routed solver's en delays and the inv_16 clock buffer) printed these rows. The
-droop is the worse of the two changes.
+The sign-off in ``.ci/run`` on a fresh clone of commit 419a0db (the drawn comparator bank from
+its extraction, the routed solver's en delays, the inv_16 clock buffer and the half unit of
+economy mode) printed these rows. The droop is the worse of the two changes.
 
 =======  ===============  ======================  ======================  =======
 Corner   Droop (mV)       To economy, settling    To fast, settling       Result
 =======  ===============  ======================  ======================  =======
-typ      12.9             0 cycles                9 cycles                fail
-slow     8.0              0 cycles                0 cycles                pass
-fast     15.4             23 cycles               7 cycles                fail
+typ      9.2              0 cycles                8 cycles                fail
+slow     6.2              0 cycles                0 cycles                pass
+fast     14.8             12 cycles               5 cycles                fail
 =======  ===============  ======================  ======================  =======
 
-Both settling rows stand on the pending list. In economy mode at 1 mA one header unit at the
-fast corner moves vout by about 21 mV in a 40 ns cycle, more than the dead zone (finding R22 of
-the design review), so the output rides a sawtooth from about -7 to +13 mV and never holds
-within 10 mV of its final mean. At typical the sawtooth runs from +1 to +9 mV and counts as
-settled. After the change back to fast mode the output sits in the dead zone, and the misses
-there are a drift inside it. At typical vout holds at +7 to +9 mV for eight cycles and then
-moves to -1 to -6 mV, and at the fast corner it moves from -4 to +14 mV. That is a move of 12 to
-18 mV, which the settling band of ±10 mV around the final mean does not hold. The held
+Both settling rows stand on the pending list. In economy mode the half unit (economy step note)
+halves the step, but at the fast corner it still moves vout by about 10 to 12 mV in a 40 ns
+cycle. After the change vout rises to +22 mV, then climbs by about 1.3 mV a cycle from +2.5 to
++10.4 mV with k held, and one correction drops it to -7.9 mV. This sawtooth of about 18 mV,
+with a period of about 12 cycles, does not stay within 10 mV of its final mean, so the row reads
+12 cycles, against 23 before the half unit (commit 0b6f539). At typical and slow the output
+holds within the band.
+
+After the change back to fast mode the output sits in the dead zone, and the miss at typical is
+a drift inside it. vout climbs from +3.5 to +9 mV and drops to -6.6 mV in turn, a move of about
+15 mV, which the settling band of ±10 mV around the final mean does not hold. The held
 thresholds sit 4 to 9 mV off nominal (Comparator thresholds in the README), which widens the
-dead zone beyond its nominal 12 mV. The sign-off of commit 23a69f5, with the buf_16 clock
-buffer and the earlier bank, gave 0, 1 and 23 cycles to economy mode and 0 cycles to fast mode
-at every corner, so the drift came within the band there.
+dead zone beyond its nominal 12 mV. The sign-off of commit 0b6f539, before the half unit, gave
+9, 0 and 7 cycles after the change to fast mode, and that of commit 23a69f5, with the buf_16
+clock buffer and the earlier bank, 0 cycles at every corner.
 
 An earlier tree, the one recorded in commit ce30d80 (schematic comparator bank, solver with the
 80 mV outer level, pre-layout solver delays), gave 4.6, -0.1 and -0.2 mV of droop and no

@@ -132,10 +132,17 @@ than k.
 
 ``signoff sim signoff/ldo.toml quiescent --corner typ --at fast_mode=0`` on commit 4439873
 gives iq_eco 0.341 mA (analog 141.1 uA, solver 199.9 uA), over the specification's 0.3
-mA, and ``fast_mode=1`` gives iq_fast 0.950 mA (analog 422.8 uA, solver 527.3 uA). The
-economy row stands in signoff/pending. What is left to cut is the loop's activity at no load:
-every comparator word that the late outputs of the drawn bank turn into a pass or a miss
-moves k, and the economy output and its levels, not the gating, set how often.
+mA, and ``fast_mode=1`` gives iq_fast 0.950 mA (analog 422.8 uA, solver 527.3 uA). What
+was left to cut was the loop's activity at no load: every comparator word that the late
+outputs of the drawn bank turn into a pass or a miss moves k, and the economy output and its
+levels, not the gating, set how often.
+
+The half unit of economy mode (economy step note) gave that back. With the finer step the
+output holds inside the dead zone at no load, so k moves less often, and the solver's share in
+economy mode fell to 135.3 uA. In ``.ci/run`` on a fresh clone of commit 419a0db, iq_eco reads
+0.2768 mA (analog 141.5 uA, solver 135.3 uA) and meets the specification's 0.3 mA with 23 uA
+to spare. iq_fast reads 0.9585 mA there (analog 422.8 uA, solver 535.7 uA), within the 1 mA
+limit but over the architecture's 0.9 mA aim.
 
 Fast mode is different. At no load vout rests just above the dead zone (905 to 911 mV), and
 with k clamped at 0 the k and en gate opens in 14 of the 20 cycles while k changes in 4, so

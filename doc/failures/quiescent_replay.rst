@@ -48,6 +48,7 @@ from reset, hysteresis (commit 2a9b700)     156.6 uA    0.2976 mA   482.3 uA    
 whole run, hysteresis (commit 6dc4435)      143.0 uA    0.2840 mA   293.4 uA    0.716 mA
 co-simulation's events (commit 56d43c4)     194.2 uA    0.3353 mA   495.8 uA    0.919 mA
 co-simulation's events (commit 4439873)     199.9 uA    0.341 mA    527.3 uA    0.950 mA
+co-simulation's events (commit 419a0db)     135.3 uA    0.2768 mA   535.7 uA    0.9585 mA
 ==========================================  ==========  ==========  ==========  ==========
 
 The first row is the quiescent bench of ``signoff run signoff/ldo.toml`` on commit 2a9b700.
@@ -55,4 +56,6 @@ The second and third ran on the routed netlist of commit 93a5790, whose mode reg
 gated (Gated mode registers and the solve path), and the fourth on the netlist of today's
 solver, which is that of commit 554c8d6. Only the last two give the co-simulation's en, word
 for word (5 words in economy mode, 7 in fast mode), and both put iq_eco over the
-specification's 0.3 mA. The second run's en differed in four of the 40 fast-mode cycles.
+specification's 0.3 mA. The last row is the quiescent bench of ``.ci/run`` on a fresh clone of
+commit 419a0db, with the half unit of economy mode, which holds k still more often at no load
+(economy step note). The second run's en differed in four of the 40 fast-mode cycles.
