@@ -215,23 +215,21 @@ synthesis run beside those runs
 ==========================================  =====================================================
 
 The bank's sign-off runs at a lower priority (``nice``), so that the delay-line runs and the
-flow's serial steps, which hold up everything after them, keep their cores. The parallel
-build was checked with ``make -n -j 4 build`` only, and the next ``.ci/run`` is its first
-whole run.
+flow's serial steps, which hold up everything after them, keep their cores. The first whole run
+of the parallel build failed in the flow: the parent make handed its job server to the stock
+flow's make, whose goals then raced (no rule for ``2_1_floorplan.sdc``). ``flow/flow.sh`` now
+runs the stock flow's make serially, its tools threaded by ``NUM_CORES``.
 
 KLU in the offset deck was tried and not adopted: two samples of ``signoff sim
 signoff/ldo.toml comparator_offset --corner typ --samples 2`` took 68 and 34 s with it and 75
 and 37 s without, with the same offsets (11.125 and 6.625 mV), which is within the spread
 of runs that share the machine.
 
-The expected time of the next ``.ci/run`` is an estimate until that run is made. Of the last
-run's 3,139 s, about 240 s went to the steps around the flow (the environment, the Verilator
-model, synthesis, the delay-line runs, the layout, STA and the tests), which the parallel
-build cuts to about 120 s. The bank's 209 s leave the critical path, and the fault check falls
-from 703 s to about 300 s, bank_strings_swapped's startup run with the copy of the tree. The
-spec check grows by the regulation bench at about 300 ns (27 runs) and a ripple bench (3 runs
-of about 450 ns), about 1,600 CPU-seconds or 200 s on eight cores, less about 25 s for the
-order of the rows and about 35 s for the offset deck (a fifth of its 1,490 CPU-seconds), to
-about 1,500 s. That gives about 2,540 s (42 minutes), over the 40 minutes allowed and the aim
-of 30. The spec check is then 60 % of the run, and its largest shares are the regulation
-bench, the 30 offset samples, step_fast and the release bench (Bench run times above).
+``.ci/run`` on a fresh clone of commit 3f93dda, with an empty HOME, took 1,846 s (30.8
+minutes) of wall time on the 8-core machine, within the 40 minutes allowed and just over the
+aim of 30. The flow took 421 s, the regulator's spec check 1,167 s and its six planted faults
+190 s, and the bank's sign-off (285 s for its spec check in the run before) ran beside the
+build. The run before it, on commit 419a0db with the same circuits, took 1,776 s, with 407 s
+for the flow, 1,106 s for the spec check and 196 s for the faults. The regulator ended
+``SIGNOFF OPEN`` and the bank ``SIGNOFF PASS``.
+The per-bench times in the table at the top were not measured again in these runs.

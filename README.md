@@ -39,34 +39,35 @@ transistor-level analog share. The two iq rows are from the quiescent bench on c
 
 | Row | Limit | typ | slow | fast | Kind | Status | Configuration |
 |---|---|---|---|---|---|---|---|
-| droop_fast | at most 95 mV | 56.6 | 66.1 | 56.7 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| droop_eco | at most 80 mV | 51.3 | 62.9 | 64.2 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| settle_fast | at most 6 cycles | 8 | 5 | 8 | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| update_delay | at most 6 ns |  | 5.93 |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| regulates_typical | at most 15 mV | 2.42 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| regulates | at most 15 mV | 2.42 | 5.05 | 6.66 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| mean_error | at most 15 mV | 5.58 | 9.97 | 8.67 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| droop_fast | at most 95 mV | 56.6 | 65.9 | 55.9 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| droop_eco | at most 80 mV | 49.4 | 63.0 | 50.4 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| settle_fast | at most 6 cycles | 8 | 5 | 7 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| update_delay | at most 6 ns |  | 5.88 |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| regulates_typical | at most 15 mV | 2.64 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| regulates | at most 15 mV | 2.64 | 5.05 | 7.45 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mean_error | at most 15 mV | 9.24 | 6.08 | 10.3 | extracted bank, other blocks schematic | met on the schematic | regulator |
 | comparator_offset | at most 5 mV | 4.91 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| iq_fast | at most 1 mA | 0.950 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
-| iq_eco | at most 0.3 mA | 0.341 |  |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| model_droop | at most 15 % | 0.956 | 0.654 | 2.09 | model | met on the schematic | regulator |
-| settle_mean | at most 3.5 cycles | 8 | 4.81 | 16.5 | model | missed on the schematic (stretch) | regulator |
-| ripple | at most 20 mV | 21.0 | 8.9 | 24.1 | model | missed on the schematic (stretch) | regulator |
+| iq_fast | at most 1 mA | 0.959 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| iq_eco | at most 0.3 mA | 0.277 |  |  | extracted bank, other blocks schematic | met on the schematic | regulator |
+| model_droop | at most 15 % | 0.87 | 0.902 | 2.89 | model | met on the schematic | regulator |
+| settle_mean | at most 3.5 cycles | 4.88 | 4.88 | 14.4 | model | missed on the schematic (stretch) | regulator |
+| ripple | at most 20 mV | 21.5 | 0.00846 | 25.7 | model | missed on the schematic (stretch) | regulator |
 | solver_bench | at most 0 | 0 |  |  | RTL | met | regulator |
 | solver_reset | at most 0 | 0 |  |  | RTL | met | regulator |
 | flow_violations | at most 0 | 0 |  |  | routed solver | met | regulator |
-| flow_setup_slack | at least 0 ns | 0.098 |  |  | routed solver | met | regulator |
-| flow_hold_slack | at least 0 ns | 0.111 |  |  | routed solver | met | regulator |
+| flow_setup_slack | at least 0 ns | 0.119 |  |  | routed solver | met | regulator |
+| flow_hold_slack | at least 0 ns | 0.087 |  |  | routed solver | met | regulator |
 | flow_derate | at least 5 % | 5 |  |  | routed solver | met | regulator |
-| startup_overshoot | at most 60 mV | 45.1 | 22.6 | 57.7 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| mode_change_droop | at most 80 mV | 12.9 | 7.97 | 15.4 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| mode_change_settle_eco | at most 6 cycles | 0 | 0 | 23.0 | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| mode_change_settle_fast | at most 6 cycles | 9 | 0 | 7 | extracted bank, other blocks schematic | missed on the schematic | regulator |
-| release_error | at most 15 mV | 5.66 | 5.74 | 4.12 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| update_path_error | at most 0.1 ns | 0.0783 | 0.0926 | 0.0573 | extracted bank, other blocks schematic | met on the schematic | regulator |
-| measurement_tests | at most 0 tests | 0 |  |  | measurement code | met | regulator |
+| update_delay_slow_cold | at most 5.7 ns |  | 6.01 |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| release_error | at most 15 mV | 7.99 | 4.13 | 4.12 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| transistor_ripple | at most 20 mV | 14.4 | 6.45 | 11.4 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mode_change_droop | at most 80 mV | 9.15 | 6.25 | 14.8 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| mode_change_settle_eco | at most 6 cycles | 0 | 0 | 12.0 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| mode_change_settle_fast | at most 6 cycles | 8 | 0 | 5 | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| startup_overshoot | at most 60 mV | 45.1 | 22.7 | 57.6 | extracted bank, other blocks schematic | met on the schematic | regulator |
+| update_path_error | at most 0.1 ns | 0.0786 | 0.0564 | 0.0499 | extracted bank, other blocks schematic | met on the schematic | regulator |
 | update_clock_slow_cold | at most 5 ns |  | 4.16 |  | schematic | met on the schematic | regulator |
-| update_delay_slow_cold | at most 5.7 ns |  | 6.04 |  | extracted bank, other blocks schematic | missed on the schematic | regulator |
+| measurement_tests | at most 0 tests | 0 |  |  | measurement code | met | regulator |
 | comparator_offset | at most 5 mV | 4.91 |  |  | extracted | met | bank |
 
 <!-- results end -->
