@@ -363,7 +363,8 @@ found by the runs that the architecture's Margins section asks for.
        0.335 mA against 0.3 mA.
      - Serious
      - Not fixed. The comparators' output stage must recover before clk_cmp; a later clk_cmp
-       would cost update time, which is already at its limit. The row is pending.
+       would cost update time, which is already at its limit. iq_eco is met since the half
+       unit (M7); the late latch stands in pending row crossings.
      - iq_eco on the drawn bank; the quiescent note.
    * - M3
      - With vout straight on the gates of the lower comparators against a vref tap behind
@@ -433,3 +434,9 @@ found by the runs that the architecture's Margins section asks for.
        the delay line's outputs at the analog top is no longer a planted fault, and
        model_droop has no planted fault of its own.
      - The fault check of ``signoff run signoff/ldo.toml`` (delay_line_window_length).
+   * - M9
+     - README and datasheet called the step bench's droop worst, marked mean_error met despite
+       fast_hot_low, and said the loop reads held decisions.
+     - Moderate
+     - Claims narrowed; late latch named as the cause (pending row crossings).
+     - None; text only.

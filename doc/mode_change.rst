@@ -72,9 +72,10 @@ holds within the band.
 
 After the change back to fast mode the output sits in the dead zone, and the miss at typical is
 a drift inside it. vout climbs from +3.5 to +9 mV and drops to -6.6 mV in turn, a move of about
-15 mV, which the settling band of ±10 mV around the final mean does not hold. The held
-thresholds sit 4 to 9 mV off nominal (Comparator thresholds in the README), which widens the
-dead zone beyond its nominal 12 mV. The sign-off of commit 0b6f539, before the half unit, gave
+15 mV, which the settling band of ±10 mV around the final mean does not hold. The dead zone
+that the loop acts on is not the nominal ±6 mV: the comparators' state at clk_cmp puts its
+edges below the held decisions, by an amount that no bench of the project measures yet
+(Comparator thresholds in the README). The sign-off of commit 0b6f539, before the half unit, gave
 9, 0 and 7 cycles after the change to fast mode, and that of commit 23a69f5, with the buf_16
 clock buffer and the earlier bank, 0 cycles at every corner.
 

@@ -20,8 +20,13 @@ Two effects add up, and the second is not explained yet.
 - A slow decision pulls both regenerating nodes down to about 0.5 V before they part, so
   both output buffers pulse low together and the NAND latch sets for about 0.3 ns before the
   losing side clears it. With the ladder replaced by ideal sources, the schematic bank read
-  every first set 7.5 mV early, while the decision itself was right after 0.9 ns. The latch
-  settles long before clk_cmp, so the loop reads the held decision, not the pulse.
+  every first set 7.5 mV early, while the decision itself was right after 0.9 ns. On the
+  drawn bank the pulse lasts longer and can outlast clk_cmp (0.24 ns after it at typical, in
+  the run of the note on the economy quiescent current on the drawn bank), and the solver
+  then reads the comparator as above its threshold. So the loop does not read the held
+  decision: the thresholds it acts on lie below the held ones, by an amount that moves with
+  process, supply and temperature, and that the threshold testbench, which reads the latch
+  after it settles, does not measure.
 - The held decisions sit 3 to 6 mV high on the schematic bank too. At typical and 0.9 V it
   holds from -61.0, -28.5, -11.5, -0.5, +12.0, +21.0, +36.0 and +67.0 mV at 100 MHz, and its
   first sets lie 6 to 12 mV below nominal (``signoff sim signoff/ldo.toml thresholds --corner

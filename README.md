@@ -23,7 +23,11 @@ select a fast mode (100 MHz clock, loads up to 4.5 mA) or an economy mode (25 MH
 ## Results
 
 The table holds every row of the sign-off with its worst figure at each corner, its kind and
-its verdict. It is written here and into the scribe-rail datasheet by `make datasheet`
+its verdict. droop_fast and droop_eco are the worst of the step bench's three steps, each from
+a settled output; a step that lands while vout still bleeds the overshoot of a release droops
+more. mean_error is missed at the fast process with vin 1.08 V and 125 C, where vout sits 12 to
+18 mV below vref (signoff/pending, crossings); the table's corners do not include that
+crossing. The table is written here and into the scribe-rail datasheet by `make datasheet`
 (`python3 -m ldo.datasheet`) from the last sign-off runs in `build/signoff/`. The corners are
 typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 125 C, worst-case passives) and fast (ff, 1.32 V,
 -40 C, best-case passives). The kind says where a figure comes from: the sampled-loop model,
@@ -31,8 +35,7 @@ the schematic, the extracted bank alone, the extracted bank with every other blo
 schematic and the solver co-simulated from its RTL with the routed netlist's en delay, the
 routed solver, or the solver's RTL. The quiescent rows add the routed solver's Liberty power,
 from a replay of the co-simulated solver's own input events with the flow's SPEF, to the
-transistor-level analog share. The two iq rows are from the quiescent bench on commit 4439873
-(datasheet, Performance).
+transistor-level analog share. The datasheet (Performance) names the run behind the table.
 
 <!-- results begin -->
 <!-- Written by make datasheet from the last sign-off runs. -->
@@ -73,7 +76,7 @@ transistor-level analog share. The two iq rows are from the quiescent bench on c
 <!-- results end -->
 
 What is not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
-prints after every sign-off run. The datasheet names the run behind the table.
+prints after every sign-off run.
 
 The fast-mode steps at the three corners (`make datasheet`, from the last sign-off run):
 
@@ -114,12 +117,18 @@ time constant of 0.86 ns at the slow corner on the extracted bank
 (`signoff sim signoff/ldo.toml ladder_lag --corner slow`, the ladder-lag failure note has
 all eight at each corner).
 
-The thresholds of the extracted bank with the clock running come from
-`signoff sim signoff/ldo.toml thresholds --corner CORNER --at vref_v=LEVEL`, and at the slow
-corner's vref_top of 0.93 V from `make common-mode` (corner slow_108, which is the slow corner
-at 0.93 V). Each cell gives the first latch set and the held decision, the level from which the
-latch stays set. The latch sets briefly 2 to 6.5 mV below the held decision (the note on the
-threshold offset of the twin-string bank), and the loop reads the held decision at clk_cmp.
+The thresholds of the extracted bank with the clock running come from `signoff sim
+signoff/ldo.toml thresholds --corner CORNER --at vref_v=LEVEL`, and at the slow corner's
+vref_top of 0.93 V from `make common-mode` (corner slow_108, which is the slow corner at 0.93
+V). Each cell gives the first latch set and the held decision, the level from which the latch
+stays set. The latch sets briefly 2 to 6.5 mV below the held decision (the note on the
+threshold offset of the twin-string bank). These are the bank's thresholds, not the loop's. A
+comparator near its threshold pulls both of its outputs low, and its NAND latch holds q and
+qb both at 1 until the losing side clears it, which on the drawn bank can end after clk_cmp (0.24
+ns after it at typical, in the run of the note on the economy quiescent current on the drawn
+bank). The solver then reads that comparator as above its threshold. So the thresholds that the
+loop acts on lie below the held decisions, by an amount that moves with process, supply and
+temperature, and no bench of the project measures them at clk_cmp.
 At vref 0.9 V and typical, the first sets are -59.5, -31.5, -15.5, -4.5, +7.5, +16.5, +31.5
 and +61.5 mV at 100 MHz. The nominal thresholds scale with vref from -64, -32, -16, -6, +6,
 +16, +32 and +64 mV at 0.9 V, to -56.9 ... +56.9 mV at 0.8 V and -71.1 ... +71.1 mV at 1.0 V.
