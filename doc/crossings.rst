@@ -105,16 +105,14 @@ slow_bcs at -40 C           67.2         6 cycles    5.83         0.044
 
 Every crossing keeps its droop within the 95 mV of droop_fast. At fast_wcs the second step
 rings by about 10 mV from sample to sample for eight cycles, as at the fast corner. At
-fast_hot_low the output holds 12 to 18 mV below vref through each 4.5 mA hold, around the
--16 mV threshold, and the settling measure, which takes the hold's last cycles as the final
-value, counts it settled. With vout that far below vref, mean_error's 15 mV is missed at this
-crossing; the regulation bench, which measures that row, has not been run here. The cause of the offset is the comparators' late latch: a
-comparator near its threshold pulls both outputs low, its NAND latch holds q and qb at 1 until
-the losing side clears it, on the drawn bank after clk_cmp, and the solver reads it as above its
-threshold. The thresholds that the loop acts on therefore lie below the held decisions, by an
-amount that moves with process, supply and temperature and is larger here than at slow. That
-shift was found by stepping vout 1 mV a cycle and reading the word at clk_cmp, which no bench
-of the project does yet. The update misses the 5.7 ns of update_delay_slow_cold only at
+fast_hot_low the output holds 12 to 18 mV below vref through each 4.5 mA hold, around the -16
+mV threshold, and the settling measure, which takes the hold's last cycles as the final value,
+counts it settled. With vout that far below vref, mean_error's 15 mV is missed at this
+crossing, although the regulation bench, which measures that row, has not been run here. The
+cause of the offset is the comparators' late latch (Comparator thresholds in the README), which
+puts the thresholds that the loop acts on below the held decisions, further here than at slow.
+That shift was found by stepping vout 1 mV a cycle and reading the word at clk_cmp, which no
+bench of the project does yet. The update misses the 5.7 ns of update_delay_slow_cold only at
 slow_cold (6.04 ns), and it meets the specification's 6 ns at every crossing but that one.
 
 .. crossing results end

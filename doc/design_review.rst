@@ -439,4 +439,4 @@ found by the runs that the architecture's Margins section asks for.
        fast_hot_low, and said the loop reads held decisions.
      - Moderate
      - Claims narrowed; late latch named as the cause (pending row crossings).
-     - None; text only.
+     - No bench. step_fast at the crossings shows the offset (crossing note).

@@ -13,19 +13,19 @@ bench now costs about 0.15 to 0.3 s a simulated nanosecond.
 ==================  =========  =========  =============  =================  =======
 Bench               Simulated  Runs a CI  Target, a run  Measured, a run    Made by
 ==================  =========  =========  =============  =================  =======
-step_fast           1047 ns    4          12 min         4.1 to 5.4 min     (8)
-step_eco            2187 ns    3          8 min          3.2 to 3.7 min     (8)
-regulation          290 ns     27         1.5 min        0.9 to 1.3 min     (9)
-ripple              420 ns     3                         1.4 to 2.0 min     (9)
-startup             905 ns     3          12 min         3.6 to 4.3 min     (8)
-mode_change         1351 ns    3          10 min         5.5 to 6.4 min     (8)
-release             1100 ns    3                         4.4 to 5.5 min     (8)
-comparator_offset   a sample   30 + 30    0.5 min        0.7 to 0.9 min     (8)
+step_fast           1047 ns    4          12 min         4.7 to 6.8 min     (8)
+step_eco            2187 ns    3          8 min          3.7 to 4.2 min     (8)
+regulation          290 ns     27         1.5 min        1.2 to 1.8 min     (8)
+ripple              420 ns     3                         1.8 to 2.7 min     (8)
+startup             905 ns     3          12 min         3.6 to 5.1 min     (8)
+mode_change         1351 ns    3          10 min         4.1 to 4.8 min     (8)
+release             1100 ns    3                         5.8 to 6.9 min     (8)
+comparator_offset   a sample   30 + 30    0.5 min        0.5 to 0.8 min     (8)
 delay_line          251 ns     2 (+11)    (build)        about 0.9 min      (8)
 strongarm_decision  162 ns     (block)    (block)        about 0.4 min      (4)
 unit_current        16 ns      (block)    (block)        under 0.1 min      (4)
-model               (command)  3          15 min         5.2 to 5.6 min     (8)
-quiescent           (command)  2                         5.2 and 7.3 min    (8)
+model               (command)  3          15 min         4.8 to 5.3 min     (8)
+quiescent           (command)  2                         4.9 and 7.0 min    (8)
 ==================  =========  =========  =============  =================  =======
 
 mode_change runs at the three corners, because its rows name no corner, where the
@@ -57,10 +57,11 @@ The runs were made on the tree recorded in commit 55944fc, except where a run na
 7. ``signoff sim signoff/ldo.toml model --corner typ --out build/runs/model_parallel`` on
    commit cc2e781, which runs the threshold deck's 100 MHz section and the step deck's first
    step (3.6 min). The section on the model bench below compares it with the earlier bench.
-8. ``.ci/run`` on a fresh clone of commit 0b6f539, from the times at which each run's first
-   and last files were written in its sign-off folder (``build/signoff/ldo/spec``). The
-   release bench and the quiescent command had no measured figure before, and the
-   architecture's CPU budget names no target for them.
+8. ``.ci/run`` on a fresh clone of commit 1d7c333, from the time at which each run's deck
+   (for the model and quiescent commands, its first file) and its last file were written in
+   its sign-off folder (``build/signoff/ldo/spec``). The comparator_offset figure is the
+   regulator's 30 samples. The architecture's CPU budget names no target for the release,
+   ripple and quiescent benches.
 9. ``signoff sim signoff/ldo.toml regulation --corner C --at vref_pos=0 --at iload_ma=I`` at
    slow and fast for 0.1 and 4.5 mA and at slow for 1 mA, and ``signoff sim signoff/ldo.toml
    ripple --corner C`` at the three corners, with three simulations going at once, on the
@@ -232,4 +233,9 @@ aim of 30. The flow took 421 s, the regulator's spec check 1,167 s and its six p
 build. The run before it, on commit 419a0db with the same circuits, took 1,776 s, with 407 s
 for the flow, 1,106 s for the spec check and 196 s for the faults. The regulator ended
 ``SIGNOFF OPEN`` and the bank ``SIGNOFF PASS``.
-The per-bench times in the table at the top were not measured again in these runs.
+``.ci/run`` on a fresh clone of commit 1d7c333, whose circuits and benches are those of
+3f93dda, took 2,332 s (38.9 minutes), within the 40 minutes allowed. The flow took 547 s, the
+regulator's spec check 1,453 s and its six planted faults 230 s, and the bank's spec check
+374 s beside the build. Every stage took 20 to 30 % longer than in the run of 3f93dda, which
+points at the machine rather than the tree. The per-bench times in the table at the top are
+from this run.
